@@ -1,0 +1,121 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from darlock.kit import require_kit
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    model: str
+    w_um: float
+    l_um: float
+    ng: int
+
+    @property
+    def finger_um(self):
+        return self.w_um / self.ng
+
+
+@dataclass(frozen=True)
+class Plate:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class Core:
+    nx: int
+    injection: Mos
+    tail: Mos
+    coupling_cap: Plate
+    bias_resistor: Plate
+    tank_cap: Plate
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    kit: str
+    origin: str
+    core: Core
+
+
+def _section(data, key, where):
+    value = data.get(key) if isinstance(data, dict) else None
+    if not isinstance(value, dict):
+        raise DesignError(f"{where}: '{key}' is missing or not a mapping")
+    return value
+
+
+def _number(data, key, where, low, kind=float):
+    if key not in data:
+        raise DesignError(f"{where}: '{key}' is missing")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}.{key}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise DesignError(f"{where}.{key}: {value!r} is not a finite number")
+    if kind is int and value != int(value):
+        raise DesignError(f"{where}.{key}: {value!r} is not a whole number")
+    if value < low:
+        raise DesignError(f"{where}.{key}: {value} is below the least allowed {low}")
+    return kind(value)
+
+
+def _mos(data, where):
+    model = data.get("model")
+    if model != "sg13_lv_nmos":
+        raise DesignError(f"{where}.model: {model!r} is not sg13_lv_nmos")
+    mos = Mos(model, _number(data, "w_um", where, 0.15), _number(data, "l_um", where, 0.13),
+              _number(data, "ng", where, 1, int))
+    if mos.finger_um < 0.3 or round(mos.finger_um * 100, 6) != round(mos.finger_um * 100):
+        # the PCell draws no contacts on a narrower finger, or one off the 10 nm grid
+        raise DesignError(f"{where}: finger width {mos.finger_um:g} um must be 0.3 um or more, "
+                          "on a 10 nm grid")
+    return mos
+
+
+def _plate(data, where, low_w, low_l):
+    return Plate(_number(data, "w_um", where, low_w), _number(data, "l_um", where, low_l))
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except yaml.YAMLError as error:
+        raise DesignError(f"{path}: not YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: the design is not a mapping")
+    if "kit" not in data:
+        raise DesignError(f"{path}: 'kit' is missing")
+    require_kit(data["kit"])
+    core = _section(data, "core", "design")
+    pair = _section(core, "pair", "core")
+    if pair.get("model") != "npn13G2":
+        raise DesignError(f"core.pair.model: {pair.get('model')!r} is not npn13G2")
+    nx = _number(pair, "nx", "core.pair", 1, int)
+    if nx > 10:
+        raise DesignError(f"core.pair.nx: {nx} is above the PCell's 10 emitters")
+    return Design(
+        path=path,
+        kit=data["kit"],
+        origin=str(data.get("origin", "")),
+        core=Core(
+            nx=nx,
+            injection=_mos(_section(core, "injection", "core"), "core.injection"),
+            tail=_mos(_section(core, "tail", "core"), "core.tail"),
+            coupling_cap=_plate(_section(core, "coupling_cap", "core"), "core.coupling_cap", 1.14, 1.14),
+            bias_resistor=_plate(_section(core, "bias_resistor", "core"), "core.bias_resistor", 0.5, 0.96),
+            tank_cap=_plate(_section(core, "tank_cap", "core"), "core.tank_cap", 1.14, 1.14),
+        ),
+    )

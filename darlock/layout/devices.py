@@ -1,0 +1,133 @@
+from dataclasses import dataclass
+
+from darlock.layout.draw import Rect, snap
+
+
+def um(value):
+    return f"{snap(value):g}u"
+
+
+# MOS
+
+@dataclass
+class Mos:
+    placed: object
+    gate: Rect          # Metal1 strap over the gate contacts, below the device
+    gate_poly: Rect
+    source: Rect        # Metal1 bus above the device
+    drain: Rect         # Metal2 bus above the source bus
+    active: Rect
+
+
+def mos(canvas, x, y, spec):
+    """An sg13_lv_nmos with its gates strapped below and sources and drains bussed above."""
+    placed = canvas.place("nmos", {"w": um(spec.w_um), "l": um(spec.l_um), "ng": str(spec.ng)}, x, y)
+    finger = spec.w_um / spec.ng
+    active = _largest(placed.shapes("Activ"))
+    strips = [rect for rect in placed.shapes("Metal1") if rect.height >= finger - 1e-6]
+    fingers = [rect for rect in placed.shapes("GatPoly")]
+    if len(strips) != spec.ng + 1 or len(fingers) != spec.ng:
+        raise RuntimeError(f"nmos PCell gave {len(strips)} strips and {len(fingers)} gates for ng={spec.ng}")
+    bottom, top = active.y0, active.y1
+
+    # GATE STRAP
+    poly = Rect(fingers[0].x0, bottom - 0.81, fingers[-1].x1, bottom - 0.45)
+    for gate in fingers:
+        canvas.rect("GatPoly", gate.x0, bottom - 0.45, gate.x1, gate.y0 + 0.01)
+    canvas.rect("GatPoly", poly)
+    canvas.cuts("Cont", Rect(poly.x0 + 0.12, poly.y0 + 0.1, poly.x1 - 0.12, poly.y1 - 0.1))
+    gate = canvas.rect("Metal1", poly.x0 + 0.02, poly.y0 + 0.05, poly.x1 - 0.02, poly.y1 - 0.05)
+
+    # SOURCES AND DRAINS
+    source_bus = Rect(strips[0].x0, top + 0.6, strips[-1].x1, top + 1.1)
+    drain_bus = Rect(strips[1].cx - 0.2, top + 1.45, strips[-2].cx + 0.2, top + 2.25)
+    canvas.rect("Metal1", source_bus)
+    canvas.rect("Metal2", drain_bus)
+    for number, strip in enumerate(strips):
+        if number % 2 == 0:
+            canvas.rect("Metal1", strip.x0, top - 0.01, strip.x1, source_bus.y0 + 0.01)
+            continue
+        pad = Rect(strip.cx - 0.145, bottom + 0.2, strip.cx + 0.145, top - 0.2)
+        canvas.rect("Metal1", pad)
+        canvas.cuts("Via1", pad.grown(-0.05))
+        canvas.rect("Metal2", pad.x0, pad.y0, pad.x1, drain_bus.y1)
+    return Mos(placed, gate, poly, source_bus, drain_bus, active)
+
+
+def _largest(rects):
+    return max(rects, key=lambda rect: rect.width * rect.height)
+
+
+# NPN
+
+@dataclass
+class Npn:
+    placed: object
+    collector: Rect     # Metal1
+    base: Rect          # Metal1
+    emitter: Rect       # Metal2
+    outline: Rect
+
+
+def npn(canvas, x, y, nx, mirror=False):
+    """npn13G2 from the kit's PCell; mirror=True flips it about its emitter line."""
+    placed = canvas.place("npn13G2", {"Nx": nx}, x, y, rotation=0, mirror=mirror)
+    bars = sorted((rect for rect in placed.shapes("Metal1") if rect.width > rect.height),
+                  key=lambda rect: rect.cy)
+    emitter = _largest(placed.shapes("Metal2"))
+    low, high = bars[0], bars[-1]
+    # the PCell's collector bar is the upper one, 0.44 um tall, and the base bar the lower, 0.24 um
+    collector, base = (low, high) if mirror else (high, low)
+    return Npn(placed, collector, base, emitter, placed.bbox())
+
+
+# MIM
+
+@dataclass
+class Mim:
+    placed: object
+    mim: Rect
+    top: Rect           # TopMetal1
+    bottom: Rect        # Metal5
+
+
+def mim(canvas, x, y, plate):
+    placed = canvas.place("cmim", {"w": um(plate.w_um), "l": um(plate.l_um)}, x, y)
+    return Mim(placed, placed.shapes("MIM")[0], placed.shapes("TopMetal1")[0], placed.shapes("Metal5")[0])
+
+
+# RHIGH
+
+@dataclass
+class Resistor:
+    placed: object
+    ends: list          # Metal1 contact pads, low end first
+    body: Rect
+
+
+def rhigh(canvas, x, y, plate, rotation=0):
+    placed = canvas.place("rhigh", {"w": um(plate.w_um), "l": um(plate.l_um), "b": "0"}, x, y,
+                          rotation=rotation)
+    return Resistor(placed, placed.shapes("Metal1"), placed.bbox())
+
+
+# SUBSTRATE TIES
+
+def ptap_ring(canvas, outer, width=0.62):
+    """A p+ substrate ring with contacts and Metal1, inside outer."""
+    inner = outer.grown(-width)
+    sides = [Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+             Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
+    for side in sides:
+        canvas.rect("Activ", side)
+        canvas.rect("Metal1", side)
+        canvas.rect("pSD", side.grown(0.1))
+    _cut_ring(canvas, outer.grown(-0.12), inner.grown(0.12))
+    return sides
+
+
+def _cut_ring(canvas, outer, inner):
+    canvas.cuts("Cont", Rect(outer.x0, outer.y0, outer.x1, inner.y0))
+    canvas.cuts("Cont", Rect(outer.x0, inner.y1, outer.x1, outer.y1))
+    canvas.cuts("Cont", Rect(outer.x0, inner.y0 + 0.3, inner.x0, inner.y1 - 0.3))
+    canvas.cuts("Cont", Rect(inner.x1, inner.y0 + 0.3, outer.x1, inner.y1 - 0.3))

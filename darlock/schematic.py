@@ -1,0 +1,239 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from darlock.kit import xschem_rc
+
+CELL = "ilfd2_core"
+PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "VSS")
+TEMPLATES = Path(__file__).parent / "templates"
+XSCHEM_TIMEOUT_S = 120
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+
+
+class SchematicError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nets: tuple
+    model: str
+    params: dict
+
+
+# RENDER
+
+def si(value_um):
+    """Micrometres as an xschem value in metres, e.g. 54.0 -> 54e-6."""
+    text = f"{value_um:.6f}".rstrip("0").rstrip(".")
+    return f"{text}e-6"
+
+
+def render(design):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment.filters["si"] = si
+    core = design.core
+    source = re.sub(r"[{}\\]", "", Path(design.path).name)
+    return environment.get_template(f"{CELL}.sch.j2").render(
+        source=source, nx=core.nx, injection=core.injection, tail=core.tail,
+        coupling_cap=core.coupling_cap, bias_resistor=core.bias_resistor, tank_cap=core.tank_cap)
+
+
+# NETLIST
+
+def xschem_command(program, schematic, folder):
+    return [program, "-n", "-s", "-q", "-x",
+            "--rcfile", str(xschem_rc()),
+            "--tcl", "set undo_type memory; set top_is_subckt 1",
+            "-o", str(folder), "-N", f"{CELL}.spice",
+            str(Path(schematic).resolve())]
+
+
+def netlist(schematic):
+    program = shutil.which("xschem")
+    if program is None:
+        raise SchematicError("xschem is not on PATH: install xschem to netlist the schematic")
+    rc = xschem_rc()
+    if not rc.is_file():
+        raise SchematicError(f"the kit has no xschemrc at {rc}")
+
+    with tempfile.TemporaryDirectory(prefix="darlock-xschem-") as scratch:
+        folder = Path(scratch)
+        # xschem exits quietly without a netlist when HOME has no .xschem folder, so run it
+        # with a HOME of its own that has one; this also keeps a user's xschemrc out of the run.
+        home = folder / "home"
+        (home / ".xschem").mkdir(parents=True)
+        env = dict(os.environ, HOME=str(home), PWD=str(folder))
+        command = xschem_command(program, schematic, folder)
+        try:
+            result = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                    capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise SchematicError(f"xschem did not finish within {XSCHEM_TIMEOUT_S} s") from None
+        except OSError as error:
+            raise SchematicError(f"xschem could not be started: {error}") from None
+        if result.returncode != 0:
+            raise SchematicError(f"xschem exited with code {result.returncode} on {schematic}"
+                                 f"{_tail(result.stderr)}")
+        produced = folder / f"{CELL}.spice"
+        if not produced.is_file() or produced.stat().st_size == 0:
+            raise SchematicError(f"xschem wrote no netlist for {schematic}{_tail(result.stderr)}")
+        return produced.read_text(errors="replace")
+
+
+def _tail(stderr, count=5):
+    lines = [line for line in stderr.splitlines() if line.strip()]
+    return (":\n  " + "\n  ".join(lines[-count:])) if lines else ""
+
+
+# CHECK
+
+def number(text):
+    match = NUMBER.fullmatch(text.strip().lower())
+    if match is None:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def _equal(text, value):
+    try:
+        return text is not None and math.isclose(number(text), value, rel_tol=1e-9)
+    except ValueError:
+        return False
+
+
+def parse(text):
+    """Return the port list and the instances of the CELL subcircuit in a netlist."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line:
+            lines.append(line)
+
+    start = next((i for i, line in enumerate(lines)
+                  if line.split()[0].lower() == ".subckt" and line.split()[1:2] == [CELL]), None)
+    if start is None:
+        raise SchematicError(f"the netlist has no .subckt {CELL}")
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[0].lower() == ".ends"),
+               None)
+    if end is None:
+        raise SchematicError(f"the .subckt {CELL} has no .ends")
+    ports = tuple(lines[start].split()[2:])
+
+    instances = {}
+    for line in lines[start + 1:end]:
+        if line.startswith(("*", ".")):
+            continue
+        tokens = line.split()
+        bare = [token for token in tokens[1:] if "=" not in token]
+        params = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+        if not bare:
+            raise SchematicError(f"instance line without nets: {line}")
+        if tokens[0] in instances:
+            raise SchematicError(f"instance {tokens[0]} appears twice")
+        instances[tokens[0]] = Instance(tokens[0], tuple(bare[:-1]), bare[-1], params)
+    return ports, instances
+
+
+def expected(design):
+    core = design.core
+
+    def mos(device):
+        return {"w": device.w_um * 1e-6, "l": device.l_um * 1e-6, "ng": device.ng}
+
+    def plate(device):
+        return {"w": device.w_um * 1e-6, "l": device.l_um * 1e-6}
+
+    pair = {"Nx": core.nx}
+    coupling = plate(core.coupling_cap)
+    bias = {**plate(core.bias_resistor), "b": 0}
+    tank = plate(core.tank_cap)
+    return {
+        "XQ1": (("OUT_P", "OUT_N", "TAIL", "VSS"), "npn13G2", pair),
+        "XQ2": (("OUT_N", "OUT_P", "TAIL", "VSS"), "npn13G2", pair),
+        "XMinj": (("TAIL", "GINJ", "VSS", "VSS"), "sg13_lv_nmos", mos(core.injection)),
+        "XMtail": (("TAIL", "VB", "VSS", "VSS"), "sg13_lv_nmos", mos(core.tail)),
+        "XMdummy": (("VSS", "GDUM", "VSS", "VSS"), "sg13_lv_nmos", mos(core.injection)),
+        "XCinjp": (("INJ_P", "GINJ"), "cap_cmim", coupling),
+        "XCinjn": (("INJ_N", "GDUM"), "cap_cmim", coupling),
+        "XRbinj": (("VB", "GINJ", "VSS"), "rhigh", bias),
+        "XRbdum": (("VB", "GDUM", "VSS"), "rhigh", bias),
+        "XCtp": (("OUT_P", "VSS"), "cap_cmim", tank),
+        "XCtn": (("OUT_N", "VSS"), "cap_cmim", tank),
+    }
+
+
+def check(text, design):
+    """Raise SchematicError unless the netlist holds exactly the circuit of DESIGN."""
+    ports, instances = parse(text)
+    problems = []
+    if ports != PORTS:
+        problems.append(f".subckt {CELL} ports are {' '.join(ports)}, not {' '.join(PORTS)}")
+
+    wanted = expected(design)
+    for name, instance in instances.items():
+        multiplier = instance.params.get("m", "1")
+        if not _equal(multiplier, 1):
+            problems.append(f"{name} has m={multiplier}; only m=1 is allowed")
+        if name not in wanted:
+            kind = "an ideal element" if not name.upper().startswith("X") else "not in the design"
+            problems.append(f"instance {name} is {kind}")
+    for name, (nets, model, params) in wanted.items():
+        instance = instances.get(name)
+        if instance is None:
+            problems.append(f"instance {name} is missing")
+            continue
+        if instance.model != model:
+            problems.append(f"{name} is a {instance.model}, not a {model}")
+        if instance.nets != nets:
+            problems.append(f"{name} connects {' '.join(instance.nets)}, not {' '.join(nets)}")
+        for key, value in params.items():
+            found = instance.params.get(key)
+            if not _equal(found, value):
+                problems.append(f"{name} has {key}={found}, not {value:g}")
+
+    if problems:
+        raise SchematicError(f"the {CELL} netlist does not match the design:\n  "
+                             + "\n  ".join(problems))
+    return instances
+
+
+# WRITE
+
+def _replace(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def write(design, out):
+    out = Path(out)
+    schematic = out / "xschem" / f"{CELL}.sch"
+    target = out / "netlist" / f"{CELL}.spice"
+    _replace(schematic, render(design))
+
+    # Drop the netlist of an earlier run on failure: it no longer matches the schematic.
+    try:
+        text = netlist(schematic)
+        check(text, design)
+    except SchematicError:
+        target.unlink(missing_ok=True)
+        raise
+    _replace(target, text)
+    return target

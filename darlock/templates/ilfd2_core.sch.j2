@@ -1,0 +1,147 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ilfd2_core} -800 -540 0 0 0.6 0.6 {}
+T {from {{ source }}} -800 -500 0 0 0.3 0.3 {layer=8}
+T {ports} -800 -460 0 0 0.3 0.3 {layer=8}
+T {cross-coupled pair and tank} -440 -460 0 0 0.3 0.3 {layer=8}
+T {injection, tail and dummy} -660 -160 0 0 0.3 0.3 {layer=8}
+N -400 -380 -400 -330 {lab=OUT_P}
+N -400 -270 -400 -220 {lab=VSS}
+N -180 -380 -180 -330 {lab=OUT_P}
+N -180 -270 -180 -220 {lab=TAIL}
+N -240 -300 -180 -300 {lab=VSS}
+N 180 -380 180 -330 {lab=OUT_N}
+N 180 -270 180 -220 {lab=TAIL}
+N 180 -300 240 -300 {lab=VSS}
+N 400 -380 400 -330 {lab=OUT_N}
+N 400 -270 400 -220 {lab=VSS}
+N -560 -100 -560 -60 {lab=INJ_P}
+N -440 -100 -440 -80 {lab=VB}
+N -440 -20 -440 0 {lab=GINJ}
+N -620 0 -560 0 {lab=GINJ}
+N -560 0 -440 0 {lab=GINJ}
+N -440 0 -280 0 {lab=GINJ}
+N -240 -80 -240 -30 {lab=TAIL}
+N -240 30 -240 80 {lab=VSS}
+N -240 0 -190 0 {lab=VSS}
+N -70 0 -20 0 {lab=VB}
+N 20 -80 20 -30 {lab=TAIL}
+N 20 30 20 80 {lab=VSS}
+N 20 0 70 0 {lab=VSS}
+N 240 -80 240 -30 {lab=VSS}
+N 240 30 240 80 {lab=VSS}
+N 190 0 240 0 {lab=VSS}
+N 280 0 440 0 {lab=GDUM}
+N 440 0 560 0 {lab=GDUM}
+N 560 0 620 0 {lab=GDUM}
+N 440 -20 440 0 {lab=GDUM}
+N 440 -100 440 -80 {lab=VB}
+N 560 -100 560 -60 {lab=INJ_N}
+C {devices/iopin.sym} -780 -420 0 0 {name=p1 lab=OUT_P}
+C {devices/iopin.sym} -780 -390 0 0 {name=p2 lab=OUT_N}
+C {devices/ipin.sym} -760 -360 0 0 {name=p3 lab=INJ_P}
+C {devices/ipin.sym} -760 -330 0 0 {name=p4 lab=INJ_N}
+C {devices/iopin.sym} -780 -300 0 0 {name=p5 lab=TAIL}
+C {devices/ipin.sym} -760 -270 0 0 {name=p6 lab=VB}
+C {devices/iopin.sym} -780 -240 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -400 -300 0 0 {name=Ctp
+model=cap_cmim
+w={{ tank_cap.w_um | si }}
+l={{ tank_cap.l_um | si }}
+m=1
+spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -160 -300 0 1 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx={{ nx }}}
+C {sg13g2_pr/npn13G2.sym} 160 -300 0 0 {name=Q2
+model=npn13G2
+spiceprefix=X
+Nx={{ nx }}}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=Ctn
+model=cap_cmim
+w={{ tank_cap.w_um | si }}
+l={{ tank_cap.l_um | si }}
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} -400 -380 0 0 {name=l1 sig_type=std_logic lab=OUT_P}
+C {devices/lab_pin.sym} -400 -220 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 -380 0 0 {name=l3 sig_type=std_logic lab=OUT_P}
+C {devices/lab_pin.sym} -180 -220 0 0 {name=l4 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -240 -300 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 -300 0 1 {name=l6 sig_type=std_logic lab=OUT_N}
+C {devices/lab_pin.sym} 140 -300 0 0 {name=l7 sig_type=std_logic lab=OUT_P}
+C {devices/lab_pin.sym} 180 -380 0 1 {name=l8 sig_type=std_logic lab=OUT_N}
+C {devices/lab_pin.sym} 180 -220 0 1 {name=l9 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 240 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -380 0 1 {name=l11 sig_type=std_logic lab=OUT_N}
+C {devices/lab_pin.sym} 400 -220 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -560 -30 0 0 {name=Cinjp
+model=cap_cmim
+w={{ coupling_cap.w_um | si }}
+l={{ coupling_cap.l_um | si }}
+m=1
+spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -440 -50 0 0 {name=Rbinj
+model=rhigh
+w={{ bias_resistor.w_um | si }}
+l={{ bias_resistor.l_um | si }}
+b=0
+m=1
+body=VSS
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -260 0 0 0 {name=Minj
+model={{ injection.model }}
+w={{ injection.w_um | si }}
+l={{ injection.l_um | si }}
+ng={{ injection.ng }}
+m=1
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail
+model={{ tail.model }}
+w={{ tail.w_um | si }}
+l={{ tail.l_um | si }}
+ng={{ tail.ng }}
+m=1
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 1 {name=Mdummy
+model={{ injection.model }}
+w={{ injection.w_um | si }}
+l={{ injection.l_um | si }}
+ng={{ injection.ng }}
+m=1
+spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 440 -50 0 0 {name=Rbdum
+model=rhigh
+w={{ bias_resistor.w_um | si }}
+l={{ bias_resistor.l_um | si }}
+b=0
+m=1
+body=VSS
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 -30 0 0 {name=Cinjn
+model=cap_cmim
+w={{ coupling_cap.w_um | si }}
+l={{ coupling_cap.l_um | si }}
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} -560 -100 0 0 {name=l13 sig_type=std_logic lab=INJ_P}
+C {devices/lab_pin.sym} -440 -100 0 0 {name=l14 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} -620 0 0 0 {name=l15 sig_type=std_logic lab=GINJ}
+C {devices/lab_pin.sym} -240 -80 0 0 {name=l16 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -240 80 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -190 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -70 0 0 0 {name=l19 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l20 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 70 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 -80 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 80 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 190 0 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 440 -100 0 1 {name=l26 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l27 sig_type=std_logic lab=GDUM}
+C {devices/lab_pin.sym} 560 -100 0 1 {name=l28 sig_type=std_logic lab=INJ_N}

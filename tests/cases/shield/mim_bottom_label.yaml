@@ -1,0 +1,32 @@
+# INJ_P on the shielded Metal5 wire of the bottom plate; the top plate's TopMetal1 wire runs unshielded
+nets: [INJ_P]
+subcells:
+  cmim:
+    at: [2, 3]
+    shapes:
+      MIM:
+        - [0, 0, 5, 5]
+      Metal5:
+        - [-0.6, -0.6, 5.6, 5.6]
+      Vmim:
+        - [1, 1, 4, 4]
+      TopMetal1:
+        - [0.5, 0.5, 4.5, 4.5]
+shapes:
+  TopMetal1:
+    - [-8, 4.68, 2.5, 6.32]
+  Metal5:
+    - [7.6, 5.25, 22, 5.75]
+    - [8, 6.25, 23, 7.25]
+    - [8, 3.75, 23, 4.75]
+  Via4:
+    - [22.5, 6.65, 22.7, 6.85]
+    - [22.5, 4.15, 22.7, 4.35]
+  Metal4:
+    - [7, 3.75, 23, 7.25]
+labels:
+  - [INJ_P, Metal5, 15, 5.5]
+  - [VSS, Metal5, 15, 6.75]
+expect:
+  passed: false
+  worst_gap_um: 9.0

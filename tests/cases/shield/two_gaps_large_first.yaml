@@ -1,0 +1,24 @@
+# slots of 0.4 and 1.3 um in the Metal2 plane under INJ_P, the large one first
+shapes:
+  Metal3:
+    - [0, 1.0, 20, 1.5]
+    - [0, -1.5, 20, -1.0]
+    - [-1, 2.0, 21, 3.0]
+    - [-1, -0.5, 21, 0.5]
+    - [-1, -3.0, 21, -2.0]
+  Via2:
+    - [-0.8, 2.4, -0.6, 2.6]
+    - [-0.8, -0.1, -0.6, 0.1]
+    - [-0.8, -2.6, -0.6, -2.4]
+  Metal2:
+    - [-1, -3.0, 21, 0.5]
+    - [-1, 0.5, 5.0, 3.0]
+    - [6.3, 0.5, 12.0, 3.0]
+    - [12.4, 0.5, 21, 3.0]
+labels:
+  - [INJ_P, Metal3, 10, 1.25]
+  - [INJ_N, Metal3, 10, -1.25]
+  - [VSS, Metal3, 10, 0]
+expect:
+  passed: false
+  worst_gap_um: 1.3

@@ -1,0 +1,124 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+from click.testing import CliRunner
+
+from darlock import design, kit
+from darlock.cli import main
+from darlock.layout import core, shield
+
+ROOT = Path(__file__).resolve().parent.parent
+SHIPPED = ROOT / "designs" / "ilfd2.yaml"
+FAULTS = ROOT / "tests" / "faults"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return core.write(design.load(SHIPPED), tmp_path_factory.mktemp("gds"))
+
+
+def regions(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = {}
+    for name, (number, datatype) in kit.LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        found[name] = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+    return layout, top, found
+
+
+# CELL
+def test_one_top_cell(built):
+    layout, top, _ = regions(built)
+    assert [cell.name for cell in layout.top_cells()] == [core.NAME]
+
+
+def test_ports_labelled_on_metal(built):
+    layout, top, shapes = regions(built)
+    placed = {}
+    for metal, (number, datatype) in kit.LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for text in top.shapes(index).each(db.Shapes.STexts):
+            label = text.text
+            spot = db.Texts()
+            spot.insert(db.Text(label.string, label.x, label.y))
+            assert not shapes[metal].interacting(spot).is_empty(), f"{label.string} is not over {metal}"
+            placed.setdefault(label.string, []).append(metal)
+    assert sorted(placed) == sorted(core.PORTS)
+    assert all(len(metals) == 1 for metals in placed.values())
+
+
+def test_injection_ports_on_top_metal(built):
+    # INJ_* and OUT_* reach the cell's edge on TopMetal1, where the macro routes them
+    layout, top, shapes = regions(built)
+    box = shapes["Metal1"].bbox()
+    for name in ("INJ_P", "INJ_N", "OUT_P", "OUT_N"):
+        index = layout.find_layer(*kit.LABELS["TopMetal1"])
+        labels = [shape.text for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text.string == name]
+        assert labels
+        spot = db.Texts()
+        spot.insert(db.Text(name, labels[0].x, labels[0].y))
+        trace = shapes["TopMetal1"].merged().interacting(spot)
+        assert trace.bbox().bottom == box.bottom or trace.bbox().top == box.top
+
+
+def test_same_design_same_geometry(built, tmp_path):
+    again = core.write(design.load(SHIPPED), tmp_path)
+    _, _, first = regions(built)
+    _, _, second = regions(again)
+    for name in kit.LAYERS:
+        assert (first[name] ^ second[name]).is_empty(), name
+
+
+# SHIELD
+def test_shield_passes(built):
+    report = shield.check(built)
+    assert report.passed, report.text()
+    assert report.worst_gap_um <= 1.0
+    assert all(net.far_plates == 1 for net in report.nets)
+
+
+def test_shield_fault_caught(tmp_path):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "darlock", copy / "darlock", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "designs", copy / "designs")
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(FAULTS / "shield_removed.patch")],
+                   cwd=copy, check=True, capture_output=True)
+    script = "import sys; from darlock import design; from darlock.layout import core; " \
+             "core.write(design.load('designs/ilfd2.yaml'), 'gds')"
+    subprocess.run([sys.executable, "-c", script], cwd=copy, check=True, env={"PYTHONPATH": str(copy), "PDK_ROOT": kit.pdk_root().parent.as_posix()})
+    report = shield.check(copy / "gds" / f"{core.NAME}.gds")
+    assert not report.passed
+    assert {gap.layer for gap in report.failures} == {"Metal3"}
+
+
+@pytest.mark.parametrize("patch", sorted(path.name for path in FAULTS.glob("*.patch")))
+def test_fault_patches_say_so(patch):
+    head = (FAULTS / patch).read_text().splitlines()[:3]
+    assert head[0].startswith("deliberate test bug")
+
+
+# COMMAND
+def test_layout_command(tmp_path):
+    result = CliRunner().invoke(main, ["layout", str(SHIPPED), "-o", str(tmp_path)])
+    assert result.exit_code == 0, result.output
+    assert (tmp_path / "gds" / f"{core.NAME}.gds").is_file()
+    assert (tmp_path / "netlist" / f"{core.NAME}.spice").is_file()
+
+
+def test_layout_command_refuses_bad_design(tmp_path):
+    bad = tmp_path / "bad.yaml"
+    bad.write_text(SHIPPED.read_text().replace("kit: ihp-sg13g2", "kit: nokit"))
+    result = CliRunner().invoke(main, ["layout", str(bad), "-o", str(tmp_path / "out")])
+    assert result.exit_code != 0
+    assert "nokit" in result.output
+    assert not (tmp_path / "out" / "gds").exists()

@@ -1,0 +1,189 @@
+import random
+import re
+from pathlib import Path
+
+import pytest
+
+from darlock import schematic
+from darlock.design import load
+from darlock.schematic import PORTS, SchematicError, check, number, parse, render
+
+SHIPPED = Path(__file__).parent.parent / "designs" / "ilfd2.yaml"
+CASES = Path(__file__).parent / "cases" / "schematic"
+KNOWN_MISSES = {}
+
+
+# BUILDING
+@pytest.fixture(scope="module")
+def design():
+    return load(SHIPPED)
+
+
+def case(name):
+    return (CASES / f"{name}.spice").read_text()
+
+
+def cases(table):
+    return [
+        pytest.param(name, pattern, id=name,
+                     marks=pytest.mark.xfail(strict=False, reason=KNOWN_MISSES[name]))
+        if name in KNOWN_MISSES else pytest.param(name, pattern, id=name)
+        for name, pattern in table.items()
+    ]
+
+
+# NETLIST FROM XSCHEM
+def test_netlist_of_shipped_design(design, tmp_path):
+    source = tmp_path / f"{schematic.CELL}.sch"
+    source.write_text(render(design))
+    text = schematic.netlist(source)
+
+    instances = check(text, design)
+    assert set(instances) == set(schematic.expected(design))
+    subckt = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
+    assert subckt.split()[1:] == ["ilfd2_core", "OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB",
+                                  "VSS"]
+
+
+def test_render_names_source(design):
+    text = render(design)
+    assert "T {from ilfd2.yaml}" in text
+    assert "{{" not in text and "}}" not in text
+
+
+def test_write(design, tmp_path):
+    target = schematic.write(design, tmp_path)
+    assert target == tmp_path / "netlist" / "ilfd2_core.spice"
+    assert (tmp_path / "xschem" / "ilfd2_core.sch").read_text() == render(design)
+    check(target.read_text(), design)
+
+
+# COMMITTED NETLISTS
+def test_good(design):
+    ports, instances = parse(case("good"))
+    assert ports == PORTS
+    assert set(check(case("good"), design)) == set(instances)
+
+
+FAULTS = {
+    "xq2_not_cross_coupled": r"XQ2 connects OUT_P OUT_N TAIL VSS, not OUT_N OUT_P TAIL VSS",
+    "minj_gate_on_vb": r"XMinj connects TAIL VB VSS VSS, not TAIL GINJ VSS VSS",
+    "missing_ctn": r"instance XCtn is missing",
+    "ideal_capacitor": r"instance C1 is an ideal element",
+    "ideal_resistor": r"instance R1 is an ideal element",
+    "minj_m2": r"XMinj has m=2; only m=1 is allowed",
+    "minj_ng_off_by_one": r"XMinj has ng=17, not 18",
+    "mtail_w_one_percent_off": r"XMtail has w=18\.18e-6, not 1\.8e-05",
+    "ports_reordered": r"ports are OUT_P OUT_N INJ_N INJ_P TAIL VB VSS, not "
+                       r"OUT_P OUT_N INJ_P INJ_N TAIL VB VSS",
+    "no_subckt": r"the netlist has no \.subckt ilfd2_core",
+    "no_ends": r"the \.subckt ilfd2_core has no \.ends",
+}
+
+
+@pytest.mark.parametrize("name, pattern", cases(FAULTS))
+def test_fault(name, pattern, design):
+    with pytest.raises(SchematicError, match=pattern):
+        check(case(name), design)
+
+
+def test_fault_is_only_difference():
+    good = case("good").splitlines()[1:]
+    for name in FAULTS:
+        changed = case(name).splitlines()[1:]
+        assert changed != good, name
+        assert len(set(changed) ^ set(good)) <= 2, name
+
+
+def test_every_fault_listed(design):
+    text = case("missing_ctn").replace("ng=6 m=1", "ng=6 m=3").replace("Nx=4\nXQ2", "Nx=5\nXQ2")
+    with pytest.raises(SchematicError) as caught:
+        check(text, design)
+    message = str(caught.value)
+    assert "XCtn is missing" in message
+    assert "XMtail has m=3" in message
+    assert "XQ1 has Nx=5, not 4" in message
+    assert len(message.splitlines()) == 4
+
+
+def test_extra_subcircuit_instance(design):
+    text = case("good").replace(".ends", "XCextra OUT_P OUT_N cap_cmim w=14e-6 l=14e-6 m=1\n.ends")
+    with pytest.raises(SchematicError, match="instance XCextra is not in the design"):
+        check(text, design)
+
+
+def test_duplicate_instance(design):
+    text = case("good").replace(".ends", "XQ1 OUT_P OUT_N TAIL VSS npn13G2 Nx=4\n.ends")
+    with pytest.raises(SchematicError, match="instance XQ1 appears twice"):
+        check(text, design)
+
+
+def test_continuation_lines(design):
+    text = case("good").replace(" l=0.5e-6 ng=6", "\n+ l=0.5e-6\n+ ng=6")
+    check(text, design)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_garbled(seed, design):
+    text = random.Random(seed).randbytes(4096).decode(errors="replace")
+    with pytest.raises(SchematicError, match=r"no \.subckt ilfd2_core"):
+        check(text, design)
+
+
+# WRITE WITHOUT XSCHEM
+def test_write_without_xschem_drops_stale_netlist(design, tmp_path, monkeypatch):
+    stale = tmp_path / "netlist" / "ilfd2_core.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(case("good"))
+    monkeypatch.setattr(schematic.shutil, "which", lambda name: None)
+
+    with pytest.raises(SchematicError, match="xschem is not on PATH"):
+        schematic.write(design, tmp_path)
+    assert not stale.exists()
+    assert (tmp_path / "xschem" / "ilfd2_core.sch").is_file()
+
+
+def test_write_with_empty_path(design, tmp_path, monkeypatch):
+    stale = tmp_path / "netlist" / "ilfd2_core.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(case("good"))
+    monkeypatch.setenv("PATH", "")
+
+    with pytest.raises(SchematicError, match="xschem"):
+        schematic.write(design, tmp_path)
+    assert not stale.exists()
+
+
+def test_write_mismatch_drops_stale_netlist(design, tmp_path, monkeypatch):
+    stale = tmp_path / "netlist" / "ilfd2_core.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text(case("good"))
+    monkeypatch.setattr(schematic, "netlist", lambda path: case("minj_m2"))
+
+    with pytest.raises(SchematicError, match="XMinj has m=2"):
+        schematic.write(design, tmp_path)
+    assert not stale.exists()
+
+
+# NUMBERS
+@pytest.mark.parametrize("text, value", [
+    ("54e-6", 54e-6),
+    ("0.5u", 0.5e-6),
+    ("14u", 14e-6),
+    ("1meg", 1e6),
+    ("1MEG", 1e6),
+    ("50f", 50e-15),
+    ("10k", 1e4),
+    ("2m", 2e-3),
+    ("18", 18.0),
+    (".5", 0.5),
+    ("0.5e-6", 0.5e-6),
+])
+def test_number(text, value):
+    assert number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["abc", "", "u", "1..2", "e-6"])
+def test_number_refused(text):
+    with pytest.raises(ValueError, match=re.escape(repr(text))):
+        number(text)
