@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed by three reviewers who had no part in it (Design review of the darlock
-plan). Each of its eight findings is kept below with the failing case, the change made to the
-plan and what covers it in this project. A cover that is not built yet points at its row in
+The design review of the plan (Design review of the darlock plan) found eight faults. Each is
+kept below with its failing case, the change made to the plan and what covers it in this
+project. A cover that is not built yet points at its row in
 signoff/pending, which CI prints on every run. No limit of the specification was changed.
 
 The only parts built so far are the layout and schematic of ``ilfd2_core``, the shield check

@@ -112,7 +112,7 @@ def draw(core):
     q1 = devices.npn(canvas, centre - 0.5 - extent_q.x1, y_emitter, nx)
     q2 = devices.npn(canvas, centre + 0.5 - extent_m.x0, y_emitter, nx, mirror=True)
     canvas.rect("Metal2", q1.emitter.x1 - 0.01, y_emitter - 0.5, q2.emitter.x0 + 0.01, y_emitter + 0.5)
-    tail = canvas.rect("Metal2", centre - 0.3, minj.drain.y0, centre + 0.3, y_emitter + 0.5)
+    tail = canvas.rect("Metal2", centre - 0.6, minj.drain.y0, centre + 0.6, y_emitter + 0.5)  # the whole 2 mA tail
     top_bridge = Rect(q1.collector.x1 - 0.01, max(q1.collector.y0, q2.base.y0),
                       q2.base.x0 + 0.01, min(q1.collector.y1, q2.base.y1))
     low_bridge = Rect(q1.base.x1 - 0.01, max(q1.base.y0, q2.collector.y0),
