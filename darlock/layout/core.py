@@ -47,9 +47,8 @@ def draw(core):
     cinj_n = devices.mim(canvas, cap_right + 0.6, mim_bottom, coupling)
 
     # TAIL ROW
-    finger = core.injection.finger_um
-    inj_width = canvas.extent("nmos", _mos_parameters(core.injection)).width
-    tail_width = canvas.extent("nmos", _mos_parameters(core.tail)).width
+    inj_width = canvas.extent("nmos", devices.mos_parameters(core.injection)).width
+    tail_width = canvas.extent("nmos", devices.mos_parameters(core.tail)).width
     row_width = 2 * inj_width + tail_width + 2 * DEVICE_GAP
     row_bottom = cinj_p.bottom.y1 + 1.2 + RING + ROW_RING_GAP + 2.6  # room for the bias resistors
     x_inj = snap(centre - row_width / 2)
@@ -70,7 +69,7 @@ def draw(core):
 
     # BIAS RESISTORS
     resistor = core.bias_resistor
-    extent = canvas.extent("rhigh", _rhigh_parameters(resistor), rotation=90)
+    extent = canvas.extent("rhigh", devices.rhigh_parameters(resistor), rotation=90)
     res_y = snap(minj.gate_poly.y0 - 0.6 - extent.y1)
     rb_inj = devices.rhigh(canvas, minj.gate_poly.x0 + 1.4 - extent.x0, res_y, resistor, rotation=90)
     rb_dum = devices.rhigh(canvas, mdummy.gate_poly.x1 - 1.4 - extent.x1, res_y, resistor, rotation=90)
@@ -198,10 +197,3 @@ def _injection_trace(canvas, cap):
     canvas.cuts("Via4", Rect(plane.x0 + 0.1, 0.1, plane.x1 - 0.1, RING - 0.1))
     return trace
 
-
-def _mos_parameters(spec):
-    return {"w": devices.um(spec.w_um), "l": devices.um(spec.l_um), "ng": str(spec.ng)}
-
-
-def _rhigh_parameters(spec):
-    return {"w": devices.um(spec.w_um), "l": devices.um(spec.l_um), "b": "0"}

@@ -7,6 +7,14 @@ def um(value):
     return f"{snap(value):g}u"
 
 
+def mos_parameters(spec):
+    return {"w": um(spec.w_um), "l": um(spec.l_um), "ng": str(spec.ng)}
+
+
+def rhigh_parameters(plate):
+    return {"w": um(plate.w_um), "l": um(plate.l_um), "b": "0"}
+
+
 # MOS
 
 @dataclass
@@ -21,8 +29,8 @@ class Mos:
 
 def mos(canvas, x, y, spec):
     """An sg13_lv_nmos with its gates strapped below and sources and drains bussed above."""
-    placed = canvas.place("nmos", {"w": um(spec.w_um), "l": um(spec.l_um), "ng": str(spec.ng)}, x, y)
-    finger = spec.w_um / spec.ng
+    placed = canvas.place("nmos", mos_parameters(spec), x, y)
+    finger = spec.finger_um
     active = _largest(placed.shapes("Activ"))
     strips = [rect for rect in placed.shapes("Metal1") if rect.height >= finger - 1e-6]
     fingers = [rect for rect in placed.shapes("GatPoly")]
@@ -106,8 +114,7 @@ class Resistor:
 
 
 def rhigh(canvas, x, y, plate, rotation=0):
-    placed = canvas.place("rhigh", {"w": um(plate.w_um), "l": um(plate.l_um), "b": "0"}, x, y,
-                          rotation=rotation)
+    placed = canvas.place("rhigh", rhigh_parameters(plate), x, y, rotation=rotation)
     return Resistor(placed, placed.shapes("Metal1"), placed.bbox())
 
 
