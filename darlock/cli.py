@@ -21,12 +21,13 @@ def layout(design, out):
     from darlock import design as designs
     from darlock import schematic
     from darlock.layout import core
+    from darlock.layout.magic import MagicError
 
     try:
         sized = designs.load(design)
         gds = core.write(sized, Path(out) / "gds")
         netlist = schematic.write(sized, Path(out))
-    except (DesignError, KitError, schematic.SchematicError) as error:
+    except (DesignError, KitError, MagicError, schematic.SchematicError) as error:
         raise click.ClickException(str(error)) from None
     click.echo(f"layout  {gds}")
     click.echo(f"netlist {netlist}")

@@ -33,6 +33,10 @@ def xschem_rc():
     return pdk_root() / "libs.tech" / "xschem" / "xschemrc"
 
 
+def magic_rc():
+    return pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+
+
 def load_pcells():
     """Register the kit's SG13_dev PCell library with the klayout module and return it."""
     import klayout.db as db
@@ -66,6 +70,10 @@ LAYERS = {
     "Metal3": (30, 0),
     "MIM": (36, 0),
     "Substrate": (40, 0),
+    "HeatRes": (52, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),

@@ -2,13 +2,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
+from darlock import tools
 from darlock.kit import xschem_rc
 
 CELL = "ilfd2_core"
@@ -78,25 +78,11 @@ def netlist(schematic):
         (home / ".xschem").mkdir(parents=True)
         env = dict(os.environ, HOME=str(home), PWD=str(folder))
         command = xschem_command(program, schematic, folder)
-        try:
-            result = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                    capture_output=True, text=True, timeout=XSCHEM_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise SchematicError(f"xschem did not finish within {XSCHEM_TIMEOUT_S} s") from None
-        except OSError as error:
-            raise SchematicError(f"xschem could not be started: {error}") from None
-        if result.returncode != 0:
-            raise SchematicError(f"xschem exited with code {result.returncode} on {schematic}"
-                                 f"{_tail(result.stderr)}")
+        result = tools.run(command, folder, env, XSCHEM_TIMEOUT_S, SchematicError, schematic)
         produced = folder / f"{CELL}.spice"
         if not produced.is_file() or produced.stat().st_size == 0:
-            raise SchematicError(f"xschem wrote no netlist for {schematic}{_tail(result.stderr)}")
+            raise SchematicError(f"xschem wrote no netlist for {schematic}{tools.tail(result.stderr)}")
         return produced.read_text(errors="replace")
-
-
-def _tail(stderr, count=5):
-    lines = [line for line in stderr.splitlines() if line.strip()]
-    return (":\n  " + "\n  ".join(lines[-count:])) if lines else ""
 
 
 # CHECK

@@ -1,14 +1,19 @@
 Design review
 =============
 
-The design review of the plan (Design review of the darlock plan) found eight faults. Each is
-kept below with its failing case, the change made to the plan and what covers it in this
-project. A cover that is not built yet points at its row in
+The plan (darlock architecture) was reviewed three times (Design review of the darlock plan).
+We keep each finding below with its failing case, the fix in the plan as it now stands and
+what covers it here. Where the cover is not built yet, the row points at its key in
 signoff/pending, which CI prints on every run. No limit of the specification was changed.
 
-The only parts built so far are the layout and schematic of ``ilfd2_core``, the shield check
-(``darlock shield``) and the sign-off run of drc, lvs and pex on that cell. Nothing below has
-been simulated in this project yet.
+Built so far are the layout and schematic of ``ilfd2_core``, the shield check
+(``darlock shield``) and the drc, lvs and pex of that cell in ``signoff run
+signoff/ilfd2.toml``. The only simulation in this project is the operating point of
+doc/runs/tail_node.sp, made for R10. tests/test_review.py fails when a row below names a
+pending key or a test file that does not exist.
+
+R1 to R8 come from the first review and R9 and R10 from the second. R11 to R17 are entered
+with the parts they change.
 
 .. list-table::
    :header-rows: 1
@@ -23,42 +28,41 @@ been simulated in this project yet.
      - Minj at 0.4 mA with 50 mV peak at its gate locks over only +/-0.24 to 0.3 GHz, where
        +/-0.9 GHz is needed.
      - serious
-     - Minj carries 1.5 mA of the 2.0 mA tail, the band select has three bits, and the lock
-       budget uses k i_inj / (Q Itail) with k from 1/6 to 1/3, confirmed by transient lock runs
-       at three corners.
-     - Not built. Pending rows ``darlock:size``, ``ilfd2:spec:lock_range`` and
-       ``ilfd2:bench:lock``.
+     - Three band-select bits leave a 0.75% residue, so 2.85% half-range is needed. After
+       R16 a 0.13 um Minj carries the whole 2.0 mA tail on a tank near 1.5 nH. The sizing
+       confirms the half-range with transient lock runs at three corners.
+     - Not built. Pending rows ``darlock:size`` and ``ilfd2:spec:lock_range``.
    * - R2
      - Mdummy biased like Minj draws 0.4 to 0.48 mA from VCC, a tail error of 20 to 28%.
      - serious
      - Mdummy keeps Minj's size and gate bias with drain and source on VSS. This is drawn in
-       ``ilfd2_core``: the schematic check refuses any other connection of ``XMdummy``, and
+       ``ilfd2_core``. The schematic check refuses any other connection of ``XMdummy`` and
        lvs passes on the layout.
-     - Connection: tests/test_schematic.py and the lvs item ``ilfd2_core`` of
-       ``signoff run signoff/ilfd2.toml``. Current: pending rows ``ilfd2:spec:tail_current``
-       and ``ilfd2:spec:core_current`` (divide bench not built).
+     - Connection: tests/test_schematic.py and the lvs item ``ilfd2_core`` of the sign-off
+       run. Current: pending rows ``ilfd2:spec:tail_current`` and
+       ``ilfd2:spec:core_current`` (no divide bench yet).
    * - R3
      - With Vin taken as the 0.2 V tail voltage the edge relation predicts 280% half-range
        where the simulation gives about 1%.
      - serious
-     - Vin is the amplitude at Minj's gate and a2 is fitted on the real tail devices; the
-       predicted edge is compared with one transient edge within a factor of 2.
-     - Not built. Pending rows ``darlock:size`` and ``ilfd2:spec:edge_prediction``.
+     - Vin is the amplitude at Minj's gate and a2 is fitted on the real tail devices. The
+       predicted edge must agree with one transient edge within a factor of 2.
+     - Not built. Pending rows ``darlock:size`` and ``darlock:spec:edge_prediction``.
    * - R4
      - 45 mV at 2fo on Minj's gate raises its mean current by 10 to 21%, more than the 5% tail
        row allows if the tail were measured while locked.
      - major
      - The tail row is the quiescent bias, measured over free-running periods at zero
        injection. The locked rise is held by the core current row.
-     - Not built. Pending rows ``ilfd2:spec:tail_current``, ``ilfd2:spec:core_current`` and
-       ``ilfd2:bench:divide``.
+     - Not built. Pending rows ``ilfd2:spec:tail_current`` and ``ilfd2:spec:core_current``
+       (the divide bench prints both).
    * - R5
      - The bandgap's mirror copies at 0.29 to 0.49 V Vsd against 0.48 V in the R3 branch, a
        copy error up to 2.4% where the TC box allows 0.66%.
      - major
      - The R3 and reference-current branches copy at the core node's Vsd through a cascode
        driven by a second amplifier.
-     - Not built. Pending rows ``ilfd2:cell:bgr`` and ``ilfd2:spec:vref_tc``.
+     - Not built. Pending rows ``darlock:cell:bgr`` and ``ilfd2:spec:vref_tc``.
    * - R6
      - A design at exactly 0.5% spread fails the fixed-seed 40-sample row about half the
        time, and the PMOS share was not counted.
@@ -70,10 +74,36 @@ been simulated in this project yet.
        instances give 1.94% VREF sigma/mean.
      - serious
      - Each array unit is a cluster of M parallel instances with a branch ratio k, chosen by a
-       Monte Carlo in ``darlock size bgr``; the row is recorded as out of reach if that fails.
-     - Not built. Pending rows ``darlock:size`` and ``ilfd2:spec:vref_spread``.
+       Monte Carlo of the array. The row is recorded as out of reach if that fails.
+     - Not built. Pending rows ``darlock:mc``, ``darlock:size`` and
+       ``ilfd2:spec:vref_spread``.
    * - R8
      - With rhigh resistors the bandgap reaches 53.5 ppm/C at HBT wcs with res bcs.
      - major
      - R1 to R3 are rppd, and both crossings are run with the real amplifier before layout.
-     - Not built. Pending rows ``ilfd2:cell:bgr`` and ``ilfd2:spec:vref_tc``.
+     - Not built. Pending rows ``darlock:cell:bgr``, ``ilfd2:spec:vref_tc`` and
+       ``darlock:crossings``.
+   * - R9
+     - At -40 C both core nodes can rest near 0.5 V with the HBTs off. An amplifier offset
+       of 0.3 mV against a 0.06% R2 mismatch makes that point stable, and a start-up that
+       releases on branch current leaves VREF near 0.25 V.
+     - serious
+     - The start-up stays on until current flows in the HBTs, sensed by a small npn13G2
+       that shares the single unit's base and emitter, or across R1. The startup ramp also
+       runs over 40 mismatch samples at slow_cold and with a forced offset of each sign.
+       Nothing was simulated here, because the bandgap is not built. The rule stands in the
+       pending row of the bgr cell.
+     - Not built. Pending rows ``darlock:cell:bgr``, ``darlock:case:bgr_false_start`` and
+       ``ilfd2:spec:vref_startup``.
+   * - R10
+     - At fast_hot the tail node is near 0.60 V, and the PMOS copy that feeds the tail
+       reference branch has its drain at the bandgap's core node, no higher. An NMOS and a
+       PMOS cascode between them get no voltage, and the reference device copies at a
+       lower Vds than Minj, so the tail current comes out high.
+     - serious
+     - The reference branch has no NMOS cascode. An amplifier holds the reference device's
+       drain at the filtered tail node by driving the common gate of the reference device
+       and Minj. The case's premise was run here: doc/runs/tail_node.sp (the pair at 2 mA,
+       hbt bcs, 1.32 V, 125 C) puts the tail node at 0.603 V.
+     - Not built. Pending rows ``darlock:cell:bias``, ``darlock:case:tail_ref_headroom`` and
+       ``ilfd2:spec:tail_current``.

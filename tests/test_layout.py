@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -69,6 +70,16 @@ def test_injection_ports_on_top_metal(built):
         assert trace.bbox().bottom == box.bottom or trace.bbox().top == box.top
 
 
+def test_device_cells(built):
+    # Magic's generators for the MOS, resistor and MIM cells, the kit's PCell for the npn13G2
+    layout = db.Layout()
+    layout.read(str(built))
+    names = sorted(cell.name for cell in layout.each_cell() if cell.name != core.NAME)
+    prefixes = ("cap_cmim_", "rhigh_", "sg13_lv_nmos_")
+    assert [name for name in names if not name.startswith(prefixes)] == ["npn13G2"]
+    assert [sum(name.startswith(prefix) for name in names) for prefix in prefixes] == [2, 1, 2]
+
+
 def test_same_design_same_geometry(built, tmp_path):
     again = core.write(design.load(SHIPPED), tmp_path)
     _, _, first = regions(built)
@@ -95,7 +106,8 @@ def test_shield_fault_caught(tmp_path):
                    cwd=copy, check=True, capture_output=True)
     script = "import sys; from darlock import design; from darlock.layout import core; " \
              "core.write(design.load('designs/ilfd2.yaml'), 'gds')"
-    subprocess.run([sys.executable, "-c", script], cwd=copy, check=True, env={"PYTHONPATH": str(copy), "PDK_ROOT": kit.pdk_root().parent.as_posix()})
+    env = {"PYTHONPATH": str(copy), "PDK_ROOT": kit.pdk_root().parent.as_posix(), "PATH": os.environ["PATH"]}
+    subprocess.run([sys.executable, "-c", script], cwd=copy, check=True, env=env)
     report = shield.check(copy / "gds" / f"{core.NAME}.gds")
     assert not report.passed
     assert {gap.layer for gap in report.failures} == {"Metal3"}

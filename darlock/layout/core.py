@@ -19,9 +19,9 @@ SIDE = 0.5
 
 
 def write(design, folder):
+    canvas = draw(design.core)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    canvas = draw(design.core)
     path = folder / f"{NAME}.gds"
     partial = folder / f"{NAME}.part.gds"
     canvas.write(partial)
@@ -74,7 +74,7 @@ def draw(core):
     rb_inj = devices.rhigh(canvas, minj.gate_poly.x0 + 1.4 - extent.x0, res_y, resistor, rotation=90)
     rb_dum = devices.rhigh(canvas, mdummy.gate_poly.x1 - 1.4 - extent.x1, res_y, resistor, rotation=90)
     for end, gate in ((rb_inj.ends[0], minj.gate), (rb_dum.ends[-1], mdummy.gate)):
-        canvas.rect("Metal1", end.x0, end.cy, end.x1, gate.y0 + 0.01)
+        canvas.rect("Metal1", end.cx - 0.15, end.cy, end.cx + 0.15, gate.y0 + 0.01)
 
     # VB
     # the resistor's end pads are too narrow for a Via1 with its end-cap enclosure: widen them
@@ -169,7 +169,9 @@ def _gate_route(canvas, cap, gate, x_route, row_ring):
     """Metal3 from the coupling capacitor's bottom plate to the gate strap, over a Metal2 ground plane."""
     cap_stack = Rect(x_route - 0.21, cap.mim.y1 + 0.1, x_route + 0.21, cap.mim.y1 + 0.52)
     canvas.via("Metal3", "Metal5", cap_stack)
-    gate_stack = Rect(x_route - 0.21, gate.cy - 0.21, x_route + 0.21, gate.cy + 0.21)
+    # below the strap: centred on it, the stack's Metal1 and Metal2 would come too close to
+    # the device's own strips
+    gate_stack = Rect(x_route - 0.21, gate.y0 - 0.32, x_route + 0.21, gate.y0 + 0.1)
     canvas.via("Metal1", "Metal3", gate_stack)
     canvas.rect("Metal3", x_route - ROUTE / 2, cap_stack.y0, x_route + ROUTE / 2, gate_stack.y1)
 

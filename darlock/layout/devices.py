@@ -4,15 +4,20 @@ from darlock.layout.draw import Rect, snap
 
 
 def um(value):
-    return f"{snap(value):g}u"
+    return f"{snap(value):g}"
 
 
+# Magic's generators take w per finger and nf; the PCells take the total w and ng
 def mos_parameters(spec):
-    return {"w": um(spec.w_um), "l": um(spec.l_um), "ng": str(spec.ng)}
+    return {"w": um(spec.finger_um), "l": um(spec.l_um), "nf": str(spec.ng)}
 
 
 def rhigh_parameters(plate):
-    return {"w": um(plate.w_um), "l": um(plate.l_um), "b": "0"}
+    return {"w": um(plate.w_um), "l": um(plate.l_um)}
+
+
+def mim_parameters(plate):
+    return {"w": um(plate.w_um), "l": um(plate.l_um)}
 
 
 # MOS
@@ -28,37 +33,35 @@ class Mos:
 
 
 def mos(canvas, x, y, spec):
-    """An sg13_lv_nmos with its gates strapped below and sources and drains bussed above."""
+    """An sg13_lv_nmos from Magic, gates strapped below, sources and drains bussed above."""
     placed = canvas.place("nmos", mos_parameters(spec), x, y)
-    finger = spec.finger_um
     active = _largest(placed.shapes("Activ"))
-    strips = [rect for rect in placed.shapes("Metal1") if rect.height >= finger - 1e-6]
-    fingers = [rect for rect in placed.shapes("GatPoly")]
-    if len(strips) != spec.ng + 1 or len(fingers) != spec.ng:
-        raise RuntimeError(f"nmos PCell gave {len(strips)} strips and {len(fingers)} gates for ng={spec.ng}")
     bottom, top = active.y0, active.y1
-
-    # GATE STRAP
-    poly = Rect(fingers[0].x0, bottom - 0.81, fingers[-1].x1, bottom - 0.45)
-    for gate in fingers:
-        canvas.rect("GatPoly", gate.x0, bottom - 0.45, gate.x1, gate.y0 + 0.01)
-    canvas.rect("GatPoly", poly)
-    canvas.cuts("Cont", Rect(poly.x0 + 0.12, poly.y0 + 0.1, poly.x1 - 0.12, poly.y1 - 0.1))
-    gate = canvas.rect("Metal1", poly.x0 + 0.02, poly.y0 + 0.05, poly.x1 - 0.02, poly.y1 - 0.05)
+    metal1 = placed.shapes("Metal1")
+    strips = sorted((rect for rect in metal1 if rect.height > rect.width and rect.y1 > bottom),
+                    key=lambda rect: rect.x0)
+    straps = [rect for rect in metal1 if rect.width > rect.height and rect.y1 < bottom]
+    fingers = placed.shapes("GatPoly")
+    drains = [rect for rect in placed.shapes("Metal2") if rect.height > rect.width]
+    if len(strips) != spec.ng + 1 or len(fingers) != spec.ng or len(straps) != 1:
+        raise RuntimeError(f"Magic's nmos gave {len(strips)} strips, {len(fingers)} gates and "
+                           f"{len(straps)} gate straps for ng={spec.ng}")
+    if len(drains) != spec.ng // 2 + 1:
+        raise RuntimeError(f"Magic's nmos gave {len(drains)} drain strips for ng={spec.ng}")
+    gate = straps[0]
+    poly = Rect(min(f.x0 for f in fingers), min(f.y0 for f in fingers),
+                max(f.x1 for f in fingers), max(f.y1 for f in fingers))
 
     # SOURCES AND DRAINS
+    # Magic puts a drain at each end and Via1 and Metal2 only on the drains
     source_bus = Rect(strips[0].x0, top + 0.6, strips[-1].x1, top + 1.1)
-    drain_bus = Rect(strips[1].cx - 0.2, top + 1.45, strips[-2].cx + 0.2, top + 2.25)
+    drain_bus = Rect(drains[0].cx - 0.2, top + 1.45, drains[-1].cx + 0.2, top + 2.25)
     canvas.rect("Metal1", source_bus)
     canvas.rect("Metal2", drain_bus)
-    for number, strip in enumerate(strips):
-        if number % 2 == 0:
-            canvas.rect("Metal1", strip.x0, top - 0.01, strip.x1, source_bus.y0 + 0.01)
-            continue
-        pad = Rect(strip.cx - 0.145, bottom + 0.2, strip.cx + 0.145, top - 0.2)
-        canvas.rect("Metal1", pad)
-        canvas.cuts("Via1", pad.grown(-0.05))
-        canvas.rect("Metal2", pad.x0, pad.y0, pad.x1, drain_bus.y1)
+    for strip in strips[1::2]:
+        canvas.rect("Metal1", strip.x0, strip.y1 - 0.01, strip.x1, source_bus.y0 + 0.01)
+    for strip in drains:
+        canvas.rect("Metal2", strip.x0, strip.y1 - 0.01, strip.x1, drain_bus.y1)
     return Mos(placed, gate, poly, source_bus, drain_bus, active)
 
 
@@ -100,7 +103,7 @@ class Mim:
 
 
 def mim(canvas, x, y, plate):
-    placed = canvas.place("cmim", {"w": um(plate.w_um), "l": um(plate.l_um)}, x, y)
+    placed = canvas.place("cmim", mim_parameters(plate), x, y)
     return Mim(placed, placed.shapes("MIM")[0], placed.shapes("TopMetal1")[0], placed.shapes("Metal5")[0])
 
 

@@ -3,6 +3,7 @@ import math
 import klayout.db as db
 
 from darlock import kit
+from darlock.layout import magic
 
 GRID = 0.005  # manufacturing grid, um
 
@@ -46,7 +47,7 @@ class Rect:
 
 
 class Placed:
-    """A PCell instance with its shapes in the parent's coordinates."""
+    """A device instance with its shapes in the parent's coordinates."""
 
     def __init__(self, canvas, instance):
         self.canvas = canvas
@@ -76,6 +77,7 @@ class Canvas:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
+        self.magic = magic.Library(self.layout)
         self.top = self.layout.create_cell(name)
 
     def index(self, layer, datatype=None):
@@ -133,20 +135,23 @@ class Canvas:
         self.top.shapes(self.layout.layer(number, 25)).insert(
             db.Text(text, db.Trans(round(snap(x) * units), round(snap(y) * units))))
 
-    def _pcell(self, pcell, parameters):
-        cell = self.layout.create_cell(pcell, "SG13_dev", parameters)
+    def _pcell(self, device, parameters):
+        if device in magic.GENERATORS:
+            return self.magic.cell(device, parameters)
+        cell = self.layout.create_cell(device, "SG13_dev", parameters)
         if cell is None:
-            raise RuntimeError(f"the kit's PCell {pcell} did not build")
+            raise RuntimeError(f"the kit's PCell {device} did not build")
         return cell
 
-    def extent(self, pcell, parameters, rotation=0, mirror=False):
-        """Bounding box of a PCell as place() would put it at the origin."""
-        box = self._pcell(pcell, parameters).bbox().transformed(db.Trans(rotation // 90, mirror, 0, 0))
+    def extent(self, device, parameters, rotation=0, mirror=False):
+        """Bounding box of a device cell as place() would put it at the origin."""
+        box = self._pcell(device, parameters).bbox().transformed(db.Trans(rotation // 90, mirror, 0, 0))
         dbu = self.layout.dbu
         return Rect(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
-    def place(self, pcell, parameters, x, y, rotation=0, mirror=False):
-        cell = self._pcell(pcell, parameters)
+    def place(self, device, parameters, x, y, rotation=0, mirror=False):
+        """Magic's cell for nmos, rhigh and cmim, the kit's PCell for any other device."""
+        cell = self._pcell(device, parameters)
         units = 1 / self.layout.dbu
         trans = db.Trans(rotation // 90, mirror, round(snap(x) * units), round(snap(y) * units))
         return Placed(self, self.top.insert(db.CellInstArray(cell.cell_index(), trans)))

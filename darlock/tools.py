@@ -1,0 +1,22 @@
+import subprocess
+
+
+def tail(text, count=5):
+    lines = [line for line in text.splitlines() if line.strip()]
+    return (":\n  " + "\n  ".join(lines[-count:])) if lines else ""
+
+
+def run(command, folder, env, timeout_s, error, what):
+    """Run a tool in batch in folder; a time-out, a failed start or a non-zero exit raise error."""
+    name = command[0].rsplit("/", 1)[-1]
+    try:
+        result = subprocess.run(command, cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise error(f"{name} did not finish {what} within {timeout_s} s") from None
+    except OSError as failure:
+        raise error(f"{name} could not be started: {failure}") from None
+    if result.returncode != 0:
+        raise error(f"{name} exited with code {result.returncode} on {what}"
+                    f"{tail(result.stderr + result.stdout)}")
+    return result

@@ -14,7 +14,8 @@ On a fresh machine of the project's kind, from the repository root:
     make test    # sets up .venv and runs the tests
 
 `make run` writes the GDS to build/gds, the xschem schematics to build/xschem and their
-netlists to build/netlist, then runs `signoff run signoff/ilfd2.toml`. The command line alone is
+netlists to build/netlist, then runs `signoff run signoff/ilfd2.toml`. That command is the
+sign-off step, and darlock has no sign-off command of its own. The command line alone is
 
     darlock layout designs/ilfd2.yaml -o build
     darlock shield build/gds/ilfd2_core.gds
@@ -36,7 +37,8 @@ The project needs these on PATH, with the kit `ihp-sg13g2` under `$PDK_ROOT`:
 |---|---|
 | `signoff` | the sign-off: drc, lvs, pex, spec and the planted faults |
 | xschem | netlists the schematics, which are the LVS references |
-| Magic, Netgen, KLayout | run by signoff for extraction, LVS and DRC |
+| Magic | generates the MOS, rhigh and MIM cells; extraction in signoff |
+| Netgen, KLayout | run by signoff for LVS and DRC; KLayout's SG13_dev PCells give the npn13G2 |
 | ngspice | simulation, through signoff and spicelib |
 | python3 (3.11), make, patch | the package, the build and the fault patches |
 
@@ -45,11 +47,22 @@ that failed is on signoff/pending, which CI prints after every run.
 
 ## Device cells
 
-Every device of `ilfd2_core` (npn13G2, sg13_lv_nmos, cap_cmim, rhigh, ptap rings drawn in place)
-comes from the kit's SG13_dev PCells in KLayout, and klayout.db places and wires them. Magic's
-SG13G2 generators are not used: their npn13G2 cells fail the kit's DRC deck, and the SG13_dev
-PCell is the nearest generator that passes. Using one library for all devices keeps their
-drawn geometry consistent.
+klayout.db places and wires the device cells of `ilfd2_core`. Each comes from the generator
+that passes the kit's deck once placed and wired:
+
+| device | generator | note |
+|---|---|---|
+| sg13_lv_nmos (Minj, Mtail, Mdummy) | Magic, `magic::gencell sg13g2::sg13_lv_nmos` | no guard ring; gates strapped on Metal1 below, Via1 and Metal2 on the drains only |
+| rhigh (gate bias) | Magic, `magic::gencell sg13g2::rhigh` | `bar 0` (CntB.h1); nSD and EXTBlock added over the pSD and SalBlock, which Magic does not write |
+| cap_cmim (coupling, tank) | Magic, `magic::gencell sg13g2::cap_cmim` | as generated |
+| npn13G2 (Q1, Q2) | the kit's SG13_dev PCell in KLayout | Magic's npn13g2 fails the kit's deck |
+
+`darlock layout` runs Magic in batch once for each distinct device, reads the GDS it writes
+into klayout.db and drops Magic's terminal labels, which would join nets once the cell is
+flattened. The substrate ties are the ptap rings that darlock draws around each group of
+devices. Magic's npn13g2 (nx 4), written to GDS alone and run through `signoff run --only
+drc`, failed NBL.a, NBL.b, NBL.e, NBL.f, nSDB.c, nSDB.e and CntB.h1 (run of 2026-12-22 with
+Magic 8.3.629), so the pair keeps the PCell.
 
 ## Status
 
