@@ -6,11 +6,13 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+import yaml
 from click.testing import CliRunner
 
 from darlock import design, kit
 from darlock.cli import main
-from darlock.layout import core, shield
+from darlock.layout import core, devices, shield
+from darlock.layout.draw import Canvas
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIPPED = ROOT / "designs" / "ilfd2.yaml"
@@ -78,6 +80,48 @@ def test_device_cells(built):
     prefixes = ("cap_cmim_", "rhigh_", "sg13_lv_nmos_")
     assert [name for name in names if not name.startswith(prefixes)] == ["npn13G2"]
     assert [sum(name.startswith(prefix) for name in names) for prefix in prefixes] == [2, 1, 2]
+
+
+@pytest.mark.parametrize("fingers", [3, 4])
+def test_mos_buses(fingers):
+    # the Metal1 bus above the device takes the sources (odd strips) and no drain
+    canvas = Canvas("bus")
+    spec = design.Mos("sg13_lv_nmos", 1.0 * fingers, 0.13, fingers)
+    placed = devices.mos(canvas, 0.0, 0.0, spec)
+    units = 1 / canvas.layout.dbu
+    metal1 = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal1"))).merged()
+    bus = db.Region(db.Box(*(round(value * units) for value in (
+        placed.source.x0, placed.source.y0, placed.source.x1, placed.source.y1))))
+    net = metal1.interacting(bus)
+    strips = sorted((rect for rect in placed.placed.shapes("Metal1") if rect.height > rect.width
+                     and rect.y1 > placed.active.y0), key=lambda rect: rect.x0)
+    joined = [not net.interacting(db.Region(db.Box(*(round(value * units) for value in (
+        strip.x0, strip.cy, strip.x1, strip.cy + 0.01))))).is_empty() for strip in strips]
+    assert joined == [number % 2 == 1 for number in range(fingers + 1)]
+
+
+def test_mos_buses_in_line():
+    # unequal fingers in one row: the buses follow the taller device
+    canvas = Canvas("row")
+    short = devices.mos(canvas, 0.0, 0.0, design.Mos("sg13_lv_nmos", 10.0, 0.13, 2), row_top=5.5)
+    tall = devices.mos(canvas, 10.0, 0.0, design.Mos("sg13_lv_nmos", 55.0, 0.13, 10), row_top=5.5)
+    assert tall.active.y1 == pytest.approx(5.5)
+    assert (short.drain.y0, short.source.y0) == (tall.drain.y0, tall.source.y0)
+
+
+@pytest.mark.parametrize("changes", [
+    {"injection": {"w_um": 253.0, "l_um": 0.13, "ng": 46}, "tail": {"w_um": 10.0, "l_um": 0.13, "ng": 2}},
+    {"injection": {"w_um": 27.0, "l_um": 0.5, "ng": 9}, "tail": {"w_um": 15.0, "l_um": 0.5, "ng": 5}},
+], ids=["plan_short_gate", "odd_fingers"])
+def test_other_sizes_draw(changes, tmp_path):
+    # sizes the sizing may choose; CI only draws them (drc and lvs passed on both in a probe outside CI)
+    data = yaml.safe_load(SHIPPED.read_text())
+    for device, values in changes.items():
+        data["core"][device].update(values)
+    path = tmp_path / "sized.yaml"
+    path.write_text(yaml.safe_dump(data))
+    written = core.write(design.load(path), tmp_path / "gds")
+    assert shield.check(written).passed
 
 
 def test_same_design_same_geometry(built, tmp_path):

@@ -8,6 +8,7 @@ PORTS = ["OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "VSS"]
 
 RING = 0.62             # width of the substrate rings
 DEVICE_GAP = 1.0        # between the tail devices
+RESISTOR_ROOM = 5.2     # row width beyond both bias resistors: gate offsets and the VB riser
 ROW_RING_GAP = 1.2      # devices to their substrate ring
 CAP_GAP = 5.0           # between the coupling capacitors, where VB runs down
 TRACE_TM1 = 2.0         # injection and output traces on TopMetal1
@@ -49,14 +50,20 @@ def draw(core):
     # TAIL ROW
     inj_width = canvas.extent("nmos", devices.mos_parameters(core.injection)).width
     tail_width = canvas.extent("nmos", devices.mos_parameters(core.tail)).width
-    row_width = 2 * inj_width + tail_width + 2 * DEVICE_GAP
+    resistor = core.bias_resistor
+    extent = canvas.extent("rhigh", devices.rhigh_parameters(resistor), rotation=90)
+    # the bias resistors lie under the row, one from each outer gate towards the middle, with
+    # VB's riser between them: short devices get wider gaps to make room
+    gap = max(DEVICE_GAP, snap((2 * extent.width + RESISTOR_ROOM - 2 * inj_width - tail_width) / 2))
+    row_width = 2 * inj_width + tail_width + 2 * gap
     row_bottom = cinj_p.bottom.y1 + 1.2 + RING + ROW_RING_GAP + 2.6  # room for the bias resistors
     x_inj = snap(centre - row_width / 2)
-    x_tail = snap(x_inj + inj_width + DEVICE_GAP)
-    x_dummy = snap(x_tail + tail_width + DEVICE_GAP)
-    minj = devices.mos(canvas, x_inj, row_bottom, core.injection)
-    mtail = devices.mos(canvas, x_tail, row_bottom, core.tail)
-    mdummy = devices.mos(canvas, x_dummy, row_bottom, core.injection)
+    x_tail = snap(x_inj + inj_width + gap)
+    x_dummy = snap(x_tail + tail_width + gap)
+    row_top = row_bottom + max(core.injection.finger_um, core.tail.finger_um)
+    minj = devices.mos(canvas, x_inj, row_bottom, core.injection, row_top)
+    mtail = devices.mos(canvas, x_tail, row_bottom, core.tail, row_top)
+    mdummy = devices.mos(canvas, x_dummy, row_bottom, core.injection, row_top)
 
     # tail and ground buses of the row
     canvas.rect("Metal2", minj.drain.x1 - 0.01, minj.drain.y0, mtail.drain.x0 + 0.01, minj.drain.y1)
@@ -68,8 +75,6 @@ def draw(core):
         canvas.cuts("Via1", Rect(tie.x0 + 0.05, mdummy.source.y0 + 0.05, tie.x1 - 0.05, mdummy.source.y1 - 0.05))
 
     # BIAS RESISTORS
-    resistor = core.bias_resistor
-    extent = canvas.extent("rhigh", devices.rhigh_parameters(resistor), rotation=90)
     res_y = snap(minj.gate_poly.y0 - 0.6 - extent.y1)
     rb_inj = devices.rhigh(canvas, minj.gate_poly.x0 + 1.4 - extent.x0, res_y, resistor, rotation=90)
     rb_dum = devices.rhigh(canvas, mdummy.gate_poly.x1 - 1.4 - extent.x1, res_y, resistor, rotation=90)

@@ -7,7 +7,7 @@ def um(value):
     return f"{snap(value):g}"
 
 
-# Magic's generators take w per finger and nf; the PCells take the total w and ng
+# Magic's generator takes the width of one finger
 def mos_parameters(spec):
     return {"w": um(spec.finger_um), "l": um(spec.l_um), "nf": str(spec.ng)}
 
@@ -32,28 +32,35 @@ class Mos:
     active: Rect
 
 
-def mos(canvas, x, y, spec):
-    """An sg13_lv_nmos from Magic, gates strapped below, sources and drains bussed above."""
+def mos(canvas, x, y, spec, row_top=None):
+    """An sg13_lv_nmos from Magic, gates strapped below, sources and drains bussed above.
+
+    The buses sit above row_top where it is given, so that devices of a row with unequal
+    fingers have their buses in line."""
     placed = canvas.place("nmos", mos_parameters(spec), x, y)
     active = _largest(placed.shapes("Activ"))
-    bottom, top = active.y0, active.y1
+    bottom = active.y0
+    top = active.y1 if row_top is None else max(active.y1, row_top)
     metal1 = placed.shapes("Metal1")
     strips = sorted((rect for rect in metal1 if rect.height > rect.width and rect.y1 > bottom),
                     key=lambda rect: rect.x0)
     straps = [rect for rect in metal1 if rect.width > rect.height and rect.y1 < bottom]
-    fingers = placed.shapes("GatPoly")
+    fingers = placed.shapes("GatPoly", merged=True)  # a short gate has a wider head at its contact
     drains = [rect for rect in placed.shapes("Metal2") if rect.height > rect.width]
     if len(strips) != spec.ng + 1 or len(fingers) != spec.ng or len(straps) != 1:
         raise RuntimeError(f"Magic's nmos gave {len(strips)} strips, {len(fingers)} gates and "
                            f"{len(straps)} gate straps for ng={spec.ng}")
-    if len(drains) != spec.ng // 2 + 1:
-        raise RuntimeError(f"Magic's nmos gave {len(drains)} drain strips for ng={spec.ng}")
+    drains = sorted(drains, key=lambda rect: rect.x0)
+    if len(drains) != spec.ng // 2 + 1 or any(abs(drain.cx - strip.cx) > 0.01
+                                              for drain, strip in zip(drains, strips[0::2])):
+        raise RuntimeError(f"Magic's nmos gave {len(drains)} drain strips, not on every other "
+                           f"strip from the left, for ng={spec.ng}")
     gate = straps[0]
     poly = Rect(min(f.x0 for f in fingers), min(f.y0 for f in fingers),
                 max(f.x1 for f in fingers), max(f.y1 for f in fingers))
 
     # SOURCES AND DRAINS
-    # Magic puts a drain at each end and Via1 and Metal2 only on the drains
+    # Magic starts with a drain at the left and puts Via1 and Metal2 on the drains only
     source_bus = Rect(strips[0].x0, top + 0.6, strips[-1].x1, top + 1.1)
     drain_bus = Rect(drains[0].cx - 0.2, top + 1.45, drains[-1].cx + 0.2, top + 2.25)
     canvas.rect("Metal1", source_bus)

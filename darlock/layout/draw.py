@@ -53,12 +53,14 @@ class Placed:
         self.canvas = canvas
         self.instance = instance
 
-    def shapes(self, layer):
+    def shapes(self, layer, merged=False):
         layout = self.canvas.layout
         index = layout.find_layer(*kit.LAYERS[layer]) if layer in kit.LAYERS else None
         if index is None:
             return []
         region = db.Region(self.instance.cell.begin_shapes_rec(index))
+        if merged:
+            region.merge()
         region.transform(self.instance.trans)
         dbu = layout.dbu
         return sorted((Rect(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu)
