@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan (darlock architecture) was reviewed three times (Design review of the darlock plan).
-We keep each finding below with its failing case, the fix in the plan as it now stands and
-what covers it here. Where the cover is not built yet, the row points at its key in
-signoff/pending, which CI prints on every run. No limit of the specification was changed.
+The findings below come from the reviews of the plan (darlock architecture), as Design
+review of the darlock plan records them. We keep each finding with its failing case, the fix
+in the plan as it now stands and what covers it here. Where the cover is not built yet, the
+row points at its key in signoff/pending, which CI prints on every run. No limit of the
+specification was changed.
 
 Built so far are the layout and schematic of ``ilfd2_core``, the shield check
 (``darlock shield``) and the drc, lvs and pex of that cell in ``signoff run
