@@ -70,7 +70,6 @@ LAYERS = {
     "Metal3": (30, 0),
     "MIM": (36, 0),
     "Substrate": (40, 0),
-    "HeatRes": (52, 0),
     "SalBlock": (28, 0),
     "EXTBlock": (111, 0),
     "PolyRes": (128, 0),

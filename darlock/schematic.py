@@ -6,14 +6,11 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
 from darlock import tools
 from darlock.kit import xschem_rc
 
 CELL = "ilfd2_core"
 PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "VSS")
-TEMPLATES = Path(__file__).parent / "templates"
 XSCHEM_TIMEOUT_S = 120
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -42,8 +39,7 @@ def si(value_um):
 
 
 def render(design):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    environment = tools.templates()
     environment.filters["si"] = si
     core = design.core
     source = re.sub(r"[{}\\]", "", Path(design.path).name)

@@ -137,7 +137,7 @@ class Canvas:
         self.top.shapes(self.layout.layer(number, 25)).insert(
             db.Text(text, db.Trans(round(snap(x) * units), round(snap(y) * units))))
 
-    def _pcell(self, device, parameters):
+    def _cell(self, device, parameters):
         if device in magic.GENERATORS:
             return self.magic.cell(device, parameters)
         cell = self.layout.create_cell(device, "SG13_dev", parameters)
@@ -147,13 +147,13 @@ class Canvas:
 
     def extent(self, device, parameters, rotation=0, mirror=False):
         """Bounding box of a device cell as place() would put it at the origin."""
-        box = self._pcell(device, parameters).bbox().transformed(db.Trans(rotation // 90, mirror, 0, 0))
+        box = self._cell(device, parameters).bbox().transformed(db.Trans(rotation // 90, mirror, 0, 0))
         dbu = self.layout.dbu
         return Rect(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
     def place(self, device, parameters, x, y, rotation=0, mirror=False):
         """Magic's cell for nmos, rhigh and cmim, the kit's PCell for any other device."""
-        cell = self._pcell(device, parameters)
+        cell = self._cell(device, parameters)
         units = 1 / self.layout.dbu
         trans = db.Trans(rotation // 90, mirror, round(snap(x) * units), round(snap(y) * units))
         return Placed(self, self.top.insert(db.CellInstArray(cell.cell_index(), trans)))

@@ -4,14 +4,12 @@ import shutil
 import tempfile
 from pathlib import Path
 
-import jinja2
 import klayout.db as db
 
 from darlock import kit, tools
 
 MAGIC_TIMEOUT_S = 120
 TOP = "darlock_device"
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 # Device options for Magic's generators. The substrate tie is the cell's own ring, so no
 # guard ring; MOS gates are strapped on Metal1 below the device and only the drains get Via1
@@ -35,9 +33,7 @@ def script(kind, parameters, gds):
     generator, options = GENERATORS[kind]
     merged = dict(options)
     merged.update(parameters)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("magic_device.tcl.j2").render(
+    return tools.templates().get_template("magic_device.tcl.j2").render(
         top=TOP, generator=generator, gds=gds, parameters=sorted(merged.items()))
 
 
