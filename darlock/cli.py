@@ -21,16 +21,77 @@ def layout(design, out):
     from darlock import design as designs
     from darlock import schematic
     from darlock.layout import core
+    from darlock.inductor import model, spice
+    from darlock.inductor.trace import InductorError
     from darlock.layout.magic import MagicError
 
     try:
         sized = designs.load(design)
+        inductor = model.build(sized.inductor)
         gds = core.write(sized, Path(out) / "gds")
         netlist = schematic.write(sized, Path(out))
-    except (DesignError, KitError, MagicError, schematic.SchematicError) as error:
+        tank = spice.write(inductor, Path(out) / "spice" / "inductor3.spice", f"darlock layout {design} -o {out}")
+    except (DesignError, KitError, MagicError, InductorError, schematic.SchematicError) as error:
         raise click.ClickException(str(error)) from None
     click.echo(f"layout  {gds}")
     click.echo(f"netlist {netlist}")
+    click.echo(f"model   {tank}")
+
+
+@main.command()
+@click.argument("design", default="designs/ilfd2.yaml", type=click.Path(dir_okay=False))
+@click.option("--w", "w_um", type=float, help="trace width, um (default: the design's)")
+@click.option("--s", "s_um", type=float, help="trace space, um")
+@click.option("--d", "d_um", type=float, help="inner diameter across the flats, um")
+@click.option("--turns", type=int, help="turns (even)")
+@click.option("--frequency", default=12e9, show_default=True, type=float, help="Hz, for the skin depth")
+@click.option("--substrate", "substrate_ohm_cm", type=float,
+              help="substrate resistivity, ohm cm (default 50; the kit gives none)")
+@click.option("--ac", is_flag=True, help="also run the subcircuit in ngspice: L and Q at FREQUENCY, resonance, k")
+@click.option("-o", "--out", type=click.Path(dir_okay=False), help="write the SPICE subcircuit here")
+def inductor(design, w_um, s_um, d_um, turns, frequency, substrate_ohm_cm, ac, out):
+    """Model the inductor3 tank of DESIGN, or of the geometry given, from the PCell's polygons."""
+    from darlock import design as designs
+    from darlock.inductor import ac as checks
+    from darlock.inductor import model, spice
+    from darlock.inductor.geometry import Geometry
+    from darlock.inductor.trace import InductorError
+
+    try:
+        given = (w_um, s_um, d_um, turns)
+        if all(value is not None for value in given):
+            geometry = Geometry(*given)
+        else:
+            base = designs.load(design).inductor
+            geometry = Geometry(*(value if value is not None else default for value, default in
+                                  zip(given, (base.w_um, base.s_um, base.d_um, base.turns))))
+        if substrate_ohm_cm is None:
+            substrate_ohm_cm = model.SUBSTRATE_OHM_CM
+        tank = model.build(geometry, frequency=frequency, substrate_ohm_cm=substrate_ohm_cm)
+        check = checks.run(tank) if ac else None
+        if out:
+            options = geometry.options()
+            options += f" --frequency {frequency:g}" if frequency != model.FREQUENCY else ""
+            options += f" --substrate {substrate_ohm_cm:g}" if substrate_ohm_cm != model.SUBSTRATE_OHM_CM else ""
+            spice.write(tank, out, "darlock inductor " + options)
+    except (DesignError, KitError, InductorError) as error:
+        raise click.ClickException(str(error)) from None
+    rows = [("geometry", geometry.text()),
+            ("L_diff", f"{tank.l_diff * 1e12:.1f} pH"),
+            ("L_diff, Mohan", f"{tank.mohan * 1e12:.1f} pH, ours {(tank.l_diff / tank.mohan - 1) * 100:+.1f}%"),
+            ("L_half", f"{tank.inductance['a'] * 1e12:.1f} / {tank.inductance['b'] * 1e12:.1f} pH"),
+            ("k", f"{tank.k:.4f}"),
+            ("L_tap", f"{tank.inductance['tap'] * 1e12:.1f} pH"),
+            (f"R at {frequency / 1e9:g} GHz", f"{tank.resistance['a']:.2f} / {tank.resistance['b']:.2f} ohm"),
+            ("R at dc", f"{tank.resistance_dc['a']:.2f} / {tank.resistance_dc['b']:.2f} ohm")]
+    if check:
+        rows += [("ngspice L_diff at 1 GHz", f"{check.l_diff_low * 1e12:.1f} pH"),
+                 (f"ngspice L_diff at {frequency / 1e9:g} GHz", f"{check.l_diff * 1e12:.1f} pH"),
+                 (f"ngspice Q at {frequency / 1e9:g} GHz", f"{check.q_diff:.2f}"),
+                 ("ngspice self-resonance", f"{check.resonance / 1e9:.1f} GHz"),
+                 ("ngspice k from L_cm and L_diff", f"{check.k:.4f}")]
+    for name, value in rows:
+        click.echo(f"{name:<32}{value}")
 
 
 @main.command()

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import yaml
 
+from darlock.inductor.geometry import Geometry
 from darlock.kit import require_kit
 
 
@@ -45,6 +46,7 @@ class Design:
     kit: str
     origin: str
     core: Core
+    inductor: Geometry
 
 
 def _section(data, key, where):
@@ -106,6 +108,9 @@ def load(path):
     nx = _number(pair, "nx", "core.pair", 1, int)
     if nx > 10:
         raise DesignError(f"core.pair.nx: {nx} is above the PCell's 10 emitters")
+    tank = _section(data, "tank_inductor", "design")
+    inductor = Geometry(_number(tank, "w_um", "tank_inductor", 0.0), _number(tank, "s_um", "tank_inductor", 0.0),
+                        _number(tank, "d_um", "tank_inductor", 0.0), _number(tank, "turns", "tank_inductor", 1, int))
     return Design(
         path=path,
         kit=data["kit"],
@@ -118,4 +123,5 @@ def load(path):
             bias_resistor=_plate(_section(core, "bias_resistor", "core"), "core.bias_resistor", 0.5, 0.96),
             tank_cap=_plate(_section(core, "tank_cap", "core"), "core.tank_cap", 1.14, 1.14),
         ),
+        inductor=inductor,
     )

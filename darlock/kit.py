@@ -106,3 +106,7 @@ CUT = {
     "TopVia1": (0.42, 0.42, 0.1, 0.42),
     "TopVia2": (0.9, 1.06, 0.5, 0.5),
 }
+
+
+def itf():
+    return pdk_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"

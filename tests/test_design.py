@@ -4,6 +4,7 @@ import pytest
 import yaml
 
 from darlock.design import Core, Design, DesignError, Mos, Plate, load
+from darlock.inductor.geometry import Geometry
 from darlock.kit import KitError
 
 SHIPPED = Path(__file__).parent.parent / "designs" / "ilfd2.yaml"
@@ -52,6 +53,7 @@ def test_shipped_values():
             bias_resistor=Plate(0.5, 10.0),
             tank_cap=Plate(14.0, 14.0),
         ),
+        inductor=Geometry(5.0, 2.1, 160.0, 2),
     )
     assert design.origin.startswith("starting values")
     assert design.core.injection.finger_um == pytest.approx(3.0)
@@ -74,6 +76,10 @@ def test_whole_float_counts(tmp_path):
 # REFUSALS
 REFUSALS = {
     "missing_core": ({"core": REMOVE}, "'core' is missing or not a mapping"),
+    "missing_inductor": ({"tank_inductor": REMOVE}, "'tank_inductor' is missing or not a mapping"),
+    "inductor_turns_text": ({"tank_inductor.turns": "two"}, "tank_inductor.turns: 'two' is not a number"),
+    "inductor_turns_half": ({"tank_inductor.turns": 2.5}, "tank_inductor.turns: 2.5 is not a whole number"),
+    "inductor_d_missing": ({"tank_inductor.d_um": REMOVE}, "tank_inductor: 'd_um' is missing"),
     "core_not_mapping": ({"core": [1, 2]}, "'core' is missing or not a mapping"),
     "missing_pair": ({"core.pair": REMOVE}, "'pair' is missing or not a mapping"),
     "missing_injection": ({"core.injection": REMOVE}, "'injection' is missing or not a mapping"),

@@ -14,16 +14,26 @@ On a fresh machine of the project's kind, from the repository root:
     make test    # sets up .venv and runs the tests
 
 `make run` writes the GDS to build/gds, the xschem schematics to build/xschem and their
-netlists to build/netlist, then runs `signoff run signoff/ilfd2.toml`. That command is the
+netlists to build/netlist and the tank's inductor3 model to build/spice, then runs `signoff run
+signoff/ilfd2.toml`. That command is the
 sign-off step, and darlock has no sign-off command of its own. The command line alone is
 
     darlock layout designs/ilfd2.yaml -o build
     darlock shield build/gds/ilfd2_core.gds
+    darlock inductor designs/ilfd2.yaml --ac
 
 `darlock shield` is our own layout check. It follows the net of each injection port through its
 coupling capacitor to the gate and fails on any stretch of that wire over 1 um long that lacks
 grounded metal under it or beside it (within 2 um). Metal within 1 um of a MIM plate, a gate or a
 transistor's diffusion is a device terminal and is not judged. signoff does not look for this.
+
+`darlock inductor` models the kit's centre-tapped `inductor3` from the polygons its PCell
+draws: the two halves, their coupling k and the centre-tap lead from partial inductances, with
+skin-depth resistance and oxide and substrate branches. It prints L_diff, L_half, k and
+Mohan's figure for the design's `tank_inductor`, or for `--w --s --d --turns`, and with `--ac`
+the ngspice AC run of the written subcircuit (L and Q at 12 GHz, self-resonance, k). It
+refuses odd turn counts, which the PCell draws with the outer turn open. doc/inductor.md
+gives the model, its assumptions and figures.
 
 Developers keep the locked specification in step with `make lock`, which copies it from the
 shared lock. The pending list signoff/pending is the project's own narrowed copy and is not
@@ -39,7 +49,7 @@ The project needs these on PATH, with the kit `ihp-sg13g2` under `$PDK_ROOT`:
 | xschem | netlists the schematics, which are the LVS references |
 | Magic | generates the MOS, rhigh and MIM cells; extraction in signoff |
 | Netgen, KLayout | run by signoff for LVS and DRC; KLayout's SG13_dev PCells give the npn13G2 |
-| ngspice | simulation, through signoff and spicelib |
+| ngspice | simulation, through signoff and spicelib, and the inductor model's AC check |
 | python3 (3.11), make, patch | the package, the build and the fault patches |
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
@@ -68,6 +78,7 @@ Magic 8.3.629), so the pair keeps the PCell.
 
 `ilfd2_core` (the pair, the tail and injection devices, Mdummy, the coupling and tank MIM
 capacitors and the gate-bias resistors) is drawn, and passes drc, lvs and pex in signoff. The
-bandgap, the macro top with its inductor, the benches and the sizing commands are not built yet.
+model of the tank's inductor3 is written for the design's geometry. The bandgap, the macro top
+with its inductor, the benches and the sizing commands are not built yet.
 Each is a row of signoff/pending. The sizes in designs/ilfd2.yaml are starting values chosen
 before sizing, and the YAML says so.
