@@ -130,6 +130,16 @@ def test_mirrored_drawing_gives_same_coupling(layers):
     assert second.inductance["a"] == pytest.approx(first.inductance["b"], rel=1e-6)
 
 
+def test_port_labels_swapped_swap_the_halves(layers):
+    drawing = drawn(PLANNED)
+    first = model.from_path(PLANNED, trace.trace(drawing, PLANNED.w_um), layers)
+    drawing.ports["LA"], drawing.ports["LB"] = drawing.ports["LB"], drawing.ports["LA"]
+    second = model.from_path(PLANNED, trace.trace(drawing, PLANNED.w_um), layers)
+    assert second.inductance["a"] == pytest.approx(first.inductance["b"], rel=1e-9)
+    assert second.resistance_dc["a"] == pytest.approx(first.resistance_dc["b"], rel=1e-9)
+    assert second.k == pytest.approx(first.k, rel=1e-9)
+
+
 def test_both_halves_carry_half_the_metal(planned):
     assert planned.length["a"] == pytest.approx(planned.length["b"], rel=0.02)
     assert planned.inductance["a"] == pytest.approx(planned.inductance["b"], rel=0.02)
