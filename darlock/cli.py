@@ -119,5 +119,135 @@ def shield(gds, cell, nets, ground, max_gap, reach, margin):
     sys.exit(0 if report.passed else 1)
 
 
+
+def _numbers(text, kind, name):
+    try:
+        values = [kind(part) for part in text.split(",") if part.strip()]
+    except ValueError:
+        raise click.BadParameter(f"{text!r} is not a list of {kind.__name__} values", param_hint=name) from None
+    if not values or any(value < 1 for value in values):
+        raise click.BadParameter(f"{text!r}: give one or more values of 1 or more", param_hint=name)
+    return values
+
+
+def _bar(total, label):
+    from tqdm import tqdm
+
+    return tqdm(total=total, desc=label, unit="run", file=sys.stderr, leave=False)
+
+
+@main.command()
+@click.option("-o", "--out", default="data/pelgrom.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the coefficients, with this command line")
+@click.option("--pairs", default=200, show_default=True, type=click.IntRange(2), help="pairs a size")
+@click.option("--seed", default=7, show_default=True, type=int, help="seed of the first size; each next adds 1")
+@click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
+@click.option("--work", default="build/pelgrom", show_default=True, type=click.Path(file_okay=False),
+              help="run folders")
+def pelgrom(out, pairs, seed, jobs, work):
+    """Measure Pelgrom coefficients of sg13_lv_nmos and sg13_lv_pmos on the kit's mismatch models."""
+    from darlock import pelgrom as pelgroms
+    from darlock.spice import SpiceError
+
+    command = f"darlock pelgrom -o {out} --pairs {pairs} --seed {seed}"
+    try:
+        sizes = len(pelgroms.SIZES) * len(pelgroms.DEVICES)
+        with _bar(sizes + len(pelgroms.DEVICES), "pelgrom") as bar:
+            spreads = pelgroms.study(work, pairs, seed, jobs, progress=bar.update)
+            table = pelgroms.coefficients(spreads)
+            checks = pelgroms.second(table, work, pairs, seed + 1000, jobs, progress=bar.update)
+        path = pelgroms.write(out, table, spreads, checks, command)
+    except (pelgroms.PelgromError, SpiceError, KitError) as error:
+        raise click.ClickException(str(error)) from None
+    click.echo(f"{'device':<14}{'A_VT mV um':>12}{'A_beta % um':>13}{'check size':>14}{'fit mV':>9}{'run mV':>9}")
+    for device, fits in table.items():
+        check = checks[device]
+        click.echo(f"{device:<14}{fits['vt'].a:>12.3f}{fits['beta'].a:>13.3f}"
+                   f"{check.w_um:>8g}/{check.l_um:<5g}{fits['vt'].sigma(check.w_um, check.l_um):>9.3f}"
+                   f"{check.sigma_vt_mv:>9.3f}")
+    click.echo(f"wrote {path}")
+
+
+@main.command()
+@click.option("--m", "units", default="1,4,16,32,48,64,85", show_default=True,
+              help="npn13G2 instances a unit, comma-separated")
+@click.option("--k", "ratios", default="1,2,4", show_default=True,
+              help="current of the single unit over each of the eight, comma-separated")
+@click.option("--runs", default=100, show_default=True, type=int, help="mismatch samples for each M and k")
+@click.option("--seed", default=7, show_default=True, type=int, help="seed of the first run; each next adds 1")
+@click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
+@click.option("-o", "--out", default="designs/bgr.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="bandgap design file that gets the chosen M and k")
+@click.option("--work", default="build/array", show_default=True, type=click.Path(file_okay=False))
+def array(units, ratios, runs, seed, jobs, out, work):
+    """Find the HBT share of VREF's spread against M and k, and write the smallest M and k within 0.30%."""
+    from darlock import mc
+    from darlock.spice import SpiceError
+
+    ms = _numbers(units, int, "--m")
+    ks = _numbers(ratios, int, "--k")
+    command = f"darlock array --m {units} --k {ratios} --runs {runs} --seed {seed} -o {out}"
+    points = []
+    try:
+        if runs < 2:
+            raise mc.MismatchError(f"runs {runs}: at least 2 are needed for a sigma")
+        with _bar(len(ms) * len(ks) * runs, "array") as bar:
+            cores = {}
+            for k in ks:
+                for m in ms:
+                    core = mc.design(m, k, Path(work) / f"k{k}_m{m}")
+                    cores[(m, k)] = core
+                    values = mc.samples(core, runs, seed, Path(work) / f"k{k}_m{m}", jobs, bar.update)
+                    points.append(mc.Point(m, k, mc.spread(values), float(values.mean()), runs))
+        chosen = mc.pick(points)
+    except (mc.MismatchError, SpiceError, KitError) as error:
+        raise click.ClickException(str(error)) from None
+    click.echo(f"{'M':>4}{'k':>4}{'HBT share %':>13}{'share x sqrt(M) %':>19}{'VREF mean V':>13}")
+    for point in points:
+        click.echo(f"{point.m:>4}{point.k:>4}{point.share * 100:>13.3f}{point.share * 100 * point.m ** 0.5:>19.2f}"
+                   f"{point.mean:>13.4f}")
+    if chosen is None:
+        top = mc.best(points)
+        click.echo(f"no M and k of those run hold the HBT share to {mc.SHARE_LIMIT * 100:.2f}%: best "
+                   f"{top.share * 100:.3f}% at M {top.m}, k {top.k}; {out} is not written")
+        sys.exit(1)
+    path = mc.write_design(out, chosen, cores[(chosen.m, chosen.k)], command)
+    click.echo(f"chosen M {chosen.m}, k {chosen.k}: HBT share {chosen.share * 100:.3f}% over {runs} runs; wrote {path}")
+
+
+@main.command("mc")
+@click.argument("design", type=click.Path(dir_okay=False))
+@click.option("--runs", default=40, show_default=True, type=int)
+@click.option("--seed", default=7, show_default=True, type=int, help="seed of the first run; each next adds 1")
+@click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
+@click.option("-o", "--out", default="build/mc", show_default=True, type=click.Path(file_okay=False),
+              help="run folders, mc.csv and mc.png")
+def monte_carlo(design, runs, seed, jobs, out):
+    """VREF's mean and sigma/mean over RUNS mismatch samples of the bandgap in DESIGN, share by share."""
+    from darlock import mc
+    from darlock.spice import SpiceError
+
+    try:
+        core = mc.load(design)
+        if runs < 2:
+            raise mc.MismatchError(f"runs {runs}: at least 2 are needed for a sigma")
+        click.echo("the bgr schematic does not exist yet: this runs the HBT array with an ideal amplifier, "
+                   "mirror and resistors in its own deck")
+        folder = Path(out)
+        with _bar(runs, "mc") as bar:
+            values = mc.samples(core, runs, seed, folder, jobs, bar.update)
+        each, total = mc.shares({"hbt": values})
+        mc.write_csv(folder / "mc.csv", values, seed)
+        mc.histogram(folder / "mc.png", values, f"{design}: M {core.m}, k {core.k}, {runs} runs, seed {seed}")
+    except (mc.MismatchError, SpiceError, KitError) as error:
+        raise click.ClickException(str(error)) from None
+    click.echo(f"{'VREF mean':<22}{values.mean():.5f} V")
+    click.echo(f"{'VREF sigma/mean':<22}{total * 100:.3f}%")
+    click.echo(f"{'share: HBT':<22}{each['hbt'] * 100:.3f}%")
+    for group in mc.IDEAL:
+        click.echo(f"{'share: ' + group:<22}not measured, ideal in this deck")
+    click.echo(f"wrote {folder / 'mc.csv'} and {folder / 'mc.png'}")
+
+
 if __name__ == "__main__":
     main()

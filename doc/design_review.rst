@@ -9,9 +9,10 @@ specification was changed.
 
 Built so far are the layout and schematic of ``ilfd2_core``, the shield check
 (``darlock shield``), the drc, lvs and pex of that cell in ``signoff run
-signoff/ilfd2.toml``, and the model of the tank's ``inductor3`` (doc/inductor.md). The only
-simulations in this project are the operating point of doc/runs/tail_node.sp, made for R10,
-and the AC check of the inductor model. tests/test_review.py fails when a row below names a
+signoff/ilfd2.toml``, the model of the tank's ``inductor3`` (doc/inductor.md) and the measured mismatch
+(doc/mismatch.md). The simulations in this project are the operating point of
+doc/runs/tail_node.sp, made for R10, the AC check of the inductor model, and the Monte Carlo
+runs of MOS pairs and of the HBT array. tests/test_review.py fails when a row below names a
 pending key or a test file that does not exist.
 
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the
@@ -70,15 +71,20 @@ inductor model. R11 to R16 are entered with the parts they change.
        time, and the PMOS share was not counted.
      - major
      - The spread is budgeted at 0.40% with named shares, which ``darlock mc`` reports.
-     - Not built. Pending rows ``darlock:mc`` and ``ilfd2:spec:vref_spread``.
+       It does so now for the HBT array with an ideal amplifier, mirror and resistors
+       (0.255% over 40 runs, doc/mismatch.md). The other shares need the bandgap.
+     - Shares and their sum: tests/test_mismatch.py. Other shares: pending rows
+       ``darlock:mc`` and ``ilfd2:spec:vref_spread``.
    * - R7
      - The kit's HBT mismatch is one area factor per instance whatever its Nx, so 1 + 8
        instances give 1.94% VREF sigma/mean.
      - serious
      - Each array unit is a cluster of M parallel instances with a branch ratio k, chosen by a
-       Monte Carlo of the array. The row is recorded as out of reach if that fails.
-     - Not built. Pending rows ``darlock:mc``, ``darlock:size`` and
-       ``ilfd2:spec:vref_spread``.
+       Monte Carlo of the array. ``darlock array`` found 2.23% at M = 1, k = 1, falling as
+       1/sqrt(M), and chose M = 32, k = 4 at 0.262% over 100 runs (doc/mismatch.md,
+       designs/bgr.yaml).
+     - Study and choice: tests/test_mismatch.py. Spread of the built bandgap: pending rows
+       ``darlock:size`` and ``ilfd2:spec:vref_spread``.
    * - R8
      - With rhigh resistors the bandgap reaches 53.5 ppm/C at HBT wcs with res bcs.
      - major

@@ -1,0 +1,56 @@
+import os
+import shutil
+from pathlib import Path
+
+from darlock import kit, tools
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def prepare(folder):
+    """A run folder with the kit's .spiceinit, its paths written out, and one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read the kit's {source}: {error.strerror}") from None
+    root = str(kit.pdk_root().parent)
+    text = text.replace("$PDK_ROOT/$PDK", str(kit.pdk_root())).replace("$PDK_ROOT", root)
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    return folder
+
+
+def run(deck, folder, name="deck", timeout_s=600):
+    """Run deck in batch in its own folder and read the raw file it writes."""
+    from spicelib import RawRead
+
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = prepare(folder)
+    (folder / f"{name}.cir").write_text(deck)
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    env = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
+    result = tools.run(["ngspice", "-b", "-r", raw.name, f"{name}.cir"], folder, env, timeout_s, SpiceError,
+                       f"{folder}/{name}.cir")
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.lstrip().lower().startswith(("error", "fatal")):
+            raise SpiceError(f"ngspice in {folder}: {line.strip()}")
+    if not raw.is_file() or raw.stat().st_size == 0:
+        raise SpiceError(f"ngspice wrote no results in {folder}{tools.tail(result.stdout + result.stderr)}")
+    try:
+        return RawRead(str(raw), verbose=False)
+    except Exception as error:  # spicelib raises its own types for a short or garbled file
+        raise SpiceError(f"{raw}: not a raw file ngspice could have written ({error})") from None
+
+
+def trace(raw, name):
+    names = {trace_name.lower(): trace_name for trace_name in raw.get_trace_names()}
+    if name.lower() not in names:
+        raise SpiceError(f"the results hold no {name}")
+    return raw.get_trace(names[name.lower()]).get_wave()

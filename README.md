@@ -21,6 +21,9 @@ sign-off step, and darlock has no sign-off command of its own. The command line 
     darlock layout designs/ilfd2.yaml -o build
     darlock shield build/gds/ilfd2_core.gds
     darlock inductor designs/ilfd2.yaml --ac
+    darlock pelgrom -o data/pelgrom.yaml
+    darlock array -o designs/bgr.yaml
+    darlock mc designs/bgr.yaml --runs 40 --seed 7
 
 `darlock shield` is our own layout check. It follows the net of each injection port through its
 coupling capacitor to the gate and fails on any stretch of that wire over 1 um long that lacks
@@ -34,6 +37,16 @@ Mohan's figure for the design's `tank_inductor`, or for `--w --s --d --turns`, a
 the ngspice AC run of the written subcircuit (L and Q at 12 GHz, self-resonance, k). It
 refuses odd turn counts, which the PCell draws with the outer turn open. doc/inductor.md
 gives the model, its assumptions and figures.
+
+`darlock pelgrom` measures Pelgrom coefficients of sg13_lv_nmos and sg13_lv_pmos pairs on the
+kit's mismatch models and writes data/pelgrom.yaml. `darlock array` runs the bandgap's 1 + 8
+HBT units alone with the kit's HBT mismatch, finds the HBT share of VREF's spread against the
+instances a unit (M) and the branch ratio (k), and writes the smallest pair within 0.30% to
+designs/bgr.yaml. `darlock mc` gives VREF's mean and sigma/mean over mismatch samples of that
+design, share by share, with a CSV and a histogram in build/mc. Until the bandgap's schematic
+exists it runs the array with an ideal amplifier, mirror and resistors, and says so. Each
+ngspice run has its own folder, one thread and its own seed, and the runs share the cores.
+doc/mismatch.md gives the figures.
 
 Developers keep the locked specification in step with `make lock`, which copies it from the
 shared lock. The pending list signoff/pending is the project's own narrowed copy and is not
@@ -50,7 +63,7 @@ The project needs these on PATH, with the kit `ihp-sg13g2` under `$PDK_ROOT`:
 | Magic | generates the MOS, rhigh and MIM cells; extraction in signoff |
 | Netgen, KLayout | run by signoff for LVS and DRC; KLayout's SG13_dev PCells give the npn13G2 |
 | ngspice | simulation, through signoff and spicelib, and the inductor model's AC check |
-| python3 (3.11), make, patch | the package, the build and the fault patches |
+| python3 (3.11), make, patch | the package, the build and the fault patches; `make setup` installs numpy, scipy, sympy, jinja2, spicelib, klayout, matplotlib and tqdm into .venv |
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
 that failed is on signoff/pending, which CI prints after every run.
@@ -78,7 +91,8 @@ Magic 8.3.629), so the pair keeps the PCell.
 
 `ilfd2_core` (the pair, the tail and injection devices, Mdummy, the coupling and tank MIM
 capacitors and the gate-bias resistors) is drawn, and passes drc, lvs and pex in signoff. The
-model of the tank's inductor3 is written for the design's geometry. The bandgap, the macro top
+model of the tank's inductor3 is written for the design's geometry, and the mismatch that the
+bandgap is sized from is measured. The bandgap, the macro top
 with its inductor, the benches and the sizing commands are not built yet.
 Each is a row of signoff/pending. The sizes in designs/ilfd2.yaml are starting values chosen
 before sizing, and the YAML says so.
