@@ -2,10 +2,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
 
 from darlock.inductor.geometry import Geometry
 from darlock.kit import require_kit
+from darlock.tools import read_yaml
 
 
 class DesignError(ValueError):
@@ -90,14 +90,7 @@ def _plate(data, where, low_w, low_l):
 
 def load(path):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except yaml.YAMLError as error:
-        raise DesignError(f"{path}: not YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise DesignError(f"{path}: the design is not a mapping")
+    data = read_yaml(path, DesignError, "design", "no such design file")
     if "kit" not in data:
         raise DesignError(f"{path}: 'kit' is missing")
     require_kit(data["kit"])

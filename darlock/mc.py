@@ -1,6 +1,5 @@
 import csv
 import math
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -107,13 +106,7 @@ def samples(array, runs, seed, folder, jobs=None, progress=None):
     if isinstance(seed, bool) or not isinstance(seed, int):
         raise MismatchError(f"seed {seed!r} is not a whole number")
     work = [(array, seed + index, Path(folder) / f"run_{index:03d}") for index in range(runs)]
-    values = []
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for value in pool.map(_sample, work):
-            values.append(value)
-            if progress:
-                progress()
-    return np.array(values)
+    return np.array(spice.parallel(_sample, work, jobs, progress))
 
 
 def spread(values):
@@ -175,14 +168,7 @@ def write_design(path, point, array, command):
 
 def load(path):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise MismatchError(f"{path}: no such design file") from None
-    except yaml.YAMLError as error:
-        raise MismatchError(f"{path}: not YAML ({error})") from None
-    if not isinstance(data, dict):
-        raise MismatchError(f"{path}: the design is not a mapping")
+    data = tools.read_yaml(path, MismatchError, "design", "no such design file")
     if "kit" not in data:
         raise MismatchError(f"{path}: 'kit' is missing")
     require_kit(data["kit"])

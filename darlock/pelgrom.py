@@ -1,5 +1,4 @@
 import math
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -138,13 +137,7 @@ def study(folder, pairs=100, seed=7, jobs=None, sizes=SIZES, progress=None):
         for index, (w_um, l_um) in enumerate(sizes):
             run = folder / f"{device}_{index:02d}"
             work.append((device, w_um, l_um, pairs, seed + index, run))
-    results = []
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for result in pool.map(_job, work):
-            results.append(result)
-            if progress:
-                progress()
-    return results
+    return spice.parallel(_job, work, jobs, progress)
 
 
 def second(table, folder, pairs, seed, jobs=None, progress=None):
@@ -152,12 +145,7 @@ def second(table, folder, pairs, seed, jobs=None, progress=None):
     w_um, l_um = CHECK
     work = [(device, w_um, l_um, 2 * pairs, seed + index, Path(folder) / f"check_{device}")
             for index, device in enumerate(DEVICES)]
-    checks = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for result in pool.map(_job, work):
-            checks[result.device] = result
-            if progress:
-                progress()
+    checks = {result.device: result for result in spice.parallel(_job, work, jobs, progress)}
     for device, check in checks.items():
         expected = table[device]["vt"].sigma(w_um, l_um)
         if abs(check.sigma_vt_mv / expected - 1) > CHECK_LIMIT:
@@ -202,15 +190,10 @@ def write(path, table, spreads, checks, command):
 
 def load(path):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise PelgromError(f"{path}: no such file; run `darlock pelgrom`") from None
-    except yaml.YAMLError as error:
-        raise PelgromError(f"{path}: not YAML ({error})") from None
+    data = tools.read_yaml(path, PelgromError, "coefficient file", "no such file; run `darlock pelgrom`")
     table = {}
     for device in DEVICES:
-        entry = data.get(device) if isinstance(data, dict) else None
+        entry = data.get(device)
         if not isinstance(entry, dict):
             raise PelgromError(f"{path}: no {device} coefficients")
         try:

@@ -1,5 +1,6 @@
 import os
 import shutil
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from darlock import kit, tools
@@ -54,3 +55,15 @@ def trace(raw, name):
     if name.lower() not in names:
         raise SpiceError(f"the results hold no {name}")
     return raw.get_trace(names[name.lower()]).get_wave()
+
+
+def parallel(job, work, jobs=None, progress=None):
+    """job over each item of work in a pool of processes, results in order; progress is
+    called once for each finished item."""
+    results = []
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for result in pool.map(job, work):
+            results.append(result)
+            if progress:
+                progress()
+    return results

@@ -2,6 +2,7 @@ import subprocess
 from pathlib import Path
 
 import jinja2
+import yaml
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -30,3 +31,17 @@ def run(command, folder, env, timeout_s, error, what):
         raise error(f"{name} exited with code {result.returncode} on {what}"
                     f"{tail(result.stderr + result.stdout)}")
     return result
+
+
+def read_yaml(path, error, what, missing):
+    """The mapping in a YAML file; a missing file, bad YAML or other content raises error."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: {missing}") from None
+    except yaml.YAMLError as failure:
+        raise error(f"{path}: not YAML ({failure})") from None
+    if not isinstance(data, dict):
+        raise error(f"{path}: the {what} is not a mapping")
+    return data

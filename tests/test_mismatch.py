@@ -170,7 +170,7 @@ def test_ideal_core_without_mismatch(tmp_path):
                 for t in mc.TEMPERATURES]
     assert readings[1] == pytest.approx(mc.VREF_TARGET, rel=1e-6)
     assert readings[0] == pytest.approx(readings[2], rel=1e-6)
-    # dVbe by hand: VT ln(8 k) at 27 C across R1
+    # dVbe is VT ln(8 k) at 27 C across R1
     assert core.r1 * core.nominal == pytest.approx(0.025852 * math.log(16), rel=0.03)
 
 
