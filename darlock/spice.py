@@ -25,25 +25,33 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="deck", timeout_s=600):
-    """Run deck in batch in its own folder and read the raw file it writes."""
-    from spicelib import RawRead
-
+def batch(deck, folder, name="deck", timeout_s=600, options=()):
+    """Run deck in batch in its own prepared folder on one thread; returns what ngspice printed,
+    which is also kept beside the deck. A printed error is an error."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = prepare(folder)
     (folder / f"{name}.cir").write_text(deck)
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
     env = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
-    result = tools.run(["ngspice", "-b", "-r", raw.name, f"{name}.cir"], folder, env, timeout_s, SpiceError,
+    result = tools.run(["ngspice", "-b", *options, f"{name}.cir"], folder, env, timeout_s, SpiceError,
                        f"{folder}/{name}.cir")
-    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
-    for line in (result.stdout + result.stderr).splitlines():
+    text = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(text)
+    for line in text.splitlines():
         if line.lstrip().lower().startswith(("error", "fatal")):
             raise SpiceError(f"ngspice in {folder}: {line.strip()}")
+    return text
+
+
+def run(deck, folder, name="deck", timeout_s=600):
+    """Run deck in batch and read the raw file it writes."""
+    from spicelib import RawRead
+
+    raw = Path(folder) / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    text = batch(deck, folder, name, timeout_s, ("-r", raw.name))
     if not raw.is_file() or raw.stat().st_size == 0:
-        raise SpiceError(f"ngspice wrote no results in {folder}{tools.tail(result.stdout + result.stderr)}")
+        raise SpiceError(f"ngspice wrote no results in {folder}{tools.tail(text)}")
     try:
         return RawRead(str(raw), verbose=False)
     except Exception as error:  # spicelib raises its own types for a short or garbled file

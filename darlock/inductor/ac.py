@@ -1,10 +1,10 @@
-import os
 import re
 import shutil
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from darlock import spice as ngspice
 from darlock import tools
 from darlock.inductor import spice
 from darlock.inductor.trace import InductorError
@@ -52,18 +52,14 @@ def parse(text, model):
 
 def run(model, folder=None, timeout_s=120):
     """AC run of the model's subcircuit in its own folder, on one thread."""
-    if shutil.which("ngspice") is None:
-        raise InductorError("ngspice is not on PATH")
     own = folder is None
     folder = Path(tempfile.mkdtemp(prefix="inductor_ac_") if own else folder)
-    folder.mkdir(parents=True, exist_ok=True)
     try:
         spice.write(model, folder / "inductor3.spice", "darlock inductor --ac")
-        (folder / "check.cir").write_text(deck(model, "inductor3.spice"))
-        env = dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1")
-        result = tools.run(["ngspice", "-b", "check.cir"], folder, env, timeout_s, InductorError,
-                           "the inductor check")
-        return parse(result.stdout, model)
+        text = ngspice.batch(deck(model, "inductor3.spice"), folder, "check", timeout_s)
+        return parse(text, model)
+    except ngspice.SpiceError as error:
+        raise InductorError(str(error)) from None
     finally:
         if own:
             shutil.rmtree(folder, ignore_errors=True)
