@@ -4,7 +4,7 @@ from pathlib import Path
 import click
 
 from darlock.design import DesignError
-from darlock.kit import KitError
+from darlock.kit import KitError, require_kit
 
 
 @click.group()
@@ -247,6 +247,77 @@ def monte_carlo(design, runs, seed, jobs, out):
     for group in mc.IDEAL:
         click.echo(f"{'share: ' + group:<22}not measured, ideal in this deck")
     click.echo(f"wrote {folder / 'mc.csv'} and {folder / 'mc.png'}")
+
+
+@main.group()
+def size():
+    """Size a block from simulations on the kit's models."""
+
+
+def _si(text, name):
+    """A number with an optional SI prefix (2m, 1.5n, 24e9, 24G); anything else is refused."""
+    import re
+
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([TGMkmunpf]?)\s*", text)
+    if match is None:
+        raise click.BadParameter(f"{text!r} is not a number", param_hint=name)
+    scale = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+@size.command("ilfd")
+@click.option("--fin", default="24e9", show_default=True, help="centre of the input band, Hz")
+@click.option("--ratio", default=2, show_default=True, type=int, help="division ratio (2 only, for now)")
+@click.option("--vinj", default="0.2", show_default=True, help="differential injection, V pp open-circuit")
+@click.option("--itail", default="2m", show_default=True, help="programmed tail current, A")
+@click.option("--inductance", default="1.5n", show_default=True, help="tank inductance to aim at, H differential")
+@click.option("--corners", default="tt,slow_cold,fast_hot", show_default=True,
+              help="corners of the specification, comma-separated")
+@click.option("--k", "ks", default="0.5,0.75", show_default=True,
+              help="couplings of the tank's halves forced besides the model's, comma-separated")
+@click.option("--kit", default="ihp-sg13g2", show_default=True, help="the process kit under PDK_ROOT")
+@click.option("--seed", default=1, show_default=True, type=int, help="seed of every ngspice run")
+@click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
+@click.option("--work", default="build/size/ilfd", show_default=True, type=click.Path(file_okay=False),
+              help="run folders")
+@click.option("-o", "--out", default="build/ilfd.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the sized design, with this command line and the study's figures")
+def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs, work, out):
+    """Size the divider core, its tank and band select, and run the lock study."""
+    from darlock.size import ilfd
+    from darlock.size.benches import SizeError
+    from darlock.spice import SpiceError
+    from darlock.inductor.trace import InductorError
+
+    command = (f"darlock size ilfd --fin {fin} --ratio {ratio} --vinj {vinj} --itail {itail}"
+               + (f" --inductance {inductance}" if inductance != "1.5n" else "")
+               + (f" --corners {corners}" if corners != "tt,slow_cold,fast_hot" else "")
+               + (f" --k {ks}" if ks != "0.5,0.75" else "") + (f" --seed {seed}" if seed != 1 else "")
+               + f" -o {out}")
+    try:
+        couplings = tuple(float(part) for part in ks.split(",") if part.strip())
+    except ValueError:
+        raise click.BadParameter(f"{ks!r} is not a list of numbers", param_hint="--k") from None
+    request = ilfd.Request(fin=_si(fin, "--fin"), ratio=ratio, vinj=_si(vinj, "--vinj"), itail=_si(itail, "--itail"),
+                           corners=tuple(part.strip() for part in corners.split(",") if part.strip()),
+                           ks=couplings, inductance=_si(inductance, "--inductance"), folder=Path(work), jobs=jobs,
+                           seed=seed, command=command)
+    try:
+        require_kit(kit)
+        ilfd.check_request(request)
+        ilfd.benches.corners(request.corners)
+        with _bar(0, "size ilfd") as bar:
+            def progress(done, added):
+                bar.total += added
+                bar.update(done)
+                bar.refresh()
+            study = ilfd.size(request, progress)
+        table = ilfd.summary(study)
+        click.echo(table)
+        path = ilfd.write(study, out)
+    except (SizeError, SpiceError, KitError, DesignError, InductorError) as error:
+        raise click.ClickException(str(error)) from None
+    click.echo(f"wrote {path}")
 
 
 if __name__ == "__main__":

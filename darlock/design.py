@@ -31,13 +31,21 @@ class Plate:
 
 
 @dataclass(frozen=True)
+class Bit:
+    cap: Plate              # output to the switch node, cap_cmim
+    switch: Mos             # switch node to VSS, gate on CALn
+
+
+@dataclass(frozen=True)
 class Core:
     nx: int
     injection: Mos
-    tail: Mos
+    tail: Mos | None        # None: Minj carries the whole tail
     coupling_cap: Plate
     bias_resistor: Plate
     tank_cap: Plate
+    load_resistor: Plate    # rppd from OUT_P to OUT_N; sets the loaded Q
+    band_select: tuple      # Bit for CAL0, CAL1, CAL2, the same on each side
 
 
 @dataclass(frozen=True)
@@ -88,6 +96,23 @@ def _plate(data, where, low_w, low_l):
     return Plate(_number(data, "w_um", where, low_w), _number(data, "l_um", where, low_l))
 
 
+BITS = 3
+
+
+def _band_select(core):
+    bits = core.get("band_select")
+    if not isinstance(bits, list) or len(bits) != BITS:
+        raise DesignError(f"core.band_select: a list of {BITS} bits (CAL0 to CAL{BITS - 1}) is needed")
+    result = []
+    for index, bit in enumerate(bits):
+        where = f"core.band_select[{index}]"
+        if not isinstance(bit, dict):
+            raise DesignError(f"{where}: not a mapping")
+        result.append(Bit(_plate(_section(bit, "cap", where), f"{where}.cap", 1.14, 1.14),
+                          _mos(_section(bit, "switch", where), f"{where}.switch")))
+    return tuple(result)
+
+
 def load(path):
     path = Path(path)
     data = read_yaml(path, DesignError, "design", "no such design file")
@@ -111,10 +136,12 @@ def load(path):
         core=Core(
             nx=nx,
             injection=_mos(_section(core, "injection", "core"), "core.injection"),
-            tail=_mos(_section(core, "tail", "core"), "core.tail"),
+            tail=_mos(_section(core, "tail", "core"), "core.tail") if core.get("tail") is not None else None,
             coupling_cap=_plate(_section(core, "coupling_cap", "core"), "core.coupling_cap", 1.14, 1.14),
             bias_resistor=_plate(_section(core, "bias_resistor", "core"), "core.bias_resistor", 0.5, 0.96),
             tank_cap=_plate(_section(core, "tank_cap", "core"), "core.tank_cap", 1.14, 1.14),
+            load_resistor=_plate(_section(core, "load_resistor", "core"), "core.load_resistor", 0.5, 0.5),
+            band_select=_band_select(core),
         ),
         inductor=inductor,
     )

@@ -10,7 +10,7 @@ from darlock import tools
 from darlock.kit import xschem_rc
 
 CELL = "ilfd2_core"
-PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "VSS")
+PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "CAL0", "CAL1", "CAL2", "VSS")
 XSCHEM_TIMEOUT_S = 120
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -44,8 +44,9 @@ def render(design):
     core = design.core
     source = re.sub(r"[{}\\]", "", Path(design.path).name)
     return environment.get_template(f"{CELL}.sch.j2").render(
-        source=source, nx=core.nx, injection=core.injection, tail=core.tail,
-        coupling_cap=core.coupling_cap, bias_resistor=core.bias_resistor, tank_cap=core.tank_cap)
+        source=source, nx=core.nx, injection=core.injection, coupling_cap=core.coupling_cap,
+        bias_resistor=core.bias_resistor, tank_cap=core.tank_cap, load_resistor=core.load_resistor,
+        band_select=core.band_select)
 
 
 # NETLIST
@@ -145,11 +146,10 @@ def expected(design):
     coupling = plate(core.coupling_cap)
     bias = {**plate(core.bias_resistor), "b": 0}
     tank = plate(core.tank_cap)
-    return {
+    instances = {
         "XQ1": (("OUT_P", "OUT_N", "TAIL", "VSS"), "npn13G2", pair),
         "XQ2": (("OUT_N", "OUT_P", "TAIL", "VSS"), "npn13G2", pair),
         "XMinj": (("TAIL", "GINJ", "VSS", "VSS"), "sg13_lv_nmos", mos(core.injection)),
-        "XMtail": (("TAIL", "VB", "VSS", "VSS"), "sg13_lv_nmos", mos(core.tail)),
         "XMdummy": (("VSS", "GDUM", "VSS", "VSS"), "sg13_lv_nmos", mos(core.injection)),
         "XCinjp": (("INJ_P", "GINJ"), "cap_cmim", coupling),
         "XCinjn": (("INJ_N", "GDUM"), "cap_cmim", coupling),
@@ -157,7 +157,16 @@ def expected(design):
         "XRbdum": (("VB", "GDUM", "VSS"), "rhigh", bias),
         "XCtp": (("OUT_P", "VSS"), "cap_cmim", tank),
         "XCtn": (("OUT_N", "VSS"), "cap_cmim", tank),
+        "XRload": (("OUT_P", "OUT_N", "VSS"), "rppd", {**plate(core.load_resistor), "b": 0}),
     }
+    if core.tail is not None:
+        instances["XMtail"] = (("TAIL", "VB", "VSS", "VSS"), "sg13_lv_nmos", mos(core.tail))
+    for index, bit in enumerate(core.band_select):
+        for side, output in (("p", "OUT_P"), ("n", "OUT_N")):
+            node = f"SB{index}{side.upper()}"
+            instances[f"XCb{index}{side}"] = ((output, node), "cap_cmim", plate(bit.cap))
+            instances[f"XMb{index}{side}"] = ((node, f"CAL{index}", "VSS", "VSS"), "sg13_lv_nmos", mos(bit.switch))
+    return instances
 
 
 def check(text, design):
@@ -219,3 +228,16 @@ def write(design, out):
         raise
     _replace(target, text)
     return target
+
+
+# STUDY NETLIST
+
+def subcircuit(design):
+    """The circuit of DESIGN as a SPICE subcircuit, from the same instance list that the
+    xschem netlist is checked against, for the sizing's benches."""
+    lines = [f".subckt {CELL} {' '.join(PORTS)}"]
+    for name, (nets, model, params) in expected(design).items():
+        values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+        lines.append(f"{name} {' '.join(nets)} {model} {values}")
+    lines.append(f".ends {CELL}")
+    return "\n".join(lines) + "\n"

@@ -9,14 +9,16 @@ specification was changed.
 
 Built so far are the layout and schematic of ``ilfd2_core``, the shield check
 (``darlock shield``), the drc, lvs and pex of that cell in ``signoff run
-signoff/ilfd2.toml``, the model of the tank's ``inductor3`` (doc/inductor.md) and the measured mismatch
-(doc/mismatch.md). The simulations in this project are the operating point of
-doc/runs/tail_node.sp, made for R10, the AC check of the inductor model, and the Monte Carlo
-runs of MOS pairs and of the HBT array. tests/test_review.py fails when a row below names a
+signoff/ilfd2.toml``, the model of the tank's ``inductor3`` (doc/inductor.md), the measured mismatch
+(doc/mismatch.md) and the divider's sizing (doc/ilfd_sizing.md). The simulations in this
+project are the operating point of doc/runs/tail_node.sp, made for R10, the AC check of the
+inductor model, the Monte Carlo runs of MOS pairs and of the HBT array, and the DC, AC and
+transient runs of ``darlock size ilfd`` at schematic level. tests/test_review.py fails when a row below names a
 pending key or a test file that does not exist.
 
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the
-inductor model. R11 to R16 are entered with the parts they change.
+inductor model and R16 with the divider's sizing. R11 to R15 are entered with the parts they
+change.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +36,10 @@ inductor model. R11 to R16 are entered with the parts they change.
      - Three band-select bits leave a 0.75% residue, so 2.85% half-range is needed. After
        R16 a 0.13 um Minj carries the whole 2.0 mA tail on a tank near 1.5 nH. The sizing
        confirms the half-range with transient lock runs at three corners.
-     - Not built. Pending rows ``darlock:size`` and ``ilfd2:spec:lock_range``.
+     - ``darlock size ilfd``: with the model's k the half-range is 3.31% or more on each side
+       at tt, slow_cold and fast_hot, and 23.5, 24 and 24.5 GHz lock at each
+       (doc/ilfd_sizing.md, tests/test_size.py). Lock bench: pending row
+       ``ilfd2:spec:lock_range``.
    * - R2
      - Mdummy biased like Minj draws 0.4 to 0.48 mA from VCC, a tail error of 20 to 28%.
      - serious
@@ -50,7 +55,10 @@ inductor model. R11 to R16 are entered with the parts they change.
      - serious
      - Vin is the amplitude at Minj's gate and a2 is fitted on the real tail devices. The
        predicted edge must agree with one transient edge within a factor of 2.
-     - Not built. Pending rows ``darlock:size`` and ``darlock:spec:edge_prediction``.
+     - ``darlock size ilfd`` fits a2 from a DC sweep of the sized core and writes nothing
+       unless the prediction is within a factor of 2 of its edge search at tt. It gave 4.16%
+       against 4.95% and 3.49% (doc/ilfd_sizing.md, tests/test_size.py). Edges bench: pending
+       row ``darlock:spec:edge_prediction``.
    * - R4
      - 45 mV at 2fo on Minj's gate raises its mean current by 10 to 21%, more than the 5% tail
        row allows if the tail were measured while locked.
@@ -115,6 +123,16 @@ inductor model. R11 to R16 are entered with the parts they change.
        hbt bcs, 1.32 V, 125 C) puts the tail node at 0.603 V.
      - Not built. Pending rows ``darlock:cell:bias``, ``darlock:case:tail_ref_headroom`` and
        ``ilfd2:spec:tail_current``.
+   * - R16
+     - Minj of 480/0.5 um with 1.5 of the 2.0 mA tail locks over 0.71% on a 0.5 nH tank and
+       1.17 to 1.25% on a 1.0 nH one, against 2.85% needed. Its 1.15 pF gate shunts the drive.
+     - serious
+     - Minj at 0.13 um carries the whole tail on a tank near 1.5 nH. The sizing chose 165/0.13
+       um (30 fingers, which keep 97.7% of the current at 0.18 V at slow_cold) and a two-turn
+       inductor3 of 1.50 nH. An rppd load across the tank sets the swing to 339 mVpp at
+       fast_hot, and the loaded Q with it. The gate sees 16 to 18 mV of the 50 mV drive.
+     - ``darlock size ilfd`` and its lock runs at three corners (doc/ilfd_sizing.md,
+       tests/test_size.py). Lock bench: pending row ``ilfd2:spec:lock_range``.
    * - R17
      - With the tank's halves coupled at k = 0.6 the common-mode resonance sits near 24 GHz,
        where the tail injects. The lock window moves off the free-running 2fo, and at
@@ -125,6 +143,11 @@ inductor model. R11 to R16 are entered with the parts they change.
        two-turn geometry (w 5 um, d 160 um) gives k = 0.601, where Neumann's integral gives
        0.589, and 1486 pH where Mohan's expression gives 1612 pH (doc/inductor.md). The
        PCell cannot draw the plan's three turns (its outer turn is left open), so odd counts
-       are refused. The lock study over k and the calibration target come with the sizing.
-     - Model and its second calculations: tests/test_inductor.py. Lock window over k: pending
-       rows ``darlock:size`` and ``ilfd2:spec:lock_range``.
+       are refused. The calibration targets the free-running 2fo that centres the window,
+       24.174 GHz, because at tt the window's centre sat 174 MHz below 2f_free. The lock runs of the sizing
+       were repeated with k forced to 0.5 and 0.75. At 0.75 the window widens. At 0.5 it is
+       2.60 to 2.84% on each side and 23.5 GHz is lost at all three corners. The sized
+       geometry's k is 0.593 against 0.580 from Neumann's integral.
+     - Model and its second calculations: tests/test_inductor.py. Lock runs over k:
+       ``darlock size ilfd`` (doc/ilfd_sizing.md) and pending row ``darlock:case:lock_k_low``.
+       Lock bench: pending row ``ilfd2:spec:lock_range``.

@@ -17,6 +17,7 @@ from darlock.layout.draw import Canvas
 ROOT = Path(__file__).resolve().parent.parent
 SHIPPED = ROOT / "designs" / "ilfd2.yaml"
 FAULTS = ROOT / "tests" / "faults"
+SIZES = yaml.safe_load((ROOT / "tests" / "cases" / "layout" / "sizes.yaml").read_text())
 
 
 @pytest.fixture(scope="module")
@@ -74,20 +75,26 @@ def test_injection_ports_on_top_metal(built):
 
 def test_device_cells(built):
     # Magic's generators for the MOS, resistor and MIM cells, the kit's PCell for the npn13G2
+    sized = design.load(SHIPPED).core
     layout = db.Layout()
     layout.read(str(built))
     names = sorted(cell.name for cell in layout.each_cell() if cell.name != core.NAME)
-    prefixes = ("cap_cmim_", "rhigh_", "sg13_lv_nmos_")
+    prefixes = ("cap_cmim_", "rhigh_", "rppd_", "sg13_lv_nmos_")
     assert [name for name in names if not name.startswith(prefixes)] == ["npn13G2"]
-    assert [sum(name.startswith(prefix) for name in names) for prefix in prefixes] == [2, 1, 2]
+    plates = {sized.coupling_cap, sized.tank_cap, *(bit.cap for bit in sized.band_select)}
+    transistors = {sized.injection, *(bit.switch for bit in sized.band_select)}
+    assert [sum(name.startswith(prefix) for name in names) for prefix in prefixes] == \
+        [len(plates), 1, 1, len(transistors)]
 
 
 @pytest.mark.parametrize("fingers", [3, 4])
-def test_mos_buses(fingers):
-    # the Metal1 bus above the device takes the sources (odd strips) and no drain
+@pytest.mark.parametrize("mirror", [False, True], ids=["plain", "mirrored"])
+def test_mos_buses(fingers, mirror):
+    # the Metal1 bus above the device takes the sources and no drain; Magic's first strip, at
+    # the left of the plain cell and the right of the mirrored one, is a drain
     canvas = Canvas("bus")
     spec = design.Mos("sg13_lv_nmos", 1.0 * fingers, 0.13, fingers)
-    placed = devices.mos(canvas, 0.0, 0.0, spec)
+    placed = devices.mos(canvas, 0.0, 0.0, spec, mirror=mirror)
     units = 1 / canvas.layout.dbu
     metal1 = db.Region(canvas.top.begin_shapes_rec(canvas.index("Metal1"))).merged()
     bus = db.Region(db.Box(*(round(value * units) for value in (
@@ -97,7 +104,10 @@ def test_mos_buses(fingers):
                      and rect.y1 > placed.active.y0), key=lambda rect: rect.x0)
     joined = [not net.interacting(db.Region(db.Box(*(round(value * units) for value in (
         strip.x0, strip.cy, strip.x1, strip.cy + 0.01))))).is_empty() for strip in strips]
-    assert joined == [number % 2 == 1 for number in range(fingers + 1)]
+    first = fingers if mirror else 0
+    assert joined == [abs(number - first) % 2 == 1 for number in range(fingers + 1)]
+    edge = placed.active.x1 if mirror else placed.active.x0
+    assert edge == pytest.approx(0.0)
 
 
 def test_mos_buses_in_line():
@@ -109,19 +119,20 @@ def test_mos_buses_in_line():
     assert (short.drain.y0, short.source.y0) == (tall.drain.y0, tall.source.y0)
 
 
-@pytest.mark.parametrize("changes", [
-    {"injection": {"w_um": 253.0, "l_um": 0.13, "ng": 46}, "tail": {"w_um": 10.0, "l_um": 0.13, "ng": 2}},
-    {"injection": {"w_um": 27.0, "l_um": 0.5, "ng": 9}, "tail": {"w_um": 15.0, "l_um": 0.5, "ng": 5}},
-], ids=["plan_short_gate", "odd_fingers"])
-def test_other_sizes_draw(changes, tmp_path):
-    # sizes the sizing may choose; CI only draws them (drc and lvs passed on both in a probe outside CI)
+@pytest.mark.parametrize("name", sorted(SIZES))
+def test_other_sizes_draw(name, tmp_path):
+    # sizes the sizing may choose; CI draws them and checks the shield and the mirror image
     data = yaml.safe_load(SHIPPED.read_text())
-    for device, values in changes.items():
-        data["core"][device].update(values)
+    for section, value in SIZES[name].items():
+        if isinstance(value, dict):
+            data["core"][section].update(value)
+        else:
+            data["core"][section] = value
     path = tmp_path / "sized.yaml"
     path.write_text(yaml.safe_dump(data))
     written = core.write(design.load(path), tmp_path / "gds")
     assert shield.check(written).passed
+    assert band_select_mirrored(written)
 
 
 def test_same_design_same_geometry(built, tmp_path):
@@ -130,6 +141,35 @@ def test_same_design_same_geometry(built, tmp_path):
     _, _, second = regions(again)
     for name in kit.LAYERS:
         assert (first[name] ^ second[name]).is_empty(), name
+
+
+# BAND SELECT
+def band_select_mirrored(path):
+    """Whether everything drawn above the pair is its own mirror image about the cell's centre line."""
+    layout, top, shapes = regions(path)
+    pair = [instance.bbox() for instance in top.each_inst() if instance.cell.name == "npn13G2"]
+    outline = top.bbox()
+    above = db.Region(db.Box(outline.left, max(box.top for box in pair), outline.right, outline.top))
+    flip = db.Trans(2, True, outline.left + outline.right, 0)
+    return all(((shapes[name] & above) ^ (shapes[name] & above).transformed(flip)).is_empty()
+               for name in ("Activ", "GatPoly", "Cont", "MIM", *kit.METALS[:-1], *kit.VIAS[:-1]))
+
+
+def test_band_select_mirrored(built):
+    assert band_select_mirrored(built)
+
+
+def test_band_select_beside_tank(built):
+    # each side's band-select capacitors stand on its tank capacitor, inner edges in line
+    sized = design.load(SHIPPED).core
+    layout, top, shapes = regions(built)
+    plates = sorted((polygon.bbox() for polygon in shapes["MIM"].merged().each()), key=lambda box: box.bottom)
+    width = top.bbox().right + top.bbox().left
+    left = [box for box in plates if box.right < width / 2 and box.bottom > plates[0].top]
+    assert len(left) == 4
+    assert len({box.right for box in left}) == 1
+    widths = [sized.tank_cap.w_um] + [bit.cap.w_um for bit in sized.band_select]
+    assert [box.width() * layout.dbu for box in left] == pytest.approx(widths)
 
 
 # SHIELD
@@ -174,13 +214,20 @@ def test_layout_command(tmp_path):
     assert "nr_r=2" in model.splitlines()[0]
 
 
-@pytest.mark.parametrize("edit,message", [
-    (("kit: ihp-sg13g2", "kit: nokit"), "nokit"),
-    (("turns: 2 ", "turns: 3 "), "odd turn count"),
-], ids=["kit", "odd_turns"])
-def test_layout_command_refuses_bad_design(tmp_path, edit, message):
+@pytest.mark.parametrize("key,value,message", [
+    ("kit", "nokit", "nokit"),
+    ("tank_inductor.turns", 3, "odd turn count"),
+    ("core.tail", {"model": "sg13_lv_nmos", "w_um": 18.0, "l_um": 0.5, "ng": 6}, "the layout draws no Mtail"),
+], ids=["kit", "odd_turns", "tail"])
+def test_layout_command_refuses_bad_design(tmp_path, key, value, message):
+    data = yaml.safe_load(SHIPPED.read_text())
+    *parents, last = key.split(".")
+    target = data
+    for parent in parents:
+        target = target[parent]
+    target[last] = value
     bad = tmp_path / "bad.yaml"
-    bad.write_text(SHIPPED.read_text().replace(*edit))
+    bad.write_text(yaml.safe_dump(data))
     result = CliRunner().invoke(main, ["layout", str(bad), "-o", str(tmp_path / "out")])
     assert result.exit_code != 0
     assert message in result.output

@@ -52,6 +52,12 @@ def test_script_resistor_without_bar():
     assert (parameters["bar"], parameters["vias"], parameters["w"], parameters["l"]) == ("0", "0", "0.5", "10")
 
 
+def test_script_rppd_without_bar():
+    generator, parameters = gencell(magic.script("rppd", {"w": "10", "l": "7.7"}, "d.gds"))
+    assert generator == "sg13g2::rppd"
+    assert (parameters["bar"], parameters["guard"], parameters["w"], parameters["l"]) == ("0", "0", "10", "7.7")
+
+
 def test_cell_names_follow_parameters():
     assert magic.cell_name("nmos", NMOS) == "sg13_lv_nmos_l0p5_nf4_w3"
     assert magic.cell_name("nmos", NMOS) != magic.cell_name("nmos", dict(NMOS, nf="5"))
@@ -87,6 +93,21 @@ def test_rhigh_gets_its_blocks(library):
     assert (layer(layout, cell, "SalBlock") - blocked).is_empty()
     body = layer(layout, cell, "PolyRes").bbox().to_dtype(layout.dbu)
     assert (body.left, body.bottom, body.width(), body.height()) == pytest.approx((0, 0, 0.5, 10))
+
+
+def test_rppd_gets_its_block(library):
+    # EXTBlock over the pSD and the SalBlock as the kit's PCell draws it, and no nSD
+    layout, devices = library
+    cell = devices.cell("rppd", {"w": "10", "l": "7.7"})
+    psd = layer(layout, cell, "pSD")
+    assert not psd.is_empty()
+    assert layer(layout, cell, "nSD").is_empty()
+    blocked = layer(layout, cell, "EXTBlock")
+    assert (psd - blocked).is_empty()
+    assert (layer(layout, cell, "SalBlock") - blocked).is_empty()
+    body = layer(layout, cell, "PolyRes").bbox().to_dtype(layout.dbu)
+    assert (body.left, body.bottom, body.width(), body.height()) == pytest.approx((0, 0, 10, 7.7))
+    assert texts(layout, cell) == 0
 
 
 def test_mim_cell(library):

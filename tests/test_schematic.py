@@ -9,14 +9,20 @@ from darlock.design import load
 from darlock.schematic import PORTS, SchematicError, check, number, parse, render
 
 SHIPPED = Path(__file__).parent.parent / "designs" / "ilfd2.yaml"
+STARTING = Path(__file__).parent / "cases" / "design" / "ilfd2.yaml"  # the design of the committed netlists
 CASES = Path(__file__).parent / "cases" / "schematic"
 KNOWN_MISSES = {}
 
 
 # BUILDING
 @pytest.fixture(scope="module")
-def design():
+def shipped():
     return load(SHIPPED)
+
+
+@pytest.fixture(scope="module")
+def design():
+    return load(STARTING)
 
 
 def case(name):
@@ -33,32 +39,44 @@ def cases(table):
 
 
 # NETLIST FROM XSCHEM
-def test_netlist_of_shipped_design(design, tmp_path):
+def test_netlist_of_shipped_design(shipped, tmp_path):
     source = tmp_path / f"{schematic.CELL}.sch"
-    source.write_text(render(design))
+    source.write_text(render(shipped))
     text = schematic.netlist(source)
 
-    instances = check(text, design)
-    assert set(instances) == set(schematic.expected(design))
+    instances = check(text, shipped)
+    assert set(instances) == set(schematic.expected(shipped))
     subckt = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
     assert subckt.split()[1:] == ["ilfd2_core", "OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB",
-                                  "VSS"]
+                                  "CAL0", "CAL1", "CAL2", "VSS"]
 
 
-def test_render_names_source(design):
-    text = render(design)
+def test_render_names_source(shipped):
+    text = render(shipped)
     assert "T {from ilfd2.yaml}" in text
     assert "{{" not in text and "}}" not in text
 
 
-def test_write(design, tmp_path):
-    target = schematic.write(design, tmp_path)
+def test_render_sets_no_multiplier(shipped):
+    assert not re.search(r"^m=", render(shipped), re.MULTILINE)
+
+
+@pytest.mark.parametrize("which", [SHIPPED, STARTING], ids=["shipped", "starting"])
+def test_write(which, tmp_path):
+    sized = load(which)
+    target = schematic.write(sized, tmp_path)
     assert target == tmp_path / "netlist" / "ilfd2_core.spice"
-    assert (tmp_path / "xschem" / "ilfd2_core.sch").read_text() == render(design)
-    check(target.read_text(), design)
+    assert (tmp_path / "xschem" / "ilfd2_core.sch").read_text() == render(sized)
+    check(target.read_text(), sized)
 
 
 # COMMITTED NETLISTS
+def test_good_is_xschem_output(design, tmp_path):
+    source = tmp_path / f"{schematic.CELL}.sch"
+    source.write_text(render(design))
+    assert schematic.netlist(source).splitlines()[1:] == case("good").splitlines()[1:]
+
+
 def test_good(design):
     ports, instances = parse(case("good"))
     assert ports == PORTS
@@ -72,10 +90,18 @@ FAULTS = {
     "ideal_capacitor": r"instance C1 is an ideal element",
     "ideal_resistor": r"instance R1 is an ideal element",
     "minj_m2": r"XMinj has m=2; only m=1 is allowed",
-    "minj_ng_off_by_one": r"XMinj has ng=17, not 18",
-    "mtail_w_one_percent_off": r"XMtail has w=18\.18e-6, not 1\.8e-05",
-    "ports_reordered": r"ports are OUT_P OUT_N INJ_N INJ_P TAIL VB VSS, not "
-                       r"OUT_P OUT_N INJ_P INJ_N TAIL VB VSS",
+    "minj_ng_off_by_one": r"XMinj has ng=45, not 46",
+    "mb2n_w_one_percent_off": r"XMb2n has w=16\.16e-6, not 1\.6e-05",
+    "mb0p_gate_on_cal1": r"XMb0p connects SB0P CAL1 VSS VSS, not SB0P CAL0 VSS VSS",
+    "cb1n_plates_swapped": r"XCb1n connects SB1N OUT_N, not OUT_N SB1N",
+    "cb2p_on_out_n": r"XCb2p connects OUT_N SB2P, not OUT_P SB2P",
+    "missing_rload": r"instance XRload is missing",
+    "rload_rhigh": r"XRload is a rhigh, not a rppd",
+    "mtail_left_in": r"instance XMtail is not in the design",
+    "ports_reordered": r"ports are OUT_P OUT_N INJ_N INJ_P TAIL VB CAL0 CAL1 CAL2 VSS, not "
+                       r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 VSS",
+    "no_cal_ports": r"ports are OUT_P OUT_N INJ_P INJ_N TAIL VB VSS, not "
+                    r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 VSS",
     "no_subckt": r"the netlist has no \.subckt ilfd2_core",
     "no_ends": r"the \.subckt ilfd2_core has no \.ends",
 }
@@ -96,18 +122,19 @@ def test_fault_is_only_difference():
 
 
 def test_every_fault_listed(design):
-    text = case("missing_ctn").replace("ng=6 m=1", "ng=6 m=3").replace("Nx=4\nXQ2", "Nx=5\nXQ2")
+    switch = "XMb2p SB2P CAL2 VSS VSS sg13_lv_nmos w=16e-6 l=0.13e-6 ng=4 m=1"
+    text = case("missing_ctn").replace(switch, switch.replace("m=1", "m=3")).replace("Nx=4\nXQ2", "Nx=5\nXQ2")
     with pytest.raises(SchematicError) as caught:
         check(text, design)
     message = str(caught.value)
     assert "XCtn is missing" in message
-    assert "XMtail has m=3" in message
+    assert "XMb2p has m=3" in message
     assert "XQ1 has Nx=5, not 4" in message
     assert len(message.splitlines()) == 4
 
 
 def test_extra_subcircuit_instance(design):
-    text = case("good").replace(".ends", "XCextra OUT_P OUT_N cap_cmim w=14e-6 l=14e-6 m=1\n.ends")
+    text = case("good").replace(".ends", "XCextra OUT_P OUT_N cap_cmim w=8e-6 l=8e-6 m=1\n.ends")
     with pytest.raises(SchematicError, match="instance XCextra is not in the design"):
         check(text, design)
 
@@ -119,7 +146,8 @@ def test_duplicate_instance(design):
 
 
 def test_continuation_lines(design):
-    text = case("good").replace(" l=0.5e-6 ng=6", "\n+ l=0.5e-6\n+ ng=6")
+    text = case("good").replace(" l=0.13e-6 ng=46", "\n+ l=0.13e-6\n+ ng=46")
+    assert text.count("\n+ ng=46") == 2
     check(text, design)
 
 

@@ -1,22 +1,33 @@
 from pathlib import Path
 
+from darlock.design import DesignError
 from darlock.layout import devices
 from darlock.layout.draw import Canvas, Rect, snap
 
 NAME = "ilfd2_core"
-PORTS = ["OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "VSS"]
+PORTS = ["OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "CAL0", "CAL1", "CAL2", "VSS"]
 
 RING = 0.62             # width of the substrate rings
-DEVICE_GAP = 1.0        # between the tail devices
-RESISTOR_ROOM = 5.2     # row width beyond both bias resistors: gate offsets and the VB riser
+TAIL_GAP = 2.4          # between Minj and Mdummy, where the tail rises
+RISER = 1.2             # tail riser on Metal2
+RESISTOR_ROOM = 5.2     # row width beyond both bias resistors: gate offsets and VB's drop
 ROW_RING_GAP = 1.2      # devices to their substrate ring
 CAP_GAP = 5.0           # between the coupling capacitors, where VB runs down
 TRACE_TM1 = 2.0         # injection and output traces on TopMetal1
 SIDE_SPACE_TM1 = 1.8    # trace to its side shields
 SIDE_TM1 = 1.64
 ROUTE = 0.5             # injection gate routes on Metal3
+ROUTE_MARGIN = 1.5      # gate route to the outer edge of its coupling capacitor
 SIDE_SPACE = 0.3
 SIDE = 0.5
+STACK_TM1 = 1.64        # Metal1 to TopMetal1 stacks
+COLUMN_GAP = 2.0        # collector stack to the capacitor column
+CAP_SPACE = 2.0         # between the MIM plates of a column
+NODE_STACK = 1.0        # switch node, Metal2 to Metal5
+SWITCH_SPACE = 0.5      # drain bus of a switch to the gate strap of the one above
+LOAD_SPACE = 1.0        # top switch to the load resistor
+DRAIN_CENTRE = sum(devices.DRAIN_BUS) / 2
+DRAIN_HALF = (devices.DRAIN_BUS[1] - devices.DRAIN_BUS[0]) / 2
 
 
 def write(design, folder):
@@ -31,48 +42,58 @@ def write(design, folder):
 
 
 def draw(core):
+    if core.tail is not None:
+        raise DesignError("core.tail: the layout draws no Mtail, as Minj carries the whole tail, "
+                          "so a design with a tail section can't be drawn")
     canvas = Canvas(NAME)
     coupling = core.coupling_cap
     plate = (coupling.w_um + 1.2, coupling.l_um + 1.2)
+    bits = core.band_select
 
     # FLOORPLAN
-    # x: coupling capacitors side by side; the tail row is centred over them
-    left = RING + 2.0
-    cap_left = left
-    cap_right = cap_left + plate[0] + CAP_GAP
-    centre = cap_left + plate[0] + CAP_GAP / 2
+    # x: symmetric about the centre, as wide as the widest of the coupling capacitors, the tail
+    # row and the two capacitor columns beside the pair
+    inj_width = canvas.extent("nmos", devices.mos_parameters(core.injection)).width
+    resistor = core.bias_resistor
+    extent = canvas.extent("rhigh", devices.resistor_parameters(resistor), rotation=90)
+    # the bias resistors lie under the row, one from each outer gate towards the middle, with
+    # VB's drop between them: short devices get a wider gap to make room
+    gap = max(TAIL_GAP, 2 * snap((2 * extent.width + RESISTOR_ROOM - 2 * inj_width) / 2))
+    row_width = 2 * inj_width + gap
+    nx = core.nx
+    extent_q = canvas.extent("npn13G2", {"Nx": nx})
+    extent_m = canvas.extent("npn13G2", {"Nx": nx}, mirror=True)
+    column_offset = 0.5 + extent_q.width + 0.6 + STACK_TM1 + COLUMN_GAP
+    widest = max([core.tank_cap.w_um] + [bit.cap.w_um for bit in bits])
+    centre = snap(max(CAP_GAP / 2 + plate[0], row_width / 2 + ROW_RING_GAP + RING, column_offset + widest + 0.6)
+                  + 2.0 + RING)
+    width = 2 * centre
     mim_bottom = RING + 5.5
 
-    # COUPLING CAPACITORS
-    cinj_p = devices.mim(canvas, cap_left + 0.6, mim_bottom, coupling)
-    cinj_n = devices.mim(canvas, cap_right + 0.6, mim_bottom, coupling)
-
     # TAIL ROW
-    inj_width = canvas.extent("nmos", devices.mos_parameters(core.injection)).width
-    tail_width = canvas.extent("nmos", devices.mos_parameters(core.tail)).width
-    resistor = core.bias_resistor
-    extent = canvas.extent("rhigh", devices.rhigh_parameters(resistor), rotation=90)
-    # the bias resistors lie under the row, one from each outer gate towards the middle, with
-    # VB's riser between them: short devices get wider gaps to make room
-    gap = max(DEVICE_GAP, snap((2 * extent.width + RESISTOR_ROOM - 2 * inj_width - tail_width) / 2))
-    row_width = 2 * inj_width + tail_width + 2 * gap
-    row_bottom = cinj_p.bottom.y1 + 1.2 + RING + ROW_RING_GAP + 2.6  # room for the bias resistors
+    row_bottom = mim_bottom + coupling.l_um + 0.6 + 1.2 + RING + ROW_RING_GAP + 2.6  # room for the bias resistors
     x_inj = snap(centre - row_width / 2)
-    x_tail = snap(x_inj + inj_width + gap)
-    x_dummy = snap(x_tail + tail_width + gap)
-    row_top = row_bottom + max(core.injection.finger_um, core.tail.finger_um)
+    x_dummy = snap(x_inj + inj_width + gap)
+    row_top = row_bottom + core.injection.finger_um
     minj = devices.mos(canvas, x_inj, row_bottom, core.injection, row_top)
-    mtail = devices.mos(canvas, x_tail, row_bottom, core.tail, row_top)
     mdummy = devices.mos(canvas, x_dummy, row_bottom, core.injection, row_top)
+    x_routes = (minj.gate_poly.x0 + 0.3, mdummy.gate_poly.x1 - 0.3)
 
     # tail and ground buses of the row
-    canvas.rect("Metal2", minj.drain.x1 - 0.01, minj.drain.y0, mtail.drain.x0 + 0.01, minj.drain.y1)
+    canvas.rect("Metal2", minj.drain.x1 - 0.01, minj.drain.y0, centre + RISER / 2, minj.drain.y1)
     canvas.rect("Metal1", minj.source.x1 - 0.01, minj.source.y0, mdummy.source.x0 + 0.01, minj.source.y1)
     for end in (mdummy.drain.x0, mdummy.drain.x1 - 0.4):
         tie = Rect(end, mdummy.source.y0, end + 0.4, mdummy.drain.y1)
         canvas.rect("Metal1", tie)
         canvas.rect("Metal2", tie)
         canvas.cuts("Via1", Rect(tie.x0 + 0.05, mdummy.source.y0 + 0.05, tie.x1 - 0.05, mdummy.source.y1 - 0.05))
+
+    # COUPLING CAPACITORS
+    # a row wider than the capacitors pushes them apart, so that each gate route rises
+    # straight from its capacitor's bottom plate
+    x_coupling = min(centre - CAP_GAP / 2 - plate[0] + 0.6, snap(x_routes[0] - ROUTE_MARGIN))
+    cinj_p = devices.mim(canvas, x_coupling, mim_bottom, coupling)
+    cinj_n = devices.mim(canvas, width - x_coupling - coupling.w_um, mim_bottom, coupling)
 
     # BIAS RESISTORS
     res_y = snap(minj.gate_poly.y0 - 0.6 - extent.y1)
@@ -89,9 +110,6 @@ def draw(core):
     for end in (rb_inj.ends[-1], rb_dum.ends[0]):
         pad = canvas.rect("Metal1", end.cx - 0.21, end.y0, end.cx + 0.21, end.y1)
         canvas.cuts("Via1", pad.grown(-0.05))
-    riser = Rect(mtail.gate.cx - 0.21, vb_line.y0, mtail.gate.cx + 0.21, mtail.gate.y1)
-    canvas.rect("Metal1", riser)
-    canvas.cuts("Via1", Rect(riser.x0, vb_line.y0, riser.x1, vb_line.y1).grown(-0.05))
     vb_down = canvas.rect("Metal2", centre - 0.3, 0.0, centre + 0.3, vb_line.y1)
 
     # TAIL ROW RING
@@ -104,19 +122,16 @@ def draw(core):
     canvas.rect("Metal1", mdummy.source.x1 - 0.01, mdummy.source.y0, row_ring.x1 - RING, mdummy.source.y1)
 
     # INJECTION GATE ROUTES
-    for cap, gate, x_route in ((cinj_p, minj.gate, minj.gate_poly.x0 + 0.3),
-                               (cinj_n, mdummy.gate, mdummy.gate_poly.x1 - 0.3)):
+    for cap, gate, x_route in zip((cinj_p, cinj_n), (minj.gate, mdummy.gate), x_routes):
         _gate_route(canvas, cap, gate, x_route, row_ring)
 
     # PAIR
-    nx = core.nx
-    extent_q = canvas.extent("npn13G2", {"Nx": nx})
-    extent_m = canvas.extent("npn13G2", {"Nx": nx}, mirror=True)
     y_emitter = snap(row_ring.y1 + 1.2 - min(extent_q.y0, extent_m.y0))
     q1 = devices.npn(canvas, centre - 0.5 - extent_q.x1, y_emitter, nx)
     q2 = devices.npn(canvas, centre + 0.5 - extent_m.x0, y_emitter, nx, mirror=True)
     canvas.rect("Metal2", q1.emitter.x1 - 0.01, y_emitter - 0.5, q2.emitter.x0 + 0.01, y_emitter + 0.5)
-    tail = canvas.rect("Metal2", centre - 0.6, minj.drain.y0, centre + 0.6, y_emitter + 0.5)  # the whole 2 mA tail
+    tail = canvas.rect("Metal2", centre - RISER / 2, minj.drain.y0,
+                       centre + RISER / 2, y_emitter + 0.5)  # the whole 2 mA tail
     top_bridge = Rect(q1.collector.x1 - 0.01, max(q1.collector.y0, q2.base.y0),
                       q2.base.x0 + 0.01, min(q1.collector.y1, q2.base.y1))
     low_bridge = Rect(q1.base.x1 - 0.01, max(q1.base.y0, q2.collector.y0),
@@ -126,48 +141,130 @@ def draw(core):
 
     # TANK CAPACITORS
     tank = core.tank_cap
-    stack_p = Rect(q1.outline.x0 - 0.6 - 1.64, q1.collector.cy - 0.82, q1.outline.x0 - 0.6, q1.collector.cy + 0.82)
-    stack_n = Rect(q2.outline.x1 + 0.6, q2.collector.cy - 0.82, q2.outline.x1 + 0.6 + 1.64, q2.collector.cy + 0.82)
+    half = STACK_TM1 / 2
+    stack_p = Rect(q1.outline.x0 - 0.6 - STACK_TM1, q1.collector.cy - half,
+                   q1.outline.x0 - 0.6, q1.collector.cy + half)
+    stack_n = Rect(q2.outline.x1 + 0.6, q2.collector.cy - half,
+                   q2.outline.x1 + 0.6 + STACK_TM1, q2.collector.cy + half)
     for stack, bar in ((stack_p, q1.collector), (stack_n, q2.collector)):
         canvas.via("Metal1", "TopMetal1", stack)
         canvas.rect("Metal1", min(stack.x1, bar.x1) - 0.01, bar.y0, max(stack.x0, bar.x0) + 0.01, bar.y1)
+    inner_p, inner_n = centre - column_offset, centre + column_offset  # inner MIM edges of the two columns
     tank_bottom = row_ring.y1 + 1.8
-    ct_p = devices.mim(canvas, stack_p.x0 - 2.0 - tank.w_um, tank_bottom, tank)
-    ct_n = devices.mim(canvas, stack_n.x1 + 2.0, tank_bottom, tank)
-    for cap, stack in ((ct_p, stack_p), (ct_n, stack_n)):
-        canvas.rect("TopMetal1", min(cap.top.x1, stack.x1) - 0.1, stack.y0, max(cap.top.x0, stack.x0) + 0.1, stack.y1)
+    ct_p = devices.mim(canvas, inner_p - tank.w_um, tank_bottom, tank)
+    ct_n = devices.mim(canvas, inner_n, tank_bottom, tank)
+
+    # BAND SELECT
+    ring_bottom = max(q1.outline.y1, q2.outline.y1, stack_p.y1, stack_n.y1) + ROW_RING_GAP
+    rows = _band_rows(canvas, bits, ct_p.mim.y1, ring_bottom + RING + ROW_RING_GAP)
+    ring_x0 = snap(inner_p + 0.6 + NODE_STACK + 0.3)
+    x_switch = ring_x0 + RING + ROW_RING_GAP
+    switches = []
+    caps = ([ct_p], [ct_n])
+    for bit, y in zip(bits, rows):
+        sides = []
+        for side, inner in ((-1, inner_p), (1, inner_n)):
+            x_cap = inner - bit.cap.w_um if side < 0 else inner
+            caps[side > 0].append(devices.mim(canvas, x_cap, y - bit.cap.l_um / 2, bit.cap))
+            x_device = x_switch if side < 0 else width - x_switch
+            y_device = y - DRAIN_CENTRE - bit.switch.finger_um  # drain bus level with the capacitor's centre
+            switch = devices.mos(canvas, x_device, y_device, bit.switch, mirror=side > 0)
+            # switch node from the bottom plate, down the stack and along Metal2 to the drains
+            node = Rect(inner - side * 0.5, y - NODE_STACK / 2,
+                        inner - side * (0.6 + NODE_STACK), y + NODE_STACK / 2)
+            canvas.via("Metal2", "Metal5", node)
+            drain_end = switch.drain.x0 if side < 0 else switch.drain.x1
+            canvas.rect("Metal2", node.cx, switch.drain.y0, drain_end - side * 0.01, switch.drain.y1)
+            sides.append(switch)
+        switches.append(sides)
+
+    # LOAD RESISTOR
+    load = core.load_resistor
+    extent_r = canvas.extent("rppd", devices.resistor_parameters(load), rotation=90)
+    lead = max(load.w_um, TRACE_TM1)
+    load_bottom = rows[-1] + DRAIN_HALF + LOAD_SPACE + (lead - load.w_um) / 2
+    rload = devices.rppd(canvas, centre - (extent_r.x0 + extent_r.x1) / 2, load_bottom - extent_r.y0, load,
+                         rotation=90)
+    stacks = []
+    for end, side in zip(rload.ends, (-1, 1)):
+        outer = end.x0 if side < 0 else end.x1
+        reach = outer + side * (0.3 + STACK_TM1)
+        pad = canvas.rect("Metal1", reach, end.cy - lead / 2, end.x1 if side < 0 else end.x0, end.cy + lead / 2)
+        stacks.append(canvas.via("Metal1", "TopMetal1", Rect(reach, pad.y0, reach - side * STACK_TM1, pad.y1)))
+
+    # BAND SELECT RING
+    ring_x0 = min(ring_x0, stacks[0].x0 - ROW_RING_GAP - RING)
+    ring_top = max(rows[-1] + DRAIN_HALF, rload.body.y1, stacks[0].y1) + ROW_RING_GAP + RING
+    band_ring = Rect(ring_x0, ring_bottom, width - ring_x0, ring_top)
+    devices.ptap_ring(canvas, band_ring, RING)
+    for left, right in switches:
+        canvas.rect("Metal1", band_ring.x0 + RING - 0.01, left.source.y0, left.source.x0 + 0.01, left.source.y1)
+        canvas.rect("Metal1", right.source.x1 - 0.01, right.source.y0, band_ring.x1 - RING + 0.01, right.source.y1)
 
     # OUTLINE
-    width = snap(max(cap_right + plate[0], ct_n.bottom.x1) + 2.0 + RING)
-    height = snap(max(ct_p.top.y1, q1.outline.y1, q2.outline.y1) + 3.0 + RING)
+    column_top = max(y + bit.cap.l_um / 2 + 0.6 for bit, y in zip(bits, rows))
+    height = snap(max(column_top, band_ring.y1, q1.outline.y1, q2.outline.y1) + 3.0 + RING)
     outline = Rect(0.0, 0.0, width, height)
     devices.ptap_ring(canvas, outline, RING)
-    # join the tail row's ring to the cell's with metal; through the substrate alone, Minj's and
-    # Mdummy's sources would hang on the substrate resistance
+    # join the inner rings to the cell's with metal; through the substrate alone, the sources
+    # of Minj, Mdummy and the switches would hang on the substrate resistance
     for x0, x1 in ((RING - 0.01, row_ring.x0 + 0.01), (row_ring.x1 - 0.01, width - RING + 0.01)):
         canvas.rect("Metal1", x0, row_ring.cy - 1.0, x1, row_ring.cy + 1.0)
+    canvas.rect("Metal1", centre - 1.0, band_ring.y1 - 0.01, centre + 1.0, height - RING + 0.01)
 
-    # TANK GROUND AND OUTPUTS
+    # TANK GROUND
     for cap, edge in ((ct_p, 0.0), (ct_n, width)):
         x_stack = (0.05, RING - 0.05) if edge == 0.0 else (width - RING + 0.05, width - 0.05)
         tab = Rect(x_stack[0], cap.bottom.cy - 0.6, x_stack[1], cap.bottom.cy + 0.6)
         canvas.via("Metal1", "Metal5", tab)
-        canvas.rect("Metal5", min(tab.x0, cap.bottom.x0) , tab.y0, max(tab.x1, cap.bottom.x1), tab.y1)
-    for cap, name in ((ct_p, "OUT_P"), (ct_n, "OUT_N")):
-        trace = canvas.rect("TopMetal1", cap.top.cx - TRACE_TM1 / 2, cap.top.y1 - 0.1,
-                            cap.top.cx + TRACE_TM1 / 2, height)
-        canvas.label("TopMetal1", name, trace.cx, height - 0.5)
+        canvas.rect("Metal5", min(tab.x0, cap.bottom.x0), tab.y0, max(tab.x1, cap.bottom.x1), tab.y1)
+
+    # OUTPUTS
+    # The spine's inner edge lines up with the widest top plate of its column. Magic widens the
+    # plate of a capacitor under 2.04 um to 1.64 um, and the 20 nm step it would leave beside
+    # the spine is a notch under TM1.b.
+    for side, stack, column, load_stack, name in ((-1, stack_p, caps[0], stacks[0], "OUT_P"),
+                                                  (1, stack_n, caps[1], stacks[1], "OUT_N")):
+        plates = [cap.top for cap in column]
+        edge = max(plate.x1 for plate in plates) if side < 0 else min(plate.x0 for plate in plates)
+        spine = canvas.rect("TopMetal1", edge, min(stack.y0, plates[0].y0), edge + side * TRACE_TM1, height)
+        facing = stack.x0 if side < 0 else stack.x1
+        canvas.rect("TopMetal1", edge + side * 0.1, stack.y0, facing - side * 0.1, stack.y1)
+        facing = load_stack.x1 if side < 0 else load_stack.x0
+        canvas.rect("TopMetal1", edge + side * 0.1, load_stack.y0, facing, load_stack.y1)
+        canvas.label("TopMetal1", name, spine.cx, height - 0.5)
 
     # INJECTION INPUTS
     for cap, name in ((cinj_p, "INJ_P"), (cinj_n, "INJ_N")):
         trace = _injection_trace(canvas, cap)
         canvas.label("TopMetal1", name, trace.cx, 0.5)
 
+    # BAND CONTROL
+    for number, (left, right) in enumerate(switches):
+        line = canvas.rect("Metal1", left.gate.x1 - 0.01, left.gate.y0, right.gate.x0 + 0.01, left.gate.y1)
+        canvas.label("Metal1", f"CAL{number}", centre, line.cy)
+
     # LABELS
     canvas.label("Metal2", "VB", vb_down.cx, 0.3)
     canvas.label("Metal2", "TAIL", tail.cx, tail.cy)
     canvas.label("Metal1", "VSS", RING / 2, height / 2)
     return canvas
+
+
+def _band_rows(canvas, bits, tank_top, floor):
+    """Centre heights of the band-select rows, lowest bit first, each row as tall as the
+    taller of its capacitor and its switch."""
+    rows = []
+    for number, bit in enumerate(bits):
+        extent = canvas.extent("nmos", devices.mos_parameters(bit.switch))
+        below = DRAIN_CENTRE + bit.switch.finger_um - extent.y0  # drain bus centre to the gate's foot
+        if number == 0:
+            y = max(tank_top + CAP_SPACE + bit.cap.l_um / 2, floor + below)
+        else:
+            y = max(rows[-1] + bits[number - 1].cap.l_um / 2 + CAP_SPACE + bit.cap.l_um / 2,
+                    rows[-1] + DRAIN_HALF + SWITCH_SPACE + below)
+        rows.append(snap(y))
+    return rows
 
 
 def _gate_route(canvas, cap, gate, x_route, row_ring):

@@ -12,7 +12,7 @@ def mos_parameters(spec):
     return {"w": um(spec.finger_um), "l": um(spec.l_um), "nf": str(spec.ng)}
 
 
-def rhigh_parameters(plate):
+def resistor_parameters(plate):
     return {"w": um(plate.w_um), "l": um(plate.l_um)}
 
 
@@ -21,6 +21,9 @@ def mim_parameters(plate):
 
 
 # MOS
+SOURCE_BUS = (0.6, 1.1)     # above the top of the device, Metal1
+DRAIN_BUS = (1.45, 2.25)    # Metal2
+
 
 @dataclass
 class Mos:
@@ -32,12 +35,13 @@ class Mos:
     active: Rect
 
 
-def mos(canvas, x, y, spec, row_top=None):
+def mos(canvas, x, y, spec, row_top=None, mirror=False):
     """An sg13_lv_nmos from Magic, gates strapped below, sources and drains bussed above.
 
     The buses sit above row_top where it is given, so that devices of a row with unequal
-    fingers have their buses in line."""
-    placed = canvas.place("nmos", mos_parameters(spec), x, y)
+    fingers have their buses in line. mirror=True flips the device left to right about x,
+    so that it spans x - width to x."""
+    placed = canvas.place("nmos", mos_parameters(spec), x, y, rotation=180 if mirror else 0, mirror=mirror)
     active = _largest(placed.shapes("Activ"))
     bottom = active.y0
     top = active.y1 if row_top is None else max(active.y1, row_top)
@@ -51,21 +55,25 @@ def mos(canvas, x, y, spec, row_top=None):
         raise RuntimeError(f"Magic's nmos gave {len(strips)} strips, {len(fingers)} gates and "
                            f"{len(straps)} gate straps for ng={spec.ng}")
     drains = sorted(drains, key=lambda rect: rect.x0)
-    if len(drains) != spec.ng // 2 + 1 or any(abs(drain.cx - strip.cx) > 0.01
-                                              for drain, strip in zip(drains, strips[0::2])):
+    # Magic starts with a drain at its left and puts Via1 and Metal2 on the drains only
+    last = len(strips) - 1
+    drain_numbers = [number for number in range(len(strips))
+                     if (last - number if mirror else number) % 2 == 0]
+    if len(drains) != len(drain_numbers) or any(abs(drain.cx - strips[number].cx) > 0.01
+                                                for drain, number in zip(drains, drain_numbers)):
         raise RuntimeError(f"Magic's nmos gave {len(drains)} drain strips, not on every other "
-                           f"strip from the left, for ng={spec.ng}")
+                           f"strip from its left, for ng={spec.ng}")
+    sources = [strip for number, strip in enumerate(strips) if number not in drain_numbers]
     gate = straps[0]
     poly = Rect(min(f.x0 for f in fingers), min(f.y0 for f in fingers),
                 max(f.x1 for f in fingers), max(f.y1 for f in fingers))
 
     # SOURCES AND DRAINS
-    # Magic starts with a drain at the left and puts Via1 and Metal2 on the drains only
-    source_bus = Rect(strips[0].x0, top + 0.6, strips[-1].x1, top + 1.1)
-    drain_bus = Rect(drains[0].cx - 0.2, top + 1.45, drains[-1].cx + 0.2, top + 2.25)
+    source_bus = Rect(strips[0].x0, top + SOURCE_BUS[0], strips[-1].x1, top + SOURCE_BUS[1])
+    drain_bus = Rect(drains[0].cx - 0.2, top + DRAIN_BUS[0], drains[-1].cx + 0.2, top + DRAIN_BUS[1])
     canvas.rect("Metal1", source_bus)
     canvas.rect("Metal2", drain_bus)
-    for strip in strips[1::2]:
+    for strip in sources:
         canvas.rect("Metal1", strip.x0, strip.y1 - 0.01, strip.x1, source_bus.y0 + 0.01)
     for strip in drains:
         canvas.rect("Metal2", strip.x0, strip.y1 - 0.01, strip.x1, drain_bus.y1)
@@ -114,7 +122,7 @@ def mim(canvas, x, y, plate):
     return Mim(placed, placed.shapes("MIM")[0], placed.shapes("TopMetal1")[0], placed.shapes("Metal5")[0])
 
 
-# RHIGH
+# RESISTORS
 
 @dataclass
 class Resistor:
@@ -124,7 +132,12 @@ class Resistor:
 
 
 def rhigh(canvas, x, y, plate, rotation=0):
-    placed = canvas.place("rhigh", rhigh_parameters(plate), x, y, rotation=rotation)
+    placed = canvas.place("rhigh", resistor_parameters(plate), x, y, rotation=rotation)
+    return Resistor(placed, placed.shapes("Metal1"), placed.bbox())
+
+
+def rppd(canvas, x, y, plate, rotation=0):
+    placed = canvas.place("rppd", resistor_parameters(plate), x, y, rotation=rotation)
     return Resistor(placed, placed.shapes("Metal1"), placed.bbox())
 
 

@@ -152,7 +152,7 @@ class Canvas:
         return Rect(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
     def place(self, device, parameters, x, y, rotation=0, mirror=False):
-        """Magic's cell for nmos, rhigh and cmim, the kit's PCell for any other device."""
+        """Magic's cell for nmos, rhigh, rppd and cmim, the kit's PCell for any other device."""
         cell = self._cell(device, parameters)
         units = 1 / self.layout.dbu
         trans = db.Trans(rotation // 90, mirror, round(snap(x) * units), round(snap(y) * units))

@@ -18,11 +18,12 @@ GENERATORS = {
     "nmos": ("sg13_lv_nmos", {"guard": 0, "topc": 0, "botc": 1, "conn_gates": 1,
                               "viasrc": 0, "viadrn": 100, "viagate": 0}),
     "rhigh": ("rhigh", {"guard": 0, "bar": 0, "vias": 0}),    # bar 0: CntB.h1
+    "rppd": ("rppd", {"guard": 0, "bar": 0, "vias": 0}),      # bar 0: CntB.h1
     "cmim": ("cap_cmim", {}),
 }
 
 # layer whose lower-left corner is put at the cell's origin, as the kit's PCells have it
-ANCHORS = {"nmos": "Activ", "rhigh": "PolyRes", "cmim": "MIM"}
+ANCHORS = {"nmos": "Activ", "rhigh": "PolyRes", "rppd": "PolyRes", "cmim": "MIM"}
 
 
 class MagicError(RuntimeError):
@@ -97,8 +98,8 @@ class Library:
         cell.copy_tree(children[0])
         cell.flatten(True)
         _drop_texts(self.layout, cell)
-        if kind == "rhigh":
-            _resistor_blocks(self.layout, cell)
+        if kind in ("rhigh", "rppd"):
+            _resistor_blocks(self.layout, cell, kind)
         anchor = db.Region(cell.begin_shapes_rec(self.layout.layer(*kit.LAYERS[ANCHORS[kind]])))
         if anchor.is_empty():
             raise MagicError(f"magic's {GENERATORS[kind][0]} has no {ANCHORS[kind]}")
@@ -118,12 +119,13 @@ def _drop_texts(layout, cell):
             shapes.erase(shape)
 
 
-def _resistor_blocks(layout, cell):
-    # Magic writes rhigh without nSD and EXTBlock; the PCell draws nSD over the pSD and
-    # EXTBlock over the pSD and the SalBlock
+def _resistor_blocks(layout, cell, kind):
+    # Magic writes rhigh and rppd without EXTBlock, and rhigh without nSD; the PCells draw
+    # EXTBlock over the pSD and the SalBlock, and rhigh's nSD over its pSD
     psd = db.Region(cell.shapes(layout.layer(*kit.LAYERS["pSD"])))
     salblock = db.Region(cell.shapes(layout.layer(*kit.LAYERS["SalBlock"])))
     if psd.is_empty():
-        raise MagicError("magic's rhigh has no pSD")
-    cell.shapes(layout.layer(*kit.LAYERS["nSD"])).insert(psd)
+        raise MagicError(f"magic's {kind} has no pSD")
+    if kind == "rhigh":
+        cell.shapes(layout.layer(*kit.LAYERS["nSD"])).insert(psd)
     cell.shapes(layout.layer(*kit.LAYERS["EXTBlock"])).insert((psd + salblock).merged())

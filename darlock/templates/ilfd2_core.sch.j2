@@ -8,7 +8,8 @@ T {ilfd2_core} -800 -540 0 0 0.6 0.6 {}
 T {from {{ source }}} -800 -500 0 0 0.3 0.3 {layer=8}
 T {ports} -800 -460 0 0 0.3 0.3 {layer=8}
 T {cross-coupled pair and tank} -440 -460 0 0 0.3 0.3 {layer=8}
-T {injection, tail and dummy} -660 -160 0 0 0.3 0.3 {layer=8}
+T {injection and dummy} -660 -160 0 0 0.3 0.3 {layer=8}
+T {load and band select} -800 160 0 0 0.3 0.3 {layer=8}
 N -400 -380 -400 -330 {lab=OUT_P}
 N -400 -270 -400 -220 {lab=VSS}
 N -180 -380 -180 -330 {lab=OUT_P}
@@ -28,10 +29,6 @@ N -440 0 -280 0 {lab=GINJ}
 N -240 -80 -240 -30 {lab=TAIL}
 N -240 30 -240 80 {lab=VSS}
 N -240 0 -190 0 {lab=VSS}
-N -70 0 -20 0 {lab=VB}
-N 20 -80 20 -30 {lab=TAIL}
-N 20 30 20 80 {lab=VSS}
-N 20 0 70 0 {lab=VSS}
 N 240 -80 240 -30 {lab=VSS}
 N 240 30 240 80 {lab=VSS}
 N 190 0 240 0 {lab=VSS}
@@ -47,12 +44,14 @@ C {devices/ipin.sym} -760 -360 0 0 {name=p3 lab=INJ_P}
 C {devices/ipin.sym} -760 -330 0 0 {name=p4 lab=INJ_N}
 C {devices/iopin.sym} -780 -300 0 0 {name=p5 lab=TAIL}
 C {devices/ipin.sym} -760 -270 0 0 {name=p6 lab=VB}
-C {devices/iopin.sym} -780 -240 0 0 {name=p7 lab=VSS}
+C {devices/ipin.sym} -760 -240 0 0 {name=p7 lab=CAL0}
+C {devices/ipin.sym} -760 -210 0 0 {name=p8 lab=CAL1}
+C {devices/ipin.sym} -760 -180 0 0 {name=p9 lab=CAL2}
+C {devices/iopin.sym} -780 -150 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -400 -300 0 0 {name=Ctp
 model=cap_cmim
 w={{ tank_cap.w_um | si }}
 l={{ tank_cap.l_um | si }}
-m=1
 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -160 -300 0 1 {name=Q1
 model=npn13G2
@@ -66,7 +65,6 @@ C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=Ctn
 model=cap_cmim
 w={{ tank_cap.w_um | si }}
 l={{ tank_cap.l_um | si }}
-m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -380 0 0 {name=l1 sig_type=std_logic lab=OUT_P}
 C {devices/lab_pin.sym} -400 -220 0 0 {name=l2 sig_type=std_logic lab=VSS}
@@ -84,14 +82,12 @@ C {sg13g2_pr/cap_cmim.sym} -560 -30 0 0 {name=Cinjp
 model=cap_cmim
 w={{ coupling_cap.w_um | si }}
 l={{ coupling_cap.l_um | si }}
-m=1
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} -440 -50 0 0 {name=Rbinj
 model=rhigh
 w={{ bias_resistor.w_um | si }}
 l={{ bias_resistor.l_um | si }}
 b=0
-m=1
 body=VSS
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 0 0 0 {name=Minj
@@ -99,35 +95,24 @@ model={{ injection.model }}
 w={{ injection.w_um | si }}
 l={{ injection.l_um | si }}
 ng={{ injection.ng }}
-m=1
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mtail
-model={{ tail.model }}
-w={{ tail.w_um | si }}
-l={{ tail.l_um | si }}
-ng={{ tail.ng }}
-m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 1 {name=Mdummy
 model={{ injection.model }}
 w={{ injection.w_um | si }}
 l={{ injection.l_um | si }}
 ng={{ injection.ng }}
-m=1
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 440 -50 0 0 {name=Rbdum
 model=rhigh
 w={{ bias_resistor.w_um | si }}
 l={{ bias_resistor.l_um | si }}
 b=0
-m=1
 body=VSS
 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 560 -30 0 0 {name=Cinjn
 model=cap_cmim
 w={{ coupling_cap.w_um | si }}
 l={{ coupling_cap.l_um | si }}
-m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -560 -100 0 0 {name=l13 sig_type=std_logic lab=INJ_P}
 C {devices/lab_pin.sym} -440 -100 0 0 {name=l14 sig_type=std_logic lab=VB}
@@ -135,13 +120,49 @@ C {devices/lab_pin.sym} -620 0 0 0 {name=l15 sig_type=std_logic lab=GINJ}
 C {devices/lab_pin.sym} -240 -80 0 0 {name=l16 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -240 80 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -190 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -70 0 0 0 {name=l19 sig_type=std_logic lab=VB}
-C {devices/lab_pin.sym} 20 -80 0 1 {name=l20 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 70 0 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 -80 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 80 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 190 0 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 -100 0 1 {name=l26 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l27 sig_type=std_logic lab=GDUM}
 C {devices/lab_pin.sym} 560 -100 0 1 {name=l28 sig_type=std_logic lab=INJ_N}
+N -720 190 -720 230 {lab=OUT_P}
+N -720 290 -720 330 {lab=OUT_N}
+C {sg13g2_pr/rppd.sym} -720 260 0 0 {name=Rload
+model=rppd
+w={{ load_resistor.w_um | si }}
+l={{ load_resistor.l_um | si }}
+b=0
+body=VSS
+spiceprefix=X}
+C {devices/lab_pin.sym} -720 190 0 0 {name=l29 sig_type=std_logic lab=OUT_P}
+C {devices/lab_pin.sym} -720 330 0 0 {name=l30 sig_type=std_logic lab=OUT_N}
+{%- for bit in band_select %}
+{%- set n = loop.index0 %}
+{%- for side, output, x in (("p", "OUT_P", -600 + 200 * n), ("n", "OUT_N", 100 + 200 * n)) %}
+{%- set node = "SB" ~ n ~ side | upper %}
+{%- set label = 31 + 10 * n + (0 if side == "p" else 5) %}
+N {{ x }} 190 {{ x }} 170 {lab={{ output }}}
+N {{ x }} 250 {{ x }} 270 {lab={{ node }}}
+N {{ x }} 270 {{ x }} 290 {lab={{ node }}}
+N {{ x - 40 }} 320 {{ x - 90 }} 320 {lab=CAL{{ n }}}
+N {{ x }} 350 {{ x }} 380 {lab=VSS}
+N {{ x }} 320 {{ x + 50 }} 320 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} {{ x }} 220 0 0 {name=Cb{{ n }}{{ side }}
+model=cap_cmim
+w={{ bit.cap.w_um | si }}
+l={{ bit.cap.l_um | si }}
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} {{ x - 20 }} 320 0 0 {name=Mb{{ n }}{{ side }}
+model={{ bit.switch.model }}
+w={{ bit.switch.w_um | si }}
+l={{ bit.switch.l_um | si }}
+ng={{ bit.switch.ng }}
+spiceprefix=X}
+C {devices/lab_pin.sym} {{ x }} 170 0 0 {name=l{{ label }} sig_type=std_logic lab={{ output }}}
+C {devices/lab_pin.sym} {{ x - 90 }} 320 0 0 {name=l{{ label + 1 }} sig_type=std_logic lab=CAL{{ n }}}
+C {devices/lab_pin.sym} {{ x }} 380 0 0 {name=l{{ label + 2 }} sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} {{ x + 50 }} 320 0 1 {name=l{{ label + 3 }} sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} {{ x }} 270 0 1 {name=l{{ label + 4 }} sig_type=std_logic lab={{ node }}}
+{%- endfor %}
+{%- endfor %}

@@ -18,12 +18,26 @@ netlists to build/netlist and the tank's inductor3 model to build/spice, then ru
 signoff/ilfd2.toml`. That command is the
 sign-off step, and darlock has no sign-off command of its own. The command line alone is
 
+    darlock size ilfd --fin 24e9 --ratio 2 --vinj 0.2 --itail 2m -o designs/ilfd2.yaml
     darlock layout designs/ilfd2.yaml -o build
     darlock shield build/gds/ilfd2_core.gds
     darlock inductor designs/ilfd2.yaml --ac
     darlock pelgrom -o data/pelgrom.yaml
     darlock array -o designs/bgr.yaml
     darlock mc designs/bgr.yaml --runs 40 --seed 7
+
+`darlock size ilfd` sizes the divider core from simulations of the kit's models at schematic
+level: the inductor3 geometry, Minj, the coupling capacitor, the rppd load that sets the
+swing, the fixed tank capacitor and the three band-select bits. It then finds the calibration
+target (the free-running 2fo that centres the lock window), calibrates each corner, runs the
+lock at fin and fin +/- fin/48 and searches both lock edges at each corner and at the model's
+k and each forced k. It fits a2 from a DC sweep of the core and writes the YAML, with its
+command line and every figure, only if the documents' predicted edge is within a factor of 2
+of the transient edge at tt. It refuses other ratios than 2, a non-positive frequency, current
+or amplitude, an unknown corner and any kit but ihp-sg13g2, and writes nothing on an error. The
+run takes about 8 minutes on 6 cores (247 ngspice runs, each in its own folder under
+build/size/ilfd with one thread and a fixed seed). doc/ilfd_sizing.md gives the choices and
+figures.
 
 `darlock shield` is our own layout check. It follows the net of each injection port through its
 coupling capacitor to the gate and fails on any stretch of that wire over 1 um long that lacks
@@ -75,10 +89,17 @@ that passes the kit's deck once placed and wired:
 
 | device | generator | note |
 |---|---|---|
-| sg13_lv_nmos (Minj, Mtail, Mdummy) | Magic, `magic::gencell sg13g2::sg13_lv_nmos` | no guard ring; gates strapped on Metal1 below, Via1 and Metal2 on the drains only |
+| sg13_lv_nmos (Minj, Mdummy, band-select switches) | Magic, `magic::gencell sg13g2::sg13_lv_nmos` | no guard ring; gates strapped on Metal1 below, Via1 and Metal2 on the drains only; the OUT_N side's switches mirrored |
 | rhigh (gate bias) | Magic, `magic::gencell sg13g2::rhigh` | `bar 0` (CntB.h1); nSD and EXTBlock added over the pSD and SalBlock, which Magic does not write |
-| cap_cmim (coupling, tank) | Magic, `magic::gencell sg13g2::cap_cmim` | as generated |
+| rppd (load resistor) | Magic, `magic::gencell sg13g2::rppd` | `bar 0`; EXTBlock added over the pSD and SalBlock, which Magic does not write |
+| cap_cmim (coupling, tank, band select) | Magic, `magic::gencell sg13g2::cap_cmim` | as generated |
 | npn13G2 (Q1, Q2) | the kit's SG13_dev PCell in KLayout | Magic's npn13g2 fails the kit's deck |
+
+Each output's band-select capacitors stand on its tank capacitor, and a TopMetal1 spine along
+their inner edges joins the top plates, the collector and the load resistor and leaves the cell
+at the top. The switches sit between the two columns with CAL0 to CAL2 running across, and the
+load resistor lies above them on the centre line, so the two outputs are mirror images above the
+pair.
 
 `darlock layout` runs Magic in batch once for each distinct device, reads the GDS it writes
 into klayout.db and drops Magic's terminal labels, which would join nets once the cell is
@@ -89,10 +110,11 @@ Magic 8.3.629), so the pair keeps the PCell.
 
 ## Status
 
-`ilfd2_core` (the pair, the tail and injection devices, Mdummy, the coupling and tank MIM
-capacitors and the gate-bias resistors) is drawn, and passes drc, lvs and pex in signoff. The
-model of the tank's inductor3 is written for the design's geometry, and the mismatch that the
-bandgap is sized from is measured. The bandgap, the macro top
-with its inductor, the benches and the sizing commands are not built yet.
-Each is a row of signoff/pending. The sizes in designs/ilfd2.yaml are starting values chosen
-before sizing, and the YAML says so.
+`ilfd2_core` (the pair, Minj and Mdummy, the coupling and tank MIM capacitors, the gate-bias
+resistors, the load resistor and the three-bit band select on each output) is drawn, and passes
+drc, lvs and pex in signoff. Minj carries the whole tail and the core has no Mtail, so `darlock
+layout` refuses a design with a tail section. The model of the tank's inductor3 is written for
+the design's geometry, and the mismatch that the bandgap is sized from is measured. The sizes in
+designs/ilfd2.yaml are written by `darlock size ilfd`, whose lock study is at schematic level
+(doc/ilfd_sizing.md). The bandgap and its sizing command, the macro top with its inductor and
+the benches are not built yet. Each is a row of signoff/pending.

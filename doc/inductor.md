@@ -88,12 +88,15 @@ and common-mode inductance at 1 GHz, with the tap's own coupling taken out.
 | `darlock inductor --w 5 --s 2.1 --d 160 --turns 2` (planned) | 1485.6 | 1612.3 | 464.8 / 463.2 | 0.601 | 0.601 | 1508.8 | 9.87 | 96.2 |
 | `darlock inductor --w 4 --s 2.1 --d 160 --turns 2` | 1526.2 | 1670.7 | 473.7 / 472.0 | 0.614 | 0.614 | 1544.2 | 8.43 | 110.1 |
 | `darlock inductor --w 6 --s 2.1 --d 160 --turns 2` | 1451.8 | 1565.1 | 457.6 / 456.1 | 0.589 | 0.589 | 1480.6 | 11.90 | 85.8 |
+| `darlock inductor --w 6 --s 2.1 --d 164.5 --turns 2` (sized) | 1500.7 | 1617.7 | 471.9 / 470.3 | 0.593 | 0.593 | 1531.9 | 12.00 | 83.8 |
 | `darlock inductor --w 3 --s 2.1 --d 58.62 --turns 4` | 1742.8 | 1882.2 | 515.3 / 513.8 | 0.694 | 0.694 | 1764.9 | 5.37 | 104.7 |
 | `darlock inductor --w 5 --s 2.1 --d 84.76 --turns 3` | refused, odd turn count | | | | | | | |
 
-The planned geometry is the `tank_inductor` of `designs/ilfd2.yaml`, a starting value that
-`darlock size ilfd` will replace. Its k of 0.60 is the value at which review R17 found the
-common-mode resonance near 2fo, so the sizing's lock runs must use this model's k.
+The planned geometry was the starting value of `designs/ilfd2.yaml`. `darlock size ilfd`
+replaced it with the sized one, the highest Q of the two-turn spirals at 1.5 nH
+(doc/ilfd_sizing.md). Its k of 0.593 is near the 0.6 at which review R17 found the
+common-mode resonance near 2fo, and the sizing's lock runs use it. Neumann's integral gives
+0.580 there.
 
 ## Second calculations
 
