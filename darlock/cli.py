@@ -249,6 +249,22 @@ def monte_carlo(design, runs, seed, jobs, out):
     click.echo(f"wrote {folder / 'mc.csv'} and {folder / 'mc.png'}")
 
 
+def _runs(work):
+    """The options of a command that runs ngspice: kit, seed, jobs and run folders."""
+    options = [
+        click.option("--kit", default="ihp-sg13g2", show_default=True, help="the process kit under PDK_ROOT"),
+        click.option("--seed", default=1, show_default=True, type=int, help="seed of every ngspice run"),
+        click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)"),
+        click.option("--work", default=work, show_default=True, type=click.Path(file_okay=False), help="run folders"),
+    ]
+
+    def decorate(command):
+        for option in reversed(options):
+            command = option(command)
+        return command
+    return decorate
+
+
 @main.group()
 def size():
     """Size a block from simulations on the kit's models."""
@@ -275,11 +291,7 @@ def _si(text, name):
               help="corners of the specification, comma-separated")
 @click.option("--k", "ks", default="0.5,0.75", show_default=True,
               help="couplings of the tank's halves forced besides the model's, comma-separated")
-@click.option("--kit", default="ihp-sg13g2", show_default=True, help="the process kit under PDK_ROOT")
-@click.option("--seed", default=1, show_default=True, type=int, help="seed of every ngspice run")
-@click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
-@click.option("--work", default="build/size/ilfd", show_default=True, type=click.Path(file_okay=False),
-              help="run folders")
+@_runs("build/size/ilfd")
 @click.option("-o", "--out", default="build/ilfd.yaml", show_default=True, type=click.Path(dir_okay=False),
               help="the sized design, with this command line and the study's figures")
 def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs, work, out):
@@ -318,6 +330,51 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
     except (SizeError, SpiceError, KitError, DesignError, InductorError) as error:
         raise click.ClickException(str(error)) from None
     click.echo(f"wrote {path}")
+
+
+@main.command()
+@click.argument("design", type=click.Path(dir_okay=False))
+@click.option("--corners", default="tt,ff,ss", show_default=True,
+              help="tt, ff (fast_hot), ss (slow_cold) or the specification's names, comma-separated")
+@click.option("--fin", "span", default="23e9:25e9:50e6", show_default=True, help="START:STOP:STEP, Hz")
+@click.option("--vinj", default="0.2", show_default=True, help="differential injection, V pp open-circuit")
+@_runs("build/lockscan/runs")
+@click.option("-o", "--out", default="build/lockscan", show_default=True, type=click.Path(file_okay=False),
+              help="lockscan.csv and lockscan.png go here")
+def lockscan(design, corners, span, vinj, kit, seed, jobs, work, out):
+    """Run the lock of DESIGN over an input range at each corner, against the predicted edges."""
+    from darlock import scan
+    from darlock import spice as ngspice
+    from darlock.size.benches import SizeError, corners as spec_corners
+    from darlock.inductor.trace import InductorError
+
+    command = f"darlock lockscan {design} --corners {corners} --fin {span}" + (f" --vinj {vinj}" if vinj != "0.2" else "")
+    try:
+        require_kit(kit)
+        fins = scan.frequencies(span)
+        amplitude = _si(vinj, "--vinj")
+        if not amplitude > 0:
+            raise click.BadParameter(f"{vinj!r}: must be above zero", param_hint="--vinj")
+        corner_list = spec_corners(scan.corner_names(corners))
+        sized = scan.load(design)
+        with _bar(0, "lockscan") as bar:
+            def runner(job, work_items):
+                bar.total += len(work_items)
+                bar.refresh()
+                return ngspice.parallel(job, work_items, jobs, bar.update)
+            done = scan.scan(sized, corner_list, fins, amplitude, work, runner, seed)
+            tt = next((entry for entry in done if entry.corner.name == "tt"), None)
+            confirmed = scan.confirm(tt, sized, work, amplitude, runner, seed) if tt and tt.refined else []
+        click.echo(scan.text(scan.rows(done)))
+        for point in confirmed:
+            click.echo(f"second decision at {point['fin_ghz']:.4f} GHz: spectrum {point['sideband_dbc']:.1f} dBc, "
+                       f"phase span {point['phase_span_rad']:.2f} rad, "
+                       f"{'agree' if point['spectral'] == point['phase'] else 'DISAGREE'}"
+                       f" ({'locked' if point['spectral'] else 'not locked'} by the spectrum)")
+        paths = scan.write(done, out, command, confirmed)
+    except (scan.ScanError, SizeError, KitError, DesignError, InductorError, ngspice.SpiceError) as error:
+        raise click.ClickException(str(error)) from None
+    click.echo("wrote " + ", ".join(str(path) for path in paths))
 
 
 if __name__ == "__main__":

@@ -132,7 +132,9 @@ change.
        inductor3 of 1.50 nH. An rppd load across the tank sets the swing to 339 mVpp at
        fast_hot, and the loaded Q with it. The gate sees 16 to 18 mV of the 50 mV drive.
      - ``darlock size ilfd`` and its lock runs at three corners (doc/ilfd_sizing.md,
-       tests/test_size.py). Lock bench: pending row ``ilfd2:spec:lock_range``.
+       tests/test_size.py), and ``darlock lockscan``, which locks from 23.100 GHz or below to
+       24.950 GHz or above at each corner (doc/lockscan.md, tests/test_scan.py). Lock bench:
+       pending row ``ilfd2:spec:lock_range``.
    * - R17
      - With the tank's halves coupled at k = 0.6 the common-mode resonance sits near 24 GHz,
        where the tail injects. The lock window moves off the free-running 2fo, and at

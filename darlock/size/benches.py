@@ -107,6 +107,7 @@ class Transient:
     amplitude: float            # V peak open-circuit on each injection pin
     ratio: int = 2
     seed: int = 1
+    stop: float = SETTLE_S + WINDOW_S
 
 
 @dataclass(frozen=True)
@@ -127,7 +128,7 @@ def transient_deck(job):
                   corner=job.corner, code=job.code, seed=job.seed, vb=job.vb,
                   cal=cal_levels(job.code, job.corner.vdd),
                   load=f"{LOAD_F:g}", amplitude=job.amplitude, fin=f"{job.fin:g}",
-                  step=f"{STEP_S:g}", stop=f"{SETTLE_S + WINDOW_S:g}")
+                  step=f"{STEP_S:g}", stop=f"{job.stop:g}")
 
 
 def measure(raw, fin, ratio, free):

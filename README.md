@@ -19,6 +19,7 @@ signoff/ilfd2.toml`. That command is the
 sign-off step, and darlock has no sign-off command of its own. The command line alone is
 
     darlock size ilfd --fin 24e9 --ratio 2 --vinj 0.2 --itail 2m -o designs/ilfd2.yaml
+    darlock lockscan designs/ilfd2.yaml --corners tt,ff,ss --fin 23e9:25e9:50e6
     darlock layout designs/ilfd2.yaml -o build
     darlock shield build/gds/ilfd2_core.gds
     darlock inductor designs/ilfd2.yaml --ac
@@ -38,6 +39,17 @@ or amplitude, an unknown corner and any kit but ihp-sg13g2, and writes nothing o
 run takes about 8 minutes on 6 cores (247 ngspice runs, each in its own folder under
 build/size/ilfd with one thread and a fixed seed). doc/ilfd_sizing.md gives the choices and
 figures.
+
+`darlock lockscan` runs the sized divider over a range of input frequencies at tt, ff
+(fast_hot) and ss (slow_cold). At each corner it first picks the band code whose free-running
+2fo is nearest the YAML's calibration target, then runs one lock transient for each input. It
+gives the lowest and highest locked input around 2f_free against the edges that the YAML's
+fitted a2 and Vin predict, and bisects the tt edges to 10 MHz. A second decision, the output's
+phase against fin/2 over 40 ns, is made just inside and just outside one tt edge. The table
+goes to the terminal and to lockscan.csv, the plot to lockscan.png (`-o`, default
+build/lockscan). A run that fails stops the command with its corner and frequency.
+benchmarks/lockscan_speed.py measures the process pool's speed-up. doc/lockscan.md gives the
+scan of the committed design.
 
 `darlock shield` is our own layout check. It follows the net of each injection port through its
 coupling capacitor to the gate and fails on any stretch of that wire over 1 um long that lacks
@@ -116,5 +128,5 @@ drc, lvs and pex in signoff. Minj carries the whole tail and the core has no Mta
 layout` refuses a design with a tail section. The model of the tank's inductor3 is written for
 the design's geometry, and the mismatch that the bandgap is sized from is measured. The sizes in
 designs/ilfd2.yaml are written by `darlock size ilfd`, whose lock study is at schematic level
-(doc/ilfd_sizing.md). The bandgap and its sizing command, the macro top with its inductor and
+(doc/ilfd_sizing.md), and `darlock lockscan` scans it (doc/lockscan.md). The bandgap and its sizing command, the macro top with its inductor and
 the benches are not built yet. Each is a row of signoff/pending.
