@@ -144,8 +144,13 @@ high injection, which is why it reads high. tests/test_size.py holds the tt comp
   macro top with its inductor is not drawn.
 - The common-mode resonance of the coupled tank (R17) was not placed or measured. Its effect
   is inside the lock runs over k, and it is why the window sits below 2f_free.
-- Vin from the AC run was not compared with a second calculation. The gate line in the locked
-  runs reads 10.8 to 30 mV, because the tail node's own 2fo ripple reaches the gate through
-  Minj's gate-drain capacitance.
+- Vin from the AC run has no second calculation that agrees. An AC run of Minj alone at tt (a
+  one-off deck, not kept), with its drain held at the tail voltage, gives a gate impedance of
+  0.61 - j34.3 ohm at 24 GHz (193 fF). Through the 50 ohm source and the 603 fF coupling capacitor that is 25.2 mV
+  at the gate, against 16.7 mV in the core's AC run. In the core the tail node swings 31 mV at
+  24 GHz for 16.7 mV on the gate, so Minj's gate-drain capacitance is multiplied and loads the
+  gate further. That was read from the core's AC run (build/size/ilfd/gate_tt) and not
+  followed up. The gate line in the locked runs reads 10.8 to 30 mV, because the tail's 2fo
+  ripple reaches the gate the same way.
 - The band's coverage beyond the three corners (slow_cold sits at code 0) and the crossings of
   the specification's ranges were not run.
