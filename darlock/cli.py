@@ -287,10 +287,11 @@ def _si(text, name):
 @click.option("--vinj", default="0.2", show_default=True, help="differential injection, V pp open-circuit")
 @click.option("--itail", default="2m", show_default=True, help="programmed tail current, A")
 @click.option("--inductance", default="1.5n", show_default=True, help="tank inductance to aim at, H differential")
-@click.option("--corners", default="tt,slow_cold,fast_hot", show_default=True,
-              help="corners of the specification, comma-separated")
+@click.option("--corners", default="tt,slow_cold,fast_hot,slow_hot,fast_cold", show_default=True,
+              help="points the band covers: corners of the specification and the range's extremes, comma-separated")
 @click.option("--k", "ks", default="0.5,0.75", show_default=True,
-              help="couplings of the tank's halves forced besides the model's, comma-separated")
+              help="couplings of the tank's halves forced besides the model's at tt, slow_cold and fast_hot, "
+                   "comma-separated")
 @_runs("build/size/ilfd")
 @click.option("-o", "--out", default="build/ilfd.yaml", show_default=True, type=click.Path(dir_okay=False),
               help="the sized design, with this command line and the study's figures")
@@ -303,7 +304,7 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
 
     command = (f"darlock size ilfd --fin {fin} --ratio {ratio} --vinj {vinj} --itail {itail}"
                + (f" --inductance {inductance}" if inductance != "1.5n" else "")
-               + (f" --corners {corners}" if corners != "tt,slow_cold,fast_hot" else "")
+               + (f" --corners {corners}" if corners != "tt,slow_cold,fast_hot,slow_hot,fast_cold" else "")
                + (f" --k {ks}" if ks != "0.5,0.75" else "") + (f" --seed {seed}" if seed != 1 else "")
                + f" -o {out}")
     try:
@@ -316,8 +317,8 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
                            seed=seed, command=command)
     try:
         require_kit(kit)
-        ilfd.check_request(request)
         ilfd.benches.corners(request.corners)
+        ilfd.check_request(request)
         with _bar(0, "size ilfd") as bar:
             def progress(done, added):
                 bar.total += added
@@ -335,7 +336,8 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
 @main.command()
 @click.argument("design", type=click.Path(dir_okay=False))
 @click.option("--corners", default="tt,ff,ss", show_default=True,
-              help="tt, ff (fast_hot), ss (slow_cold) or the specification's names, comma-separated")
+              help="tt, ff (fast_hot), ss (slow_cold), the specification's names or the range's extremes "
+                   "slow_hot and fast_cold, comma-separated")
 @click.option("--fin", "span", default="23e9:25e9:50e6", show_default=True, help="START:STOP:STEP, Hz")
 @click.option("--vinj", default="0.2", show_default=True, help="differential injection, V pp open-circuit")
 @_runs("build/lockscan/runs")

@@ -11,10 +11,11 @@ from darlock import design as designs
 from darlock import spectrum
 from darlock import tools
 from darlock.inductor import model as inductors
+from darlock.size import band as bands
 from darlock.size import benches, ilfd
 from darlock.size.benches import SizeError, Transient
 
-ALIASES = {"tt": "tt", "ff": "fast_hot", "ss": "slow_cold"}
+ALIASES = {"tt": "tt", "ff": "fast_hot", "ss": "slow_cold"}   # slow_hot and fast_cold go by their names
 MOST_POINTS = 2000
 REFINE_HZ = 10e6            # tt edges are bisected to this beyond the grid
 PHASE_BOUND = math.pi / 2   # the second decision: locked while the output's phase stays within this
@@ -204,11 +205,12 @@ def scan(sized, corner_list, fins, vinj, folder, runner, seed=1):
                                                        amplitude_now, seed=seed))
 
     # CALIBRATION: free-running 2fo of every code, the code nearest the target
-    work = [job(entry, f"code{code}", code, sized.target, 0.0) for entry in done for code in range(8)]
+    codes = 2 ** len(sized.design.core.band_select)
+    work = [job(entry, f"code{code}", code, sized.target, 0.0) for entry in done for code in range(codes)]
     results = runner(_run, work)
     for index, entry in enumerate(done):
-        entry.codes = results[8 * index:8 * index + 8]
-        entry.code = ilfd.nearest(entry.codes, sized.target, 2)
+        entry.codes = results[codes * index:codes * (index + 1)]
+        entry.code = bands.nearest([2 * result.frequency for result in entry.codes], sized.target)
         entry.free2 = 2 * entry.codes[entry.code].frequency
 
     # SCAN

@@ -51,6 +51,16 @@ def test_corner_aliases():
         scan.corner_names(" , ")
 
 
+def test_extremes_by_name():
+    from darlock.size import benches
+
+    names = scan.corner_names("ss,slow_hot,fast_cold")
+    assert names == ["slow_cold", "slow_hot", "fast_cold"]
+    slow_cold, slow_hot, fast_cold = benches.corners(names)
+    assert (slow_hot.res, slow_hot.temp, slow_hot.mos) == ("res_bcs", 125, "mos_ss")
+    assert (fast_cold.res, fast_cold.temp, fast_cold.mos) == ("res_wcs", -40, "mos_ff")
+
+
 # EDGES
 
 FINS = [23.0e9, 23.5e9, 23.7e9, 24.0e9, 24.1e9, 24.6e9, 25.0e9]
@@ -149,6 +159,7 @@ def test_design_without_sizing_refused():
     (["designs/ilfd2.yaml", "--fin", "23e9:25e9:0"], "step must be above zero"),
     (["designs/ilfd2.yaml", "--fin", "1e9:3e9:1e6"], "more than 2000"),
     (["designs/ilfd2.yaml", "--corners", "tt,hot"], "unknown corner hot"),
+    (["designs/ilfd2.yaml", "--corners", "slow_hot,fast_hot_cold"], "unknown corner fast_hot_cold"),
     (["designs/missing.yaml"], "no such design file"),
     (["tests/cases/scan/no_a2.yaml"], "no fitted a2"),
 ])

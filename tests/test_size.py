@@ -10,14 +10,17 @@ from scipy.interpolate import RegularGridInterpolator
 from darlock import cli
 from darlock.inductor import model as inductors
 from darlock.inductor.geometry import Geometry
-from darlock.size import benches, ilfd
+from darlock.size import band, benches, ilfd
 from darlock.size.benches import Edge, Result, SizeError
 
 CASES = Path(__file__).parent / "cases" / "size"
 
 
+POINTS = ("tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold")
+
+
 def request(**changes):
-    base = ilfd.Request(fin=24e9, ratio=2, vinj=0.2, itail=2e-3, corners=("tt",), ks=(0.5, 0.75),
+    base = ilfd.Request(fin=24e9, ratio=2, vinj=0.2, itail=2e-3, corners=POINTS, ks=(0.5, 0.75),
                         inductance=1.5e-9, folder=Path("unused"), jobs=1, seed=1, command="test")
     return replace(base, **changes)
 
@@ -37,6 +40,8 @@ def request(**changes):
     ({"ks": (1.0,)}, "--k"),
     ({"ks": (0.0,)}, "--k"),
     ({"corners": ()}, "--corners"),
+    ({"corners": ("tt", "slow_cold", "fast_hot")}, "missing slow_hot, fast_cold"),
+    ({"corners": ("slow_cold", "fast_hot", "slow_hot", "fast_cold")}, "missing tt"),
 ])
 def test_request_refused(changes, message):
     with pytest.raises(SizeError, match=message):
@@ -52,6 +57,21 @@ def test_corners_of_the_specification():
     assert (tt.mos, tt.hbt, tt.res, tt.cap, tt.vdd, tt.temp) == ("mos_tt", "hbt_typ", "res_typ", "cap_typ", 1.2, 27)
     assert (slow.mos, slow.hbt, slow.res, slow.cap, slow.vdd, slow.temp) == \
         ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs", 1.08, -40)
+
+
+def test_extremes_of_the_range():
+    # slow_cold's process, supply and cap and hbt corners with fast_hot's resistors and temperature,
+    # and the reverse
+    slow, fast = benches.corners(["slow_hot", "fast_cold"])
+    assert (slow.name, slow.mos, slow.hbt, slow.res, slow.cap, slow.vdd, slow.temp) == \
+        ("slow_hot", "mos_ss", "hbt_wcs", "res_bcs", "cap_wcs", 1.08, 125)
+    assert (fast.name, fast.mos, fast.hbt, fast.res, fast.cap, fast.vdd, fast.temp) == \
+        ("fast_cold", "mos_ff", "hbt_bcs", "res_wcs", "cap_bcs", 1.32, -40)
+
+
+def test_extreme_at_another_temperature():
+    cold = benches.at_temperature(benches.corners(["slow_hot"])[0], -40)
+    assert (cold.name, cold.mos, cold.res, cold.temp) == ("slow_hot_at_-40C", "mos_ss", "res_bcs", -40)
 
 
 def test_unknown_corner_refused():
@@ -73,6 +93,7 @@ def test_bad_limits_file(name, message):
     (["--vinj", "0.2x"], "--vinj"),
     (["--itail", "abc"], "--itail"),
     (["--corners", "tt,hot"], "unknown corner hot"),
+    (["--corners", "tt,slow_cold,fast_hot"], "must hold tt, slow_cold, slow_hot, fast_cold"),
     (["--kit", "nokit"], "nokit"),
 ])
 def test_command_refuses_and_writes_nothing(tmp_path, arguments, message):
@@ -106,33 +127,16 @@ def test_forced_coupling_keeps_the_differential_inductance():
         assert changed.l_diff == pytest.approx(tank.l_diff, rel=1e-9)
 
 
-def test_fit_of_two_points():
-    # 1/f^2 = a + b M with a tank of 1.5 nH: b = 4 pi^2 L / 2 for M on each side
-    inductance = 1.5e-9
-    b = 4 * math.pi ** 2 * inductance / 2
-    a = b * 100e-15
-    points = [(m, 1 / math.sqrt(a + b * m)) for m in (80e-15, 120e-15)]
-    fitted = ilfd.fit(points)
-    assert fitted.a == pytest.approx(a, rel=1e-6)
-    assert fitted.b == pytest.approx(b, rel=1e-6)
-    assert fitted.capacitance(points[0][1]) == pytest.approx(80e-15, rel=1e-6)
-
-
-def test_fit_refuses_a_frequency_that_rises_with_capacitance():
-    with pytest.raises(SizeError, match="does not fall"):
-        ilfd.fit([(80e-15, 12e9), (120e-15, 12.5e9)])
-
-
 def result(frequency):
     return Result(frequency, 0.4, 2e-3, math.nan, math.nan)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_nearest_code_and_residue(order):
-    codes = [result(f) for f in (12.2e9, 12.1e9, 12.03e9, 11.95e9)][::order]
-    chosen = ilfd.nearest(codes, 24.0e9, 2)
-    assert codes[chosen].frequency == 12.03e9
-    assert ilfd.residue(codes, 24.0e9, 2) == pytest.approx(0.06e9 / 24e9)
+def test_band_levels():
+    assert benches.cal_levels(9, 1.2, 4) == [1.2, 0, 0, 1.2]
+    assert benches.cal_levels(15, 1.08, 4) == [1.08] * 4
+    for code in (-1, 16):
+        with pytest.raises(SizeError, match="outside the 4 bits"):
+            benches.cal_levels(code, 1.2, 4)
 
 
 def test_predicted_half_range_by_hand():
@@ -206,8 +210,9 @@ def test_edge_search_locked_at_its_reach(monkeypatch):
 
 # THE FACTOR OF TWO BEFORE THE YAML
 
-def study(agreement):
-    return ilfd.Study(request(), None, None, [], (), 24e9, {}, agreement, 0)
+def study(agreement, cases=()):
+    return ilfd.Study(request(), None, None, list(cases), (), band.Target(24.19e9, 24.1e9, 24.27e9),
+                      {"band": {"rounds": [{}, {}, {}]}}, agreement, 0)
 
 
 @pytest.mark.parametrize("agreement", [[1.9, 0.6], [0.6, 1.9], [0.51, 1.0]])
@@ -221,6 +226,89 @@ def test_prediction_outside_a_factor_of_two_writes_nothing(tmp_path, agreement):
     with pytest.raises(SizeError, match="factor of 2"):
         ilfd.write(study(agreement), out)
     assert not out.exists()
+
+
+# BAND RESIDUE BEFORE THE YAML
+
+def placed(name, frequencies):
+    corner = benches.corners([name])[0]
+    return ilfd.Case(corner, 0.593, False, codes=[result(frequency / 2) for frequency in frequencies])
+
+
+@pytest.mark.parametrize("offset, refused", [(0.00401, True), (-0.00401, True), (0.00399, False)])
+def test_point_just_past_the_residue_writes_nothing(tmp_path, offset, refused):
+    target = 24.19e9
+    cases = [placed("tt", [target * 1.01, target * 1.002, target * 0.994]),
+             placed("slow_hot", [target * (1 + offset), target * (1 + offset + math.copysign(0.0075, offset))])]
+    found = study([1.0, 1.0], cases).problems()
+    if refused:
+        assert found == [f"slow_hot has no code within 0.40% of the calibration target (nearest {offset:+.3%}) "
+                         "after 3 band designs"]
+        with pytest.raises(SizeError, match="slow_hot has no code"):
+            ilfd.write(study([1.0, 1.0], cases), tmp_path / "ilfd.yaml")
+        assert not (tmp_path / "ilfd.yaml").exists()
+    else:
+        assert found == []
+
+
+# MINJ'S WIDTH
+
+def room(gate=0.70, gds=3e-3):
+    return ilfd.Headroom(gate=gate, tail=0.19, ceiling=0.78, slope=17.4, gds=gds)
+
+
+def test_headroom_at_its_limits():
+    assert room(gate=0.78).passes
+    assert not room(gate=0.781).passes
+    assert room(gds=0.25 / 17.4).passes
+    assert not room(gds=0.2501 / 17.4).passes
+    assert room().loop_share == pytest.approx(17.4 * 3e-3)
+
+
+def trial(fingers, below, above, gate=0.70):
+    return ilfd.WidthTrial(fingers, room(gate=gate), 24e9, (Edge(-1, below, below + 0.002, 8),
+                                                             Edge(1, above, above + 0.002, 8)))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_window_with_headroom(order):
+    # 6 fingers locks widest but needs 0.815 V at slow_cold; 8 fingers is the widest that fits
+    trials = [trial(6, 0.076, 0.058, gate=0.815), trial(8, 0.081, 0.055), trial(11, 0.079, 0.052),
+              trial(30, 0.049, 0.035)][::order]
+    assert ilfd.choose_width(trials).fingers == 8
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_windows_take_the_narrower(order):
+    assert ilfd.choose_width([trial(8, 0.08, 0.05), trial(11, 0.08, 0.05)][::order]).fingers == 8
+
+
+def test_no_width_with_headroom_refused():
+    with pytest.raises(SizeError, match="no Minj of 4, 6 fingers has the headroom"):
+        ilfd.choose_width([trial(4, 0.07, 0.05, gate=0.89), trial(6, 0.07, 0.05, gate=0.815)])
+
+
+# DRIFT
+
+def drift(name, calibrated_at, runs_at, ratio):
+    cold = ilfd.Case(benches.corners([calibrated_at])[0], 0.593, False, codes=[result(12.1e9)])
+    hot = ilfd.Case(benches.corners([runs_at])[0], 0.593, False, codes=[result(12.1e9 * ratio)])
+    return ilfd.Drift(name, cold, hot, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_shares_take_the_larger_in_either_order(order):
+    # slow: -1.37% from -40 to 125 C; fast: calibrated hot, +1.2% at -40 C, so 1.19% of fall on warming
+    drifts = [drift("slow", "slow_cold", "slow_hot", 1 - 0.0137), drift("fast", "fast_hot", "fast_cold", 1.012)][::order]
+    heat, cool = ilfd.drift_shares(drifts)
+    assert heat == pytest.approx(0.0137)
+    assert cool == pytest.approx(1 / (1 - 0.0137) - 1)
+    assert drifts[0].ratio == pytest.approx(1 - 0.0137 if order > 0 else 1.012)
+
+
+def test_drift_shares_of_nothing_refused():
+    with pytest.raises(SizeError, match="no drift run"):
+        ilfd.drift_shares([])
 
 
 # SIMULATED
@@ -241,9 +329,12 @@ def test_a2_against_the_hand_figure(tmp_path):
 
 
 def test_injection_deck_amplitudes():
+    from darlock import design as designs
+
     corner = benches.corners(["tt"])[0]
-    job = benches.Transient("unused", None, None, corner, 0.5, 5, 24e9, 0.2 / 4)
+    job = benches.Transient("unused", designs.load("designs/ilfd2.yaml"), None, corner, 0.5, 13, 24e9, 0.2 / 4)
     deck = benches.transient_deck(job)
     assert "VSP SP 0 dc 0 sin(0 0.05 2.4e+10)" in deck
     assert "VSN SN 0 dc 0 sin(0 -0.05 2.4e+10)" in deck
-    assert "VCAL0 CAL0 0 1.2" in deck and "VCAL1 CAL1 0 0" in deck and "VCAL2 CAL2 0 1.2" in deck
+    assert "VCAL0 CAL0 0 1.2\nVCAL1 CAL1 0 0\nVCAL2 CAL2 0 1.2\nVCAL3 CAL3 0 1.2\n" in deck
+    assert "XCORE OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 0 ilfd2_core" in deck

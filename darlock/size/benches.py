@@ -36,8 +36,15 @@ class Corner:
     temp: float
 
 
+# The range's frequency extremes. Each takes a corner of the specification and the resistor
+# corner and temperature of the opposite one: a lower rppd lowers 2fo, and the HBTs' capacitance
+# grows with temperature.
+EXTREMES = {"slow_hot": ("slow_cold", "fast_hot"), "fast_cold": ("fast_hot", "slow_cold")}
+
+
 def corners(names, path=LIMITS):
-    """The named corners of the specification, with the kit's library sections."""
+    """The named corners of the specification, or its range's extremes, with the kit's library
+    sections."""
     try:
         limits = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -55,10 +62,18 @@ def corners(names, path=LIMITS):
             raise SizeError(f"{path}: corner {entry!r} is incomplete ({error})") from None
     if not known:
         raise SizeError(f"{path}: no corners")
+    for name, (base, opposite) in EXTREMES.items():
+        if base in known and opposite in known and name not in known:
+            known[name] = replace(known[base], name=name, res=known[opposite].res, temp=known[opposite].temp)
     unknown = [name for name in names if name not in known]
     if unknown:
         raise SizeError(f"unknown corner {', '.join(unknown)}: the specification has {', '.join(known)}")
     return [known[name] for name in names]
+
+
+def at_temperature(corner, temp):
+    """The corner at another temperature, for a calibration made there."""
+    return replace(corner, name=f"{corner.name}_at_{temp:g}C", temp=float(temp))
 
 
 # RUN FOLDERS
@@ -119,14 +134,16 @@ class Result:
     gate: float                 # Minj's gate line at fin, V peak; nan when free-running
 
 
-def cal_levels(code, vdd, bits=3):
+def cal_levels(code, vdd, bits):
+    if not 0 <= code < 2 ** bits:
+        raise SizeError(f"band code {code} is outside the {bits} bits")
     return [vdd if code >> bit & 1 else 0 for bit in range(bits)]
 
 
 def transient_deck(job):
     return render("ilfd_tran.cir.j2", title=f"ilfd2 core, {job.corner.name}, code {job.code}, fin {job.fin:g}",
                   corner=job.corner, code=job.code, seed=job.seed, vb=job.vb,
-                  cal=cal_levels(job.code, job.corner.vdd),
+                  cal=cal_levels(job.code, job.corner.vdd, len(job.design.core.band_select)),
                   load=f"{LOAD_F:g}", amplitude=job.amplitude, fin=f"{job.fin:g}",
                   step=f"{STEP_S:g}", stop=f"{job.stop:g}")
 
@@ -198,5 +215,5 @@ def edge(job, centre, side, reach=0.12, steps=8):
 
 
 def edge_job(item):
-    job, centre, side = item
-    return edge(job, centre, side)
+    """edge() over (job, centre, side) or (job, centre, side, reach, steps), for a process pool."""
+    return edge(*item)

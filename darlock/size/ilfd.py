@@ -13,7 +13,9 @@ from darlock import spice as ngspice
 from darlock.design import Bit, Mos, Plate
 from darlock.inductor import model as inductors
 from darlock.inductor.geometry import Geometry
+from darlock.size import band as bands
 from darlock.size import benches
+from darlock.size.band import RESIDUE
 from darlock.size.benches import SizeError, Transient
 
 BOLTZMANN_Q = 8.617333262e-5    # V/K
@@ -21,16 +23,14 @@ PAIR_RE = 7.13                  # npn13G2 at Nx 4: emitter resistance, ohm (kit 
 PAIR_NF = 1.018                 # and forward ideality
 CAP_AREA = 1.5e-15              # cap_cmim, F/um2 at typ
 CAP_EDGE = 40e-18               # F/um
-CAP_FACTOR = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
-RPPD_SHEET = 260.0              # ohm/sq at typ
 
-RESIDUE = 0.0075                # every corner needs a code this close to the target
-STEP_SHARE = 0.0125             # band step, as a share of 2fo, leaving margin to 2 x RESIDUE
-SWING_TARGET = 0.35             # V pp differential at the corner of least swing
+SWING_TARGET = 0.35             # V pp differential at the point of least swing
 SWITCH_LOSS = 0.1               # omega R_on C of each band-select bit when on
 FINGER_UM = 5.5                 # Minj's fingers
-INJECTION_FINGERS = (30, 38, 46, 54)
-SATURATION = 0.97               # Minj at 0.18 V against 0.2 V, slow_cold
+INJECTION_FINGERS = (4, 6, 8, 11, 15, 20, 30)
+GATE_HEADROOM = 0.3             # V below VDDA that the bias amplifier's output stage needs at slow_cold
+CORE_LOOP_SHARE = 0.25          # the loop through the core against the bias loop, at most
+WIDTH_EDGE_STEPS = 6            # bisections of each edge in the width search, 0.19% at the 12% reach
 COUPLING_SIDES = (15.0, 20.0, 26.0, 30.0)
 COUPLING_SHARE = 0.95
 LOAD_LENGTHS = (4.0, 6.0, 8.0, 10.0, 13.0, 16.0)
@@ -39,8 +39,8 @@ INDUCTOR_WIDTHS = (4.0, 5.0, 6.0)
 INDUCTOR_SPACE = 2.1
 PREDICTION_FACTOR = 2.0         # predicted edge against the transient one, before the YAML is written
 ROUNDS = 3                      # band designs tried
-HALF_RANGE_NEEDED = 0.0285
-
+NEEDED = ("tt", "slow_cold", "slow_hot", "fast_cold")   # edges and width at tt, headroom cold, band and drift at the extremes
+SPECIFICATION = ("tt", "slow_cold", "fast_hot")         # the corners that also run the forced couplings
 
 @dataclass(frozen=True)
 class Request:
@@ -69,6 +69,11 @@ def check_request(request):
             raise SizeError(f"--k {k}: a coupling lies between 0 and 1")
     if not request.corners:
         raise SizeError("--corners: at least one corner is needed")
+    missing = [name for name in NEEDED if name not in request.corners]
+    if missing:
+        raise SizeError(f"--corners must hold {', '.join(NEEDED)}: the edges are searched at tt, Minj's headroom is "
+                        f"judged at slow_cold, and the band and the drift are sized on the range's extremes "
+                        f"(missing {', '.join(missing)})")
 
 
 # SMALL SIZING RULES
@@ -124,6 +129,10 @@ def forced(tank, k):
 
 # DC BENCHES
 
+def _bits(design):
+    return len(design.core.band_select)
+
+
 def _sweep(raw, vector, inner):
     values = benches.wave(raw, vector)
     if len(values) % inner:
@@ -133,24 +142,6 @@ def _sweep(raw, vector, inner):
 
 def _grid(low, high, step):
     return np.round(np.arange(low, high + step / 2, step), 9)
-
-
-def injection_saturation(corner, itail, fingers, folder):
-    """Minj's current at 0.18 V drain against 0.2 V, at the gate that gives itail at 0.2 V."""
-    vd = _grid(0.1, 0.4, 0.01)
-    vg = _grid(0.3, 0.9, 0.005)
-    deck = benches.render("minj.cir.j2", title=f"Minj {fingers} fingers, {corner.name}", corner=corner,
-                          model="sg13_lv_nmos", w=f"{fingers * FINGER_UM:g}u", l="0.13u", ng=fingers,
-                          vd_low=vd[0], vd_high=vd[-1], vd_step=0.01, vg_low=vg[0], vg_high=vg[-1], vg_step=0.005)
-    folder = Path(folder)
-    ngspice.prepare(folder)
-    current = -_sweep(benches.run(deck, folder), "i(vd)", len(vd))
-    at_02 = current[:, int(np.argmin(abs(vd - 0.2)))]
-    if not at_02[0] < itail < at_02[-1]:
-        raise SizeError(f"Minj of {fingers} fingers can't carry {itail * 1e3:g} mA at {corner.name}")
-    gate = float(np.interp(itail, at_02, vg))
-    surface = RegularGridInterpolator((vg, vd), current)
-    return float(surface((gate, 0.18)) / surface((gate, 0.2))), gate
 
 
 def switch_resistance(corner, folder):
@@ -166,12 +157,11 @@ def switch_resistance(corner, folder):
     return float(0.02 / current[-1])
 
 
-def bias(design, tank, corner, itail, folder):
-    """The gate bias that sets the core's DC current to itail, and the tail node there."""
-    vb = _grid(0.3, 0.9, 0.002)
+def _bias_sweep(design, tank, corner, itail, folder):
+    vb = _grid(0.3, 1.1, 0.002)
     folder = benches.prepare(folder, design, tank)
     deck = benches.render("ilfd_dc.cir.j2", title=f"ilfd2 core bias, {corner.name}", corner=corner, vb=0.5,
-                          mixing=False, vb_low=vb[0], vb_high=vb[-1], vb_step=0.002)
+                          mixing=False, vb_low=vb[0], vb_high=vb[-1], vb_step=0.002, bits=_bits(design))
     raw = benches.run(deck, folder)
     current = -benches.wave(raw, "i(vcc)")
     tail = benches.wave(raw, "v(tail)")
@@ -179,8 +169,55 @@ def bias(design, tank, corner, itail, folder):
         raise SizeError(f"{corner.name}: the core's current does not rise with the gate bias")
     if not current[0] < itail < current[-1]:
         raise SizeError(f"{corner.name}: {itail * 1e3:g} mA is outside the gate sweep")
+    return vb, current, tail
+
+
+def bias(design, tank, corner, itail, folder):
+    """The gate bias that sets the core's DC current to itail, and the tail node there."""
+    vb, current, tail = _bias_sweep(design, tank, corner, itail, folder)
     gate = float(np.interp(itail, current, vb))
     return gate, float(np.interp(gate, vb, tail))
+
+
+@dataclass(frozen=True)
+class Headroom:
+    gate: float                 # Minj's gate for itail with its drain at the core's own tail node, V
+    tail: float                 # the tail node there, V
+    ceiling: float              # the highest gate the bias amplifier can drive, V
+    slope: float                # the tail node's fall for each ampere more of tail, ohm
+    gds: float                  # Minj's output conductance there, S
+
+    @property
+    def loop_share(self):
+        """The loop through the core (more tail, a lower tail node, less Minj current) against
+        the bias loop, which holds the reference drain at the tail node."""
+        return self.slope * self.gds
+
+    @property
+    def passes(self):
+        return self.gate <= self.ceiling and self.loop_share <= CORE_LOOP_SHARE
+
+
+def headroom(design, tank, corner, itail, folder):
+    """Minj at its operating point in the core. The bias cell holds the mirror's reference drain
+    at the tail node, so Minj copies at its own Vds and needs only the gate and the loop gain."""
+    folder = Path(folder)
+    vb, current, tail = _bias_sweep(design, tank, corner, itail, folder / "core")
+    gate = float(np.interp(itail, current, vb))
+    node = float(np.interp(gate, vb, tail))
+    slope = -float(np.interp(gate, vb, np.gradient(tail, vb) / np.gradient(current, vb)))
+
+    vd = _grid(round(node, 3) - 0.02, round(node, 3) + 0.02, 0.005)
+    injection = design.core.injection
+    deck = benches.render("minj.cir.j2", title=f"Minj {injection.ng} fingers, {corner.name}", corner=corner,
+                          model=injection.model, w=f"{injection.w_um:g}u", l=f"{injection.l_um:g}u", ng=injection.ng,
+                          vd_low=vd[0], vd_high=vd[-1], vd_step=0.005, vg_low=gate, vg_high=gate, vg_step=0.1)
+    ngspice.prepare(folder / "minj")
+    drain = -benches.wave(benches.run(deck, folder / "minj"), "i(vd)")
+    if len(drain) != len(vd) or np.any(drain <= 0):
+        raise SizeError(f"{corner.name}: Minj's drain sweep gave {len(drain)} points, not {len(vd)} positive ones")
+    gds = float(np.interp(node, vd, np.gradient(drain, vd)))
+    return Headroom(gate, node, corner.vdd - GATE_HEADROOM, slope, gds)
 
 
 @dataclass(frozen=True)
@@ -214,7 +251,8 @@ def mixing(design, tank, corner, gate, folder, swing=0.3, span=0.04):
     vx = _grid(-swing, swing, vd_step)
     vg = _grid(gate - span, gate + span, vg_step)
     deck = benches.render("ilfd_dc.cir.j2", title=f"ilfd2 core mixing, {corner.name}", corner=corner, vb=gate,
-                          mixing=True, swing=swing, swing_step=vd_step, vb_low=vg[0], vb_high=vg[-1], vb_step=vg_step)
+                          mixing=True, swing=swing, swing_step=vd_step, vb_low=vg[0], vb_high=vg[-1], vb_step=vg_step,
+                          bits=_bits(design))
     raw = benches.run(deck, folder)
     # each source's current flows into its + node, so the current the pair draws from an output is -i
     into_p = -_sweep(raw, "i(vop)", len(vx))
@@ -245,7 +283,7 @@ def gate_amplitude(design, tank, corner, vb, fin, amplitude, folder):
     """Minj's gate amplitude at fin from an AC run at the operating point."""
     folder = benches.prepare(folder, design, tank)
     deck = benches.render("ilfd_ac.cir.j2", title=f"ilfd2 injection, {corner.name}", corner=corner, vb=vb,
-                          load=f"{benches.LOAD_F:g}", amplitude=f"{amplitude:g}", fin=f"{fin:g}")
+                          load=f"{benches.LOAD_F:g}", amplitude=f"{amplitude:g}", fin=f"{fin:g}", bits=_bits(design))
     raw = benches.run(deck, folder)
     try:
         values = np.asarray(ngspice.trace(raw, "v(xcore.ginj)"))
@@ -258,53 +296,22 @@ def gate_amplitude(design, tank, corner, vb, fin, amplitude, folder):
 
 # BAND SELECT
 
-@dataclass(frozen=True)
-class Fit:
-    """1/f^2 = a + b M over the nominal MIM capacitance M added on each side."""
-    a: float
-    b: float
-
-    def capacitance(self, frequency):
-        return (frequency ** -2 - self.a) / self.b
-
-    def step_limit(self, frequency):
-        return 2 * STEP_SHARE / (self.b * frequency ** 2)
-
-
-def fit(points):
-    (m0, f0), (m1, f1) = points
-    b = (f1 ** -2 - f0 ** -2) / (m1 - m0)
-    if not b > 0:
-        raise SizeError("the free-running frequency does not fall as the tank capacitance grows")
-    return Fit(f0 ** -2 - b * m0, b)
-
-
 def band_total(design):
     return sum(mim_capacitance(bit.cap.w_um) for bit in design.core.band_select)
 
 
-def design_band(design, fits, target, efficiency, ron_um, frequency):
-    """Fixed tank cap and binary band bits so that the codes straddle every corner's need
-    with half a code to spare at each end, at a step no coarser than STEP_SHARE."""
-    need = [entry.capacitance(target) for entry in fits]
-    spread = max(need) - min(need)
-    limit = min(entry.step_limit(target) for entry in fits)
-    step = min(max(spread / 6, 0.2 * limit), limit)
-    old = band_total(design)
-    shift = (1 - efficiency) * (7 * step / efficiency - old)
-    fixed = (max(need) + min(need)) / 2 - 3.5 * step - shift
-    if fixed < mim_capacitance(1.14):
-        raise SizeError(f"the tank's own capacitance leaves {fixed * 1e15:.1f} fF for the fixed MIM: "
+def design_band(design, placement, ron_um, frequency, bits=bands.BITS):
+    """The design with the fixed tank capacitor and the binary bits of placement, each switch
+    sized for SWITCH_LOSS at the output frequency."""
+    if placement.fixed < mim_capacitance(1.14):
+        raise SizeError(f"the tank's own capacitance leaves {placement.fixed * 1e15:.1f} fF for the fixed MIM: "
                         "choose a smaller --inductance")
-    unit = step / efficiency
-    omega = 2 * math.pi * frequency
-    width = finger(ron_um * omega * unit / SWITCH_LOSS)
-    bits = tuple(Bit(Plate(mim_side(unit * 2 ** index), mim_side(unit * 2 ** index)),
-                     Mos("sg13_lv_nmos", round(width * 2 ** index, 2), 0.13, 2 ** index)) for index in range(3))
-    side = mim_side(fixed)
-    core = replace(design.core, tank_cap=Plate(side, side), band_select=bits)
-    return replace(design, core=core), {"step_f": step, "fixed_f": fixed, "spread_f": spread, "limit_f": limit,
-                                        "efficiency": efficiency}
+    unit = placement.step / placement.efficiency
+    width = finger(ron_um * 2 * math.pi * frequency * unit / SWITCH_LOSS)
+    cells = tuple(Bit(Plate(mim_side(unit * 2 ** index), mim_side(unit * 2 ** index)),
+                      Mos("sg13_lv_nmos", round(width * 2 ** index, 2), 0.13, 2 ** index)) for index in range(bits))
+    side = mim_side(placement.fixed)
+    return replace(design, core=replace(design.core, tank_cap=Plate(side, side), band_select=cells))
 
 
 # STUDY
@@ -334,6 +341,64 @@ class Case:
     def free(self):
         return self.codes[self.code]
 
+    def frequencies(self, ratio):
+        return [ratio * result.frequency for result in self.codes]
+
+    @property
+    def window(self):
+        low, high = self.edges
+        return bands.Window(low.offset, high.offset)
+
+
+@dataclass
+class Drift:
+    """A calibration at one end of the temperature range and lock at the other, at one extreme."""
+    name: str
+    calibration: Case           # the extreme at the calibration's temperature, every code
+    operation: Case             # the extreme itself, every code; runs on the calibrated code
+    code: int = -1
+    locks: dict = field(default_factory=dict)
+
+    @property
+    def ratio(self):
+        """2fo where the part runs over 2fo where it was calibrated, on the same code."""
+        return self.operation.codes[self.code].frequency / self.calibration.codes[self.code].frequency
+
+
+def drift_shares(drifts):
+    """2fo's largest fall as the part warms over the whole range, and its largest rise as it
+    cools, at a fixed code, as shares."""
+    if not drifts:
+        raise SizeError("no drift run to take the drift from")
+    heat, cool = [], []
+    for drift in drifts:
+        hotter = drift.operation.corner.temp > drift.calibration.corner.temp
+        hot_over_cold = drift.ratio if hotter else 1 / drift.ratio
+        heat.append(1 - hot_over_cold)
+        cool.append(1 / hot_over_cold - 1)
+    return max(heat), max(cool)
+
+
+@dataclass(frozen=True)
+class WidthTrial:
+    fingers: int
+    headroom: Headroom
+    free2: float                # 2 f_free at tt on the starting band, Hz
+    edges: tuple                # Edge below and above
+
+    @property
+    def window(self):
+        return sum(edge.offset for edge in self.edges)
+
+
+def choose_width(trials):
+    """The Minj with the widest lock window at tt of those whose headroom passes."""
+    passing = [trial for trial in trials if trial.headroom.passes]
+    if not passing:
+        raise SizeError("no Minj of " + ", ".join(str(trial.fingers) for trial in trials)
+                        + " fingers has the headroom at slow_cold")
+    return max(passing, key=lambda trial: (trial.window, -trial.fingers))
+
 
 def starting_design(path, fingers, tank):
     g = tank.geometry
@@ -346,7 +411,7 @@ def starting_design(path, fingers, tank):
         tank_cap=Plate(8.0, 8.0),
         load_resistor=Plate(LOAD_WIDTH, 8.0),
         band_select=tuple(Bit(Plate(side, side), Mos("sg13_lv_nmos", 4.0 * 2 ** index, 0.13, 2 ** index))
-                          for index, side in enumerate((3.0, 4.25, 6.0))),
+                          for index, side in enumerate((3.0, 4.25, 6.0, 8.5))),
     )
     return designs.Design(path=Path(path), kit="ihp-sg13g2", origin="darlock size ilfd", core=core,
                           inductor=Geometry(g.w_um, g.s_um, g.d_um, g.turns))
@@ -382,15 +447,15 @@ def size(request, progress=None):
     def job(*arguments):
         return Transient(*arguments, ratio=request.ratio, seed=request.seed)
 
-    corners = benches.corners(request.corners)
-    names = [corner.name for corner in corners]
-    if "tt" not in names:
-        raise SizeError("--corners must hold tt: the calibration target and the edge search are made there")
-    slow = next((corner for corner in corners if corner.name == "slow_cold"), corners[0])
-    typical = corners[names.index("tt")]
+    points = benches.corners(request.corners)
+    named = {corner.name: corner for corner in points}
+    typical, slow = named["tt"], named["slow_cold"]
     folder = Path(request.folder)
     runner = Runner(request, progress)
     fout = request.fin / request.ratio
+    amplitude = request.vinj / 4
+    span = request.fin / 48
+    fins = (request.fin - span, request.fin, request.fin + span)
     notes = {}
 
     # INDUCTOR
@@ -400,28 +465,46 @@ def size(request, progress=None):
                                          "l_diff_ph": round(t.l_diff * 1e12, 1), "q": round(value, 2)}
                                         for t, value in table]}
 
-    # INJECTION DEVICE
-    saturation = {}
+    # INJECTION DEVICE: headroom at slow_cold, then the widest window at tt
+    trials = []
     for fingers in INJECTION_FINGERS:
-        ratio, _ = injection_saturation(slow, request.itail, fingers, folder / f"minj_{fingers}")
-        saturation[fingers] = ratio
-    passing = [fingers for fingers in INJECTION_FINGERS if saturation[fingers] >= SATURATION]
-    if not passing:
-        raise SizeError(f"no Minj of {INJECTION_FINGERS} fingers keeps {SATURATION:.0%} of its current at 0.18 V")
-    design = starting_design(request.folder, passing[0], tank)
-    notes["injection"] = {"fingers": passing[0], "saturation": {str(key): round(value, 4) for key, value in saturation.items()}}
+        trial = starting_design(folder, fingers, tank)
+        room = headroom(trial, tank, slow, request.itail, folder / f"minj_{fingers}" / "headroom")
+        gate, _ = bias(trial, tank, typical, request.itail, folder / f"minj_{fingers}" / "bias_tt")
+        trials.append((fingers, trial, room, gate))
+    frees = runner.map(_free, [job(str(folder / f"minj_{fingers}" / "free"), trial, tank, typical, gate, 0,
+                                   request.fin, 0.0) for fingers, trial, _, gate in trials])
+    work = [(job(str(folder / f"minj_{fingers}" / f"edge_{side}"), trial, tank, typical, gate, 0, request.fin,
+                 amplitude), request.ratio * free.frequency, side, 0.12, WIDTH_EDGE_STEPS)
+            for (fingers, trial, _, gate), free in zip(trials, frees) for side in (-1, 1)]
+    edges = runner.map(benches.edge_job, work)
+    widths = [WidthTrial(fingers, room, request.ratio * free.frequency, tuple(edges[2 * index:2 * index + 2]))
+              for index, ((fingers, _, room, _), free) in enumerate(zip(trials, frees))]
+    chosen = choose_width(widths)
+    design = next(trial for fingers, trial, _, _ in trials if fingers == chosen.fingers)
+    notes["injection"] = {"fingers": chosen.fingers, "trials": {str(trial.fingers): {
+        "gate_slow_cold_v": round(trial.headroom.gate, 4), "gate_ceiling_v": round(trial.headroom.ceiling, 3),
+        "tail_node_v": round(trial.headroom.tail, 4), "loop_share": round(trial.headroom.loop_share, 4),
+        "passes": trial.headroom.passes, "free_2fo_mhz": _mhz(trial.free2),
+        "half_range_pct": [round(100 * edge.offset, 3) for edge in trial.edges]} for trial in widths}}
 
     # BIAS
     cases = []
-    for corner in corners:
+    for corner in points:
         vb, tail = bias(design, tank, corner, request.itail, folder / f"bias_{corner.name}")
-        for k in (tank.k, *request.ks):
-            cases.append(Case(corner, k, k != tank.k, vb, tail))
+        cases.append(Case(corner, tank.k, False, vb, tail))
+        if corner.name in SPECIFICATION:
+            cases += [Case(corner, k, True, vb, tail) for k in request.ks]
     models = {case.corner.name: case for case in cases if not case.forced}
     tanks = {case.label: (forced(tank, case.k) if case.forced else tank) for case in cases}
+    twins = {}
+    for name, other in (("slow_hot", "slow_cold"), ("fast_cold", "fast_hot")):
+        extreme = named[name]
+        corner = benches.at_temperature(extreme, benches.corners([other])[0].temp)
+        vb, tail = bias(design, tank, corner, request.itail, folder / f"bias_{corner.name}")
+        twins[name] = Case(corner, tank.k, False, vb, tail)
 
     # COUPLING CAPACITOR
-    amplitude = request.vinj / 4
     gates = {}
     for side in COUPLING_SIDES:
         trial = replace(design, core=replace(design.core, coupling_cap=Plate(side, side)))
@@ -431,110 +514,114 @@ def size(request, progress=None):
     design = replace(design, core=replace(design.core, coupling_cap=Plate(side, side)))
     notes["coupling"] = {"side_um": side, "gate_mv": {str(key): round(value * 1e3, 2) for key, value in gates.items()}}
 
-    # LOAD RESISTOR: the loaded Q, for the swing at the corner of least swing
+    # LOAD RESISTOR: the loaded Q, for the swing at the point of least swing
     work = [job(str(folder / f"load_{corner.name}_{length:g}"),
                 replace(design, core=replace(design.core, load_resistor=Plate(LOAD_WIDTH, length))),
                 tank, corner, models[corner.name].vb, 0, request.fin, 0.0)
-            for corner in corners for length in LOAD_LENGTHS]
+            for corner in points for length in LOAD_LENGTHS]
     results = runner.map(_free, work)
-    swings = np.array([result.swing for result in results]).reshape(len(corners), len(LOAD_LENGTHS))
+    swings = np.array([result.swing for result in results]).reshape(len(points), len(LOAD_LENGTHS))
     least = swings.min(axis=0)
     if not least[0] < SWING_TARGET < least[-1]:
-        raise SizeError(f"the least swing over the corners runs from {least[0] * 1e3:.0f} to {least[-1] * 1e3:.0f} "
+        raise SizeError(f"the least swing over the points runs from {least[0] * 1e3:.0f} to {least[-1] * 1e3:.0f} "
                         f"mVpp over the load resistors tried, which misses {SWING_TARGET * 1e3:.0f} mVpp")
     length = round(float(np.interp(SWING_TARGET, least, LOAD_LENGTHS)), 1)
     design = replace(design, core=replace(design.core, load_resistor=Plate(LOAD_WIDTH, length)))
-    notes["load"] = {"length_um": length, "swing_mvpp": {
+    notes["load"] = {"length_um": length, "least_at": points[int(np.argmin(swings[:, 0]))].name, "swing_mvpp": {
         corner.name: {str(key): round(float(value) * 1e3, 1) for key, value in zip(LOAD_LENGTHS, row)}
-        for corner, row in zip(corners, swings)}}
+        for corner, row in zip(points, swings)}}
 
-    # BAND SELECT, CALIBRATION TARGET
+    # CALIBRATION TARGET: the window's shape at tt and the drift at the extremes, on the starting band
+    tt = models["tt"]
+    first = runner.map(_free, [job(str(folder / "target" / f"free_{case.corner.name}"), design, tank, case.corner,
+                                   case.vb, 0, request.fin, 0.0)
+                               for case in (tt, models["slow_hot"], twins["slow_hot"], models["fast_cold"],
+                                            twins["fast_cold"])])
+    shape = tuple(runner.map(benches.edge_job, [
+        (job(str(folder / "target" / f"edge_tt_{side}"), design, tank, typical, tt.vb, 0, request.fin, amplitude),
+         request.ratio * first[0].frequency, side) for side in (-1, 1)]))
+    early = [Drift("slow", replace(twins["slow_hot"], codes=[first[2]]), replace(models["slow_hot"], codes=[first[1]]), 0),
+             Drift("fast", replace(twins["fast_cold"], codes=[first[4]]), replace(models["fast_cold"], codes=[first[3]]), 0)]
+    heat, cool = drift_shares(early)
+    window = bands.Window(shape[0].offset, shape[1].offset)
+    target = bands.target(window, RESIDUE, heat, cool, fins[0], fins[-1])
+    notes["target"] = {"window_tt_pct": [round(100 * window.below, 3), round(100 * window.above, 3)],
+                       "heat_pct": round(100 * heat, 3), "cool_pct": round(100 * cool, 3),
+                       "low_mhz": _mhz(target.low), "high_mhz": _mhz(target.high), "holds": target.holds,
+                       "target_mhz": _mhz(target.frequency)}
+
+    # BAND SELECT: four bits placed on the points, with the forced couplings' and the drift's codes after
     ron_um = switch_resistance(slow, folder / "switch")
-    target = request.fin
+    placed = [case for case in cases if not case.forced]
     rounds = []
-    centre = None
     for round_index in range(ROUNDS):
         base = folder / f"band{round_index}"
         wide = mim_side(1.3 * mim_capacitance(design.core.tank_cap.w_um))
         wider = replace(design, core=replace(design.core, tank_cap=Plate(wide, wide)))
         fixed = (mim_capacitance(design.core.tank_cap.w_um), mim_capacitance(wider.core.tank_cap.w_um))
-        work = []
-        for case in cases:
-            for index, trial in enumerate((design, wider)):
-                work.append(job(str(base / f"fit_{case.label}_{index}"), trial, tanks[case.label], case.corner,
-                                      case.vb, 0, request.fin, 0.0))
-        work.append(job(str(base / "fit_all_on"), design, tank, typical, models["tt"].vb, 7, request.fin, 0.0))
+        work = [job(str(base / f"fit_{case.label}_{index}"), trial, tank, case.corner, case.vb, 0, request.fin, 0.0)
+                for case in placed for index, trial in enumerate((design, wider))]
+        work.append(job(str(base / "fit_all_on"), design, tank, typical, tt.vb, 2 ** _bits(design) - 1,
+                        request.fin, 0.0))
         results = runner.map(_free, work)
-        fits = [fit([(fixed[0], results[2 * i].frequency), (fixed[1], results[2 * i + 1].frequency)])
-                for i in range(len(cases))]
-        model_fit = fits[cases.index(models["tt"])]
-        efficiency = (model_fit.capacitance(results[-1].frequency) - fixed[0]) / band_total(design)
-        if not 0.05 < efficiency <= 1.2:
-            raise SizeError(f"the band select adds {efficiency:.0%} of its capacitance when on: the switches do not work")
-        design, figures = design_band(design, fits, target / request.ratio, efficiency, ron_um, fout)
+        fits = {case.corner.name: bands.fit([(fixed[0], results[2 * i].frequency), (fixed[1], results[2 * i + 1].frequency)])
+                for i, case in enumerate(placed)}
+        efficiency = (fits["tt"].capacitance(results[-1].frequency) - fixed[0]) / band_total(design)
+        placement = bands.place(fits, target.frequency / request.ratio, efficiency, band_total(design))
+        design = design_band(design, placement, ron_um, fout)
 
-        # every code at every corner and coupling
-        work = [job(str(base / f"code_{case.label}_{code}"), design, tanks[case.label], case.corner, case.vb,
-                          code, request.fin, 0.0) for case in cases for code in range(8)]
+        codes = 2 ** _bits(design)
+        work = [job(str(base / f"code_{case.label}_{code}"), design, tank, case.corner, case.vb, code, request.fin, 0.0)
+                for case in placed for code in range(codes)]
         results = runner.map(_free, work)
-        for index, case in enumerate(cases):
-            case.codes = results[8 * index:8 * index + 8]
-
-        # the window's centre against 2 f_free at tt, once
-        if centre is None:
-            tt = models["tt"]
-            tt.code = nearest(tt.codes, target, request.ratio)
-            tt.edges = tuple(runner.map(benches.edge_job, [
-                (job(str(base / f"edge_tt_{side}"), design, tank, typical, tt.vb, tt.code, request.fin,
-                           amplitude), request.ratio * tt.free.frequency, side) for side in (-1, 1)]))
-            free2 = request.ratio * tt.free.frequency
-            low, high = (free2 * (1 + edge.side * edge.offset) for edge in tt.edges)
-            centre = (low + high) / 2 - free2
-            target = request.fin - centre
-        residues = {case.label: residue(case.codes, target, request.ratio) for case in cases}
-        rounds.append({**{key: float(value) for key, value in figures.items()}, "target_hz": target,
-                       "residues": {key: round(value, 5) for key, value in residues.items()}})
-        if max(residues.values()) <= RESIDUE:
+        for index, case in enumerate(placed):
+            case.codes = results[codes * index:codes * (index + 1)]
+        residues = {case.corner.name: bands.residue(case.frequencies(request.ratio), target.frequency) for case in placed}
+        rounds.append({**placement.as_dict(), "residues": {key: round(value, 5) for key, value in residues.items()}})
+        if not bands.misses(residues):
             break
-    notes["band"] = {"rounds": rounds, "switch_ohm_um": ron_um, "centre_offset_hz": centre, "target_hz": target}
+    notes["band"] = {"rounds": rounds, "switch_ohm_um": ron_um, "target_hz": target.frequency}
+
+    others = [case for case in cases if case.forced] + list(twins.values())
+    work = [job(str(folder / f"code_{case.label}_{code}"), design, tanks.get(case.label, tank),
+                case.corner, case.vb, code, request.fin, 0.0) for case in others for code in range(codes)]
+    results = runner.map(_free, work)
+    for index, case in enumerate(others):
+        case.codes = results[codes * index:codes * (index + 1)]
 
     # LOCK STUDY
-    for case in cases:
-        case.code = nearest(case.codes, target, request.ratio)
-    span = request.fin / 48
-    fins = (request.fin - span, request.fin, request.fin + span)
+    for case in cases + list(twins.values()):
+        case.code = bands.nearest(case.frequencies(request.ratio), target.frequency)
     work = [job(str(folder / f"lock_{case.label}_{fin / 1e6:.0f}"), design, tanks[case.label], case.corner,
-                      case.vb, case.code, fin, amplitude) for case in cases for fin in fins]
+                case.vb, case.code, fin, amplitude) for case in cases for fin in fins]
     results = runner.map(_lock, work)
     for index, case in enumerate(cases):
         case.locks = dict(zip(fins, results[3 * index:3 * index + 3]))
     work = [(job(str(folder / f"edge_{case.label}_{side}"), design, tanks[case.label], case.corner, case.vb,
-                       case.code, request.fin, amplitude), request.ratio * case.free.frequency, side)
+                 case.code, request.fin, amplitude), request.ratio * case.free.frequency, side)
             for case in cases for side in (-1, 1)]
     results = runner.map(benches.edge_job, work)
     for index, case in enumerate(cases):
         case.edges = tuple(results[2 * index:2 * index + 2])
 
+    # DRIFT: calibrated at one end of the temperature range, locked at the other
+    drifts = [Drift(name, twins[extreme], models[extreme], twins[extreme].code)
+              for name, extreme in (("slow", "slow_hot"), ("fast", "fast_cold"))]
+    work = [job(str(folder / f"drift_{drift.name}_{fin / 1e6:.0f}"), design, tank, drift.operation.corner,
+                drift.operation.vb, drift.code, fin, amplitude) for drift in drifts for fin in fins]
+    results = runner.map(_lock, work)
+    for index, drift in enumerate(drifts):
+        drift.locks = dict(zip(fins, results[3 * index:3 * index + 3]))
+
     # PREDICTED EDGES
-    for case in cases:
-        if case.forced:
-            continue
+    for case in placed:
         case.mixing = mixing(design, tank, case.corner, case.vb, folder / f"mixing_{case.corner.name}")
         case.vin = gate_amplitude(design, tank, case.corner, case.vb, request.fin, amplitude,
                                   folder / f"gate_{case.corner.name}")
         case.a2 = case.mixing.a2(case.vin, case.free.swing / 2)
         case.predicted = predicted(tank.l_diff, case.free.frequency, case.a2, case.vin)
-    tt = models["tt"]
     agreement = [case_ratio(tt.predicted, edge.offset) for edge in tt.edges]
-    return Study(request, design, tank, cases, fins, target, notes, agreement, runner.count)
-
-
-def nearest(codes, target, ratio):
-    return int(np.argmin([abs(ratio * result.frequency - target) for result in codes]))
-
-
-def residue(codes, target, ratio):
-    return min(abs(ratio * result.frequency - target) / target for result in codes)
+    return Study(request, design, tank, cases, fins, target, notes, agreement, runner.count, drifts)
 
 
 def predicted(inductance, frequency, a2, vin):
@@ -553,10 +640,19 @@ class Study:
     tank: object
     cases: list
     fins: tuple
-    target: float
+    target: object              # band.Target
     notes: dict
     agreement: list             # predicted over simulated offset at tt, each edge
     runs: int
+    drifts: list = field(default_factory=list)
+
+    @property
+    def placed(self):
+        return [case for case in self.cases if not case.forced]
+
+    def residues(self):
+        ratio = self.request.ratio
+        return {case.corner.name: bands.residue(case.frequencies(ratio), self.target.frequency) for case in self.placed}
 
     def problems(self):
         """What keeps the YAML from being written."""
@@ -565,7 +661,18 @@ class Study:
             if not 1 / PREDICTION_FACTOR <= ratio <= PREDICTION_FACTOR:
                 found.append(f"the predicted edge is {ratio:.2f} times the transient edge at tt, "
                              f"outside a factor of {PREDICTION_FACTOR:g}")
+        for name, value in bands.misses(self.residues()).items():
+            found.append(f"{name} has no code within {RESIDUE:.2%} of the calibration target "
+                         f"(nearest {value:+.3%}) after {len(self.notes['band']['rounds'])} band designs")
         return found
+
+    def allowance(self):
+        """Largest warming and cooling after calibration, C, with the worst window of the points
+        and the residue at its worst."""
+        heat, cool = drift_shares(self.drifts)
+        window = bands.worst(case.window for case in self.placed)
+        return bands.allowance(self.target.frequency, window, RESIDUE, heat / bands.FULL_RANGE_C,
+                               cool / bands.FULL_RANGE_C, self.fins[0], self.fins[-1])
 
 
 # OUTPUT
@@ -587,6 +694,30 @@ def _mhz(value):
     return round(value / 1e6, 1)
 
 
+def _lock_figures(locks):
+    return {f"{fin / 1e9:g} GHz": {"sideband_dbc": round(result.sideband_dbc, 1),
+                                    "locked": spectrum.locked(result.sideband_dbc),
+                                    "swing_mvpp": round(result.swing * 1e3, 1),
+                                    "core_current_ma": round(result.current * 1e3, 3),
+                                    "gate_mv": round(result.gate * 1e3, 2)}
+            for fin, result in locks.items()}
+
+
+def band_figures(study):
+    """The band's ends: the code of each point, which point sets each end, and the codes left
+    above the top point."""
+    ratio = study.request.ratio
+    codes = {case.corner.name: case.code for case in study.placed}
+    top = min(codes, key=codes.get)
+    bottom = max(codes, key=codes.get)
+    steps = {case.corner.name: round(100 * float(np.mean(-np.diff(case.frequencies(ratio)) / case.frequencies(ratio)[1:])), 3)
+             for case in study.placed}
+    return {"bits": len(study.design.core.band_select), "codes": codes, "top_set_by": top, "bottom_set_by": bottom,
+            "spare_codes_at_top": codes[top], "spare_codes_at_bottom": 2 ** len(study.design.core.band_select) - 1 - codes[bottom],
+            "mean_step_pct": steps,
+            "residue_pct": {name: round(100 * value, 3) for name, value in study.residues().items()}}
+
+
 def figures(study):
     request = study.request
     cases = {}
@@ -597,17 +728,13 @@ def figures(study):
             "k_from": "forced" if case.forced else "model",
             "gate_bias_v": round(case.vb, 4),
             "tail_node_v": round(case.tail, 4),
-            "free_running_2fo_mhz": [_mhz(request.ratio * result.frequency) for result in case.codes],
+            "free_running_2fo_mhz": [_mhz(value) for value in case.frequencies(request.ratio)],
             "code": case.code,
             "free_2fo_mhz": _mhz(free2),
+            "residue_pct": round(100 * (free2 / study.target.frequency - 1), 3),
             "free_swing_mvpp": round(case.free.swing * 1e3, 1),
             "free_current_ma": round(case.free.current * 1e3, 3),
-            "lock": {f"{fin / 1e9:g} GHz": {"sideband_dbc": round(result.sideband_dbc, 1),
-                                             "locked": spectrum.locked(result.sideband_dbc),
-                                             "swing_mvpp": round(result.swing * 1e3, 1),
-                                             "core_current_ma": round(result.current * 1e3, 3),
-                                             "gate_mv": round(result.gate * 1e3, 2)}
-                     for fin, result in case.locks.items()},
+            "lock": _lock_figures(case.locks),
             "edges_mhz": [_mhz(free2 * (1 + edge.side * edge.offset)) for edge in case.edges],
             "half_range_pct": [round(100 * edge.offset, 3) for edge in case.edges],
             "edge_resolution_pct": [round(100 * (edge.unlocked - edge.locked), 3) if not math.isnan(edge.unlocked)
@@ -618,15 +745,34 @@ def figures(study):
                           "a2_hand_a_per_v2": round(case.mixing.hand, 4), "gate_vin_mv": round(case.vin * 1e3, 2),
                           "predicted_half_range_pct": round(100 * case.predicted, 3)})
         cases[case.label] = entry
+    drifts = {}
+    for drift in study.drifts:
+        cold, hot = drift.calibration, drift.operation
+        drifts[drift.name] = {
+            "calibrated_at": cold.corner.name, "runs_at": hot.corner.name, "code": drift.code,
+            "gate_bias_v": [round(cold.vb, 4), round(hot.vb, 4)],
+            "free_running_2fo_mhz": [_mhz(value) for value in cold.frequencies(request.ratio)],
+            "calibrated_2fo_mhz": _mhz(request.ratio * cold.codes[drift.code].frequency),
+            "running_2fo_mhz": _mhz(request.ratio * hot.codes[drift.code].frequency),
+            "drift_pct": round(100 * (drift.ratio - 1), 3),
+            "lock": _lock_figures(drift.locks)}
+    heat, cool = drift_shares(study.drifts)
+    warming, cooling = study.allowance()
     return {
         "fin_hz": request.fin, "vinj_vpp": request.vinj, "itail_a": request.itail,
         "inductance_target_h": request.inductance, "runs": study.runs,
         "tank": {"l_diff_ph": round(study.tank.l_diff * 1e12, 1), "k": round(study.tank.k, 4),
                  "q": round(study.notes["inductor"]["q"], 2)},
-        "calibration_target_mhz": _mhz(study.target),
+        "calibration_target_mhz": _mhz(study.target.frequency),
         "prediction_over_transient_tt": [round(value, 3) for value in study.agreement],
+        "band": band_figures(study),
+        "temperature": {"heat_pct": round(100 * heat, 3), "cool_pct": round(100 * cool, 3),
+                        "worst_window_pct": [round(100 * value, 3) for value in
+                                             vars(bands.worst(case.window for case in study.placed)).values()],
+                        "largest_warming_c": round(warming, 1), "largest_cooling_c": round(cooling, 1)},
         "choices": study.notes,
         "cases": cases,
+        "drift": drifts,
     }
 
 
@@ -679,17 +825,33 @@ def write(study, path):
 
 def summary(study):
     ratio = study.request.ratio
+    band = band_figures(study)
+    warming, cooling = study.allowance()
     lines = [f"tank    {study.tank.geometry.text()}: L_diff {study.tank.l_diff * 1e12:.1f} pH, "
              f"k {study.tank.k:.3f}, Q {study.notes['inductor']['q']:.2f}",
-             f"target  free-running 2fo {study.target / 1e9:.4f} GHz",
+             f"Minj    {study.design.core.injection.w_um:g}/{study.design.core.injection.l_um:g} um, "
+             f"{study.design.core.injection.ng} fingers",
+             f"target  free-running 2fo {study.target.frequency / 1e9:.4f} GHz "
+             f"(bounds {study.target.low / 1e9:.4f} to {study.target.high / 1e9:.4f} GHz)",
+             f"band    {band['bits']} bits; top set by {band['top_set_by']} (code {band['codes'][band['top_set_by']]}, "
+             f"{band['spare_codes_at_top']} spare), bottom by {band['bottom_set_by']} "
+             f"(code {band['codes'][band['bottom_set_by']]})",
              f"{'case':<22}{'code':>5}{'residue %':>10}{'2f_free GHz':>12}{'low %':>8}{'high %':>8}{'pred %':>8}"
              f"{'mVpp':>7}{'mA':>7}  lock at " + " ".join(f"{fin / 1e9:g}" for fin in study.fins)]
     for case in study.cases:
         low, high = (100 * edge.offset for edge in case.edges)
         prediction = "" if math.isnan(case.predicted) else f"{100 * case.predicted:.2f}"
         locks = " ".join("yes" if spectrum.locked(result.sideband_dbc) else "NO" for result in case.locks.values())
-        off = 100 * residue(case.codes, study.target, ratio)
-        lines.append(f"{case.label:<22}{case.code:>5}{off:>10.2f}{ratio * case.free.frequency / 1e9:>12.4f}{low:>8.2f}{high:>8.2f}"
-                     f"{prediction:>8}{case.free.swing * 1e3:>7.0f}{case.locks[study.fins[1]].current * 1e3:>7.3f}  {locks}")
+        off = 100 * (ratio * case.free.frequency / study.target.frequency - 1)
+        lines.append(f"{case.label:<22}{case.code:>5}{off:>+10.2f}{ratio * case.free.frequency / 1e9:>12.4f}{low:>8.2f}{high:>8.2f}"
+                     f"{prediction:>8}{case.locks[study.fins[1]].swing * 1e3:>7.0f}"
+                     f"{case.locks[study.fins[1]].current * 1e3:>7.3f}  {locks}")
+    for drift in study.drifts:
+        locks = " ".join("yes" if spectrum.locked(result.sideband_dbc) else "NO" for result in drift.locks.values())
+        lines.append(f"drift {drift.name}: calibrated at {drift.calibration.corner.name} (code {drift.code}), "
+                     f"2fo {100 * (drift.ratio - 1):+.2f}% at {drift.operation.corner.name}; lock at "
+                     + " ".join(f"{fin / 1e9:g}" for fin in drift.locks) + f": {locks}")
+    lines.append(f"largest change after calibration with the worst window and residue: {warming:.0f} C warmer, "
+                 f"{cooling:.0f} C colder")
     lines.append("prediction over transient edge at tt: " + ", ".join(f"{value:.2f}" for value in study.agreement))
     return "\n".join(lines)

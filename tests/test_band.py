@@ -1,0 +1,161 @@
+import math
+
+import pytest
+
+from darlock.size import band
+from darlock.size.band import Fit, Window
+from darlock.size.benches import SizeError
+
+# a 1.5 nH differential tank: 1/f^2 = 4 pi^2 L (C0 + M) / 2 for M on each side
+INDUCTANCE = 1.5e-9
+B = 2 * math.pi ** 2 * INDUCTANCE
+TARGET = 12.09e9
+NEED = 1 / (B * TARGET ** 2)            # 229.7 fF of total capacitance on each side at the target
+
+
+def point(need):
+    """A Fit whose point needs this much MIM at TARGET."""
+    return Fit(B * (NEED - need), B)
+
+
+def limit():
+    return 2 * band.STEP_SHARE / (B * TARGET ** 2)
+
+
+# PLACEMENT
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extremes_in_either_order(order):
+    fits = dict(list({"slow_hot": point(60e-15), "tt": point(80e-15), "fast_cold": point(100e-15)}.items())[::order])
+    placed = band.place(fits, TARGET, 0.8, 50e-15)
+    assert (placed.top, placed.bottom) == ("slow_hot", "fast_cold")
+    # the step is the largest that keeps 0.75% of 2fo, df/f = b M f^2 / 2
+    assert placed.step == pytest.approx(limit(), rel=1e-9)
+    assert B * placed.step * TARGET ** 2 / 2 == pytest.approx(0.0075, rel=1e-9)
+    # the point of greatest need on the last code, the steps left over at the top
+    assert placed.fixed + placed.shift + 15 * placed.step == pytest.approx(100e-15, rel=1e-9)
+    assert placed.spare == pytest.approx(15 - 40e-15 / placed.step, rel=1e-9)
+    assert placed.shift == pytest.approx(0.2 * (15 * placed.step / 0.8 - 50e-15), rel=1e-9)
+
+
+def test_same_band_in_either_order():
+    fits = {"fast_cold": point(100e-15), "slow_hot": point(60e-15)}
+    assert band.place(fits, TARGET, 0.8, 50e-15) == band.place(dict(reversed(list(fits.items()))), TARGET, 0.8, 50e-15)
+
+
+def test_spread_just_inside_the_band():
+    placed = band.place({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 14.99 * limit())},
+                        TARGET, 0.8, 50e-15)
+    assert placed.spare == pytest.approx(0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_no_band_covers(order):
+    fits = dict(list({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 15.01 * limit())}.items())[::order])
+    with pytest.raises(SizeError, match=r"no band of 4 bits covers the points: slow_hot and fast_cold lie 11\.26% "
+                                        r"of 2fo apart, and 15 steps of at most 0\.75% reach 11\.25%"):
+        band.place(fits, TARGET, 0.8, 50e-15)
+
+
+def test_three_bits_cover_less():
+    fits = {"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 8 * limit())}
+    band.place(fits, TARGET, 0.8, 50e-15)
+    with pytest.raises(SizeError, match="no band of 3 bits"):
+        band.place(fits, TARGET, 0.8, 50e-15, bits=3)
+
+
+@pytest.mark.parametrize("efficiency", [0.0, -0.3, 1.5])
+def test_dead_switches_refused(efficiency):
+    with pytest.raises(SizeError, match="switches do not work"):
+        band.place({"tt": point(80e-15)}, TARGET, efficiency, 50e-15)
+
+
+def test_no_points_refused():
+    with pytest.raises(SizeError, match="at least one point"):
+        band.place({}, TARGET, 0.8, 50e-15)
+
+
+def test_fit_of_two_points():
+    a = B * 100e-15
+    points = [(m, 1 / math.sqrt(a + B * m)) for m in (80e-15, 120e-15)]
+    fitted = band.fit(points)
+    assert fitted.a == pytest.approx(a, rel=1e-6)
+    assert fitted.b == pytest.approx(B, rel=1e-6)
+    assert fitted.capacitance(points[0][1]) == pytest.approx(80e-15, rel=1e-6)
+
+
+def test_fit_refuses_a_frequency_that_rises_with_capacitance():
+    with pytest.raises(SizeError, match="does not fall"):
+        band.fit([(80e-15, 12e9), (120e-15, 12.5e9)])
+
+
+# CODES AND RESIDUE
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_and_residue(order):
+    frequencies = [24.4e9, 24.2e9, 24.06e9, 23.9e9][::order]
+    code = band.nearest(frequencies, 24.0e9)
+    assert frequencies[code] == 24.06e9
+    assert band.residue(frequencies, 24.0e9) == pytest.approx(0.06 / 24)
+    assert band.residue([23.94e9, 24.1e9][::order], 24.0e9) == pytest.approx(-0.06 / 24)
+
+
+@pytest.mark.parametrize("value, missed", [(0.00401, True), (-0.00401, True), (0.00399, False), (-0.00399, False)])
+def test_point_just_past_the_residue(value, missed):
+    assert band.misses({"slow_hot": value, "tt": 0.001}) == ({"slow_hot": value} if missed else {})
+
+
+# CALIBRATION TARGET
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_window_in_either_order(order):
+    windows = [Window(0.0485, 0.0349), Window(0.0462, 0.0345), Window(0.05, 0.04)][::order]
+    assert band.worst(windows) == Window(0.0462, 0.0345)
+
+
+def test_worst_of_nothing_refused():
+    with pytest.raises(SizeError):
+        band.worst([])
+
+
+def test_target_by_hand():
+    # 24.5 / (0.996 x 0.9863 x 1.0345) = 24.1083 GHz and 23.5 / (1.004 x 1.0137 x 0.9515) = 24.2670 GHz
+    found = band.target(Window(0.0485, 0.0345), 0.004, 0.0137, 0.0137, 23.5e9, 24.5e9)
+    assert found.low == pytest.approx(24.10834e9, rel=1e-6)
+    assert found.high == pytest.approx(24.26699e9, rel=1e-6)
+    assert found.frequency == pytest.approx(24.18753e9, rel=1e-6)
+    assert found.holds
+
+
+def test_target_with_too_narrow_a_window():
+    found = band.target(Window(0.02, 0.02), 0.004, 0.0137, 0.0137, 23.5e9, 24.5e9)
+    assert not found.holds
+    assert found.low > found.frequency > found.high
+
+
+def test_heating_and_cooling_act_on_their_own_bounds():
+    cold = band.target(Window(0.0485, 0.0345), 0.004, 0.02, 0.0, 23.5e9, 24.5e9)
+    hot = band.target(Window(0.0485, 0.0345), 0.004, 0.0, 0.02, 23.5e9, 24.5e9)
+    assert cold.low > hot.low and cold.high > hot.high
+
+
+def test_allowance_by_hand():
+    # at 24.1875 GHz: 1 - 24.5 / (24.1875 x 0.996 x 1.0345) = 1.693% of fall before 24.5 GHz is lost,
+    # 23.5 / (24.1875 x 1.004 x 0.9515) - 1 = 1.703% of rise before 23.5 GHz is; at 1.37% over 165 C
+    rate = 0.0137 / 165
+    warming, cooling = band.allowance(24.1875e9, Window(0.0485, 0.0345), 0.004, rate, rate, 23.5e9, 24.5e9)
+    assert warming == pytest.approx(0.016928 / rate, rel=1e-3)
+    assert cooling == pytest.approx(0.017031 / rate, rel=1e-3)
+    assert warming > 165 and cooling > 165
+
+
+def test_allowance_of_a_target_outside_the_window():
+    rate = 0.0137 / 165
+    warming, _ = band.allowance(23.6e9, Window(0.0485, 0.0345), 0.004, rate, rate, 23.5e9, 24.5e9)
+    assert warming < 0
+
+
+@pytest.mark.parametrize("rates", [(0.0, 1e-4), (1e-4, -1e-4)])
+def test_allowance_refuses_a_drift_of_the_wrong_sense(rates):
+    with pytest.raises(SizeError, match="must be positive"):
+        band.allowance(24.1875e9, Window(0.0485, 0.0345), 0.004, *rates, 23.5e9, 24.5e9)
