@@ -45,7 +45,7 @@ class Core:
     bias_resistor: Plate
     tank_cap: Plate
     load_resistor: Plate    # rppd from OUT_P to OUT_N; sets the loaded Q
-    band_select: tuple      # Bit for CAL0, CAL1, CAL2, the same on each side
+    band_select: tuple      # Bit for CAL0 to CAL3, the same on each side
 
 
 @dataclass(frozen=True)
@@ -96,7 +96,7 @@ def _plate(data, where, low_w, low_l):
     return Plate(_number(data, "w_um", where, low_w), _number(data, "l_um", where, low_l))
 
 
-BITS = 3
+BITS = 4
 
 
 def _band_select(core):

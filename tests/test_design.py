@@ -62,7 +62,7 @@ def test_shipped_design_loads():
     assert design.kit == "ihp-sg13g2"
     assert design.origin
     assert design.core.tail is None
-    assert len(design.core.band_select) == 3
+    assert len(design.core.band_select) == 4
 
 
 # VALUES
@@ -84,13 +84,14 @@ def test_starting_values():
                 Bit(Plate(3.0, 3.0), Mos("sg13_lv_nmos", 4.0, 0.13, 1)),
                 Bit(Plate(4.25, 4.25), Mos("sg13_lv_nmos", 8.0, 0.13, 2)),
                 Bit(Plate(6.0, 6.0), Mos("sg13_lv_nmos", 16.0, 0.13, 4)),
+                Bit(Plate(8.5, 8.5), Mos("sg13_lv_nmos", 32.0, 0.13, 8)),
             ),
         ),
         inductor=Geometry(5.0, 2.1, 160.0, 2),
     )
     assert design.origin.startswith("starting values")
     assert design.core.injection.finger_um == pytest.approx(5.5)
-    assert [bit.switch.finger_um for bit in design.core.band_select] == pytest.approx([4.0, 4.0, 4.0])
+    assert [bit.switch.finger_um for bit in design.core.band_select] == pytest.approx([4.0, 4.0, 4.0, 4.0])
 
 
 def test_types():
@@ -190,12 +191,13 @@ REFUSALS = {
                             r"core\.load_resistor\.l_um: 0\.3 is below the least allowed 0\.5"),
     "load_resistor_text": ({"core.load_resistor.l_um": "7.7u"},
                            r"core\.load_resistor\.l_um: '7\.7u' is not a number"),
-    "missing_band_select": ({"core.band_select": REMOVE}, r"core\.band_select: a list of 3 bits"),
-    "null_band_select": ({"core.band_select": None}, r"core\.band_select: a list of 3 bits"),
-    "band_select_mapping": ({"core.band_select": BIT}, r"core\.band_select: a list of 3 bits"),
-    "no_bits": ({"core.band_select": []}, r"core\.band_select: a list of 3 bits"),
-    "two_bits": ({"core.band_select": [BIT, BIT]}, r"core\.band_select: a list of 3 bits"),
-    "four_bits": ({"core.band_select": [BIT, BIT, BIT, BIT]}, r"core\.band_select: a list of 3 bits"),
+    "missing_band_select": ({"core.band_select": REMOVE},
+                            r"core\.band_select: a list of 4 bits \(CAL0 to CAL3\)"),
+    "null_band_select": ({"core.band_select": None}, r"core\.band_select: a list of 4 bits"),
+    "band_select_mapping": ({"core.band_select": BIT}, r"core\.band_select: a list of 4 bits"),
+    "no_bits": ({"core.band_select": []}, r"core\.band_select: a list of 4 bits"),
+    "three_bits": ({"core.band_select": [BIT, BIT, BIT]}, r"core\.band_select: a list of 4 bits"),
+    "five_bits": ({"core.band_select": [BIT, BIT, BIT, BIT, BIT]}, r"core\.band_select: a list of 4 bits"),
     "bit_without_cap": ({"core.band_select.1.cap": REMOVE},
                         r"core\.band_select\[1\]: 'cap' is missing or not a mapping"),
     "bit_without_switch": ({"core.band_select.2.switch": REMOVE},
@@ -203,6 +205,7 @@ REFUSALS = {
     "garbled_bit": ({"core.band_select.0": "3 um cap on a 4 um switch"},
                     r"core\.band_select\[0\]: not a mapping"),
     "null_bit": ({"core.band_select.2": None}, r"core\.band_select\[2\]: not a mapping"),
+    "null_top_bit": ({"core.band_select.3": None}, r"core\.band_select\[3\]: not a mapping"),
     "bit_cap_as_list": ({"core.band_select.1.cap": [3.0, 3.0]},
                         r"core\.band_select\[1\]: 'cap' is missing or not a mapping"),
     "bit_cap_text": ({"core.band_select.0.cap.w_um": "3u"},
@@ -285,6 +288,7 @@ BOUNDS = {
     "band_cap_length": ({"core.band_select.2.cap.l_um": 1.14}, {"core.band_select.2.cap.l_um": 1.13}),
     "switch_length": ({"core.band_select.1.switch.l_um": 0.13}, {"core.band_select.1.switch.l_um": 0.12}),
     "switch_finger": ({"core.band_select.1.switch.w_um": 0.6}, {"core.band_select.1.switch.w_um": 0.58}),
+    "top_switch_finger": ({"core.band_select.3.switch.w_um": 2.4}, {"core.band_select.3.switch.w_um": 2.32}),
 }
 
 

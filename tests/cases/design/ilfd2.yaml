@@ -26,13 +26,15 @@ core:
   load_resistor:              # OUT_P to OUT_N, rppd
     w_um: 10.0
     l_um: 7.7
-  band_select:                # CAL0 to CAL2; on each side a cap_cmim to a switch to VSS
+  band_select:                # CAL0 to CAL3; on each side a cap_cmim to a switch to VSS
     - cap: {w_um: 3.0, l_um: 3.0}
       switch: {model: sg13_lv_nmos, w_um: 4.0, l_um: 0.13, ng: 1}
     - cap: {w_um: 4.25, l_um: 4.25}
       switch: {model: sg13_lv_nmos, w_um: 8.0, l_um: 0.13, ng: 2}
     - cap: {w_um: 6.0, l_um: 6.0}
       switch: {model: sg13_lv_nmos, w_um: 16.0, l_um: 0.13, ng: 4}
+    - cap: {w_um: 8.5, l_um: 8.5}
+      switch: {model: sg13_lv_nmos, w_um: 32.0, l_um: 0.13, ng: 8}
 
 tank_inductor:                # inductor3 from OUT_P to OUT_N, centre tap to VCC
   w_um: 5.0
