@@ -7,10 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from darlock import tools
+from darlock.design import BITS
 from darlock.kit import xschem_rc
 
 CELL = "ilfd2_core"
-PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "CAL0", "CAL1", "CAL2", "VSS")
+PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", *(f"CAL{bit}" for bit in range(BITS)), "VSS")
 XSCHEM_TIMEOUT_S = 120
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,

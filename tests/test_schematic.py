@@ -48,7 +48,7 @@ def test_netlist_of_shipped_design(shipped, tmp_path):
     assert set(instances) == set(schematic.expected(shipped))
     subckt = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
     assert subckt.split()[1:] == ["ilfd2_core", "OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB",
-                                  "CAL0", "CAL1", "CAL2", "VSS"]
+                                  "CAL0", "CAL1", "CAL2", "CAL3", "VSS"]
 
 
 def test_render_names_source(shipped):
@@ -95,13 +95,14 @@ FAULTS = {
     "mb0p_gate_on_cal1": r"XMb0p connects SB0P CAL1 VSS VSS, not SB0P CAL0 VSS VSS",
     "cb1n_plates_swapped": r"XCb1n connects SB1N OUT_N, not OUT_N SB1N",
     "cb2p_on_out_n": r"XCb2p connects OUT_N SB2P, not OUT_P SB2P",
+    "missing_cb3p": r"instance XCb3p is missing",
     "missing_rload": r"instance XRload is missing",
     "rload_rhigh": r"XRload is a rhigh, not a rppd",
     "mtail_left_in": r"instance XMtail is not in the design",
-    "ports_reordered": r"ports are OUT_P OUT_N INJ_N INJ_P TAIL VB CAL0 CAL1 CAL2 VSS, not "
-                       r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 VSS",
+    "ports_reordered": r"ports are OUT_P OUT_N INJ_N INJ_P TAIL VB CAL0 CAL1 CAL2 CAL3 VSS, not "
+                       r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 VSS",
     "no_cal_ports": r"ports are OUT_P OUT_N INJ_P INJ_N TAIL VB VSS, not "
-                    r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 VSS",
+                    r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 VSS",
     "no_subckt": r"the netlist has no \.subckt ilfd2_core",
     "no_ends": r"the \.subckt ilfd2_core has no \.ends",
 }

@@ -44,10 +44,10 @@ C {devices/ipin.sym} -760 -360 0 0 {name=p3 lab=INJ_P}
 C {devices/ipin.sym} -760 -330 0 0 {name=p4 lab=INJ_N}
 C {devices/iopin.sym} -780 -300 0 0 {name=p5 lab=TAIL}
 C {devices/ipin.sym} -760 -270 0 0 {name=p6 lab=VB}
-C {devices/ipin.sym} -760 -240 0 0 {name=p7 lab=CAL0}
-C {devices/ipin.sym} -760 -210 0 0 {name=p8 lab=CAL1}
-C {devices/ipin.sym} -760 -180 0 0 {name=p9 lab=CAL2}
-C {devices/iopin.sym} -780 -150 0 0 {name=p10 lab=VSS}
+{%- for bit in band_select %}
+C {devices/ipin.sym} -760 {{ -240 + 30 * loop.index0 }} 0 0 {name=p{{ 7 + loop.index0 }} lab=CAL{{ loop.index0 }}}
+{%- endfor %}
+C {devices/iopin.sym} -780 {{ -240 + 30 * band_select | length }} 0 0 {name=p{{ 7 + band_select | length }} lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -400 -300 0 0 {name=Ctp
 model=cap_cmim
 w={{ tank_cap.w_um | si }}
@@ -139,7 +139,8 @@ C {devices/lab_pin.sym} -720 190 0 0 {name=l29 sig_type=std_logic lab=OUT_P}
 C {devices/lab_pin.sym} -720 330 0 0 {name=l30 sig_type=std_logic lab=OUT_N}
 {%- for bit in band_select %}
 {%- set n = loop.index0 %}
-{%- for side, output, x in (("p", "OUT_P", -600 + 200 * n), ("n", "OUT_N", 100 + 200 * n)) %}
+{%- set bits = loop.length %}
+{%- for side, output, x in (("p", "OUT_P", -600 + 200 * n), ("n", "OUT_N", -500 + 200 * (bits + n))) %}
 {%- set node = "SB" ~ n ~ side | upper %}
 {%- set label = 31 + 10 * n + (0 if side == "p" else 5) %}
 N {{ x }} 190 {{ x }} 170 {lab={{ output }}}

@@ -1,6 +1,6 @@
 * good.spice with the gate of XMb0p on CAL1
-.subckt ilfd2_core OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 VSS
-*.PININFO OUT_P:B OUT_N:B INJ_P:I INJ_N:I TAIL:B VB:I CAL0:I CAL1:I CAL2:I VSS:B
+.subckt ilfd2_core OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 VSS
+*.PININFO OUT_P:B OUT_N:B INJ_P:I INJ_N:I TAIL:B VB:I CAL0:I CAL1:I CAL2:I CAL3:I VSS:B
 XCtp OUT_P VSS cap_cmim w=8e-6 l=8e-6 m=1
 XQ1 OUT_P OUT_N TAIL VSS npn13G2 Nx=4
 XQ2 OUT_N OUT_P TAIL VSS npn13G2 Nx=4
@@ -24,4 +24,8 @@ XCb2p OUT_P SB2P cap_cmim w=6e-6 l=6e-6 m=1
 XMb2p SB2P CAL2 VSS VSS sg13_lv_nmos w=16e-6 l=0.13e-6 ng=4 m=1
 XCb2n OUT_N SB2N cap_cmim w=6e-6 l=6e-6 m=1
 XMb2n SB2N CAL2 VSS VSS sg13_lv_nmos w=16e-6 l=0.13e-6 ng=4 m=1
+XCb3p OUT_P SB3P cap_cmim w=8.5e-6 l=8.5e-6 m=1
+XMb3p SB3P CAL3 VSS VSS sg13_lv_nmos w=32e-6 l=0.13e-6 ng=8 m=1
+XCb3n OUT_N SB3N cap_cmim w=8.5e-6 l=8.5e-6 m=1
+XMb3n SB3N CAL3 VSS VSS sg13_lv_nmos w=32e-6 l=0.13e-6 ng=8 m=1
 .ends
