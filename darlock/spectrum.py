@@ -10,6 +10,10 @@ class SpectrumError(ValueError):
     pass
 
 
+class Silent(SpectrumError):
+    """The waveform does not oscillate."""
+
+
 def _checked(time, value, start, stop):
     time = np.abs(np.asarray(time, dtype=float))   # ngspice marks forced steps with a negative time
     value = np.asarray(value, dtype=float)
@@ -74,7 +78,7 @@ def frequency(time, value, start, stop):
     v = value[inside] - value[inside].mean()
     rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     if len(rising) < 3:
-        raise SpectrumError(f"fewer than three rising crossings between {start:.4g} and {stop:.4g} s: "
+        raise Silent(f"fewer than three rising crossings between {start:.4g} and {stop:.4g} s: "
                             "no oscillation")
     crossings = t[rising] - v[rising] * (t[rising + 1] - t[rising]) / (v[rising + 1] - v[rising])
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])

@@ -29,9 +29,9 @@ def test_extremes_in_either_order(order):
     fits = dict(list({"slow_hot": point(60e-15), "tt": point(80e-15), "fast_cold": point(100e-15)}.items())[::order])
     placed = band.place(fits, TARGET, 0.8, 50e-15)
     assert (placed.top, placed.bottom) == ("slow_hot", "fast_cold")
-    # the step is the largest that keeps 0.75% of 2fo, df/f = b M f^2 / 2
+    # the step is the largest that keeps 0.8% of 2fo, df/f = b M f^2 / 2
     assert placed.step == pytest.approx(limit(), rel=1e-9)
-    assert B * placed.step * TARGET ** 2 / 2 == pytest.approx(0.0075, rel=1e-9)
+    assert B * placed.step * TARGET ** 2 / 2 == pytest.approx(0.008, rel=1e-9)
     # the point of greatest need on the last code, the steps left over at the top
     assert placed.fixed + placed.shift + 15 * placed.step == pytest.approx(100e-15, rel=1e-9)
     assert placed.spare == pytest.approx(15 - 40e-15 / placed.step, rel=1e-9)
@@ -52,8 +52,8 @@ def test_spread_just_inside_the_band():
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_no_band_covers(order):
     fits = dict(list({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 15.01 * limit())}.items())[::order])
-    with pytest.raises(SizeError, match=r"no band of 4 bits covers the points: slow_hot and fast_cold lie 11\.26% "
-                                        r"of 2fo apart, and 15 steps of at most 0\.75% reach 11\.25%"):
+    with pytest.raises(SizeError, match=r"no band of 4 bits covers the points: slow_hot and fast_cold lie 12\.01% "
+                                        r"of 2fo apart, and 15 steps of at most 0\.80% reach 12\.00%"):
         band.place(fits, TARGET, 0.8, 50e-15)
 
 

@@ -338,3 +338,45 @@ def test_injection_deck_amplitudes():
     assert "VSN SN 0 dc 0 sin(0 -0.05 2.4e+10)" in deck
     assert "VCAL0 CAL0 0 1.2\nVCAL1 CAL1 0 0\nVCAL2 CAL2 0 1.2\nVCAL3 CAL3 0 1.2\n" in deck
     assert "XCORE OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 0 ilfd2_core" in deck
+
+
+def test_a_load_that_does_not_start_has_no_swing(monkeypatch):
+    def silent(job):
+        raise benches.NoOscillation("fewer than three rising crossings: no oscillation")
+
+    monkeypatch.setattr(benches, "free_running", silent)
+    assert ilfd._swing(None) == 0.0
+
+
+def test_other_failures_of_the_load_runs_stop_the_sizing(monkeypatch):
+    def broken(job):
+        raise SizeError("ngspice wrote no results")
+
+    monkeypatch.setattr(benches, "free_running", broken)
+    with pytest.raises(SizeError, match="no results"):
+        ilfd._swing(None)
+
+
+def test_headroom_against_the_model_and_a_hand_figure(tmp_path):
+    # Minj's gds from the drain sweep against the PSP model's own gds at the same operating point,
+    # and the tail node's fall per ampere against the pair's emitter resistance by hand,
+    # nf VT / Itail + RE / 2 = 13.8 ohm at -40 C. The hand figure leaves out the base resistance
+    # over beta, so it reads low: 17.4 ohm was simulated (run of 2026-12-22).
+    from darlock import design as designs
+    from darlock import spice as ngspice
+
+    design = designs.load("designs/ilfd2.yaml")
+    corner = benches.corners(["slow_cold"])[0]
+    room = ilfd.headroom(design, inductors.build(design.inductor), corner, 2e-3, tmp_path / "headroom")
+    injection = design.core.injection
+    deck = (f"Minj at its operating point\n.lib cornerMOSlv.lib {corner.mos}\n.temp {corner.temp}\n"
+            f"VD D 0 {room.tail:.6f}\nVG G 0 {room.gate:.6f}\n"
+            f"XM D G 0 0 sg13_lv_nmos w={injection.w_um:g}u l={injection.l_um:g}u ng={injection.ng}\n"
+            ".control\nop\nprint @n.xm.nsg13_lv_nmos[gds]\n.endc\n.end\n")
+    printed = ngspice.batch(deck, tmp_path / "op", "op")
+    model = float(next(line for line in printed.splitlines() if "[gds]" in line).split("=")[1])
+    assert room.gds == pytest.approx(model, rel=0.03)
+
+    thermal = ilfd.PAIR_NF * ilfd.BOLTZMANN_Q * (corner.temp + 273.15)
+    assert 0.6 < (thermal / 2e-3 + ilfd.PAIR_RE / 2) / room.slope < 1.0
+    assert room.ceiling == pytest.approx(0.78)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from darlock.size.benches import SizeError
 
 BITS = 4
-STEP_SHARE = 0.0075             # largest band step at any point, as a share of 2fo
+STEP_SHARE = 0.008              # largest band step at any point, as a share of 2fo
 RESIDUE = 0.004                 # every point needs a code this close to the calibration target
 FULL_RANGE_C = 165.0            # -40 to 125 C
 

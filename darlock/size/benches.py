@@ -23,6 +23,10 @@ class SizeError(RuntimeError):
     pass
 
 
+class NoOscillation(SizeError):
+    pass
+
+
 # CORNERS
 
 @dataclass(frozen=True)
@@ -162,6 +166,8 @@ def measure(raw, fin, ratio, free):
             return Result(frequency, swing, current, math.nan, math.nan)
         dbc = spectrum.sideband_dbc(time, output, fin, ratio, stop, WINDOW_S)
         gate = spectrum.line(time, wave(raw, "v(xcore.ginj)"), fin, stop, WINDOW_S)
+    except spectrum.Silent as error:
+        raise NoOscillation(f"{error}") from None
     except spectrum.SpectrumError as error:
         raise SizeError(f"{error}") from None
     return Result(frequency, swing, current, dbc, gate)

@@ -441,6 +441,14 @@ def _lock(item):
     return benches.transient(item)
 
 
+def _swing(item):
+    """The free-running swing, nil where the core does not start."""
+    try:
+        return benches.free_running(item).swing
+    except benches.NoOscillation:
+        return 0.0
+
+
 def size(request, progress=None):
     check_request(request)
 
@@ -519,15 +527,15 @@ def size(request, progress=None):
                 replace(design, core=replace(design.core, load_resistor=Plate(LOAD_WIDTH, length))),
                 tank, corner, models[corner.name].vb, 0, request.fin, 0.0)
             for corner in points for length in LOAD_LENGTHS]
-    results = runner.map(_free, work)
-    swings = np.array([result.swing for result in results]).reshape(len(points), len(LOAD_LENGTHS))
+    swings = np.array(runner.map(_swing, work)).reshape(len(points), len(LOAD_LENGTHS))
     least = swings.min(axis=0)
     if not least[0] < SWING_TARGET < least[-1]:
         raise SizeError(f"the least swing over the points runs from {least[0] * 1e3:.0f} to {least[-1] * 1e3:.0f} "
                         f"mVpp over the load resistors tried, which misses {SWING_TARGET * 1e3:.0f} mVpp")
     length = round(float(np.interp(SWING_TARGET, least, LOAD_LENGTHS)), 1)
     design = replace(design, core=replace(design.core, load_resistor=Plate(LOAD_WIDTH, length)))
-    notes["load"] = {"length_um": length, "least_at": points[int(np.argmin(swings[:, 0]))].name, "swing_mvpp": {
+    at_length = [float(np.interp(length, LOAD_LENGTHS, row)) for row in swings]
+    notes["load"] = {"length_um": length, "least_at": points[int(np.argmin(at_length))].name, "swing_mvpp": {
         corner.name: {str(key): round(float(value) * 1e3, 1) for key, value in zip(LOAD_LENGTHS, row)}
         for corner, row in zip(points, swings)}}
 
