@@ -359,7 +359,7 @@ def test_other_failures_of_the_load_runs_stop_the_sizing(monkeypatch):
 
 def test_headroom_against_the_model_and_a_hand_figure(tmp_path):
     # Minj's gds from the drain sweep against the PSP model's own gds at the same operating point,
-    # and the tail node's fall per ampere against the pair's emitter resistance by hand,
+    # its gate against the current it gives there alone, and the tail node's fall per ampere against the pair's emitter resistance by hand,
     # nf VT / Itail + RE / 2 = 13.8 ohm at -40 C. The hand figure leaves out the base resistance
     # over beta, so it reads low: 17.4 ohm was simulated (run of 2026-12-22).
     from darlock import design as designs
@@ -372,11 +372,37 @@ def test_headroom_against_the_model_and_a_hand_figure(tmp_path):
     deck = (f"Minj at its operating point\n.lib cornerMOSlv.lib {corner.mos}\n.temp {corner.temp}\n"
             f"VD D 0 {room.tail:.6f}\nVG G 0 {room.gate:.6f}\n"
             f"XM D G 0 0 sg13_lv_nmos w={injection.w_um:g}u l={injection.l_um:g}u ng={injection.ng}\n"
-            ".control\nop\nprint @n.xm.nsg13_lv_nmos[gds]\n.endc\n.end\n")
+            ".control\nop\nprint @n.xm.nsg13_lv_nmos[gds] @n.xm.nsg13_lv_nmos[ids]\n.endc\n.end\n")
     printed = ngspice.batch(deck, tmp_path / "op", "op")
-    model = float(next(line for line in printed.splitlines() if "[gds]" in line).split("=")[1])
-    assert room.gds == pytest.approx(model, rel=0.03)
+
+    def value(name):
+        return float(next(line for line in printed.splitlines() if f"[{name}]" in line).split("=")[1])
+
+    assert room.gds == pytest.approx(value("gds"), rel=0.03)
+    # Minj alone at the gate and tail node found in the core carries the core's whole 2.0 mA
+    assert value("ids") == pytest.approx(2e-3, rel=0.01)
 
     thermal = ilfd.PAIR_NF * ilfd.BOLTZMANN_Q * (corner.temp + 273.15)
     assert 0.6 < (thermal / 2e-3 + ilfd.PAIR_RE / 2) / room.slope < 1.0
     assert room.ceiling == pytest.approx(0.78)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_ends_named_in_either_order(order):
+    # codes 0 (top) to 15: slow_hot sits on code 2, so two codes are spare above it
+    from types import SimpleNamespace
+
+    target = 24.19e9
+    steps = [target * (1.016 - 0.0075 * code) for code in range(16)]
+    cases = []
+    for name, code in [("slow_hot", 2), ("tt", 8), ("fast_cold", 15)][::order]:
+        case = placed(name, steps)
+        case.code = code
+        cases.append(case)
+    found = study([1.0, 1.0], cases)
+    found.design = SimpleNamespace(core=SimpleNamespace(band_select=(None,) * 4))
+    figures = ilfd.band_figures(found)
+    assert (figures["top_set_by"], figures["bottom_set_by"]) == ("slow_hot", "fast_cold")
+    assert (figures["spare_codes_at_top"], figures["spare_codes_at_bottom"]) == (2, 0)
+    expected = 100 * np.mean([0.0075 * target / frequency for frequency in steps[1:]])
+    assert figures["mean_step_pct"]["tt"] == pytest.approx(expected, abs=0.001)
