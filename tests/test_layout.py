@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import shutil
 import subprocess
@@ -16,6 +17,7 @@ from darlock.layout.draw import Canvas
 
 ROOT = Path(__file__).resolve().parent.parent
 SHIPPED = ROOT / "designs" / "ilfd2.yaml"
+STARTING = ROOT / "tests" / "cases" / "design" / "ilfd2.yaml"
 FAULTS = ROOT / "tests" / "faults"
 SIZES = yaml.safe_load((ROOT / "tests" / "cases" / "layout" / "sizes.yaml").read_text())
 
@@ -166,10 +168,28 @@ def test_band_select_beside_tank(built):
     plates = sorted((polygon.bbox() for polygon in shapes["MIM"].merged().each()), key=lambda box: box.bottom)
     width = top.bbox().right + top.bbox().left
     left = [box for box in plates if box.right < width / 2 and box.bottom > plates[0].top]
-    assert len(left) == 4
-    assert len({box.right for box in left}) == 1
     widths = [sized.tank_cap.w_um] + [bit.cap.w_um for bit in sized.band_select]
+    assert len(left) == len(widths) == 5
+    assert len({box.right for box in left}) == 1
     assert [box.width() * layout.dbu for box in left] == pytest.approx(widths)
+
+
+@pytest.mark.parametrize("where", ["coupling_cap", "tank_cap", "band_select"])
+def test_small_plate_refused(where):
+    # Magic's cap_cmim is drawn clean from 1.6 um; a smaller plate must stop the layout, not
+    # come out as a larger capacitor or an open top plate
+    sized = design.load(STARTING).core
+    small = design.Plate(1.55, 2.0)
+    if where == "band_select":
+        bits = list(sized.band_select)
+        bits[3] = dataclasses.replace(bits[3], cap=small)
+        sized = dataclasses.replace(sized, band_select=tuple(bits))
+        name = r"band_select\[3\]\.cap"
+    else:
+        sized = dataclasses.replace(sized, **{where: small})
+        name = where
+    with pytest.raises(design.DesignError, match=rf"core\.{name}: 1\.55 x 2 um is below the 1\.6 um side"):
+        core.draw(sized)
 
 
 # SHIELD

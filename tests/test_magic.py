@@ -52,6 +52,13 @@ def test_script_resistor_without_bar():
     assert (parameters["bar"], parameters["vias"], parameters["w"], parameters["l"]) == ("0", "0", "0.5", "10")
 
 
+def test_script_mim_floor():
+    # Magic's generator would clamp a 1.8 um plate to 2 um without a word
+    generator, parameters = gencell(magic.script("cmim", {"w": "1.8", "l": "1.8"}, "d.gds"))
+    assert generator == "sg13g2::cap_cmim"
+    assert (parameters["wmin"], parameters["lmin"], parameters["w"], parameters["l"]) == ("1.6", "1.6", "1.8", "1.8")
+
+
 def test_script_rppd_without_bar():
     generator, parameters = gencell(magic.script("rppd", {"w": "10", "l": "7.7"}, "d.gds"))
     assert generator == "sg13g2::rppd"

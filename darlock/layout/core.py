@@ -1,11 +1,11 @@
 from pathlib import Path
 
-from darlock.design import DesignError
-from darlock.layout import devices
+from darlock.design import BITS, DesignError
+from darlock.layout import devices, magic
 from darlock.layout.draw import Canvas, Rect, snap
 
 NAME = "ilfd2_core"
-PORTS = ["OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", "CAL0", "CAL1", "CAL2", "VSS"]
+PORTS = ["OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", *(f"CAL{bit}" for bit in range(BITS)), "VSS"]
 
 RING = 0.62             # width of the substrate rings
 TAIL_GAP = 2.4          # between Minj and Mdummy, where the tail rises
@@ -45,6 +45,12 @@ def draw(core):
     if core.tail is not None:
         raise DesignError("core.tail: the layout draws no Mtail, as Minj carries the whole tail, "
                           "so a design with a tail section can't be drawn")
+    plates = {"core.coupling_cap": core.coupling_cap, "core.tank_cap": core.tank_cap,
+              **{f"core.band_select[{number}].cap": bit.cap for number, bit in enumerate(core.band_select)}}
+    for where, plate in plates.items():
+        if min(plate.w_um, plate.l_um) < magic.CMIM_LEAST_UM:
+            raise DesignError(f"{where}: {plate.w_um:g} x {plate.l_um:g} um is below the "
+                              f"{magic.CMIM_LEAST_UM:g} um side that Magic's cap_cmim draws cleanly")
     canvas = Canvas(NAME)
     coupling = core.coupling_cap
     plate = (coupling.w_um + 1.2, coupling.l_um + 1.2)

@@ -10,6 +10,7 @@ from darlock import kit, tools
 
 MAGIC_TIMEOUT_S = 120
 TOP = "darlock_device"
+CMIM_LEAST_UM = 1.6     # below it Magic's cap_cmim puts its TopVia1 off the MIM (MIM.h)
 
 # Device options for Magic's generators. The substrate tie is the cell's own ring, so no
 # guard ring; MOS gates are strapped on Metal1 below the device and only the drains get Via1
@@ -19,7 +20,7 @@ GENERATORS = {
                               "viasrc": 0, "viadrn": 100, "viagate": 0}),
     "rhigh": ("rhigh", {"guard": 0, "bar": 0, "vias": 0}),    # bar 0: CntB.h1
     "rppd": ("rppd", {"guard": 0, "bar": 0, "vias": 0}),      # bar 0: CntB.h1
-    "cmim": ("cap_cmim", {}),
+    "cmim": ("cap_cmim", {"wmin": f"{CMIM_LEAST_UM:g}", "lmin": f"{CMIM_LEAST_UM:g}"}),  # Magic's own is 2 um
 }
 
 # layer whose lower-left corner is put at the cell's origin, as the kit's PCells have it

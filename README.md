@@ -104,12 +104,12 @@ that passes the kit's deck once placed and wired:
 | sg13_lv_nmos (Minj, Mdummy, band-select switches) | Magic, `magic::gencell sg13g2::sg13_lv_nmos` | no guard ring; gates strapped on Metal1 below, Via1 and Metal2 on the drains only; the OUT_N side's switches mirrored |
 | rhigh (gate bias) | Magic, `magic::gencell sg13g2::rhigh` | `bar 0` (CntB.h1); nSD and EXTBlock added over the pSD and SalBlock, which Magic does not write |
 | rppd (load resistor) | Magic, `magic::gencell sg13g2::rppd` | `bar 0`; EXTBlock added over the pSD and SalBlock, which Magic does not write |
-| cap_cmim (coupling, tank, band select) | Magic, `magic::gencell sg13g2::cap_cmim` | as generated |
+| cap_cmim (coupling, tank, band select) | Magic, `magic::gencell sg13g2::cap_cmim` | `wmin` and `lmin` 1.6 um in place of Magic's 2 um; a smaller plate is refused, because Magic then puts its TopVia1 off the MIM (MIM.h) |
 | npn13G2 (Q1, Q2) | the kit's SG13_dev PCell in KLayout | Magic's npn13g2 fails the kit's deck |
 
 Each output's band-select capacitors stand on its tank capacitor, and a TopMetal1 spine along
 their inner edges joins the top plates, the collector and the load resistor and leaves the cell
-at the top. The switches sit between the two columns with CAL0 to CAL2 running across, and the
+at the top. The switches sit between the two columns with CAL0 to CAL3 running across, and the
 load resistor lies above them on the centre line, so the two outputs are mirror images above the
 pair.
 
@@ -123,7 +123,7 @@ Magic 8.3.629), so the pair keeps the PCell.
 ## Status
 
 `ilfd2_core` (the pair, Minj and Mdummy, the coupling and tank MIM capacitors, the gate-bias
-resistors, the load resistor and the three-bit band select on each output) is drawn, and passes
+resistors, the load resistor and the four-bit band select on each output) is drawn, and passes
 drc, lvs and pex in signoff. Minj carries the whole tail and the core has no Mtail, so `darlock
 layout` refuses a design with a tail section. The model of the tank's inductor3 is written for
 the design's geometry, and the mismatch that the bandgap is sized from is measured. The sizes in
