@@ -48,6 +48,14 @@ core:
       w_um: 21.16
       l_um: 0.13
       ng: 4
+  - cap:
+      w_um: 6.5
+      l_um: 6.5
+    switch:
+      model: sg13_lv_nmos
+      w_um: 42.32
+      l_um: 0.13
+      ng: 8
 tank_inductor:
   w_um: 6.0
   s_um: 2.1
