@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+CMIM_LEAST_UM = 1.6     # below it Magic's cap_cmim puts its TopVia1 off the MIM (MIM.h)
 
 
 class KitError(RuntimeError):

@@ -24,55 +24,84 @@ def limit():
 
 # PLACEMENT
 
+LEAST = 4.1e-15                         # a 1.6 um plate
+
+
+def place(fits, efficiency=0.8, least=LEAST, bits=4):
+    return band.place(fits, TARGET, efficiency, 50e-15, least, bits=bits)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_extremes_in_either_order(order):
-    fits = dict(list({"slow_hot": point(60e-15), "tt": point(80e-15), "fast_cold": point(100e-15)}.items())[::order])
-    placed = band.place(fits, TARGET, 0.8, 50e-15)
+    fits = dict(list({"slow_hot": point(60e-15), "tt": point(70e-15), "fast_cold": point(90e-15)}.items())[::order])
+    placed = place(fits)
     assert (placed.top, placed.bottom) == ("slow_hot", "fast_cold")
-    # the step is the largest that keeps 0.8% of 2fo, df/f = b M f^2 / 2
-    assert placed.step == pytest.approx(limit(), rel=1e-9)
-    assert B * placed.step * TARGET ** 2 / 2 == pytest.approx(0.008, rel=1e-9)
+    # the least bit at its smallest plate: 0.8 x 4.1 fF, under the 0.9% limit, df/f = b M f^2 / 2
+    assert placed.step == pytest.approx(0.8 * LEAST, rel=1e-9)
+    assert placed.limit == pytest.approx(limit(), rel=1e-9)
+    assert B * placed.limit * TARGET ** 2 / 2 == pytest.approx(0.009, rel=1e-9)
     # the point of greatest need on the last code, the steps left over at the top
-    assert placed.fixed + placed.shift + 15 * placed.step == pytest.approx(100e-15, rel=1e-9)
-    assert placed.spare == pytest.approx(15 - 40e-15 / placed.step, rel=1e-9)
+    assert placed.fixed + placed.shift + 15 * placed.step == pytest.approx(90e-15, rel=1e-9)
+    assert placed.spare == pytest.approx(15 - 30e-15 / placed.step, rel=1e-9)
     assert placed.shift == pytest.approx(0.2 * (15 * placed.step / 0.8 - 50e-15), rel=1e-9)
 
 
 def test_same_band_in_either_order():
     fits = {"fast_cold": point(100e-15), "slow_hot": point(60e-15)}
-    assert band.place(fits, TARGET, 0.8, 50e-15) == band.place(dict(reversed(list(fits.items()))), TARGET, 0.8, 50e-15)
+    assert place(fits) == place(dict(reversed(list(fits.items()))))
+    assert place(fits).step == pytest.approx(40e-15 / 12, rel=1e-9)
+
+
+def test_step_grows_to_keep_three_spare_steps():
+    # 45 fF over 12 steps is above the least bit's 3.28 fF and under the limit
+    placed = place({"slow_hot": point(60e-15), "fast_cold": point(105e-15)})
+    assert placed.step == pytest.approx(45e-15 / 12, rel=1e-9)
+    assert placed.spare == pytest.approx(3.0, rel=1e-9)
+
+
+def test_step_held_at_the_limit():
+    spread = 14 * limit()
+    placed = place({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + spread)})
+    assert placed.step == pytest.approx(limit(), rel=1e-9)
+    assert placed.spare == pytest.approx(1.0, rel=1e-9)
 
 
 def test_spread_just_inside_the_band():
-    placed = band.place({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 14.99 * limit())},
-                        TARGET, 0.8, 50e-15)
+    placed = place({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 14.99 * limit())})
     assert placed.spare == pytest.approx(0.01, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_no_band_covers(order):
     fits = dict(list({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 15.01 * limit())}.items())[::order])
-    with pytest.raises(SizeError, match=r"no band of 4 bits covers the points: slow_hot and fast_cold lie 12\.01% "
-                                        r"of 2fo apart, and 15 steps of at most 0\.80% reach 12\.00%"):
-        band.place(fits, TARGET, 0.8, 50e-15)
+    with pytest.raises(SizeError, match=r"no band of 4 bits covers the points: slow_hot and fast_cold lie 13\.51% "
+                                        r"of 2fo apart, and 15 steps of at most 0\.90% reach 13\.50%"):
+        place(fits)
 
 
 def test_three_bits_cover_less():
     fits = {"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 8 * limit())}
-    band.place(fits, TARGET, 0.8, 50e-15)
+    place(fits)
     with pytest.raises(SizeError, match="no band of 3 bits"):
-        band.place(fits, TARGET, 0.8, 50e-15, bits=3)
+        place(fits, bits=3)
+
+
+def test_least_plate_against_the_limit():
+    # the limit is 4.16 fF here
+    assert place({"tt": point(80e-15)}, efficiency=1.0, least=4.15e-15).step == pytest.approx(4.15e-15)
+    with pytest.raises(SizeError, match=r"smallest plate adds 4\.40 fF, a step of 0\.95% of 2fo, over the 0\.90%"):
+        place({"tt": point(80e-15)}, efficiency=1.0, least=4.4e-15)
 
 
 @pytest.mark.parametrize("efficiency", [0.0, -0.3, 1.5])
 def test_dead_switches_refused(efficiency):
     with pytest.raises(SizeError, match="switches do not work"):
-        band.place({"tt": point(80e-15)}, TARGET, efficiency, 50e-15)
+        place({"tt": point(80e-15)}, efficiency=efficiency)
 
 
 def test_no_points_refused():
     with pytest.raises(SizeError, match="at least one point"):
-        band.place({}, TARGET, 0.8, 50e-15)
+        place({})
 
 
 def test_fit_of_two_points():
@@ -100,7 +129,7 @@ def test_nearest_code_and_residue(order):
     assert band.residue([23.94e9, 24.1e9][::order], 24.0e9) == pytest.approx(-0.06 / 24)
 
 
-@pytest.mark.parametrize("value, missed", [(0.00401, True), (-0.00401, True), (0.00399, False), (-0.00399, False)])
+@pytest.mark.parametrize("value, missed", [(0.00451, True), (-0.00451, True), (0.00449, False), (-0.00449, False)])
 def test_point_just_past_the_residue(value, missed):
     assert band.misses({"slow_hot": value, "tt": 0.001}) == ({"slow_hot": value} if missed else {})
 

@@ -111,7 +111,7 @@ def test_command_refuses_and_writes_nothing(tmp_path, arguments, message):
 def test_mim_side_round_trip():
     for capacitance in (10e-15, 54e-15, 240e-15):
         assert ilfd.mim_capacitance(ilfd.mim_side(capacitance)) == pytest.approx(capacitance, rel=0.01)
-    assert ilfd.mim_side(1e-18) == 1.14
+    assert ilfd.mim_side(1e-18) == 1.6
 
 
 def test_mim_capacitance_by_hand():
@@ -235,14 +235,14 @@ def placed(name, frequencies):
     return ilfd.Case(corner, 0.593, False, codes=[result(frequency / 2) for frequency in frequencies])
 
 
-@pytest.mark.parametrize("offset, refused", [(0.00401, True), (-0.00401, True), (0.00399, False)])
+@pytest.mark.parametrize("offset, refused", [(0.00451, True), (-0.00451, True), (0.00449, False)])
 def test_point_just_past_the_residue_writes_nothing(tmp_path, offset, refused):
     target = 24.19e9
     cases = [placed("tt", [target * 1.01, target * 1.002, target * 0.994]),
              placed("slow_hot", [target * (1 + offset), target * (1 + offset + math.copysign(0.0075, offset))])]
     found = study([1.0, 1.0], cases).problems()
     if refused:
-        assert found == [f"slow_hot has no code within 0.40% of the calibration target (nearest {offset:+.3%}) "
+        assert found == [f"slow_hot has no code within 0.45% of the calibration target (nearest {offset:+.3%}) "
                          "after 3 band designs"]
         with pytest.raises(SizeError, match="slow_hot has no code"):
             ilfd.write(study([1.0, 1.0], cases), tmp_path / "ilfd.yaml")

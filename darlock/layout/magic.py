@@ -10,7 +10,7 @@ from darlock import kit, tools
 
 MAGIC_TIMEOUT_S = 120
 TOP = "darlock_device"
-CMIM_LEAST_UM = 1.6     # below it Magic's cap_cmim puts its TopVia1 off the MIM (MIM.h)
+CMIM_LEAST_UM = kit.CMIM_LEAST_UM
 
 # Device options for Magic's generators. The substrate tie is the cell's own ring, so no
 # guard ring; MOS gates are strapped on Metal1 below the device and only the drains get Via1

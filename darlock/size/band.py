@@ -4,8 +4,9 @@ from dataclasses import dataclass
 from darlock.size.benches import SizeError
 
 BITS = 4
-STEP_SHARE = 0.008              # largest band step at any point, as a share of 2fo
-RESIDUE = 0.004                 # every point needs a code this close to the calibration target
+STEP_SHARE = 0.009              # largest band step at any point, as a share of 2fo
+RESIDUE = 0.0045                # every point needs a code this close to the calibration target
+SPARE = 3                       # steps aimed for above the top point where the step allows
 FULL_RANGE_C = 165.0            # -40 to 125 C
 
 
@@ -52,13 +53,15 @@ class Placement:
                 "efficiency": self.efficiency}
 
 
-def place(fits, target, efficiency, starting_total, bits=BITS, share=STEP_SHARE):
+def place(fits, target, efficiency, starting_total, least, bits=BITS, share=STEP_SHARE):
     """Step and fixed capacitor of a binary band of BITS bits so that every point's need at
     target lies on a code. The point of greatest need sits on the last code, because the wiring
     of the drawn top only adds capacitance, and the steps left over stay at the top.
 
     fits maps each point's name to its Fit with the starting band off; starting_total is that
-    band's nominal MIM on each side."""
+    band's nominal MIM on each side, and least the smallest MIM the layout draws. The step is
+    the least bit's at its smallest plate, or larger where SPARE codes would not fit above the
+    top point, and never above share of 2fo at any point."""
     if not fits:
         raise SizeError("the band needs at least one point")
     if not 0 < efficiency <= 1.2:
@@ -74,7 +77,11 @@ def place(fits, target, efficiency, starting_total, bits=BITS, share=STEP_SHARE)
         asked = spread / limit * share
         raise SizeError(f"no band of {bits} bits covers the points: {top} and {bottom} lie {asked:.2%} of 2fo "
                         f"apart, and {steps} steps of at most {share:.2%} reach {reach:.2%}")
-    step = limit
+    smallest = efficiency * least
+    if smallest > limit:
+        raise SizeError(f"the least bit's smallest plate adds {smallest * 1e15:.2f} fF, a step of "
+                        f"{smallest / limit * share:.2%} of 2fo, over the {share:.2%} allowed")
+    step = min(max(smallest, spread / (steps - SPARE)), limit)
     # the off bits add (1 - efficiency) of their nominal MIM, so a larger band lowers 2fo at code 0
     shift = (1 - efficiency) * (steps * step / efficiency - starting_total)
     fixed = need[bottom] - steps * step - shift

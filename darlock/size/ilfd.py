@@ -13,6 +13,7 @@ from darlock import spice as ngspice
 from darlock.design import Bit, Mos, Plate
 from darlock.inductor import model as inductors
 from darlock.inductor.geometry import Geometry
+from darlock.kit import CMIM_LEAST_UM
 from darlock.size import band as bands
 from darlock.size import benches
 from darlock.size.band import RESIDUE
@@ -83,9 +84,10 @@ def mim_capacitance(side_um, factor=1.0):
 
 
 def mim_side(capacitance):
-    """Side of the square cap_cmim of this capacitance at typ, on the 10 nm grid."""
-    if capacitance <= mim_capacitance(1.14):
-        return 1.14
+    """Side of the square cap_cmim of this capacitance at typ, on the 10 nm grid, no smaller
+    than the layout draws."""
+    if capacitance <= mim_capacitance(CMIM_LEAST_UM):
+        return CMIM_LEAST_UM
     side = (-4 * CAP_EDGE + math.sqrt(16 * CAP_EDGE ** 2 + 4 * CAP_AREA * capacitance)) / (2 * CAP_AREA)
     return round(side, 2)
 
@@ -303,7 +305,7 @@ def band_total(design):
 def design_band(design, placement, ron_um, frequency, bits=bands.BITS):
     """The design with the fixed tank capacitor and the binary bits of placement, each switch
     sized for SWITCH_LOSS at the output frequency."""
-    if placement.fixed < mim_capacitance(1.14):
+    if placement.fixed < mim_capacitance(CMIM_LEAST_UM):
         raise SizeError(f"the tank's own capacitance leaves {placement.fixed * 1e15:.1f} fF for the fixed MIM: "
                         "choose a smaller --inductance")
     unit = placement.step / placement.efficiency
@@ -575,7 +577,8 @@ def size(request, progress=None):
         fits = {case.corner.name: bands.fit([(fixed[0], results[2 * i].frequency), (fixed[1], results[2 * i + 1].frequency)])
                 for i, case in enumerate(placed)}
         efficiency = (fits["tt"].capacitance(results[-1].frequency) - fixed[0]) / band_total(design)
-        placement = bands.place(fits, target.frequency / request.ratio, efficiency, band_total(design))
+        placement = bands.place(fits, target.frequency / request.ratio, efficiency, band_total(design),
+                                mim_capacitance(CMIM_LEAST_UM))
         design = design_band(design, placement, ron_um, fout)
 
         codes = 2 ** _bits(design)
