@@ -238,13 +238,30 @@ def placed(name, frequencies):
 @pytest.mark.parametrize("offset, refused", [(0.00451, True), (-0.00451, True), (0.00449, False)])
 def test_point_just_past_the_residue_writes_nothing(tmp_path, offset, refused):
     target = 24.19e9
-    cases = [placed("tt", [target * 1.01, target * 1.002, target * 0.994]),
-             placed("slow_hot", [target * (1 + offset), target * (1 + offset + math.copysign(0.0075, offset))])]
+    above = [target * 1.03, target * 1.02]             # two spare codes above every point
+    cases = [placed("tt", above + [target * 1.01, target * 1.002, target * 0.994]),
+             placed("slow_hot", above + [target * (1 + offset), target * (1 + offset + math.copysign(0.0075, offset))])]
     found = study([1.0, 1.0], cases).problems()
     if refused:
         assert found == [f"slow_hot has no code within 0.45% of the calibration target (nearest {offset:+.3%}) "
                          "after 3 band designs"]
         with pytest.raises(SizeError, match="slow_hot has no code"):
+            ilfd.write(study([1.0, 1.0], cases), tmp_path / "ilfd.yaml")
+        assert not (tmp_path / "ilfd.yaml").exists()
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("top, refused", [(1, True), (2, False)])
+def test_spare_codes_above_the_top_point(tmp_path, order, top, refused):
+    target = 24.19e9
+    codes = [target * (1 + 0.0075 * (top - code)) for code in range(16)]
+    cases = [placed("slow_hot", codes), placed("tt", [target * (1.06 - 0.0075 * code) for code in range(16)])][::order]
+    found = study([1.0, 1.0], cases).problems()
+    if refused:
+        assert found == ["the band leaves 1 spare codes above the top point, fewer than 2, after 3 band designs"]
+        with pytest.raises(SizeError, match="spare codes"):
             ilfd.write(study([1.0, 1.0], cases), tmp_path / "ilfd.yaml")
         assert not (tmp_path / "ilfd.yaml").exists()
     else:

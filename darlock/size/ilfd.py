@@ -302,16 +302,19 @@ def band_total(design):
     return sum(mim_capacitance(bit.cap.w_um) for bit in design.core.band_select)
 
 
+def switches(unit, ron_um, frequency, bits=bands.BITS):
+    """Binary bits from a least MIM of unit, each switch sized for SWITCH_LOSS at frequency."""
+    width = finger(ron_um * 2 * math.pi * frequency * unit / SWITCH_LOSS)
+    return tuple(Bit(Plate(mim_side(unit * 2 ** index), mim_side(unit * 2 ** index)),
+                     Mos("sg13_lv_nmos", round(width * 2 ** index, 2), 0.13, 2 ** index)) for index in range(bits))
+
+
 def design_band(design, placement, ron_um, frequency, bits=bands.BITS):
-    """The design with the fixed tank capacitor and the binary bits of placement, each switch
-    sized for SWITCH_LOSS at the output frequency."""
+    """The design with the fixed tank capacitor and the binary bits of placement."""
     if placement.fixed < mim_capacitance(CMIM_LEAST_UM):
         raise SizeError(f"the tank's own capacitance leaves {placement.fixed * 1e15:.1f} fF for the fixed MIM: "
                         "choose a smaller --inductance")
-    unit = placement.step / placement.efficiency
-    width = finger(ron_um * 2 * math.pi * frequency * unit / SWITCH_LOSS)
-    cells = tuple(Bit(Plate(mim_side(unit * 2 ** index), mim_side(unit * 2 ** index)),
-                      Mos("sg13_lv_nmos", round(width * 2 ** index, 2), 0.13, 2 ** index)) for index in range(bits))
+    cells = switches(placement.step / placement.efficiency, ron_um, frequency, bits)
     side = mim_side(placement.fixed)
     return replace(design, core=replace(design.core, tank_cap=Plate(side, side), band_select=cells))
 
@@ -561,7 +564,11 @@ def size(request, progress=None):
                        "target_mhz": _mhz(target.frequency)}
 
     # BAND SELECT: four bits placed on the points, with the forced couplings' and the drift's codes after
+    # the starting band's switches follow the same rule as the band's, so that the first
+    # round's efficiency is near the last's
     ron_um = switch_resistance(slow, folder / "switch")
+    start = mim_capacitance(design.core.band_select[0].cap.w_um)
+    design = replace(design, core=replace(design.core, band_select=switches(start, ron_um, fout)))
     placed = [case for case in cases if not case.forced]
     rounds = []
     for round_index in range(ROUNDS):
@@ -589,7 +596,7 @@ def size(request, progress=None):
             case.codes = results[codes * index:codes * (index + 1)]
         residues = {case.corner.name: bands.residue(case.frequencies(request.ratio), target.frequency) for case in placed}
         rounds.append({**placement.as_dict(), "residues": {key: round(value, 5) for key, value in residues.items()}})
-        if not bands.misses(residues):
+        if not bands.misses(residues) and top_code(placed, target.frequency, request.ratio) >= bands.SPARE_CODES:
             break
     notes["band"] = {"rounds": rounds, "switch_ohm_um": ron_um, "target_hz": target.frequency}
 
@@ -635,6 +642,11 @@ def size(request, progress=None):
     return Study(request, design, tank, cases, fins, target, notes, agreement, runner.count, drifts)
 
 
+def top_code(cases, target, ratio):
+    """The least code that any point calibrates to: the spare codes above it."""
+    return min(bands.nearest(case.frequencies(ratio), target) for case in cases)
+
+
 def predicted(inductance, frequency, a2, vin):
     """The documents' relation |dw/wr| = H0 a2 Vin / (2Q), with H0/Q = L w."""
     return inductance * 2 * math.pi * frequency * a2 * vin / 2
@@ -672,9 +684,14 @@ class Study:
             if not 1 / PREDICTION_FACTOR <= ratio <= PREDICTION_FACTOR:
                 found.append(f"the predicted edge is {ratio:.2f} times the transient edge at tt, "
                              f"outside a factor of {PREDICTION_FACTOR:g}")
+        rounds = len(self.notes["band"]["rounds"])
         for name, value in bands.misses(self.residues()).items():
             found.append(f"{name} has no code within {RESIDUE:.2%} of the calibration target "
-                         f"(nearest {value:+.3%}) after {len(self.notes['band']['rounds'])} band designs")
+                         f"(nearest {value:+.3%}) after {rounds} band designs")
+        spare = top_code(self.placed, self.target.frequency, self.request.ratio) if self.placed else bands.SPARE_CODES
+        if spare < bands.SPARE_CODES:
+            found.append(f"the band leaves {spare} spare codes above the top point, fewer than "
+                         f"{bands.SPARE_CODES}, after {rounds} band designs")
         return found
 
     def allowance(self):
