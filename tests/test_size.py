@@ -423,3 +423,12 @@ def test_band_ends_named_in_either_order(order):
     assert (figures["spare_codes_at_top"], figures["spare_codes_at_bottom"]) == (2, 0)
     expected = 100 * np.mean([0.0075 * target / frequency for frequency in steps[1:]])
     assert figures["mean_step_pct"]["tt"] == pytest.approx(expected, abs=0.001)
+
+
+def test_a2_outside_its_sweep_refused():
+    mixing = synthetic()
+    with pytest.raises(SizeError, match="outside the mixing sweep"):
+        mixing.a2(0.041, 0.2)
+    with pytest.raises(SizeError, match="outside the mixing sweep"):
+        mixing.a2(0.01, 0.61)
+    assert mixing.a2(0.04, 0.6) > 0

@@ -233,6 +233,10 @@ class Mixing:
         """Mixing coefficient at the oscillation's amplitude: the line at fo of the tank's
         current (half the pair's differential current) that a gate tone of vin at 2 fo adds,
         over vin and the amplitude, at its strongest phase."""
+        gates, swings = self.surface.grid
+        if not (vin <= min(-gates[0], gates[-1]) and amplitude <= min(-swings[0], swings[-1])):
+            raise SizeError(f"a gate tone of {vin * 1e3:.1f} mV on a swing of {amplitude * 1e3:.0f} mV peak lies "
+                            f"outside the mixing sweep ({gates[-1] * 1e3:.0f} mV, {swings[-1] * 1e3:.0f} mV)")
         theta = np.linspace(0, 2 * np.pi, points, endpoint=False)
         vd = amplitude * np.cos(theta)
 
@@ -247,9 +251,11 @@ class Mixing:
 
 
 def mixing(design, tank, corner, gate, folder, swing=0.3, span=0.04):
-    """DC sweep of the core with its outputs forced apart and Minj's gate swept about its bias."""
+    """DC sweep of the core with its outputs forced apart and Minj's gate swept about its bias
+    by span or more."""
     folder = benches.prepare(folder, design, tank)
     vd_step, vg_step = 0.002, 0.002
+    span = max(0.04, vg_step * math.ceil(span / vg_step))
     vx = _grid(-swing, swing, vd_step)
     vg = _grid(gate - span, gate + span, vg_step)
     deck = benches.render("ilfd_dc.cir.j2", title=f"ilfd2 core mixing, {corner.name}", corner=corner, vb=gate,
@@ -633,9 +639,10 @@ def size(request, progress=None):
 
     # PREDICTED EDGES
     for case in placed:
-        case.mixing = mixing(design, tank, case.corner, case.vb, folder / f"mixing_{case.corner.name}")
         case.vin = gate_amplitude(design, tank, case.corner, case.vb, request.fin, amplitude,
                                   folder / f"gate_{case.corner.name}")
+        case.mixing = mixing(design, tank, case.corner, case.vb, folder / f"mixing_{case.corner.name}",
+                             span=1.25 * case.vin)
         case.a2 = case.mixing.a2(case.vin, case.free.swing / 2)
         case.predicted = predicted(tank.l_diff, case.free.frequency, case.a2, case.vin)
     agreement = [case_ratio(tt.predicted, edge.offset) for edge in tt.edges]
