@@ -36,10 +36,10 @@ def test_extremes_in_either_order(order):
     fits = dict(list({"slow_hot": point(60e-15), "tt": point(70e-15), "fast_cold": point(90e-15)}.items())[::order])
     placed = place(fits)
     assert (placed.top, placed.bottom) == ("slow_hot", "fast_cold")
-    # the least bit at its smallest plate: 0.8 x 4.1 fF, under the 0.9% limit, df/f = b M f^2 / 2
+    # the least bit at its smallest plate: 0.8 x 4.1 fF, under the 0.85% limit, df/f = b M f^2 / 2
     assert placed.step == pytest.approx(0.8 * LEAST, rel=1e-9)
     assert placed.limit == pytest.approx(limit(), rel=1e-9)
-    assert B * placed.limit * TARGET ** 2 / 2 == pytest.approx(0.009, rel=1e-9)
+    assert B * placed.limit * TARGET ** 2 / 2 == pytest.approx(0.0085, rel=1e-9)
     # the point of greatest need on the last code, the steps left over at the top
     assert placed.fixed + placed.shift + 15 * placed.step == pytest.approx(90e-15, rel=1e-9)
     assert placed.spare == pytest.approx(15 - 30e-15 / placed.step, rel=1e-9)
@@ -74,8 +74,8 @@ def test_spread_just_inside_the_band():
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_no_band_covers(order):
     fits = dict(list({"slow_hot": point(60e-15), "fast_cold": point(60e-15 + 15.01 * limit())}.items())[::order])
-    with pytest.raises(SizeError, match=r"no band of 4 bits covers the points: slow_hot and fast_cold lie 13\.51% "
-                                        r"of 2fo apart, and 15 steps of at most 0\.90% reach 13\.50%"):
+    with pytest.raises(SizeError, match=r"no band of 4 bits covers the points: slow_hot and fast_cold lie 12\.76% "
+                                        r"of 2fo apart, and 15 steps of at most 0\.85% reach 12\.75%"):
         place(fits)
 
 
@@ -87,9 +87,9 @@ def test_three_bits_cover_less():
 
 
 def test_least_plate_against_the_limit():
-    # the limit is 4.16 fF here
-    assert place({"tt": point(80e-15)}, efficiency=1.0, least=4.15e-15).step == pytest.approx(4.15e-15)
-    with pytest.raises(SizeError, match=r"smallest plate adds 4\.40 fF, a step of 0\.95% of 2fo, over the 0\.90%"):
+    # the limit is 3.93 fF here
+    assert place({"tt": point(80e-15)}, efficiency=1.0, least=3.92e-15).step == pytest.approx(3.92e-15)
+    with pytest.raises(SizeError, match=r"smallest plate adds 4\.40 fF, a step of 0\.95% of 2fo, over the 0\.85%"):
         place({"tt": point(80e-15)}, efficiency=1.0, least=4.4e-15)
 
 
@@ -132,6 +132,25 @@ def test_nearest_code_and_residue(order):
 @pytest.mark.parametrize("value, missed", [(0.00451, True), (-0.00451, True), (0.00449, False), (-0.00449, False)])
 def test_point_just_past_the_residue(value, missed):
     assert band.misses({"slow_hot": value, "tt": 0.001}) == ({"slow_hot": value} if missed else {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_step_near_the_code(order):
+    # code 3 of 7 is nearest 24.45 GHz; the steps within two codes of it are 0.2 / 24.7, 0.3 / 24.5,
+    # 0.2 / 24.2 and 0.3 / 24.0 GHz; the 0.5 GHz step at the end is out of reach
+    frequencies = [25.2, 24.7, 24.5, 24.2, 24.0, 23.7, 23.2][::order]
+    assert band.largest_step([value * 1e9 for value in frequencies], 24.15e9) == pytest.approx(0.3 / 24.0)
+
+
+def test_largest_step_at_the_end_of_the_band():
+    assert band.largest_step([25.0e9, 24.8e9, 24.7e9, 24.0e9], 25.0e9) == pytest.approx(0.2 / 25.0)
+    with pytest.raises(SizeError, match="one code"):
+        band.largest_step([24e9], 24e9)
+
+
+@pytest.mark.parametrize("value, missed", [(0.00901, True), (0.00899, False)])
+def test_step_just_past_twice_the_residue(value, missed):
+    assert bool(band.misses({"slow_cold": value}, 2 * band.RESIDUE)) == missed
 
 
 # CALIBRATION TARGET

@@ -235,12 +235,16 @@ def placed(name, frequencies):
     return ilfd.Case(corner, 0.593, False, codes=[result(frequency / 2) for frequency in frequencies])
 
 
-@pytest.mark.parametrize("offset, refused", [(0.00451, True), (-0.00451, True), (0.00449, False)])
+def band_of(target, last):
+    """Sixteen codes 0.8% apart whose last lies at target (1 + last)."""
+    return [target * (1 + last) * (1 + 0.008 * (15 - code)) for code in range(16)]
+
+
+@pytest.mark.parametrize("offset, refused", [(0.00451, True), (0.00449, False)])
 def test_point_just_past_the_residue_writes_nothing(tmp_path, offset, refused):
+    # the target lies below slow_hot's last code, so no step is wide but the residue is
     target = 24.19e9
-    above = [target * 1.03, target * 1.02]             # two spare codes above every point
-    cases = [placed("tt", above + [target * 1.01, target * 1.002, target * 0.994]),
-             placed("slow_hot", above + [target * (1 + offset), target * (1 + offset + math.copysign(0.0075, offset))])]
+    cases = [placed("tt", band_of(target, -0.064)), placed("slow_hot", band_of(target, offset))]
     found = study([1.0, 1.0], cases).problems()
     if refused:
         assert found == [f"slow_hot has no code within 0.45% of the calibration target (nearest {offset:+.3%}) "
@@ -250,6 +254,18 @@ def test_point_just_past_the_residue_writes_nothing(tmp_path, offset, refused):
         assert not (tmp_path / "ilfd.yaml").exists()
     else:
         assert found == []
+
+
+def test_point_between_wide_codes():
+    # inside the band a residue past 0.45% needs a step past 0.9%, here 0.92% between codes 7 and 8
+    # at +0.46% and -0.46%, and both are refused
+    target = 24.19e9
+    codes = [target * 1.0046 * 1.008 ** (7 - code) for code in range(8)]
+    codes += [target * 0.9954 * 0.992 ** (code - 8) for code in range(8, 16)]
+    found = study([1.0, 1.0], [placed("tt", band_of(target, -0.03)), placed("slow_hot", codes)]).problems()
+    assert found == ["slow_hot has no code within 0.45% of the calibration target (nearest +0.460%) after 3 band designs",
+                     "slow_hot steps 0.916% between codes near its own, over the 0.90% that keeps every code within "
+                     "0.45%, after 3 band designs"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -266,6 +282,31 @@ def test_spare_codes_above_the_top_point(tmp_path, order, top, refused):
         assert not (tmp_path / "ilfd.yaml").exists()
     else:
         assert found == []
+
+
+def test_wide_step_near_a_code_writes_nothing(tmp_path):
+    # two spare codes and every residue inside 0.45%, but slow_cold's carry step is 1.1%
+    target = 24.19e9
+    steps = [0.0075, 0.011] * 8
+    codes = [target * 1.02]
+    for step in steps[:15]:
+        codes.append(codes[-1] * (1 - step))
+    case = placed("slow_cold", codes)
+    near = band.nearest(case.frequencies(2), target)
+    found = study([1.0, 1.0], [case]).problems()
+    assert near >= 2 and abs(band.residue(case.frequencies(2), target)) <= band.RESIDUE
+    assert found == ["slow_cold steps 1.100% between codes near its own, over the 0.90% that keeps every code "
+                     "within 0.45%, after 3 band designs"]
+
+
+def test_switches_have_even_fingers():
+    bits = ilfd.switches(4.2e-15, 876.0, 12e9)
+    assert [bit.switch.ng for bit in bits] == [2, 4, 8, 16]
+    fingers = {bit.switch.finger_um for bit in bits}
+    assert len(fingers) == 1
+    # omega R C / 0.1 for a 4.2 fF least bit, in two fingers: 876 ohm um x 2 pi 12 GHz x 4.2 fF / 0.1 / 2
+    assert fingers.pop() == pytest.approx(876.0 * 2 * math.pi * 12e9 * 4.2e-15 / 0.1 / 2, abs=0.01)
+    assert [bit.cap.w_um for bit in bits] == [ilfd.mim_side(4.2e-15 * 2 ** index) for index in range(4)]
 
 
 # MINJ'S WIDTH

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from darlock.size.benches import SizeError
 
 BITS = 4
-STEP_SHARE = 0.009              # largest band step at any point, as a share of 2fo
+STEP_SHARE = 0.0085             # largest band step planned at any point, as a share of 2fo
 RESIDUE = 0.0045                # every point needs a code this close to the calibration target
 SPARE = 3                       # steps aimed for above the top point where the step allows
 SPARE_CODES = 2                 # codes that must stay above the top point for the drawn top's wiring
@@ -99,8 +99,20 @@ def residue(frequencies, target):
     return frequencies[nearest(frequencies, target)] / target - 1
 
 
+def largest_step(frequencies, target, reach=2):
+    """The largest step between adjacent codes within reach of the code nearest target, as a
+    share of the higher frequency. Temperature moves a calibrated part by one or two codes, so
+    these are the steps that bound its residue."""
+    code = nearest(frequencies, target)
+    low, high = max(0, code - reach), min(len(frequencies) - 1, code + reach)
+    if high == low:
+        raise SizeError("a band of one code has no step")
+    return max(abs(frequencies[index] - frequencies[index + 1]) / max(frequencies[index], frequencies[index + 1])
+               for index in range(low, high))
+
+
 def misses(residues, bar=RESIDUE):
-    """The points whose nearest code lies further than bar from the target."""
+    """The points whose figure lies further than bar from nil."""
     return {name: value for name, value in residues.items() if abs(value) > bar}
 
 

@@ -39,7 +39,7 @@ LOAD_WIDTH = 10.0
 INDUCTOR_WIDTHS = (4.0, 5.0, 6.0)
 INDUCTOR_SPACE = 2.1
 PREDICTION_FACTOR = 2.0         # predicted edge against the transient one, before the YAML is written
-ROUNDS = 3                      # band designs tried
+ROUNDS = 4                      # band designs tried
 NEEDED = ("tt", "slow_cold", "slow_hot", "fast_cold")   # edges and width at tt, headroom cold, band and drift at the extremes
 SPECIFICATION = ("tt", "slow_cold", "fast_hot")         # the corners that also run the forced couplings
 
@@ -309,10 +309,13 @@ def band_total(design):
 
 
 def switches(unit, ron_um, frequency, bits=bands.BITS):
-    """Binary bits from a least MIM of unit, each switch sized for SWITCH_LOSS at frequency."""
-    width = finger(ron_um * 2 * math.pi * frequency * unit / SWITCH_LOSS)
+    """Binary bits from a least MIM of unit, each switch sized for SWITCH_LOSS at frequency.
+    Every switch has an even finger count: a single finger's drain is not shared, so its
+    junction capacitance per width is twice the others' and the least bit would step short."""
+    width = finger(ron_um * 2 * math.pi * frequency * unit / SWITCH_LOSS / 2)
     return tuple(Bit(Plate(mim_side(unit * 2 ** index), mim_side(unit * 2 ** index)),
-                     Mos("sg13_lv_nmos", round(width * 2 ** index, 2), 0.13, 2 ** index)) for index in range(bits))
+                     Mos("sg13_lv_nmos", round(width * 2 ** (index + 1), 2), 0.13, 2 ** (index + 1)))
+                 for index in range(bits))
 
 
 def design_band(design, placement, ron_um, frequency, bits=bands.BITS):
@@ -602,7 +605,11 @@ def size(request, progress=None):
             case.codes = results[codes * index:codes * (index + 1)]
         residues = {case.corner.name: bands.residue(case.frequencies(request.ratio), target.frequency) for case in placed}
         rounds.append({**placement.as_dict(), "residues": {key: round(value, 5) for key, value in residues.items()}})
-        if not bands.misses(residues) and top_code(placed, target.frequency, request.ratio) >= bands.SPARE_CODES:
+        steps = {case.corner.name: bands.largest_step(case.frequencies(request.ratio), target.frequency)
+                 for case in placed}
+        rounds[-1]["largest_step"] = {key: round(value, 5) for key, value in steps.items()}
+        if (not bands.misses(residues) and not bands.misses(steps, 2 * RESIDUE)
+                and top_code(placed, target.frequency, request.ratio) >= bands.SPARE_CODES):
             break
     notes["band"] = {"rounds": rounds, "switch_ohm_um": ron_um, "target_hz": target.frequency}
 
@@ -684,6 +691,11 @@ class Study:
         ratio = self.request.ratio
         return {case.corner.name: bands.residue(case.frequencies(ratio), self.target.frequency) for case in self.placed}
 
+    def steps(self):
+        ratio = self.request.ratio
+        return {case.corner.name: bands.largest_step(case.frequencies(ratio), self.target.frequency)
+                for case in self.placed}
+
     def problems(self):
         """What keeps the YAML from being written."""
         found = []
@@ -695,6 +707,9 @@ class Study:
         for name, value in bands.misses(self.residues()).items():
             found.append(f"{name} has no code within {RESIDUE:.2%} of the calibration target "
                          f"(nearest {value:+.3%}) after {rounds} band designs")
+        for name, value in bands.misses(self.steps(), 2 * RESIDUE).items():
+            found.append(f"{name} steps {value:.3%} between codes near its own, over the {2 * RESIDUE:.2%} that "
+                         f"keeps every code within {RESIDUE:.2%}, after {rounds} band designs")
         spare = top_code(self.placed, self.target.frequency, self.request.ratio) if self.placed else bands.SPARE_CODES
         if spare < bands.SPARE_CODES:
             found.append(f"the band leaves {spare} spare codes above the top point, fewer than "
@@ -750,6 +765,7 @@ def band_figures(study):
     return {"bits": len(study.design.core.band_select), "codes": codes, "top_set_by": top, "bottom_set_by": bottom,
             "spare_codes_at_top": codes[top], "spare_codes_at_bottom": 2 ** len(study.design.core.band_select) - 1 - codes[bottom],
             "mean_step_pct": steps,
+            "largest_step_near_code_pct": {name: round(100 * value, 3) for name, value in study.steps().items()},
             "residue_pct": {name: round(100 * value, 3) for name, value in study.residues().items()}}
 
 
