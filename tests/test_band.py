@@ -129,7 +129,7 @@ def test_nearest_code_and_residue(order):
     assert band.residue([23.94e9, 24.1e9][::order], 24.0e9) == pytest.approx(-0.06 / 24)
 
 
-@pytest.mark.parametrize("value, missed", [(0.00451, True), (-0.00451, True), (0.00449, False), (-0.00449, False)])
+@pytest.mark.parametrize("value, missed", [(0.00501, True), (-0.00501, True), (0.00499, False), (-0.00499, False)])
 def test_point_just_past_the_residue(value, missed):
     assert band.misses({"slow_hot": value, "tt": 0.001}) == ({"slow_hot": value} if missed else {})
 
@@ -148,7 +148,7 @@ def test_largest_step_at_the_end_of_the_band():
         band.largest_step([24e9], 24e9)
 
 
-@pytest.mark.parametrize("value, missed", [(0.00901, True), (0.00899, False)])
+@pytest.mark.parametrize("value, missed", [(0.01001, True), (0.00999, False)])
 def test_step_just_past_twice_the_residue(value, missed):
     assert bool(band.misses({"slow_cold": value}, 2 * band.RESIDUE)) == missed
 

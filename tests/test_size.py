@@ -240,14 +240,14 @@ def band_of(target, last):
     return [target * (1 + last) * (1 + 0.008 * (15 - code)) for code in range(16)]
 
 
-@pytest.mark.parametrize("offset, refused", [(0.00451, True), (0.00449, False)])
+@pytest.mark.parametrize("offset, refused", [(0.00501, True), (0.00499, False)])
 def test_point_just_past_the_residue_writes_nothing(tmp_path, offset, refused):
     # the target lies below slow_hot's last code, so no step is wide but the residue is
     target = 24.19e9
     cases = [placed("tt", band_of(target, -0.064)), placed("slow_hot", band_of(target, offset))]
     found = study([1.0, 1.0], cases).problems()
     if refused:
-        assert found == [f"slow_hot has no code within 0.45% of the calibration target (nearest {offset:+.3%}) "
+        assert found == [f"slow_hot has no code within 0.50% of the calibration target (nearest {offset:+.3%}) "
                          "after 3 band designs"]
         with pytest.raises(SizeError, match="slow_hot has no code"):
             ilfd.write(study([1.0, 1.0], cases), tmp_path / "ilfd.yaml")
@@ -257,15 +257,15 @@ def test_point_just_past_the_residue_writes_nothing(tmp_path, offset, refused):
 
 
 def test_point_between_wide_codes():
-    # inside the band a residue past 0.45% needs a step past 0.9%, here 0.92% between codes 7 and 8
-    # at +0.46% and -0.46%, and both are refused
+    # inside the band a residue past 0.5% needs a step past 1%, here 1.025% between codes 7 and 8
+    # at +0.51% and -0.52%, and both are refused
     target = 24.19e9
-    codes = [target * 1.0046 * 1.008 ** (7 - code) for code in range(8)]
-    codes += [target * 0.9954 * 0.992 ** (code - 8) for code in range(8, 16)]
+    codes = [target * 1.0051 * 1.008 ** (7 - code) for code in range(8)]
+    codes += [target * 0.9948 * 0.992 ** (code - 8) for code in range(8, 16)]
     found = study([1.0, 1.0], [placed("tt", band_of(target, -0.03)), placed("slow_hot", codes)]).problems()
-    assert found == ["slow_hot has no code within 0.45% of the calibration target (nearest +0.460%) after 3 band designs",
-                     "slow_hot steps 0.916% between codes near its own, over the 0.90% that keeps every code within "
-                     "0.45%, after 3 band designs"]
+    assert found == ["slow_hot has no code within 0.50% of the calibration target (nearest +0.510%) after 3 band designs",
+                     "slow_hot steps 1.025% between codes near its own, over the 1.00% that keeps every code within "
+                     "0.50%, after 3 band designs"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -285,7 +285,7 @@ def test_spare_codes_above_the_top_point(tmp_path, order, top, refused):
 
 
 def test_wide_step_near_a_code_writes_nothing(tmp_path):
-    # two spare codes and every residue inside 0.45%, but slow_cold's carry step is 1.1%
+    # two spare codes and every residue inside 0.5%, but slow_cold's carry step is 1.1%
     target = 24.19e9
     steps = [0.0075, 0.011] * 8
     codes = [target * 1.02]
@@ -295,8 +295,8 @@ def test_wide_step_near_a_code_writes_nothing(tmp_path):
     near = band.nearest(case.frequencies(2), target)
     found = study([1.0, 1.0], [case]).problems()
     assert near >= 2 and abs(band.residue(case.frequencies(2), target)) <= band.RESIDUE
-    assert found == ["slow_cold steps 1.100% between codes near its own, over the 0.90% that keeps every code "
-                     "within 0.45%, after 3 band designs"]
+    assert found == ["slow_cold steps 1.100% between codes near its own, over the 1.00% that keeps every code "
+                     "within 0.50%, after 3 band designs"]
 
 
 def test_switches_have_even_fingers():
@@ -372,9 +372,9 @@ def test_drift_shares_of_nothing_refused():
 # SIMULATED
 
 def test_a2_against_the_hand_figure(tmp_path):
-    # at the sized design the hand formula gives 0.362 A/V2 and the sweep 0.279 (run of
-    # 2026-12-22); the hand figure leaves out the pair's base and collector resistance and high
-    # injection
+    # at the sized design (Minj 44/0.13 um, 0.677 V on its gate at tt) the hand formula gives
+    # 0.228 A/V2 and the sweep 0.176, with a gm of 15.3 mS (run of 2026-12-23); the hand figure
+    # leaves out the pair's base and collector resistance and high injection
     from darlock import design as designs
 
     design = designs.load("designs/ilfd2.yaml")
@@ -382,7 +382,7 @@ def test_a2_against_the_hand_figure(tmp_path):
     corner = benches.corners(["tt"])[0]
     vb, _ = ilfd.bias(design, tank, corner, 2e-3, tmp_path / "bias")
     mixing = ilfd.mixing(design, tank, corner, vb, tmp_path / "mixing")
-    assert 0.020 < mixing.gm < 0.040
+    assert 0.010 < mixing.gm < 0.025
     assert 0.7 < mixing.a2_small / mixing.hand < 1.1
 
 

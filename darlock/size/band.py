@@ -5,7 +5,7 @@ from darlock.size.benches import SizeError
 
 BITS = 4
 STEP_SHARE = 0.0085             # largest band step planned at any point, as a share of 2fo
-RESIDUE = 0.0045                # every point needs a code this close to the calibration target
+RESIDUE = 0.005                 # every point needs a code this close to the calibration target
 SPARE = 3                       # steps aimed for above the top point where the step allows
 SPARE_CODES = 2                 # codes that must stay above the top point for the drawn top's wiring
 FULL_RANGE_C = 165.0            # -40 to 125 C
