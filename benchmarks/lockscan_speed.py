@@ -1,4 +1,4 @@
-"""Speed-up of darlock lockscan's process pool: the same 12-point scan at tt (8 calibration runs
+"""Speed-up of darlock lockscan's process pool: the same 12-point scan at tt (16 calibration runs
 and 12 lock runs) with one job and with N, in one session. Run from the project root:
     .venv/bin/python benchmarks/lockscan_speed.py [N]
 """

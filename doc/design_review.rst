@@ -17,7 +17,8 @@ transient runs of ``darlock size ilfd`` at schematic level. tests/test_review.py
 pending key or a test file that does not exist.
 
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the
-inductor model and R16 with the divider's sizing. R11 to R15 are entered with the parts they
+inductor model and R16 with the divider's sizing. R18, R20, R21 and R22 came with the band
+repair of ``darlock size ilfd``. R11 to R15, R19, R23 and R24 are entered with the parts they
 change.
 
 .. list-table::
@@ -33,13 +34,13 @@ change.
      - Minj at 0.4 mA with 50 mV peak at its gate locks over only +/-0.24 to 0.3 GHz, where
        +/-0.9 GHz is needed.
      - serious
-     - Three band-select bits leave a 0.75% residue, so 2.85% half-range is needed. After
-       R16 a 0.13 um Minj carries the whole 2.0 mA tail on a tank near 1.5 nH. The sizing
-       confirms the half-range with transient lock runs at three corners.
-     - ``darlock size ilfd``: with the model's k the half-range is 3.31% or more on each side
-       at tt, slow_cold and fast_hot, and 23.5, 24 and 24.5 GHz lock at each
-       (doc/ilfd_sizing.md, tests/test_size.py). Lock bench: pending row
-       ``ilfd2:spec:lock_range``.
+     - Four band-select bits leave a residue of at most 0.5% (R22). After R16 a 0.13 um Minj
+       carries the whole 2.0 mA tail on a tank near 1.5 nH. The sizing confirms the
+       half-range with transient lock runs before any layout.
+     - ``darlock size ilfd``: at the model's k the half-range is 6.07% or more below 2f_free
+       and 4.62% or more above it at the three corners and the range's two extremes, and
+       23.5, 24 and 24.5 GHz lock at each (doc/ilfd_sizing.md, tests/test_size.py). Lock
+       bench: pending row ``ilfd2:spec:lock_range``.
    * - R2
      - Mdummy biased like Minj draws 0.4 to 0.48 mA from VCC, a tail error of 20 to 28%.
      - serious
@@ -56,8 +57,8 @@ change.
      - Vin is the amplitude at Minj's gate and a2 is fitted on the real tail devices. The
        predicted edge must agree with one transient edge within a factor of 2.
      - ``darlock size ilfd`` fits a2 from a DC sweep of the sized core and writes nothing
-       unless the prediction is within a factor of 2 of its edge search at tt. It gave 4.16%
-       against 4.95% and 3.49% (doc/ilfd_sizing.md, tests/test_size.py). Edges bench: pending
+       unless the prediction is within a factor of 2 of its edge search at tt. It gave 6.14%
+       against 7.48% and 5.32% (doc/ilfd_sizing.md, tests/test_size.py). Edges bench: pending
        row ``darlock:spec:edge_prediction``.
    * - R4
      - 45 mV at 2fo on Minj's gate raises its mean current by 10 to 21%, more than the 5% tail
@@ -127,14 +128,13 @@ change.
      - Minj of 480/0.5 um with 1.5 of the 2.0 mA tail locks over 0.71% on a 0.5 nH tank and
        1.17 to 1.25% on a 1.0 nH one, against 2.85% needed. Its 1.15 pF gate shunts the drive.
      - serious
-     - Minj at 0.13 um carries the whole tail on a tank near 1.5 nH. The sizing chose 165/0.13
-       um (30 fingers, which keep 97.7% of the current at 0.18 V at slow_cold) and a two-turn
-       inductor3 of 1.50 nH. An rppd load across the tank sets the swing to 339 mVpp at
-       fast_hot, and the loaded Q with it. The gate sees 16 to 18 mV of the 50 mV drive.
-     - ``darlock size ilfd`` and its lock runs at three corners (doc/ilfd_sizing.md,
-       tests/test_size.py), and ``darlock lockscan``, which locks from 23.100 GHz or below to
-       24.950 GHz or above at each corner (doc/lockscan.md, tests/test_scan.py). Lock bench:
-       pending row ``ilfd2:spec:lock_range``.
+     - Minj at 0.13 um carries the whole tail on a tank near 1.5 nH. The sizing now chooses
+       44/0.13 um (8 fingers, R20) and a two-turn inductor3 of 1.50 nH. An rppd load across the
+       tank sets the free-running swing to 350 mVpp at slow_hot, the point of least swing, and
+       the loaded Q with it. The gate sees 39 to 40 mV of the 50 mV drive.
+     - ``darlock size ilfd`` and its lock runs at five points (doc/ilfd_sizing.md,
+       tests/test_size.py), and ``darlock lockscan`` (doc/lockscan.md, tests/test_scan.py).
+       Lock bench: pending row ``ilfd2:spec:lock_range``.
    * - R17
      - With the tank's halves coupled at k = 0.6 the common-mode resonance sits near 24 GHz,
        where the tail injects. The lock window moves off the free-running 2fo, and at
@@ -145,11 +145,61 @@ change.
        two-turn geometry (w 5 um, d 160 um) gives k = 0.601, where Neumann's integral gives
        0.589, and 1486 pH where Mohan's expression gives 1612 pH (doc/inductor.md). The
        PCell cannot draw the plan's three turns (its outer turn is left open), so odd counts
-       are refused. The calibration targets the free-running 2fo that centres the window,
-       24.174 GHz, because at tt the window's centre sat 174 MHz below 2f_free. The lock runs of the sizing
-       were repeated with k forced to 0.5 and 0.75. At 0.75 the window widens. At 0.5 it is
-       2.60 to 2.84% on each side and 23.5 GHz is lost at all three corners. The sized
-       geometry's k is 0.593 against 0.580 from Neumann's integral.
+       are refused. The sized geometry's k is 0.593 against 0.580 from Neumann's integral. The
+       lock runs of the sizing are repeated with k forced to 0.5 and 0.75 at the
+       specification's three corners. With the 165 um Minj, k = 0.5 left 2.60 to 2.84% on each
+       side and lost 23.5 GHz at all three. With the 44 um Minj of the band repair the
+       narrowest window at k = 0.5 is 4.76% below and 3.96% above 2f_free (slow_cold), and all
+       three inputs lock at every corner and k.
      - Model and its second calculations: tests/test_inductor.py. Lock runs over k:
-       ``darlock size ilfd`` (doc/ilfd_sizing.md) and pending row ``darlock:case:lock_k_low``.
-       Lock bench: pending row ``ilfd2:spec:lock_range``.
+       ``darlock size ilfd`` (doc/ilfd_sizing.md). Lock bench: pending row
+       ``ilfd2:spec:lock_range``.
+   * - R18
+     - The band covered the three corners only. At ss, wcs, 125 C and 1.08 V the top code
+       free-ran 1.38% below the 24.174 GHz target, where 0.75% was allowed.
+     - serious
+     - The band is sized on the range's frequency extremes as well as the corners, with its
+       spare codes at the top, and the fixed capacitor is set again from the extracted tank.
+       ``darlock size ilfd`` sizes four bits on five points. slow_hot sets the top at code 2,
+       leaving codes 0 and 1 spare (about 1.8% of 2fo), fast_cold sets the bottom at code 15,
+       and every point lies within 0.30% of the 24.320 GHz target.
+     - Band and residues: ``darlock size ilfd`` (doc/ilfd_sizing.md, tests/test_band.py,
+       tests/test_size.py). The fixed capacitor on the extracted tank: pending rows
+       ``darlock:case:band_after_extraction`` and ``darlock:cell:ilfd2``.
+   * - R20
+     - Minj is the whole tail, so a narrowed Minj locks over a wider range and the
+       narrowed-injection fault can't fail lock_range.
+     - serious
+     - None in the circuit. The sizing now searches Minj from 4 to 30 fingers and takes the
+       widest window at tt of the widths whose gate at slow_cold stays 0.3 V below VDDA, with
+       the drain at the core's own tail node (R10). The window peaks at 8 fingers (11.44%) and
+       narrows below it (10.12% at 4 fingers, whose gate needs 0.888 V). The fault stays to be
+       planted as written on lock_range with the lock bench.
+     - Width search: ``darlock size ilfd`` (doc/ilfd_sizing.md, tests/test_size.py). Fault:
+       pending row ``darlock:fault:narrowed_injection``.
+   * - R21
+     - A part calibrated at -40 C with a residue below about -0.15% lost 24.5 GHz at 125 C,
+       because 2fo fell 1.37% on its code.
+     - serious
+     - The calibration target is set so that the window holds 23.5 to 24.5 GHz with the
+       residue at its worst and the whole drift in either direction. The sizing runs a
+       calibration at -40 C with lock at 125 C at the slow extreme, and the reverse at the fast
+       extreme. Both lock at the three inputs (2fo moved -1.37% and +0.90%). With the narrowest
+       window of the five points and a 0.5% residue, lock holds after 388 C of warming or
+       280 C of cooling, so over the whole 165 C range.
+     - Target, drift runs and the allowance: ``darlock size ilfd`` (doc/ilfd_sizing.md,
+       tests/test_band.py, tests/test_size.py). The same on the extracted tank: pending row
+       ``darlock:case:band_after_extraction``.
+   * - R22
+     - The range's frequency extremes lie at crossed resistor corners, 9.4% apart at one code,
+       which three bits with spare steps can't cover within 0.75%.
+     - major
+     - Four bits, with the extremes slow_hot (ss, cap and hbt wcs, res bcs, 125 C, 1.08 V) and
+       fast_cold (ff, cap and hbt bcs, res wcs, -40 C, 1.32 V) among the sized points. On the
+       sized core they lie 10.2 to 10.7% apart at one code. The step is 0.70 to 0.92% near each
+       point's code, the residue at most 0.5%. Every switch has an even finger count, because
+       a one-finger least bit stepped 12% short and left 1.1% steps (run on the tree of
+       commit e28dde6).
+     - ``darlock size ilfd`` and ``darlock lockscan --corners slow_hot,fast_cold``
+       (doc/ilfd_sizing.md, doc/lockscan.md, tests/test_band.py, tests/test_scan.py). The
+       other crossings: pending row ``darlock:crossings``.

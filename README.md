@@ -19,7 +19,7 @@ signoff/ilfd2.toml`. That command is the
 sign-off step, and darlock has no sign-off command of its own. The command line alone is
 
     darlock size ilfd --fin 24e9 --ratio 2 --vinj 0.2 --itail 2m -o designs/ilfd2.yaml
-    darlock lockscan designs/ilfd2.yaml --corners tt,ff,ss --fin 23e9:25e9:50e6
+    darlock lockscan designs/ilfd2.yaml --corners tt,ff,ss,slow_hot,fast_cold --fin 23e9:25e9:50e6
     darlock layout designs/ilfd2.yaml -o build
     darlock shield build/gds/ilfd2_core.gds
     darlock inductor designs/ilfd2.yaml --ac
@@ -29,19 +29,28 @@ sign-off step, and darlock has no sign-off command of its own. The command line 
 
 `darlock size ilfd` sizes the divider core from simulations of the kit's models at schematic
 level: the inductor3 geometry, Minj, the coupling capacitor, the rppd load that sets the
-swing, the fixed tank capacitor and the three band-select bits. It then finds the calibration
-target (the free-running 2fo that centres the lock window), calibrates each corner, runs the
-lock at fin and fin +/- fin/48 and searches both lock edges at each corner and at the model's
-k and each forced k. It fits a2 from a DC sweep of the core and writes the YAML, with its
-command line and every figure, only if the documents' predicted edge is within a factor of 2
-of the transient edge at tt. It refuses other ratios than 2, a non-positive frequency, current
-or amplitude, an unknown corner and any kit but ihp-sg13g2, and writes nothing on an error. The
-run takes about 8 minutes on 6 cores (247 ngspice runs, each in its own folder under
-build/size/ilfd with one thread and a fixed seed). doc/ilfd_sizing.md gives the choices and
-figures.
+swing, the fixed tank capacitor and the four band-select bits. It sizes on five points: the
+specification's three corners and the range's two frequency extremes, `slow_hot` (ss, cap and
+hbt wcs, res bcs, 125 C, 1.08 V) and `fast_cold` (ff, cap and hbt bcs, res wcs, -40 C, 1.32 V).
+Minj is the width with the widest lock window at tt among those whose gate at slow_cold, with
+the drain at the core's own tail node, stays 0.3 V below VDDA. The band puts every point within
+0.5% of the calibration target, with its spare codes at the top. The target is set so that the
+lock window holds fin - fin/48 to fin + fin/48 after a calibration at either end of the
+temperature range. The command then calibrates each point, runs the lock at those three inputs,
+searches both lock edges at each point and at each forced k, and runs the calibration at -40 C
+with lock at 125 C at the slow extreme, and the reverse at the fast extreme. It fits a2 from a
+DC sweep of the core and writes the YAML, with its command line and every figure, only if the
+documents' predicted edge is within a factor of 2 of the transient edge at tt, every point
+has a code within 0.5% with steps of at most 1% near it, and two codes are spare at the top. It refuses other ratios than 2, a non-positive frequency, current or amplitude,
+an unknown corner, a corner list without tt, slow_cold and both extremes, a spread that no
+four-bit band covers and any kit but ihp-sg13g2, and writes nothing on an error. The run of
+doc/ilfd_sizing.md took 14 min 40 s with `--jobs 8` (429 ngspice runs, each in its own folder
+under build/size/ilfd with one thread and a fixed seed). doc/ilfd_sizing.md gives the choices
+and figures.
 
 `darlock lockscan` runs the sized divider over a range of input frequencies at tt, ff
-(fast_hot) and ss (slow_cold). At each corner it first picks the band code whose free-running
+(fast_hot) and ss (slow_cold), or at any corner of the specification and the extremes slow_hot
+and fast_cold by name. At each corner it first picks the band code whose free-running
 2fo is nearest the YAML's calibration target, then runs one lock transient for each input. It
 gives the lowest and highest locked input around 2f_free against the edges that the YAML's
 fitted a2 and Vin predict, and bisects the tt edges to 10 MHz. A second decision, the output's
