@@ -603,13 +603,10 @@ def size(request, progress=None):
         results = runner.map(_free, work)
         for index, case in enumerate(placed):
             case.codes = results[codes * index:codes * (index + 1)]
-        residues = {case.corner.name: bands.residue(case.frequencies(request.ratio), target.frequency) for case in placed}
-        rounds.append({**placement.as_dict(), "residues": {key: round(value, 5) for key, value in residues.items()}})
-        steps = {case.corner.name: bands.largest_step(case.frequencies(request.ratio), target.frequency)
-                 for case in placed}
-        rounds[-1]["largest_step"] = {key: round(value, 5) for key, value in steps.items()}
-        if (not bands.misses(residues) and not bands.misses(steps, 2 * RESIDUE)
-                and top_code(placed, target.frequency, request.ratio) >= bands.SPARE_CODES):
+        residues, steps, _ = band_check(placed, target.frequency, request.ratio)
+        rounds.append({**placement.as_dict(), "residues": {key: round(value, 5) for key, value in residues.items()},
+                       "largest_step": {key: round(value, 5) for key, value in steps.items()}})
+        if not band_misses(placed, target.frequency, request.ratio, len(rounds)):
             break
     notes["band"] = {"rounds": rounds, "switch_ohm_um": ron_um, "target_hz": target.frequency}
 
@@ -656,9 +653,29 @@ def size(request, progress=None):
     return Study(request, design, tank, cases, fins, target, notes, agreement, runner.count, drifts)
 
 
-def top_code(cases, target, ratio):
-    """The least code that any point calibrates to: the spare codes above it."""
-    return min(bands.nearest(case.frequencies(ratio), target) for case in cases)
+def band_check(cases, target, ratio):
+    """Each point's residue and largest step near its code, and the spare codes above the
+    least code that any point calibrates to."""
+    residues = {case.corner.name: bands.residue(case.frequencies(ratio), target) for case in cases}
+    steps = {case.corner.name: bands.largest_step(case.frequencies(ratio), target) for case in cases}
+    spare = min(bands.nearest(case.frequencies(ratio), target) for case in cases)
+    return residues, steps, spare
+
+
+def band_misses(cases, target, ratio, rounds):
+    """What the band at the points leaves short, after rounds band designs."""
+    if not cases:
+        return []
+    residues, steps, spare = band_check(cases, target, ratio)
+    found = [f"{name} has no code within {RESIDUE:.2%} of the calibration target (nearest {value:+.3%}) "
+             f"after {rounds} band designs" for name, value in bands.misses(residues).items()]
+    found += [f"{name} steps {value:.3%} between codes near its own, over the {2 * RESIDUE:.2%} that keeps every "
+              f"code within {RESIDUE:.2%}, after {rounds} band designs"
+              for name, value in bands.misses(steps, 2 * RESIDUE).items()]
+    if spare < bands.SPARE_CODES:
+        found.append(f"the band leaves {spare} spare codes above the top point, fewer than {bands.SPARE_CODES}, "
+                     f"after {rounds} band designs")
+    return found
 
 
 def predicted(inductance, frequency, a2, vin):
@@ -688,13 +705,10 @@ class Study:
         return [case for case in self.cases if not case.forced]
 
     def residues(self):
-        ratio = self.request.ratio
-        return {case.corner.name: bands.residue(case.frequencies(ratio), self.target.frequency) for case in self.placed}
+        return band_check(self.placed, self.target.frequency, self.request.ratio)[0]
 
     def steps(self):
-        ratio = self.request.ratio
-        return {case.corner.name: bands.largest_step(case.frequencies(ratio), self.target.frequency)
-                for case in self.placed}
+        return band_check(self.placed, self.target.frequency, self.request.ratio)[1]
 
     def problems(self):
         """What keeps the YAML from being written."""
@@ -703,18 +717,8 @@ class Study:
             if not 1 / PREDICTION_FACTOR <= ratio <= PREDICTION_FACTOR:
                 found.append(f"the predicted edge is {ratio:.2f} times the transient edge at tt, "
                              f"outside a factor of {PREDICTION_FACTOR:g}")
-        rounds = len(self.notes["band"]["rounds"])
-        for name, value in bands.misses(self.residues()).items():
-            found.append(f"{name} has no code within {RESIDUE:.2%} of the calibration target "
-                         f"(nearest {value:+.3%}) after {rounds} band designs")
-        for name, value in bands.misses(self.steps(), 2 * RESIDUE).items():
-            found.append(f"{name} steps {value:.3%} between codes near its own, over the {2 * RESIDUE:.2%} that "
-                         f"keeps every code within {RESIDUE:.2%}, after {rounds} band designs")
-        spare = top_code(self.placed, self.target.frequency, self.request.ratio) if self.placed else bands.SPARE_CODES
-        if spare < bands.SPARE_CODES:
-            found.append(f"the band leaves {spare} spare codes above the top point, fewer than "
-                         f"{bands.SPARE_CODES}, after {rounds} band designs")
-        return found
+        return found + band_misses(self.placed, self.target.frequency, self.request.ratio,
+                                   len(self.notes["band"]["rounds"]))
 
     def allowance(self):
         """Largest warming and cooling after calibration, C, with the worst window of the points
