@@ -169,50 +169,69 @@ def pelgrom(out, pairs, seed, jobs, work):
 
 
 @main.command()
-@click.option("--m", "units", default="1,4,16,32,48,64,85", show_default=True,
+@click.option("--m", "units", default="4,6,8,9,10,12,16", show_default=True,
               help="npn13G2 instances a unit, comma-separated")
-@click.option("--k", "ratios", default="1,2,4", show_default=True,
-              help="current of the single unit over each of the eight, comma-separated")
+@click.option("--k", "ratios", default="4,8,16,32,64", show_default=True,
+              help="current of the single unit over the group's units together, comma-separated")
+@click.option("--ratio", "group", default=8, show_default=True, type=click.IntRange(1),
+              help="units in the group beside the single unit")
+@click.option("--budget", default=150, show_default=True, type=click.IntRange(1),
+              help="most npn13G2 instances placed: active, dummy ring and start-up sense")
 @click.option("--runs", default=100, show_default=True, type=int, help="mismatch samples for each M and k")
 @click.option("--seed", default=7, show_default=True, type=int, help="seed of the first run; each next adds 1")
 @click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
-@click.option("-o", "--out", default="designs/bgr.yaml", show_default=True, type=click.Path(dir_okay=False),
-              help="bandgap design file that gets the chosen M and k")
+@click.option("-o", "--out", default="data/array.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the chosen array and the study, with this command line")
 @click.option("--work", default="build/array", show_default=True, type=click.Path(file_okay=False))
-def array(units, ratios, runs, seed, jobs, out, work):
-    """Find the HBT share of VREF's spread against M and k, and write the smallest M and k within 0.30%."""
+def array(units, ratios, group, budget, runs, seed, jobs, out, work):
+    """Find the HBT share of VREF's spread against M and k, and write the array with the fewest
+    instances within the share, the budget, the 10 nA floor and the dVbe check."""
     from darlock import mc
     from darlock.spice import SpiceError
 
     ms = _numbers(units, int, "--m")
     ks = _numbers(ratios, int, "--k")
-    command = f"darlock array --m {units} --k {ratios} --runs {runs} --seed {seed} -o {out}"
+    command = (f"darlock array --m {units} --k {ratios} --ratio {group} --budget {budget} --runs {runs} "
+               f"--seed {seed} -o {out}")
     points = []
+    cores = {}
     try:
         if runs < 2:
             raise mc.MismatchError(f"runs {runs}: at least 2 are needed for a sigma")
+        for m in ms:
+            mc.placement(m, group)
         with _bar(len(ms) * len(ks) * runs, "array") as bar:
-            cores = {}
             for k in ks:
+                cores[k] = mc.operating(k, Path(work) / f"k{k}", group)
                 for m in ms:
-                    core = mc.design(m, k, Path(work) / f"k{k}_m{m}")
-                    cores[(m, k)] = core
-                    values = mc.samples(core, runs, seed, Path(work) / f"k{k}_m{m}", jobs, bar.update)
-                    points.append(mc.Point(m, k, mc.spread(values), float(values.mean()), runs))
-        chosen = mc.pick(points)
+                    values = mc.samples(cores[k].array(m), runs, seed, Path(work) / f"k{k}_m{m}", jobs, bar.update)
+                    points.append(mc.point(cores[k], m, values))
+        chosen = mc.pick(points, budget=budget)
     except (mc.MismatchError, SpiceError, KitError) as error:
         raise click.ClickException(str(error)) from None
-    click.echo(f"{'M':>4}{'k':>4}{'HBT share %':>13}{'share x sqrt(M) %':>19}{'VREF mean V':>13}")
+
+    # TABLE
+    click.echo(f"{'M':>4}{'k':>4}{'total':>7}{'HBT share %':>13}{'x sqrt(M) %':>13}{'VREF V':>9}"
+               f"{'single uA':>11}{'at -40C':>9}{'at 125C':>9}{'group nA -40C':>15}{'at 125C':>9}"
+               f"{'dVbe check %':>14}  out")
     for point in points:
-        click.echo(f"{point.m:>4}{point.k:>4}{point.share * 100:>13.3f}{point.share * 100 * point.m ** 0.5:>19.2f}"
-                   f"{point.mean:>13.4f}")
+        click.echo(f"{point.m:>4}{point.k:>4}{point.total:>7}{point.share * 100:>13.3f}"
+                   f"{point.share * 100 * point.m ** 0.5:>13.2f}{point.mean:>9.4f}"
+                   f"{point.single * 1e6:>11.2f}{point.single_cold * 1e6:>9.3f}{point.single_hot * 1e6:>9.3f}"
+                   f"{point.group_cold * 1e9:>15.2f}{point.group_hot * 1e9:>9.2f}{point.dvbe * 100:>14.3f}"
+                   f"  {','.join(mc.faults(point, budget=budget)) or '-'}")
+
     if chosen is None:
-        top = mc.best(points)
-        click.echo(f"no M and k of those run hold the HBT share to {mc.SHARE_LIMIT * 100:.2f}%: best "
-                   f"{top.share * 100:.3f}% at M {top.m}, k {top.k}; {out} is not written")
+        top = mc.best(points, budget)
+        named = (f"best share within the budget {top.share * 100:.3f}% at M {top.m}, k {top.k} "
+                 f"({top.total} instances)" if top else "no point run is within the budget")
+        click.echo(f"no M and k of those run hold the HBT share to {mc.SHARE_LIMIT * 100:.2f}% within "
+                   f"{budget} instances, {mc.MIN_GROUP_A * 1e9:.0f} nA at -40 C and the dVbe check to "
+                   f"{mc.DVBE_LIMIT * 100:.1f}% at 125 C: {named}; {out} is not written")
         sys.exit(1)
-    path = mc.write_design(out, chosen, cores[(chosen.m, chosen.k)], command)
-    click.echo(f"chosen M {chosen.m}, k {chosen.k}: HBT share {chosen.share * 100:.3f}% over {runs} runs; wrote {path}")
+    path = mc.write_study(out, chosen, cores[chosen.k], seed, points, command)
+    click.echo(f"chosen M {chosen.m}, k {chosen.k}: {chosen.total} instances, HBT share {chosen.share * 100:.3f}% "
+               f"over {runs} runs; wrote {path}")
 
 
 @main.command("mc")

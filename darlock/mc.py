@@ -9,11 +9,18 @@ import yaml
 from darlock import spice, tools
 from darlock.kit import require_kit
 
-SINGLE_INSTANCE_A = 0.8e-6      # each instance of the single unit at 27 C (plan: 0.1 to 1 uA)
+SINGLE_INSTANCE_A = 0.8e-6      # least current of a single-unit instance at 27 C
+GROUP = 8                       # units beside the single unit
+MIN_GROUP_A = 10e-9             # least current of a group instance at -40 C
+CURRENT_MARGIN = 1.05           # the design aims above MIN_GROUP_A by this factor
 VREF_TARGET = 0.3               # V (R12)
 TEMPERATURES = (-40.0, 27.0, 125.0)
+COLD, ROOM, HOT = TEMPERATURES
 SWEEP = (0.5, 2.0, 151)         # swept R1 current over its nominal: from, to, points
+TENFOLD = 10                    # current factor of the dVbe check
+DVBE_LIMIT = 0.001              # dVbe at ten times the currents against dVbe at them, at 125 C
 SHARE_LIMIT = 0.003             # HBT share of VREF's sigma/mean (plan's budget)
+BUDGET = 150                    # npn13G2 instances of the array: active, dummies and sense
 IDEAL = ("amplifier", "mirror", "resistors")
 
 
@@ -23,38 +30,71 @@ class MismatchError(ValueError):
 
 @dataclass(frozen=True)
 class Array:
-    """The bandgap core of the study: 1 + 8 units of m npn13G2 each, the single unit at k times
-    the current of each of the eight, an ideal amplifier and mirror, resistors without TC."""
+    """The bandgap core of the study: a single unit and a group of units, m npn13G2 each, the
+    single unit at k times the current of the group together, an ideal amplifier and mirror,
+    resistors without TC."""
     m: int
     k: int
     r1: float
     r2: float
     r3: float
+    group: int = GROUP
+    single: float = SINGLE_INSTANCE_A       # A, each single-unit instance at 27 C
 
     @property
     def nominal(self):          # A in R1 at 27 C
-        return self.m * SINGLE_INSTANCE_A / self.k
+        return self.m * self.single / self.k
+
+
+# PLACEMENT
+@dataclass(frozen=True)
+class Placement:
+    a: int                      # rows of a block
+    b: int                      # columns of a block
+    rows: int
+    columns: int
+    active: int
+    dummies: int
+    sense: int
+    total: int
+
+
+def placement(m, group=GROUP):
+    """Instance count of the drawn array: group + 1 blocks of a x b instances in a square, the
+    single unit in the centre block, a full ring of dummies and one start-up sense device."""
+    if isinstance(m, bool) or not isinstance(m, int) or m < 1:
+        raise MismatchError(f"M {m!r} is not a whole number of 1 or more")
+    side = math.isqrt(group + 1) if isinstance(group, int) and group >= 1 else 0
+    if side < 3 or side * side != group + 1 or side % 2 == 0:
+        raise MismatchError(f"a group of {group!r} units and the single unit do not fill an odd square of blocks "
+                            "with the single unit in the centre (8, 24, 48 do)")
+    a = max(divisor for divisor in range(1, math.isqrt(m) + 1) if m % divisor == 0)
+    b = m // a
+    rows, columns = side * a, side * b
+    active = (group + 1) * m
+    dummies = 2 * (rows + columns) + 4
+    return Placement(a, b, rows, columns, active, dummies, 1, active + dummies + 1)
 
 
 # ONE RUN
-def deck(m, k, seed, mismatch, temperature, nominal, note):
+def deck(m, k, seed, mismatch, temperature, nominal, note, group=GROUP):
     low, high, points = SWEEP
     return tools.templates().get_template("array.cir.j2").render(
-        note=note, m=m, k=k, seed=seed, library="hbt_typ_mismatch" if mismatch else "hbt_typ",
+        note=note, m=m, k=k, group=group, seed=seed, library="hbt_typ_mismatch" if mismatch else "hbt_typ",
         temperature=f"{temperature:g}", nominal=f"{nominal:.6g}", low=f"{low * nominal:.6g}",
         high=f"{high * nominal:.6g}", step=f"{(high - low) * nominal / (points - 1):.6g}")
 
 
-def curves(m, k, seed, mismatch, temperature, nominal, folder):
+def curves(m, k, seed, mismatch, temperature, nominal, folder, group=GROUP):
     note = "array alone, " + ("kit HBT mismatch" if mismatch else "no mismatch")
-    raw = spice.run(deck(m, k, seed, mismatch, temperature, nominal, note), folder, "array")
+    raw = spice.run(deck(m, k, seed, mismatch, temperature, nominal, note, group), folder, "array")
     current = spice.trace(raw, "i(i-sweep)")
     return np.asarray(current), np.asarray(spice.trace(raw, "v(na)")), np.asarray(spice.trace(raw, "v(nb)"))
 
 
 def solve(current, single, eight, r1):
     """R1 current where the ideal amplifier holds both core nodes equal: the single unit's
-    Vbe at k I less the eight units' Vbe at I equals I R1."""
+    Vbe at k I less the group's Vbe at I equals I R1."""
     current, single, eight = (np.asarray(value, dtype=float) for value in (current, single, eight))
     if current.size < 3 or not (current.size == single.size == eight.size):
         raise MismatchError("the array sweep holds too few points or traces of unequal length")
@@ -74,29 +114,88 @@ def vref(array, current, single, eight):
 
 
 # DESIGN OF THE IDEAL CORE
-def design(m, k, folder):
-    """R1 for the nominal current at 27 C, R2 for equal VREF at -40 and 125 C, R3 for 0.3 V.
-    Without mismatch the m instances of a unit are alike, so the core is designed with one
-    instance a unit and its resistors divided by m."""
-    folder = Path(folder)
-    nominal = SINGLE_INSTANCE_A / k
-    sweeps = {t: curves(1, k, 1, False, t, nominal, folder / f"nominal_{t:+.0f}") for t in TEMPERATURES}
-    current, single, eight = sweeps[27.0]
-    r1 = float((np.interp(nominal, current, single) - np.interp(nominal, current, eight)) / nominal)
-    cold = solve(*sweeps[-40.0], r1)
-    hot = solve(*sweeps[125.0], r1)
-    r2 = (cold[1] - hot[1]) / (hot[0] - cold[0])
+@dataclass(frozen=True)
+class Operating:
+    """The nominal core with one instance a unit, where the m instances of a unit are alike
+    without mismatch: its resistors, each instance's current and the dVbe check."""
+    k: int
+    group: int
+    single: float               # A, each single-unit instance at 27 C
+    r1: float
+    r2: float
+    r3: float
+    currents: dict              # temperature: (single-unit instance, group instance), A
+    dvbe: float                 # dVbe at TENFOLD times the currents over dVbe at them, less 1, at 125 C
+
+    def array(self, m):
+        return Array(m, self.k, self.r1 / m, self.r2 / m, self.r3 / m, self.group, self.single)
+
+
+def dvbe(sweep, current):
+    """The single unit's Vbe less the group's, read off a sweep at the given R1 current."""
+    swept, single, rest = (np.asarray(value, dtype=float) for value in sweep)
+    if swept.size < 2 or np.any(np.diff(swept) <= 0) or not swept[0] <= current <= swept[-1]:
+        raise MismatchError(f"{current:.4g} A is outside the sweep of {swept.min():.4g} to {swept.max():.4g} A")
+    return float(np.interp(current, swept, single) - np.interp(current, swept, rest))
+
+
+def dvbe_check(near, far, current, factor=TENFOLD):
+    """dVbe with both units at factor times their currents over dVbe at them, less 1."""
+    return dvbe(far, factor * current) / dvbe(near, current) - 1
+
+
+def first_current(k, group=GROUP):
+    """Single-unit instance current at 27 C: the 0.8 uA floor, or more where a group instance
+    would fall below 10 nA at -40 C, the current taken as proportional to T."""
+    needed = MIN_GROUP_A * CURRENT_MARGIN * group * k * (ROOM + 273.15) / (COLD + 273.15)
+    return max(SINGLE_INSTANCE_A, _round_up(needed))
+
+
+def _round_up(current):
+    return math.ceil(current / 1e-8 - 1e-6) * 1e-8
+
+
+def _core(k, group, single, folder):
+    nominal = single / k
+    sweeps = {t: curves(1, k, 1, False, t, nominal, folder / f"nominal_{t:+.0f}", group) for t in TEMPERATURES}
+    r1 = dvbe(sweeps[ROOM], nominal) / nominal
+    solved = {t: solve(*sweeps[t], r1) for t in TEMPERATURES}
+    (i_cold, v_cold), (i_hot, v_hot) = solved[COLD], solved[HOT]
+    r2 = (v_cold - v_hot) / (i_hot - i_cold)
     if r2 <= 0:
         raise MismatchError("no R2 gives equal VREF at -40 and 125 C")
-    i_r1, node = solve(*sweeps[27.0], r1)
-    r3 = VREF_TARGET / (i_r1 + node / r2)
-    return Array(m, k, r1 / m, float(r2) / m, float(r3) / m)
+    i_room, node = solved[ROOM]
+    r3 = VREF_TARGET / (i_room + node / r2)
+    far = curves(1, k, 1, False, HOT, TENFOLD * nominal, folder / f"tenfold_{HOT:+.0f}", group)
+    currents = {t: (float(k * i_r1), float(i_r1 / group)) for t, (i_r1, _) in solved.items()}
+    return Operating(k, group, single, float(r1), float(r2), float(r3), currents,
+                     dvbe_check(sweeps[HOT], far, i_hot))
+
+
+def operating(k, folder, group=GROUP, attempts=4):
+    """R1 for the single-unit current at 27 C, R2 for equal VREF at -40 and 125 C, R3 for 0.3 V.
+    The current is raised until the solved group instance at -40 C clears 10 nA with margin."""
+    folder = Path(folder)
+    single = first_current(k, group)
+    target = MIN_GROUP_A * CURRENT_MARGIN
+    for _ in range(attempts):
+        core = _core(k, group, single, folder)
+        cold = core.currents[COLD][1]
+        if cold >= target * (1 - 1e-9):
+            return core
+        single = _round_up(single * target / cold)
+    raise MismatchError(f"k {k}: the group instances stay below {target * 1e9:.1f} nA at -40 C "
+                        f"after {attempts} raises of the current")
+
+
+def design(m, k, folder, group=GROUP):
+    return operating(k, folder, group).array(m)
 
 
 # SAMPLES
 def _sample(arguments):
     array, seed, folder = arguments
-    return vref(array, *curves(array.m, array.k, seed, True, 27.0, array.nominal, folder))
+    return vref(array, *curves(array.m, array.k, seed, True, ROOM, array.nominal, folder, array.group))
 
 
 def samples(array, runs, seed, folder, jobs=None, progress=None):
@@ -134,57 +233,109 @@ class Point:
     m: int
     k: int
     share: float
-    mean: float
+    mean: float                 # V, VREF over the runs
     runs: int
+    total: int                  # instances placed
+    single: float               # A, each single-unit instance at 27 C
+    single_cold: float          # A, at -40 C, nominal solve
+    single_hot: float
+    group_cold: float
+    group_hot: float
+    dvbe: float
 
 
-def pick(points, limit=SHARE_LIMIT):
-    """The smallest M, then the smallest k, whose share is within the limit; None if none is."""
-    within = [point for point in points if point.share <= limit]
-    return min(within, key=lambda point: (point.m, point.k)) if within else None
+def point(core, m, values):
+    values = np.asarray(values, dtype=float)
+    return Point(m, core.k, spread(values), float(values.mean()), int(values.size),
+                 placement(m, core.group).total, core.single, core.currents[COLD][0], core.currents[HOT][0],
+                 core.currents[COLD][1], core.currents[HOT][1], core.dvbe)
 
 
-def best(points):
-    return min(points, key=lambda point: (point.share, point.m, point.k))
+def faults(point, limit=SHARE_LIMIT, budget=BUDGET):
+    """What keeps a point from being chosen, in words for the table."""
+    found = []
+    if point.share > limit:
+        found.append("share")
+    if point.total > budget:
+        found.append("budget")
+    if point.group_cold < MIN_GROUP_A:
+        found.append("10nA")
+    if not abs(point.dvbe) <= DVBE_LIMIT:
+        found.append("dVbe")
+    return found
 
 
-def write_design(path, point, array, command):
+def pick(points, limit=SHARE_LIMIT, budget=BUDGET):
+    """The fewest instances, then the smallest k, then the smallest M, among the points without
+    a fault; None if every point has one."""
+    clean = [point for point in points if not faults(point, limit, budget)]
+    return min(clean, key=lambda point: (point.total, point.k, point.m)) if clean else None
+
+
+def best(points, budget=BUDGET):
+    """The smallest share within the budget; None if no point is within it."""
+    within = [point for point in points if point.total <= budget]
+    return min(within, key=lambda point: (point.share, point.total, point.k, point.m)) if within else None
+
+
+def write_study(path, chosen, core, seed, points, command):
     path = Path(path)
-    text = (
-        "# bgr: current-mode bandgap of ilfd2\n"
-        f"# Generated by `{command}` (darlock/mc.py); `darlock size bgr` completes it.\n"
-        + yaml.safe_dump({
-            "command": command,
-            "kit": "ihp-sg13g2",
-            "array": {"unit_instances": point.m, "ratio": point.k,
-                      "single_instance_ua": round(SINGLE_INSTANCE_A * 1e6, 4),
-                      "hbt_share_pct": round(point.share * 100, 4), "runs": point.runs},
-            "core": {"r1_ohm": round(array.r1, 3), "r2_ohm": round(array.r2, 3), "r3_ohm": round(array.r3, 3)},
-        }, sort_keys=False))
+    place = placement(chosen.m, core.group)
+    array = core.array(chosen.m)
+
+    def row(point):
+        return {"m": point.m, "k": point.k, "total": point.total, "hbt_share_pct": round(point.share * 100, 4),
+                "single_instance_ua": round(point.single * 1e6, 4),
+                "group_instance_na": {-40: round(point.group_cold * 1e9, 3), 125: round(point.group_hot * 1e9, 3)},
+                "dvbe_check_pct": round(point.dvbe * 100, 4), "faults": faults(point)}
+
+    header = (f"# Generated by `{command}` (darlock/mc.py, deck darlock/templates/array.cir.j2); do not edit.\n"
+              "# HBT array of the bandgap core on npn13G2, nominal currents from the solve without mismatch;\n"
+              "# the shares are sigma/mean of VREF over the runs with the kit's HBT mismatch.\n")
+    data = {
+        "command": command,
+        "kit": "ihp-sg13g2",
+        "array": {"group": core.group, "unit_instances": chosen.m, "k": chosen.k,
+                  "single_instance_ua": round(core.single * 1e6, 4),
+                  "rows": place.rows, "columns": place.columns, "active": place.active,
+                  "dummies": place.dummies, "sense": place.sense, "total": place.total,
+                  "hbt_share_pct": round(chosen.share * 100, 4), "runs": chosen.runs, "seed": seed},
+        "currents": {"single_instance_ua": {int(t): round(core.currents[t][0] * 1e6, 4) for t in TEMPERATURES},
+                     "group_instance_na": {int(t): round(core.currents[t][1] * 1e9, 3) for t in TEMPERATURES}},
+        "dvbe_check_pct": round(core.dvbe * 100, 4),
+        "core": {"r1_ohm": round(array.r1, 3), "r2_ohm": round(array.r2, 3), "r3_ohm": round(array.r3, 3)},
+        "study": [row(point) for point in points],
+    }
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path.write_text(header + yaml.safe_dump(data, sort_keys=False))
     return path
 
 
 def load(path):
+    """The ideal core of data/array.yaml, or of a design file that calls k the ratio."""
     path = Path(path)
-    data = tools.read_yaml(path, MismatchError, "design", "no such design file")
+    data = tools.read_yaml(path, MismatchError, "array file", "no such file; `darlock array` writes one")
     if "kit" not in data:
         raise MismatchError(f"{path}: 'kit' is missing")
     require_kit(data["kit"])
     try:
         array, core = data["array"], data["core"]
-        values = (array["unit_instances"], array["ratio"], core["r1_ohm"], core["r2_ohm"], core["r3_ohm"])
-    except (KeyError, TypeError):
-        raise MismatchError(f"{path}: needs array.unit_instances, array.ratio and core.r1_ohm, "
-                            "r2_ohm and r3_ohm") from None
+        if "k" in array and "ratio" in array:
+            raise MismatchError(f"{path}: array holds both k and ratio; give k, and the group's units as group")
+        k = array["k"] if "k" in array else array["ratio"]
+        values = (array["unit_instances"], k, core["r1_ohm"], core["r2_ohm"], core["r3_ohm"],
+                  array.get("group", GROUP), array.get("single_instance_ua", SINGLE_INSTANCE_A * 1e6))
+    except (KeyError, TypeError, AttributeError):
+        raise MismatchError(f"{path}: needs array.unit_instances, array.k (or ratio in a design file) and "
+                            "core.r1_ohm, r2_ohm and r3_ohm") from None
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise MismatchError(f"{path}: {value!r} is not a positive number")
-    m, k = values[:2]
-    if m != int(m) or k != int(k):
-        raise MismatchError(f"{path}: array.unit_instances and array.ratio must be whole numbers")
-    return Array(int(m), int(k), *(float(value) for value in values[2:]))
+    m, k, group = values[0], values[1], values[5]
+    if m != int(m) or k != int(k) or group != int(group):
+        raise MismatchError(f"{path}: array.unit_instances, k and group must be whole numbers")
+    r1, r2, r3 = (float(value) for value in values[2:5])
+    return Array(int(m), int(k), r1, r2, r3, int(group), float(values[6]) * 1e-6)
 
 
 # OUTPUT

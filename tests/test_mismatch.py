@@ -131,18 +131,122 @@ def test_spread_refuses_one_run():
         mc.shares({})
 
 
-def test_pick_smallest_m_then_k():
-    points = [mc.Point(16, 4, 0.0029, 0.3, 40), mc.Point(32, 1, 0.0031, 0.3, 40),
-              mc.Point(16, 2, 0.0030, 0.3, 40), mc.Point(64, 1, 0.0024, 0.3, 40)]
+# PLACEMENT
+@pytest.mark.parametrize("m,group,expected", [
+    (8, 8, (2, 4, 6, 12, 72, 40, 1, 113)),
+    (7, 8, (1, 7, 3, 21, 63, 52, 1, 116)),
+    (9, 8, (3, 3, 9, 9, 81, 40, 1, 122)),
+    (12, 8, (3, 4, 9, 12, 108, 46, 1, 155)),
+    (1, 8, (1, 1, 3, 3, 9, 16, 1, 26)),
+    (4, 24, (2, 2, 10, 10, 100, 44, 1, 145)),
+], ids=["m8", "prime_m7", "square_m9", "m12", "m1", "group24"])
+def test_placement_by_hand(m, group, expected):
+    place = mc.placement(m, group)
+    assert (place.a, place.b, place.rows, place.columns, place.active, place.dummies, place.sense,
+            place.total) == expected
+
+
+@pytest.mark.parametrize("m,group", [(8, 3), (8, 7), (8, 0), (0, 8), (2.5, 8)])
+def test_placement_refused(m, group):
+    with pytest.raises(mc.MismatchError):
+        mc.placement(m, group)
+
+
+# PICK
+def spot(m=8, k=64, share=0.0028, total=113, group_cold=10.5e-9, dvbe=0.0005):
+    return mc.Point(m, k, share, 0.3, 100, total, 7e-6, 5.4e-6, 9.4e-6, group_cold, 18e-9, dvbe)
+
+
+def test_pick_fewest_instances():
+    # the smaller total wins over the smaller k and M, in either order
+    small, large = spot(m=8, k=64, total=113), spot(m=9, k=32, total=122)
+    for order in ([small, large], [large, small]):
+        assert mc.pick(order) == small
+
+
+def test_pick_ties_by_k_then_m():
+    points = [spot(m=9, k=32, total=120), spot(m=8, k=16, total=120), spot(m=6, k=32, total=120)]
     for order in (points, points[::-1]):
-        assert mc.pick(order) == mc.Point(16, 2, 0.0030, 0.3, 40)
-    assert mc.pick([mc.Point(8, 1, 0.0040, 0.3, 40), mc.Point(4, 2, 0.0035, 0.3, 40)]) is None
-    assert mc.best([mc.Point(8, 1, 0.0040, 0.3, 40), mc.Point(4, 2, 0.0035, 0.3, 40)]).m == 4
+        assert mc.pick(order) == spot(m=8, k=16, total=120)
+    points = [spot(m=9, k=16, total=120), spot(m=8, k=16, total=120)]
+    assert mc.pick(points) == spot(m=8, k=16, total=120)
 
 
-def test_pick_limit_edge():
-    assert mc.pick([mc.Point(8, 1, 0.0030, 0.3, 40)]) is not None
-    assert mc.pick([mc.Point(8, 1, 0.00301, 0.3, 40)]) is None
+@pytest.mark.parametrize("inside,outside,fault", [
+    ({"total": 150}, {"total": 151}, "budget"),
+    ({"share": 0.0030}, {"share": 0.00301}, "share"),
+    ({"group_cold": 10e-9}, {"group_cold": 9.99e-9}, "10nA"),
+    ({"dvbe": 0.001}, {"dvbe": 0.00101}, "dVbe"),
+    ({"dvbe": -0.001}, {"dvbe": -0.00101}, "dVbe"),
+], ids=["budget", "share", "current", "dvbe", "dvbe_negative"])
+def test_pick_edges(inside, outside, fault):
+    assert mc.pick([spot(**inside)]) == spot(**inside)
+    assert mc.faults(spot(**outside)) == [fault]
+    assert mc.pick([spot(**outside)]) is None
+    # the point over the edge is passed over for one with more instances
+    assert mc.pick([spot(**outside), spot(m=10, total=137)]) == spot(m=10, total=137)
+
+
+def test_pick_budget_option():
+    assert mc.pick([spot(total=113)], budget=112) is None
+    assert mc.pick([spot(total=113)], budget=113) == spot(total=113)
+
+
+def test_best_within_budget():
+    points = [spot(m=16, total=197, share=0.0020), spot(m=10, total=137, share=0.0025),
+              spot(m=8, total=113, share=0.0029)]
+    assert mc.best(points) == spot(m=10, total=137, share=0.0025)
+    assert mc.best(points, budget=120) == spot(m=8, total=113, share=0.0029)
+    assert mc.best(points, budget=100) is None
+
+
+# DVBE CHECK
+THERMAL_HOT = 1.380649e-23 * (125 + 273.15) / 1.602176634e-19
+
+
+def diode_sweep(nominal, k, group, emission, resistance=0.0, saturation=1e-17):
+    swept = nominal * np.linspace(0.5, 2.0, 151)
+    single = emission * THERMAL_HOT * np.log(k * swept / saturation) + resistance * k * swept
+    rest = emission * THERMAL_HOT * np.log(swept / group / saturation)
+    return swept, single, rest
+
+
+def test_dvbe_check_ideal_diode():
+    # n = 1.018 at every current: dVbe is the same at I and 10 I
+    k, group, nominal = 16, 8, 0.1e-6
+    near = diode_sweep(nominal, k, group, 1.018)
+    far = diode_sweep(10 * nominal, k, group, 1.018)
+    current = 1.31e-7
+    assert mc.dvbe(near, current) == pytest.approx(1.018 * THERMAL_HOT * math.log(128), rel=1e-9)
+    assert mc.dvbe_check(near, far, current) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dvbe_check_series_resistance():
+    # 10 ohm in series with each single-unit instance: dVbe gains R k I at I and 10 R k I at 10 I,
+    # so the figure is 9 R k I / dVbe = 9 x 20.96 uV / 169.49 mV, just past the limit
+    k, group, nominal, resistance = 16, 8, 0.1e-6, 10.0
+    near = diode_sweep(nominal, k, group, 1.018, resistance)
+    far = diode_sweep(10 * nominal, k, group, 1.018, resistance)
+    current = 1.31e-7
+    low = 1.018 * THERMAL_HOT * math.log(128) + resistance * k * current
+    assert mc.dvbe_check(near, far, current) == pytest.approx(resistance * k * current * 9 / low, rel=1e-6)
+    figure = mc.dvbe_check(near, far, current)
+    assert figure == pytest.approx(0.001113, abs=1e-6)
+    assert mc.faults(spot(dvbe=figure)) == ["dVbe"]
+
+
+def test_dvbe_check_refuses_current_outside_sweep():
+    near = diode_sweep(0.1e-6, 16, 8, 1.0)
+    far = diode_sweep(0.5e-6, 16, 8, 1.0)
+    with pytest.raises(mc.MismatchError, match="outside the sweep"):
+        mc.dvbe_check(near, far, 1.31e-7)
+
+
+def test_first_current():
+    assert mc.first_current(4) == pytest.approx(0.8e-6)
+    needed = 10.5e-9 * 8 * 64 * 300.15 / 233.15
+    assert needed <= mc.first_current(64) < needed + 1e-8
+    assert mc.first_current(64, group=24) > 2.9 * mc.first_current(64)
 
 
 # THE IDEAL CORE
@@ -174,6 +278,30 @@ def test_ideal_core_without_mismatch(tmp_path):
     assert core.r1 * core.nominal == pytest.approx(0.025852 * math.log(16), rel=0.03)
 
 
+def test_deck_follows_group():
+    text = mc.deck(2, 4, 1, False, 27.0, 1e-6, "group of 3", group=3)
+    assert "1 + 3 units of 2 npn13G2" in text
+    assert "XB5 " in text and "XB6 " not in text and "XA1 " in text and "XA2 " not in text
+
+
+def test_core_of_other_group(tmp_path):
+    # dVbe across R1 is VT ln(group k), 1 to 5% above it from the kit's emission coefficient
+    core = mc.design(1, 2, tmp_path, group=3)
+    assert core.group == 3
+    assert core.r1 * core.nominal / (0.025865 * math.log(6)) == pytest.approx(1.03, abs=0.02)
+
+
+def test_current_raised_for_cold_group(tmp_path):
+    core = mc.operating(64, tmp_path)
+    single_cold, group_cold = core.currents[-40.0]
+    assert mc.MIN_GROUP_A * mc.CURRENT_MARGIN <= group_cold < 1.02 * mc.MIN_GROUP_A * mc.CURRENT_MARGIN
+    assert single_cold == pytest.approx(64 * 8 * group_cold, rel=1e-9)
+    assert core.single > mc.SINGLE_INSTANCE_A
+    assert core.currents[125.0][1] > core.currents[27.0][1] > group_cold
+    # the kit's Vbe curves bend at 125 C, so the check is a fraction of a percent, not zero
+    assert 0 < core.dvbe < 0.05
+
+
 def test_samples_refused(tmp_path):
     core = mc.Array(1, 1, 1e4, 1e5, 1e5)
     for runs in (0, 1):
@@ -194,7 +322,64 @@ def test_committed_design_says_how_it_was_made():
     assert "Generated by `darlock array" in text
     core = mc.load(ROOT / "designs" / "bgr.yaml")
     assert core.m >= 1 and core.k >= 1
+    assert (core.group, core.single) == (8, pytest.approx(0.8e-6))
     assert shipped()["array"]["hbt_share_pct"] <= mc.SHARE_LIMIT * 100
+
+
+@pytest.mark.xfail(strict=True, reason="the default study finds no M and k within the 0.1% dVbe check at 125 C "
+                                      "(0.124 to 1.12%), so darlock array writes no data/array.yaml")
+def test_committed_array_says_how_it_was_made():
+    path = ROOT / "data" / "array.yaml"
+    assert path.read_text().startswith("# Generated by `darlock array")
+    core = mc.load(path)
+    data = yaml.safe_load(path.read_text())["array"]
+    assert data["total"] == mc.placement(core.m, core.group).total <= mc.BUDGET
+    assert data["hbt_share_pct"] <= mc.SHARE_LIMIT * 100
+    figures = yaml.safe_load(path.read_text())
+    assert figures["currents"]["group_instance_na"][-40] >= 10
+    assert abs(figures["dvbe_check_pct"]) <= mc.DVBE_LIMIT * 100
+
+
+def made_core():
+    return mc.Operating(64, 8, 7e-6, 14000.0, 60000.0, 17000.0,
+                        {-40.0: (5.376e-6, 10.5e-9), 27.0: (7e-6, 13.67e-9), 125.0: (9.446e-6, 18.45e-9)}, 0.0005)
+
+
+def test_study_file_round_trip(tmp_path):
+    core = made_core()
+    chosen = mc.Point(8, 64, 0.00287, 0.3001, 100, 113, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
+    other = mc.Point(12, 64, 0.00239, 0.3000, 100, 155, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
+    path = mc.write_study(tmp_path / "array.yaml", chosen, core, 7, [chosen, other], "darlock array --runs 100")
+    text = path.read_text()
+    assert text.startswith("# Generated by `darlock array --runs 100` (darlock/mc.py")
+    data = yaml.safe_load(text)
+    assert data["array"] == {"group": 8, "unit_instances": 8, "k": 64, "single_instance_ua": 7.0, "rows": 6,
+                             "columns": 12, "active": 72, "dummies": 40, "sense": 1, "total": 113,
+                             "hbt_share_pct": 0.287, "runs": 100, "seed": 7}
+    assert data["currents"]["group_instance_na"] == {-40: 10.5, 27: 13.67, 125: 18.45}
+    assert data["dvbe_check_pct"] == 0.05
+    assert [row["faults"] for row in data["study"]] == [[], ["budget"]]
+    loaded = mc.load(path)
+    assert loaded == mc.Array(8, 64, 1750.0, 7500.0, 2125.0, 8, pytest.approx(7e-6))
+
+
+def test_array_file_read():
+    core = mc.load(CASES / "array.yaml")
+    assert (core.m, core.k, core.group) == (8, 64, 8)
+    assert core.single == pytest.approx(7e-6)
+    assert core.nominal == pytest.approx(8 * 7e-6 / 64)
+
+
+@pytest.mark.parametrize("name,message", [
+    ("array_garbled.yaml", "not YAML"),
+    ("array_no_k.yaml", "needs array.unit_instances, array.k"),
+    ("array_both.yaml", "both k and ratio"),
+    ("array_group.yaml", "whole numbers"),
+    ("array_missing.yaml", "no such file; `darlock array` writes one"),
+])
+def test_array_file_refused(name, message):
+    with pytest.raises(mc.MismatchError, match=re.escape(message)):
+        mc.load(CASES / name)
 
 
 @pytest.mark.parametrize("text,message", [
@@ -212,6 +397,28 @@ def test_design_refused(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises((mc.MismatchError, KitError), match=message):
         mc.load(path)
+
+
+def test_array_command_refuses_group(tmp_path):
+    out, work = tmp_path / "array.yaml", tmp_path / "work"
+    result = CliRunner().invoke(main, ["array", "--ratio", "3", "--m", "4", "--k", "8", "--runs", "2",
+                                       "-o", str(out), "--work", str(work)])
+    assert result.exit_code != 0
+    assert "odd square" in result.output
+    assert not out.exists() and not work.exists()
+
+
+def test_array_command_without_fit(tmp_path):
+    # one instance a unit cannot hold the share: the command names the best and writes nothing
+    out = tmp_path / "array.yaml"
+    result = CliRunner().invoke(main, ["array", "--m", "1", "--k", "8", "--runs", "2", "--seed", "3", "--jobs", "2",
+                                       "-o", str(out), "--work", str(tmp_path / "work")])
+    assert result.exit_code == 1, result.output
+    assert "best share within the budget" in result.output and "M 1, k 8 (26 instances)" in result.output
+    assert "is not written" in result.output
+    assert not out.exists()
+    row = [line for line in result.output.splitlines() if line.split()[:3] == ["1", "8", "26"]]
+    assert len(row) == 1 and row[0].rstrip().endswith("share,dVbe")
 
 
 @pytest.mark.parametrize("arguments,message", [

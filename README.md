@@ -24,7 +24,7 @@ sign-off step, and darlock has no sign-off command of its own. The command line 
     darlock shield build/gds/ilfd2_core.gds
     darlock inductor designs/ilfd2.yaml --ac
     darlock pelgrom -o data/pelgrom.yaml
-    darlock array -o designs/bgr.yaml
+    darlock array -o data/array.yaml
     darlock mc designs/bgr.yaml --runs 40 --seed 7
 
 `darlock size ilfd` sizes the divider core from simulations of the kit's models at schematic
@@ -76,12 +76,14 @@ gives the model, its assumptions and figures.
 `darlock pelgrom` measures Pelgrom coefficients of sg13_lv_nmos and sg13_lv_pmos pairs on the
 kit's mismatch models and writes data/pelgrom.yaml. `darlock array` runs the bandgap's 1 + 8
 HBT units alone with the kit's HBT mismatch, finds the HBT share of VREF's spread against the
-instances a unit (M) and the branch ratio (k), and writes the smallest pair within 0.30% to
-designs/bgr.yaml. `darlock mc` gives VREF's mean and sigma/mean over mismatch samples of that
-design, share by share, with a CSV and a histogram in build/mc. Until the bandgap's schematic
-exists it runs the array with an ideal amplifier, mirror and resistors, and says so. Each
-ngspice run has its own folder, one thread and its own seed, and the runs share the cores.
-doc/mismatch.md gives the figures.
+instances a unit (M) and the branch ratio (k), and writes to data/array.yaml the pair with the
+fewest placed instances (dummies and start-up sense included) that holds the share within 0.30%,
+stays within the instance budget, keeps 10 nA in each group instance at -40 C and passes the dVbe
+check at 125 C. It writes nothing when no pair does. `darlock mc` gives VREF's mean and
+sigma/mean over mismatch samples of designs/bgr.yaml, share by share, with a CSV and a
+histogram in build/mc. Until the bandgap's schematic exists it runs the array with an ideal
+amplifier, mirror and resistors, and says so. Each ngspice run has its own folder, one thread
+and its own seed, and the runs share the cores. doc/mismatch.md gives the figures.
 
 Developers keep the locked specification in step with `make lock`, which copies it from the
 shared lock. The pending list signoff/pending is the project's own narrowed copy and is not

@@ -1,9 +1,10 @@
 # Measured mismatch
 
 The bandgap is sized from mismatch that darlock measures on the kit's own models. This note
-gives the MOS Pelgrom coefficients, the HBT array's share of VREF's spread against the unit size
-M and the branch ratio k, and the pair chosen. Every figure names the command that made it. All
-were run in this tree on 2026-12-22 on an 8-core machine, one thread for each ngspice run.
+gives the MOS Pelgrom coefficients and the HBT array's share of VREF's spread against the unit
+size M and the branch ratio k within an instance budget. Every figure names the command that
+made it. The MOS pairs and `darlock mc` were run in this tree on 2026-12-22 and the HBT array
+study on 2026-12-23, on an 8-core machine with one thread for each ngspice run.
 
 ## MOS pairs
 
@@ -45,35 +46,76 @@ mirror's reference device (R13, R16), whose pending row now says so.
 ## HBT array
 
 The kit gives every npn13G2 instance an area factor agauss(1, 0.1), whatever its Nx. The
-study runs the 1 + 8 units of the bandgap core alone: each unit is M diode-connected Nx = 1
-instances, repeated, and one swept current drives the eight units at I and the single unit at
-k I. VREF is then solved in Python for an ideal amplifier, mirror and resistors. R1 sets the
-nominal current at 27 C, R2 gives equal VREF at -40 and 125 C and R3 gives 0.3 V, all from a
-run without mismatch. Each instance of the single unit carries 0.8 uA, so the eight units'
-instances carry 0.8 / (8 k) uA.
+study runs the HBTs of the bandgap core alone: a single unit and a group of eight units, each
+of M diode-connected Nx = 1 instances. One swept current drives the eight units together at I
+and the single unit at k I, so the current densities differ by 8k. VREF is then solved in
+Python for an ideal amplifier, mirror and resistors. R1 sets the nominal current at 27 C, R2
+gives equal VREF at -40 and 125 C and R3 gives 0.3 V, all from a run without mismatch.
 
-`darlock array --m 1,4,16,32,48,64,85 --k 1,2,4 --runs 100 --seed 7 -o designs/bgr.yaml`
-(2 min 44 s) gave the HBT share of VREF's sigma/mean below, over 100 samples each:
+Every npn13G2 instance also runs in each divider testbench of the macro, so the array must stay
+within 150 placed instances. It is to be drawn as 3 x 3 blocks of a x b instances, where a b = M
+and a is the largest divisor of M not above sqrt(M). The single unit takes the centre block. A
+full ring of dummies surrounds the 3a rows and 3b columns, and one start-up sense device is
+added:
 
-| M | k = 1 | k = 2 | k = 4 |
-|---|---|---|---|
-| 1 | 2.230% | 1.732% | 1.434% |
-| 4 | 1.054% | 0.819% | 0.678% |
-| 16 | 0.557% | 0.432% | 0.357% |
-| 32 | 0.407% | 0.316% | 0.262% |
-| 48 | 0.331% | 0.257% | 0.213% |
-| 64 | 0.273% | 0.213% | 0.177% |
-| 85 | 0.254% | 0.198% | 0.164% |
+| M | block a x b | rows x columns | active | dummies | total |
+|---|---|---|---|---|---|
+| 4 | 2 x 2 | 6 x 6 | 36 | 28 | 65 |
+| 6 | 2 x 3 | 6 x 9 | 54 | 34 | 89 |
+| 8 | 2 x 4 | 6 x 12 | 72 | 40 | 113 |
+| 9 | 3 x 3 | 9 x 9 | 81 | 40 | 122 |
+| 10 | 2 x 5 | 6 x 15 | 90 | 46 | 137 |
+| 12 | 3 x 4 | 9 x 12 | 108 | 46 | 155 |
+| 16 | 4 x 4 | 12 x 12 | 144 | 52 | 197 |
 
-The share times sqrt(M) stays within 2.11 to 2.35% (k = 1), 1.64 to 1.83% (k = 2) and 1.36 to
-1.52% (k = 4), so the share falls as 1/sqrt(M) as expected. Between k = 1 and 4 it falls by
-0.64, where ln 8 / ln 32 gives 0.60. M = 1, k = 1 gives 2.23%, where review R7 found 1.94% over
-20 seeds.
+Each single-unit instance carries 0.8 uA at 27 C, or more where the group instances would
+otherwise fall below 10 nA at -40 C. The current is first scaled from 10.5 nA at -40 C by the
+temperature ratio, then raised until the solve without mismatch gives the group instances
+10.5 nA at -40 C. The kit's emission coefficient puts dVbe a few per cent above VT ln 8k, so
+the low-current check compares dVbe at the solved currents at 125 C with dVbe at ten times both
+currents. The two must agree within 0.1%.
 
-The smallest M, then k, within the 0.30% budget is **M = 32, k = 4** at 0.262%, and
-designs/bgr.yaml now holds it with the study's command line. That is 288 instances in the
-array. The eight units' instances then carry 25 nA at 27 C, below the plan's 0.1 uA. The
-sizing of the bandgap must check this at -40 C, or take M = 48, k = 2 (0.257%, 50 nA).
+`darlock array --jobs 4` with its defaults (`--m 4,6,8,9,10,12,16 --k 4,8,16,32,64 --ratio 8
+--budget 150 --runs 100 --seed 7`) ran on 2026-12-23 in 2 min 9 s wall time. The currents and
+the dVbe check come from the nominal solve, so they depend on k alone:
+
+| k | single-unit instance at 27 C, uA | at -40 C, uA | at 125 C, uA | group instance at -40 C, nA | at 125 C, nA | dVbe check |
+|---|---|---|---|---|---|---|
+| 4 | 0.80 | 0.614 | 1.079 | 19.20 | 33.73 | 0.176% |
+| 8 | 0.88 | 0.676 | 1.188 | 10.56 | 18.56 | 0.124% |
+| 16 | 1.75 | 1.344 | 2.362 | 10.50 | 18.45 | 0.296% |
+| 32 | 3.50 | 2.688 | 4.723 | 10.50 | 18.45 | 0.595% |
+| 64 | 7.00 | 5.376 | 9.446 | 10.50 | 18.45 | 1.123% |
+
+The same run gave the HBT share of VREF's sigma/mean below, over 100 samples each:
+
+| M | total | k = 4 | k = 8 | k = 16 | k = 32 | k = 64 |
+|---|---|---|---|---|---|---|
+| 4 | 65 | 0.678% | 0.581% | 0.497% | 0.434% | 0.386% |
+| 6 | 89 | 0.556% | 0.476% | 0.407% | 0.355% | 0.315% |
+| 8 | 113 | 0.505% | 0.433% | 0.370% | 0.323% | 0.287% |
+| 9 | 122 | 0.459% | 0.393% | 0.337% | 0.294% | 0.262% |
+| 10 | 137 | 0.440% | 0.377% | 0.323% | 0.282% | 0.251% |
+| 12 | 155 | 0.420% | 0.360% | 0.307% | 0.268% | 0.239% |
+| 16 | 197 | 0.357% | 0.306% | 0.262% | 0.228% | 0.203% |
+
+The share times sqrt(M) stays within 1.36 to 1.45% at k = 4 and 0.77 to 0.83% at k = 64. The
+ratio of the two, 0.57, is close to ln 32 / ln 512 = 0.56, so raising k works as expected.
+
+No point passes the dVbe check, so the command wrote no data/array.yaml and exited 1. It named
+M = 10, k = 64 (137 instances, 0.251%) as the best share within the budget. The check figure
+grows with the single-unit current, whose instances reach 12 uA (k = 8) to 94 uA (k = 64) at ten
+times the solved current at 125 C. Even k = 8, close to both current floors, misses the limit
+at 0.124%. The 0.1% limit, or the factor of ten in the check, must be settled before the array
+can be chosen.
+
+Without the dVbe check the pick would be M = 8, k = 64 (113 instances, 0.287%), followed by
+M = 9, k = 32 (122 instances, 0.294%). Note that 100 samples estimate a sigma to about 7%, so
+both lie within the sampling error of the 0.30% limit.
+
+designs/bgr.yaml still holds M = 32, k = 4 from the earlier study at a fixed 0.8 uA
+(`darlock array --m 1,4,16,32,48,64,85 --k 1,2,4 --runs 100 --seed 7 -o designs/bgr.yaml`,
+0.262%). That array places 365 instances by the count above, well over the budget.
 
 ## darlock mc
 
