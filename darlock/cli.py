@@ -226,9 +226,11 @@ def array(units, ratios, group, budget, runs, seed, jobs, out, work):
         named = (f"best share within the budget {top.share * 100:.3f}% at M {top.m}, k {top.k} "
                  f"({top.total} instances)" if top else "no point run is within the budget")
         click.echo(f"no M and k of those run hold the HBT share to {mc.SHARE_LIMIT * 100:.2f}% within "
-                   f"{budget} instances, {mc.MIN_GROUP_A * 1e9:.0f} nA at -40 C and the dVbe check to "
-                   f"{mc.DVBE_LIMIT * 100:.1f}% at 125 C: {named}; {out} is not written")
+                   f"{budget} instances and {mc.MIN_GROUP_A * 1e9:.0f} nA at -40 C: {named}; {out} is not written")
         sys.exit(1)
+    if mc.faults(chosen, budget=budget):
+        click.echo(f"UNMET: every point within the share, the budget and the floor misses the dVbe check of "
+                   f"{mc.DVBE_LIMIT * 100:.1f}% at 125 C; the least figure, {chosen.dvbe * 100:.3f}%, is taken")
     path = mc.write_study(out, chosen, cores[chosen.k], seed, points, command)
     click.echo(f"chosen M {chosen.m}, k {chosen.k}: {chosen.total} instances, HBT share {chosen.share * 100:.3f}% "
                f"over {runs} runs; wrote {path}")

@@ -267,9 +267,14 @@ def faults(point, limit=SHARE_LIMIT, budget=BUDGET):
 
 def pick(points, limit=SHARE_LIMIT, budget=BUDGET):
     """The fewest instances, then the smallest k, then the smallest M, among the points without
-    a fault; None if every point has one."""
+    a fault. Where every point within the share, the budget and the 10 nA floor misses the dVbe
+    check, the one with the least check figure, so the least systematic dVbe error, is taken and
+    the miss stands in its file. None if no point holds the share, the budget and the floor."""
     clean = [point for point in points if not faults(point, limit, budget)]
-    return min(clean, key=lambda point: (point.total, point.k, point.m)) if clean else None
+    if clean:
+        return min(clean, key=lambda point: (point.total, point.k, point.m))
+    near = [point for point in points if faults(point, limit, budget) == ["dVbe"]]
+    return min(near, key=lambda point: (abs(point.dvbe), point.total, point.k, point.m)) if near else None
 
 
 def best(points, budget=BUDGET):
@@ -303,6 +308,7 @@ def write_study(path, chosen, core, seed, points, command):
         "currents": {"single_instance_ua": {int(t): round(core.currents[t][0] * 1e6, 4) for t in TEMPERATURES},
                      "group_instance_na": {int(t): round(core.currents[t][1] * 1e9, 3) for t in TEMPERATURES}},
         "dvbe_check_pct": round(core.dvbe * 100, 4),
+        "dvbe_check_met": bool(abs(core.dvbe) <= DVBE_LIMIT),
         "core": {"r1_ohm": round(array.r1, 3), "r2_ohm": round(array.r2, 3), "r3_ohm": round(array.r3, 3)},
         "study": [row(point) for point in points],
     }
