@@ -79,6 +79,10 @@ class Bandgap:
     devices: dict               # FIXED's keys: Mos
     compensation: Plate         # cap_cmim, PG to VDDA
     miller: Plate               # cap_cmim, second amplifier
+    r1_segment: Plate | None = None     # R1's own segment; None: the unit
+
+    def segment(self, key):
+        return self.r1_segment if key == "r1" and self.r1_segment is not None else self.unit
 
 
 def load(path):
@@ -112,7 +116,8 @@ def load(path):
         fingers={key: _number(mirror, key, f"{where}.mirror", 1, int) for _, _, key in MIRROR},
         devices={key: _mos(devices, key, f"{where}.devices", model) for *_, model, key in FIXED},
         compensation=_plate(caps, "compensation", f"{where}.capacitors"),
-        miller=_plate(caps, "miller", f"{where}.capacitors"))
+        miller=_plate(caps, "miller", f"{where}.capacitors"),
+        r1_segment=_plate(unit, "r1_segment", f"{where}.resistors") if "r1_segment" in unit else None)
 
     if bandgap.array.rows * bandgap.array.columns != (1 + bandgap.array.group) * bandgap.array.m:
         raise DesignError(f"{a}: rows x columns is not the {(1 + bandgap.array.group) * bandgap.array.m} active instances")
@@ -157,8 +162,9 @@ def instances(design):
         table[f"XQD{index}"] = (("VSS", "VSS", "VSS", "VSS"), "npn13G2", npn, "hbt")
     table["XQS"] = (("cs", "na", "VSS", "VSS"), "npn13G2", npn, "other")
 
-    segment = {"w": _m(design.unit.w_um), "l": _m(design.unit.l_um), "b": 0}
     for name, start, end, key in RESISTORS:
+        plate = design.segment(key)
+        segment = {"w": _m(plate.w_um), "l": _m(plate.l_um), "b": 0}
         count = design.segments[key]
         nodes = [start] + [f"{key}_{index}" for index in range(1, count)] + [end]
         for index in range(count):
