@@ -20,6 +20,7 @@ setup: $(VENV)/.installed
 # (signoff's faults) builds from its own sources
 layout: setup
 	$(PY) -m darlock.cli layout $(DESIGN) -o $(BUILD)
+	$(PY) -m darlock.cli schematic designs/bgr.yaml -o $(BUILD)
 
 shield:
 	$(PY) -m darlock.cli shield $(BUILD)/gds/ilfd2_core.gds

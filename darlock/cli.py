@@ -38,6 +38,23 @@ def layout(design, out):
     click.echo(f"model   {tank}")
 
 
+@main.command("schematic")
+@click.argument("design", type=click.Path(dir_okay=False))
+@click.option("-o", "--out", default="build", show_default=True, type=click.Path(file_okay=False),
+              help="build folder; the schematic goes to OUT/xschem, its netlist to OUT/netlist")
+def draw(design, out):
+    """Draw the bandgap schematic of DESIGN, a bgr design, and netlist it with xschem."""
+    from darlock import bgr, schematic
+
+    try:
+        bandgap = bgr.load(design)
+        netlist = schematic.write(bandgap, Path(out))
+    except (DesignError, KitError, schematic.SchematicError) as error:
+        raise click.ClickException(f"no bgr schematic written: {error}") from None
+    click.echo(f"schematic {Path(out) / 'xschem' / f'{bgr.CELL}.sch'}")
+    click.echo(f"netlist   {netlist}")
+
+
 @main.command()
 @click.argument("design", default="designs/ilfd2.yaml", type=click.Path(dir_okay=False))
 @click.option("--w", "w_um", type=float, help="trace width, um (default: the design's)")

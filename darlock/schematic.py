@@ -6,8 +6,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from darlock import tools
-from darlock.design import BITS
+from darlock import bgr, tools
+from darlock.design import BITS, Design
 from darlock.kit import xschem_rc
 
 CELL = "ilfd2_core"
@@ -31,6 +31,15 @@ class Instance:
     params: dict
 
 
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    kind: type              # the design class that this cell is drawn from
+    expected: object        # design -> {instance: (nets, model, params)}
+    context: object         # design -> template variables
+
+
 # RENDER
 
 def si(value_um):
@@ -39,28 +48,47 @@ def si(value_um):
     return f"{text}e-6"
 
 
+def _divider(design):
+    core = design.core
+    return dict(nx=core.nx, injection=core.injection, coupling_cap=core.coupling_cap,
+                bias_resistor=core.bias_resistor, tank_cap=core.tank_cap,
+                load_resistor=core.load_resistor, band_select=core.band_select)
+
+
+def _bandgap(design):
+    return dict(array=design.array, unit=design.unit, segments=design.segments,
+                finger=design.finger, fingers=design.fingers, devices=design.devices,
+                compensation=design.compensation, miller=design.miller)
+
+
+def cell_of(design):
+    for cell in CELLS:
+        if isinstance(design, cell.kind):
+            return cell
+    raise SchematicError(f"no schematic is drawn from a {type(design).__name__}")
+
+
 def render(design):
+    cell = cell_of(design)
     environment = tools.templates()
     environment.filters["si"] = si
-    core = design.core
     source = re.sub(r"[{}\\]", "", Path(design.path).name)
-    return environment.get_template(f"{CELL}.sch.j2").render(
-        source=source, nx=core.nx, injection=core.injection, coupling_cap=core.coupling_cap,
-        bias_resistor=core.bias_resistor, tank_cap=core.tank_cap, load_resistor=core.load_resistor,
-        band_select=core.band_select)
+    return environment.get_template(f"{cell.name}.sch.j2").render(source=source, **cell.context(design))
 
 
 # NETLIST
 
-def xschem_command(program, schematic, folder):
+def xschem_command(program, schematic, folder, cell):
     return [program, "-n", "-s", "-q", "-x",
             "--rcfile", str(xschem_rc()),
             "--tcl", "set undo_type memory; set top_is_subckt 1",
-            "-o", str(folder), "-N", f"{CELL}.spice",
+            "-o", str(folder), "-N", f"{cell}.spice",
             str(Path(schematic).resolve())]
 
 
 def netlist(schematic):
+    # xschem names the .subckt after the file, so the file must be named after its cell
+    cell = Path(schematic).stem
     program = shutil.which("xschem")
     if program is None:
         raise SchematicError("xschem is not on PATH: install xschem to netlist the schematic")
@@ -75,9 +103,9 @@ def netlist(schematic):
         home = folder / "home"
         (home / ".xschem").mkdir(parents=True)
         env = dict(os.environ, HOME=str(home), PWD=str(folder))
-        command = xschem_command(program, schematic, folder)
+        command = xschem_command(program, schematic, folder, cell)
         result = tools.run(command, folder, env, XSCHEM_TIMEOUT_S, SchematicError, schematic)
-        produced = folder / f"{CELL}.spice"
+        produced = folder / f"{cell}.spice"
         if not produced.is_file() or produced.stat().st_size == 0:
             raise SchematicError(f"xschem wrote no netlist for {schematic}{tools.tail(result.stderr)}")
         return produced.read_text(errors="replace")
@@ -99,8 +127,8 @@ def _equal(text, value):
         return False
 
 
-def parse(text):
-    """Return the port list and the instances of the CELL subcircuit in a netlist."""
+def parse(text, cell=CELL):
+    """Return the port list and the instances of the subcircuit named cell in a netlist."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -110,13 +138,13 @@ def parse(text):
             lines.append(line)
 
     start = next((i for i, line in enumerate(lines)
-                  if line.split()[0].lower() == ".subckt" and line.split()[1:2] == [CELL]), None)
+                  if line.split()[0].lower() == ".subckt" and line.split()[1:2] == [cell]), None)
     if start is None:
-        raise SchematicError(f"the netlist has no .subckt {CELL}")
+        raise SchematicError(f"the netlist has no .subckt {cell}")
     end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[0].lower() == ".ends"),
                None)
     if end is None:
-        raise SchematicError(f"the .subckt {CELL} has no .ends")
+        raise SchematicError(f"the .subckt {cell} has no .ends")
     ports = tuple(lines[start].split()[2:])
 
     instances = {}
@@ -170,14 +198,28 @@ def expected(design):
     return instances
 
 
+def _bandgap_expected(design):
+    return {name: (nets, model, params) for name, (nets, model, params, _) in bgr.instances(design).items()}
+
+
+CELLS = (Cell(CELL, PORTS, Design, expected, _divider),
+         Cell(bgr.CELL, bgr.PORTS, bgr.Bandgap, _bandgap_expected, _bandgap))
+
+
 def check(text, design):
     """Raise SchematicError unless the netlist holds exactly the circuit of DESIGN."""
-    ports, instances = parse(text)
-    problems = []
-    if ports != PORTS:
-        problems.append(f".subckt {CELL} ports are {' '.join(ports)}, not {' '.join(PORTS)}")
+    cell = cell_of(design)
+    return compare(text, cell.name, cell.ports, cell.expected(design))
 
-    wanted = expected(design)
+
+def compare(text, cell, ports, wanted):
+    """Raise SchematicError unless the .subckt cell of the netlist has exactly these ports and
+    the instances of wanted, {name: (nets, model, params)}, and nothing else."""
+    declared, instances = parse(text, cell)
+    problems = []
+    if declared != ports:
+        problems.append(f".subckt {cell} ports are {' '.join(declared)}, not {' '.join(ports)}")
+
     for name, instance in instances.items():
         multiplier = instance.params.get("m", "1")
         if not _equal(multiplier, 1):
@@ -200,7 +242,7 @@ def check(text, design):
                 problems.append(f"{name} has {key}={found}, not {value:g}")
 
     if problems:
-        raise SchematicError(f"the {CELL} netlist does not match the design:\n  "
+        raise SchematicError(f"the {cell} netlist does not match the design:\n  "
                              + "\n  ".join(problems))
     return instances
 
@@ -215,9 +257,10 @@ def _replace(path, text):
 
 
 def write(design, out):
+    cell = cell_of(design)
     out = Path(out)
-    schematic = out / "xschem" / f"{CELL}.sch"
-    target = out / "netlist" / f"{CELL}.spice"
+    schematic = out / "xschem" / f"{cell.name}.sch"
+    target = out / "netlist" / f"{cell.name}.spice"
     _replace(schematic, render(design))
 
     # Drop the netlist of an earlier run on failure: it no longer matches the schematic.

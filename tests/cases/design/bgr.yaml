@@ -1,0 +1,42 @@
+command: none, written by hand as a test case of darlock schematic
+kit: ihp-sg13g2
+cell: bgr
+supply_v: 1.2
+array:
+  group: 8
+  unit_instances: 9
+  k: 32
+  rows: 9
+  columns: 9
+  dummies: 40
+  sense: 1
+  single_instance_ua: 3.5
+resistors:
+  unit: {w_um: 1.0, l_um: 14.3}
+  r1_segments: 40
+  r2a_segments: 3
+  r2b_segments: 96
+  r3_segments: 1
+mirror:
+  finger: {w_um: 4.56, l_um: 2.5}
+  a_fingers: 32
+  b_fingers: 1
+  r3_fingers: 27
+  iref_fingers: 32
+  bias_fingers: 4
+  load_fingers: 2
+devices:
+  cascode: {w_um: 100.0, l_um: 0.3, ng: 10}
+  standing: {w_um: 0.15, l_um: 20.0}
+  tail: {w_um: 8.0, l_um: 2.0, ng: 4}
+  tail_second: {w_um: 2.0, l_um: 2.0}
+  pair: {w_um: 8.0, l_um: 15.0}
+  pair_second: {w_um: 4.0, l_um: 4.0}
+  load_second: {w_um: 10.0, l_um: 1.0}
+  output_second: {w_um: 20.0, l_um: 1.0, ng: 2}
+  sense_mirror: {w_um: 4.0, l_um: 1.0}
+  release_pull: {w_um: 0.15, l_um: 20.0}
+  start: {w_um: 1.0, l_um: 0.5}
+capacitors:
+  compensation: {w_um: 30.0, l_um: 30.0}
+  miller: {w_um: 20.0, l_um: 20.0}

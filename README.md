@@ -21,6 +21,7 @@ sign-off step, and darlock has no sign-off command of its own. The command line 
     darlock size ilfd --fin 24e9 --ratio 2 --vinj 0.2 --itail 2m -o designs/ilfd2.yaml
     darlock lockscan designs/ilfd2.yaml --corners tt,ff,ss,slow_hot,fast_cold --fin 23e9:25e9:50e6
     darlock layout designs/ilfd2.yaml -o build
+    darlock schematic designs/bgr.yaml -o build
     darlock shield build/gds/ilfd2_core.gds
     darlock inductor designs/ilfd2.yaml --ac
     darlock pelgrom -o data/pelgrom.yaml
@@ -59,6 +60,15 @@ goes to the terminal and to lockscan.csv, the plot to lockscan.png (`-o`, defaul
 build/lockscan). A run that fails stops the command with its corner and frequency.
 benchmarks/lockscan_speed.py measures the process pool's speed-up. doc/lockscan.md gives the
 scan of the committed design.
+
+`darlock schematic` draws the bandgap `bgr` from a bgr design as an xschem schematic
+(build/xschem/bgr.sch) and netlists it with xschem (build/netlist/bgr.spice). The netlist is
+checked against the instance list of darlock/bgr.py, which is the one description of the
+circuit. Every instance must be present with its nets in order, its model and each parameter
+within 1e-9 relative, with m=1 only, no instance beside them and the ports VDDA VREF IREF VSS
+in that order. A failed check removes the netlist of an earlier run, as `darlock layout` does for
+`ilfd2_core`. The command refuses a design of another cell and a file that is not YAML, and then
+writes nothing. `make layout` runs it on designs/bgr.yaml after the divider.
 
 `darlock shield` is our own layout check. It follows the net of each injection port through its
 coupling capacitor to the gate and fails on any stretch of that wire over 1 um long that lacks
