@@ -128,3 +128,45 @@ The bandgap's schematic does not exist yet, so the command runs the array with a
 amplifier, mirror and resistors, and says so. The amplifier, mirror and resistor shares are
 not measured until then. The shares are found by switching on the mismatch of one group at a
 time, and the total is their root sum of squares.
+
+## Simulation cost of the array
+
+Every divider testbench of the macro simulates the whole macro, so the bandgap's npn13G2
+instances run beside the divider core in each lock transient. benchmarks/array_cost.py times
+one lock transient of the core three ways, each once and one after the other, on one thread:
+
+- the core alone, with the deck exactly as darlock lockscan and darlock size ilfd write it,
+- the core with the whole bgr cell beside it, on its own 1.2 V VDDA, with VREF open and IREF
+  into a 0.4 V source,
+- the core with only the cell's npn13G2 instances beside it. The two active units are
+  diode-connected and fed from current sources at their nominal 31.5 uA and 0.98 uA, every
+  dummy terminal is on ground, and the sense device's collector is tied to the single unit's
+  node because its PMOS mirror is left out.
+
+The transient is the tt lock run of designs/ilfd2.yaml at 24 GHz and 200 mVpp, with code 9 and
+the 0.6767 V gate bias of the design's tt calibration, over 35 ns at the 1 ps step. The bgr
+design was the draft at the time, /work/scratch/bgr/draft/bgr.yaml, which has the array of
+data/array.yaml (81 active, 40 dummies and one sense device). designs/bgr.yaml still holds the
+earlier array study and does not load as a cell, so the script's default cannot be used yet.
+
+We ran it on 2026-12-23 on an 8-core machine (nproc 8), one thread a run, from the project
+root:
+
+    PYTHONPATH=. .venv/bin/python benchmarks/array_cost.py /work/scratch/bgr/draft/bgr.yaml
+
+| case | npn13G2 instances | wall time, s | against the core alone |
+|---|---|---|---|
+| core alone | 0 | 6.6 | 1.00 |
+| core and bgr cell | 122 | 73.3 | 11.06 |
+| core and array | 122 | 42.4 | 6.40 |
+
+The divider locked in all three runs with the same -74.5 dBc sideband, so the added circuit
+changes the run time and not the result. The cell itself sat at its operating point (VREF
+0.296 V in a separate .op run).
+
+Charged to its 122 npn13G2 instances, the whole cell costs 0.55 s of run time per instance
+and the array alone 0.29 s. The rest of the cell (140 rppd segments, the mirror and amplifier
+devices and two MIM capacitors) adds another 31 s, about as much as the array. The design
+review's figures (7.5 s alone, 116 s with 144 diode-connected npn13G2 and 200 s with 288) work
+out at 0.67 to 0.75 s an instance. Their deck was not kept, so we cannot say why it is more
+than twice our array figure. Each case was run once.
