@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +13,7 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # Every fixed device of the amplifiers, the start-up and their bias: name, drain, gate, source,
 # body, model, the design's key. Their sizes come from designs/bgr.yaml.
 FIXED = (
-    ("XMc3", "VREF", "cg", "d3", "d3", PMOS, "cascode"),
+    ("XMc3", "VREF", "cg", "d3", "d3", PMOS, "cascode_r3"),
     ("XMcR", "IREF", "cg", "dr", "dr", PMOS, "cascode"),
     ("XMps", "nbias", "VSS", "VDDA", "VDDA", PMOS, "standing"),
     ("XMnb", "nbias", "nbias", "VSS", "VSS", NMOS, "tail"),
@@ -33,16 +32,16 @@ FIXED = (
     ("XMpdn", "s", "VDDA", "VSS", "VSS", NMOS, "release_pull"),
     ("XMst", "na", "s", "VDDA", "VDDA", PMOS, "start"),
 )
-# fingers of the mirror's one size: name, drain, the design's key
+# fingers of the mirror's small size: name, drain, the design's key
 MIRROR = (
     ("XMPA", "na", "a_fingers"),
-    ("XMPB", "nb", "b_fingers"),
-    ("XMP3", "d3", "r3_fingers"),
     ("XMPR", "dr", "iref_fingers"),
     ("XMPT", "nbias", "bias_fingers"),
     ("XMl1", "o1x", "load_fingers"),
     ("XMl2", "pg", "load_fingers"),
 )
+# the R1 branch's device and its copy in the R3 branch: one large size, the finger's W/L
+COPIES = (("XMPB", "nb"), ("XMP3", "d3"))
 AMPLIFIER = {"XMn1", "XMn2", "XMl1", "XMl2", "XMn3", "XMn4", "XMl3", "XMl4", "XM6", "XMc3", "XMcR"}
 MIRRORED = {"XMPA", "XMPB", "XMP3", "XMPR"}
 RESISTORS = (("XR1", "nb", "nb1", "r1"), ("XR2a", "na", "VSS", "r2a"), ("XR2b", "nb", "VSS", "r2b"),
@@ -76,13 +75,16 @@ class Bandgap:
     segments: dict              # r1, r2a, r2b, r3: unit segments in series
     finger: Plate               # sg13_lv_pmos finger of the mirror
     fingers: dict               # MIRROR's keys
+    copy: Mos                   # XMPB and XMP3
     devices: dict               # FIXED's keys: Mos
     compensation: Plate         # cap_cmim, PG to VDDA
     miller: Plate               # cap_cmim, second amplifier
-    r1_segment: Plate | None = None     # R1's own segment; None: the unit
+    r1_segment: Plate | None = None     # R1's own segment, which tunes the TC; None: the unit
+    r3_segment: Plate | None = None     # R3's own segment, wide for its mismatch; None: the unit
 
     def segment(self, key):
-        return self.r1_segment if key == "r1" and self.r1_segment is not None else self.unit
+        own = {"r1": self.r1_segment, "r3": self.r3_segment}.get(key)
+        return own if own is not None else self.unit
 
 
 def load(path):
@@ -114,18 +116,26 @@ def load(path):
         segments={key: _number(unit, f"{key}_segments", f"{where}.resistors", 1, int) for key in ("r1", "r2a", "r2b", "r3")},
         finger=_plate(mirror, "finger", f"{where}.mirror"),
         fingers={key: _number(mirror, key, f"{where}.mirror", 1, int) for _, _, key in MIRROR},
+        copy=_mos(mirror, "copy", f"{where}.mirror", PMOS),
         devices={key: _mos(devices, key, f"{where}.devices", model) for *_, model, key in FIXED},
         compensation=_plate(caps, "compensation", f"{where}.capacitors"),
         miller=_plate(caps, "miller", f"{where}.capacitors"),
-        r1_segment=_plate(unit, "r1_segment", f"{where}.resistors") if "r1_segment" in unit else None)
+        r1_segment=_plate(unit, "r1_segment", f"{where}.resistors") if "r1_segment" in unit else None,
+        r3_segment=_plate(unit, "r3_segment", f"{where}.resistors") if "r3_segment" in unit else None)
 
     if bandgap.array.rows * bandgap.array.columns != (1 + bandgap.array.group) * bandgap.array.m:
         raise DesignError(f"{a}: rows x columns is not the {(1 + bandgap.array.group) * bandgap.array.m} active instances")
+    if bandgap.array.sense != 1:
+        raise DesignError(f"{a}.sense: {bandgap.array.sense}; the start-up has exactly one sense device")
     if bandgap.segments["r2b"] != bandgap.array.k * bandgap.segments["r2a"]:
         raise DesignError(f"{where}.resistors: r2b_segments must be k = {bandgap.array.k} times r2a_segments, "
                           "so that the two core branches keep the ratio k")
-    if bandgap.fingers["a_fingers"] != bandgap.array.k * bandgap.fingers["b_fingers"]:
-        raise DesignError(f"{where}.mirror: a_fingers must be k = {bandgap.array.k} times b_fingers")
+    if bandgap.fingers["a_fingers"] != bandgap.array.k:
+        raise DesignError(f"{where}.mirror: a_fingers must be k = {bandgap.array.k}, one finger for each copy of branch B")
+    finger_ratio = bandgap.finger.w_um / bandgap.finger.l_um
+    copy_ratio = bandgap.copy.w_um / bandgap.copy.l_um
+    if abs(copy_ratio / finger_ratio - 1) > 0.005:
+        raise DesignError(f"{where}.mirror: copy W/L {copy_ratio:.4f} is not the finger's {finger_ratio:.4f}")
     return bandgap
 
 
@@ -177,6 +187,9 @@ def instances(design):
         group = "mirror" if name in MIRRORED else "amplifier" if name in AMPLIFIER else "other"
         table[name] = ((drain, gate, "VDDA", "VDDA"), PMOS,
                        {"w": _m(finger.w_um * count), "l": _m(finger.l_um), "ng": count}, group)
+    copy = design.copy
+    for name, drain in COPIES:
+        table[name] = ((drain, "pg", "VDDA", "VDDA"), PMOS, {"w": _m(copy.w_um), "l": _m(copy.l_um), "ng": copy.ng}, "mirror")
     for name, drain, gate, source, body, model, key in FIXED:
         device = design.devices[key]
         group = "amplifier" if name in AMPLIFIER else "other"

@@ -262,28 +262,29 @@ def array(units, ratios, group, budget, runs, seed, jobs, out, work):
               help="run folders, mc.csv and mc.png")
 def monte_carlo(design, runs, seed, jobs, out):
     """VREF's mean and sigma/mean over RUNS mismatch samples of the bandgap in DESIGN, share by share."""
-    from darlock import mc
+    from darlock import bgr, mc
+    from darlock.size import bgr as sizing
     from darlock.spice import SpiceError
 
     try:
-        core = mc.load(design)
-        if runs < 2:
-            raise mc.MismatchError(f"runs {runs}: at least 2 are needed for a sigma")
-        click.echo("the bgr schematic does not exist yet: this runs the HBT array with an ideal amplifier, "
-                   "mirror and resistors in its own deck")
+        sized = bgr.load(design)
         folder = Path(out)
-        with _bar(runs, "mc") as bar:
-            values = mc.samples(core, runs, seed, folder, jobs, bar.update)
-        each, total = mc.shares({"hbt": values})
+        with _bar(runs * (1 + len(bgr.GROUPS)), "mc") as bar:
+            sets = sizing.monte_carlo(sized, runs, seed, folder, jobs, bar.update)
+        each = {group: sizing.spread(values) for group, values in sets.items()}
+        values = sets["all"]
         mc.write_csv(folder / "mc.csv", values, seed)
-        mc.histogram(folder / "mc.png", values, f"{design}: M {core.m}, k {core.k}, {runs} runs, seed {seed}")
-    except (mc.MismatchError, SpiceError, KitError) as error:
+        mc.histogram(folder / "mc.png", values, f"{design}: M {sized.array.m}, k {sized.array.k}, {runs} runs, seed {seed}")
+    except (DesignError, KitError, sizing.SizeError, SpiceError, mc.MismatchError) as error:
         raise click.ClickException(str(error)) from None
-    click.echo(f"{'VREF mean':<22}{values.mean():.5f} V")
-    click.echo(f"{'VREF sigma/mean':<22}{total * 100:.3f}%")
-    click.echo(f"{'share: HBT':<22}{each['hbt'] * 100:.3f}%")
-    for group in mc.IDEAL:
-        click.echo(f"{'share: ' + group:<22}not measured, ideal in this deck")
+    root = sum(each[group] ** 2 for group in bgr.GROUPS) ** 0.5
+    click.echo(f"{'VREF mean':<24}{values.mean():.5f} V")
+    click.echo(f"{'VREF sigma/mean':<24}{each['all'] * 100:.3f}% (budget {sizing.BUDGET * 100:.2f}%)")
+    for group in bgr.GROUPS:
+        budget = sizing.SHARES.get(group)
+        click.echo(f"{'share: ' + group:<24}{each[group] * 100:.3f}%"
+                   + (f" (budget {budget * 100:.2f}%)" if budget else ""))
+    click.echo(f"{'root sum of the shares':<24}{root * 100:.3f}%")
     click.echo(f"wrote {folder / 'mc.csv'} and {folder / 'mc.png'}")
 
 
@@ -367,6 +368,54 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
         click.echo(table)
         path = ilfd.write(study, out)
     except (SizeError, SpiceError, KitError, DesignError, InductorError) as error:
+        raise click.ClickException(str(error)) from None
+    click.echo(f"wrote {path}")
+
+
+@size.command("bgr")
+@click.option("--vdd", default="1.2", show_default=True, help="supply the bandgap is sized for, V")
+@click.option("--ratio", default=8, show_default=True, type=int, help="units beside the single one in the array")
+@click.option("--temp", "temps", default="-40,125", show_default=True, help="COLD,HOT, C: the span of the TC box")
+@click.option("--array", "array_file", default="data/array.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the array study of `darlock array` for this ratio")
+@click.option("--pelgrom", "pelgrom_file", default="data/pelgrom.yaml", show_default=True,
+              type=click.Path(dir_okay=False), help="the coefficients of `darlock pelgrom`")
+@click.option("--runs", default=40, show_default=True, type=int, help="mismatch samples of the spread and the start-up")
+@click.option("--kit", default="ihp-sg13g2", show_default=True, help="the process kit under PDK_ROOT")
+@click.option("--seed", default=7, show_default=True, type=int, help="seed of the first sample; each next adds 1")
+@click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
+@click.option("--work", default="build/size/bgr", show_default=True, type=click.Path(file_okay=False), help="run folders")
+@click.option("-o", "--out", default="build/bgr.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the sized bandgap, with this command line and the study's figures")
+def size_bgr(vdd, ratio, temps, array_file, pelgrom_file, runs, kit, seed, jobs, work, out):
+    """Size the bandgap from the array study and the measured coefficients, and run its study."""
+    from darlock.size import bgr as sizing
+    from darlock.spice import SpiceError
+
+    command = (f"darlock size bgr --vdd {vdd} --ratio {ratio} --temp {temps}"
+               + (f" --array {array_file}" if array_file != "data/array.yaml" else "")
+               + (f" --pelgrom {pelgrom_file}" if pelgrom_file != "data/pelgrom.yaml" else "")
+               + (f" --runs {runs}" if runs != 40 else "") + (f" --seed {seed}" if seed != 7 else "") + f" -o {out}")
+    try:
+        require_kit(kit)
+        parts = [part.strip() for part in temps.split(",")]
+        try:
+            cold, hot = (float(part) for part in parts)
+        except ValueError:
+            raise click.BadParameter(f"{temps!r}: give two temperatures, COLD,HOT", param_hint="--temp") from None
+        request = sizing.Request(vdd=_si(vdd, "--vdd"), ratio=ratio, cold=cold, hot=hot, folder=Path(work),
+                                 command=command, array=Path(array_file), pelgrom=Path(pelgrom_file), jobs=jobs,
+                                 seed=seed, runs=runs)
+        sizing.check_request(request)
+        with _bar(0, "size bgr") as bar:
+            def progress(count=1):
+                bar.update(count)
+            design, array, log = sizing.size(request, progress)
+            bar.total = runs * (2 + len(sizing.bgr.GROUPS)) + 16
+            figures = sizing.study(design, request, progress)
+        click.echo(sizing.report(design, figures))
+        path = sizing.write(out, sizing.text(design, array, log, figures, command, array_file))
+    except (sizing.SizeError, SpiceError, KitError, DesignError) as error:
         raise click.ClickException(str(error)) from None
     click.echo(f"wrote {path}")
 

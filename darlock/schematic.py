@@ -57,7 +57,8 @@ def _divider(design):
 
 def _bandgap(design):
     return dict(array=design.array, unit=design.unit, segments=design.segments,
-                finger=design.finger, fingers=design.fingers, devices=design.devices,
+                plates={key: design.segment(key) for key in design.segments},
+                finger=design.finger, fingers=design.fingers, copy=design.copy, devices=design.devices,
                 compensation=design.compensation, miller=design.miller)
 
 

@@ -10,16 +10,17 @@ specification was changed.
 Built so far are the layout and schematic of ``ilfd2_core``, the shield check
 (``darlock shield``), the drc, lvs and pex of that cell in ``signoff run
 signoff/ilfd2.toml``, the model of the tank's ``inductor3`` (doc/inductor.md), the measured mismatch
-(doc/mismatch.md) and the divider's sizing (doc/ilfd_sizing.md). The simulations in this
+(doc/mismatch.md), the divider's sizing (doc/ilfd_sizing.md) and the bandgap's schematic and
+sizing (doc/bgr_sizing.md). The simulations in this
 project are the operating point of doc/runs/tail_node.sp, made for R10, the AC check of the
 inductor model, the Monte Carlo runs of MOS pairs and of the HBT array, and the DC, AC and
-transient runs of ``darlock size ilfd`` at schematic level. tests/test_review.py fails when a row below names a
+transient runs of ``darlock size ilfd`` and ``darlock size bgr`` at schematic level. tests/test_review.py fails when a row below names a
 pending key or a test file that does not exist.
 
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the
 inductor model and R16 with the divider's sizing. R18, R20, R21 and R22 came with the band
-repair of ``darlock size ilfd``. R11 to R15, R19, R23 and R24 are entered with the parts they
-change.
+repair of ``darlock size ilfd``, and R12, R19 and R24 with ``darlock size bgr``. R11, R13 to
+R15 and R23 are entered with the parts they change.
 
 .. list-table::
    :header-rows: 1
@@ -73,33 +74,39 @@ change.
        copy error up to 2.4% where the TC box allows 0.66%.
      - major
      - The R3 and reference-current branches copy at the core node's Vsd through a cascode
-       driven by a second amplifier.
-     - Not built. Pending rows ``darlock:cell:bgr`` and ``ilfd2:spec:vref_tc``.
+       driven by a second amplifier, whose PMOS output stage reaches the low gate that 125 C
+       needs. ``darlock size bgr`` runs the copy error at -40, 27 and 125 C: the R3 branch
+       copies MPB within 0.0002%, and IREF reads 0.5 to 1.3% low over a drain of 0.15 to
+       0.75 V (doc/bgr_sizing.md).
+     - Copy-error runs: ``darlock size bgr`` (tests/test_size_bgr.py). TC bench: pending row
+       ``ilfd2:spec:vref_tc``.
    * - R6
      - A design at exactly 0.5% spread fails the fixed-seed 40-sample row about half the
        time, and the PMOS share was not counted.
      - major
-     - The spread is budgeted at 0.40% with named shares, which ``darlock mc`` reports.
-       It does so now for the HBT array with an ideal amplifier, mirror and resistors
-       (0.255% over 40 runs, doc/mismatch.md). The other shares need the bandgap.
-     - Shares and their sum: tests/test_mismatch.py. Other shares: pending rows
-       ``darlock:mc`` and ``ilfd2:spec:vref_spread``.
+     - The spread is budgeted at 0.40% with named shares, which ``darlock mc`` and
+       ``darlock size bgr`` report on the bandgap's schematic. Over 40 samples at tt the total
+       is 0.398%, but every share is over its budget (HBT 0.301%, amplifiers 0.281%, mirror
+       0.172%, resistors 0.130%, doc/bgr_sizing.md).
+     - Shares: tests/test_size_bgr.py. Pending rows ``darlock:case:bgr_spread_shares`` and
+       ``ilfd2:spec:vref_spread``.
    * - R7
      - The kit's HBT mismatch is one area factor per instance whatever its Nx, so 1 + 8
        instances give 1.94% VREF sigma/mean.
      - serious
      - Each array unit is a cluster of M parallel instances with a branch ratio k, chosen by a
-       Monte Carlo of the array. ``darlock array`` found 2.23% at M = 1, k = 1, falling as
-       1/sqrt(M), and chose M = 32, k = 4 at 0.262% over 100 runs (doc/mismatch.md,
-       designs/bgr.yaml).
-     - Study and choice: tests/test_mismatch.py. Spread of the built bandgap: pending rows
-       ``darlock:size`` and ``ilfd2:spec:vref_spread``.
+       Monte Carlo of the array. With the instance budget of R19, ``darlock array`` chose
+       M = 9, k = 32 at 0.294% over 100 runs (doc/mismatch.md, data/array.yaml).
+     - Study and choice: tests/test_mismatch.py. Spread of the built bandgap: pending row
+       ``ilfd2:spec:vref_spread``.
    * - R8
      - With rhigh resistors the bandgap reaches 53.5 ppm/C at HBT wcs with res bcs.
      - major
      - R1 to R3 are rppd, and both crossings are run with the real amplifier before layout.
-     - Not built. Pending rows ``darlock:cell:bgr``, ``ilfd2:spec:vref_tc`` and
-       ``darlock:crossings``.
+       ``darlock size bgr`` gave 33.0 ppm/C at ss and hbt wcs with res and cap bcs, and
+       29.7 ppm/C at the reverse, both at 1.2 V (doc/bgr_sizing.md).
+     - Crossing runs: ``darlock size bgr`` (tests/test_size_bgr.py). After extraction:
+       pending rows ``ilfd2:spec:vref_tc`` and ``darlock:cell:bgr``.
    * - R9
      - At -40 C both core nodes can rest near 0.5 V with the HBTs off. An amplifier offset
        of 0.3 mV against a 0.06% R2 mismatch makes that point stable, and a start-up that
@@ -107,11 +114,13 @@ change.
      - serious
      - The start-up stays on until current flows in the HBTs, sensed by a small npn13G2
        that shares the single unit's base and emitter, or across R1. The startup ramp also
-       runs over 40 mismatch samples at slow_cold and with a forced offset of each sign.
-       Nothing was simulated here, because the bandgap is not built. The rule stands in the
-       pending row of the bgr cell.
-     - Not built. Pending rows ``darlock:cell:bgr``, ``darlock:case:bgr_false_start`` and
-       ``ilfd2:spec:vref_startup``.
+       runs over 40 mismatch samples at slow_cold and with a forced offset of each sign. The
+       bandgap's sense device QS shares the single unit's base and emitter and holds the
+       start device off through a PMOS mirror. After a 10 us ramp the 40 samples at slow_cold
+       are all within 1% at 50 us (worst +0.158%), and a forced 1 mV on the first amplifier's
+       input of either sign settles within 0.02% (doc/bgr_sizing.md).
+     - Start-up runs: ``darlock size bgr`` (tests/test_size_bgr.py). Pending rows
+       ``darlock:case:bgr_false_start`` and ``ilfd2:spec:vref_startup``.
    * - R10
      - At fast_hot the tail node is near 0.60 V, and the PMOS copy that feeds the tail
        reference branch has its drain at the bandgap's core node, no higher. An NMOS and a
@@ -124,6 +133,16 @@ change.
        hbt bcs, 1.32 V, 125 C) puts the tail node at 0.603 V.
      - Not built. Pending rows ``darlock:cell:bias``, ``darlock:case:tail_ref_headroom`` and
        ``ilfd2:spec:tail_current``.
+   * - R12
+     - Each HBT instance carries 0.1 to 1 uA, so the core node falls to about 0.45 V at
+       125 C, below a VREF of 0.6 V and the tail node, and the cascodes can't hold the copies'
+       drains there.
+     - serious
+     - VREF near 0.3 V. The sized single-unit instance carries 4.7 uA at 125 C, so na sits at
+       0.584 V at fast_hot, and VREF at 0.299 V leaves the R3 cascode 0.28 V. The copy error
+       is run at -40, 27 and 125 C (R5).
+     - ``darlock size bgr`` (doc/bgr_sizing.md, tests/test_size_bgr.py). TC bench: pending
+       row ``ilfd2:spec:vref_tc``.
    * - R16
      - Minj of 480/0.5 um with 1.5 of the 2.0 mA tail locks over 0.71% on a 0.5 nH tank and
        1.17 to 1.25% on a 1.0 nH one, against 2.85% needed. Its 1.15 pF gate shunts the drive.
@@ -166,6 +185,17 @@ change.
      - Band and residues: ``darlock size ilfd`` (doc/ilfd_sizing.md, tests/test_band.py,
        tests/test_size.py). The fixed capacitor on the extracted tank: pending rows
        ``darlock:case:band_after_extraction`` and ``darlock:cell:ilfd2``.
+   * - R19
+     - Every divider bench carries the bandgap's array, about 0.6 s an instance in a 35 ns
+       lock run, and the M = 32, k = 4 array had 288 instances.
+     - serious
+     - The array's instances, dummies and the sense device included, are a budget of about
+       150. ``darlock array`` counts them and chose 122 (M 9, k 32). benchmarks/array_cost.py
+       timed one 35 ns lock run of the core at 5.9 s alone, 40.4 s beside the array and
+       79.2 s beside the whole cell, whose 224 rppd segments cost about as much as the array
+       (doc/bgr_sizing.md).
+     - Count and choice: tests/test_mismatch.py. Segments: pending row
+       ``darlock:case:bgr_segment_cost``.
    * - R20
      - Minj is the whole tail, so a narrowed Minj locks over a wider range and the
        narrowed-injection fault can't fail lock_range.
@@ -203,3 +233,12 @@ change.
      - ``darlock size ilfd`` and ``darlock lockscan --corners slow_hot,fast_cold``
        (doc/ilfd_sizing.md, doc/lockscan.md, tests/test_band.py, tests/test_scan.py). The
        other crossings: pending row ``darlock:crossings``.
+   * - R24
+     - The kit's emission coefficient puts the array's dVbe 1.2 to 4.1% above VT ln 8k at every
+       current, so a check against the ideal formula fails every array.
+     - moderate
+     - The low-current check compares dVbe at the chosen currents with dVbe at ten times them,
+       at 125 C, within 0.1%. ``darlock array`` runs it for every pair. No pair within the
+       share, the budget and the 10 nA floor passes; the chosen one gives 0.595%, because at
+       ten times its current the single unit's instance runs at 47 uA (doc/bgr_sizing.md).
+     - Check: tests/test_mismatch.py. Pending row ``darlock:case:bgr_dvbe_low_current``.

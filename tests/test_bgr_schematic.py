@@ -41,7 +41,7 @@ def variant(tmp_path, **array):
     data = yaml.safe_load(DESIGN.read_text())
     data["array"].update(array)
     data["resistors"]["r2b_segments"] = data["array"]["k"] * data["resistors"]["r2a_segments"]
-    data["mirror"]["a_fingers"] = data["array"]["k"] * data["mirror"]["b_fingers"]
+    data["mirror"]["a_fingers"] = data["array"]["k"]
     path = tmp_path / "variant.yaml"
     path.write_text(yaml.safe_dump(data))
     return bgr.load(path)

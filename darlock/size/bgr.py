@@ -7,20 +7,22 @@ import numpy as np
 import yaml
 
 from darlock import bgr, kit, spice, tools
-from darlock.design import DesignError, Mos, Plate
-from darlock.size.benches import Corner, corners
+from darlock.design import Mos, Plate
+from darlock.size.benches import corners
 
 ROOT = Path(__file__).resolve().parents[2]
 ARRAY = ROOT / "data" / "array.yaml"
 PELGROM = ROOT / "data" / "pelgrom.yaml"
 
 VREF_TARGET = 0.3               # V (R12)
+CORE_NODE_V = 0.7               # V, na and nb at tt, for the first estimate of branch B's current
 SHARES = {"hbt": 0.0030, "amplifier": 0.0020, "mirror": 0.0015, "resistors": 0.0010}
 BUDGET = 0.0040                 # sigma/mean of VREF, root sum of the shares
-WIDTH_UM = 1.0                  # rppd segments
+WIDTH_UM = 1.0                  # rppd segments of R1 and R2
 R2A_SEGMENTS = 4
-FINGER_ASPECT = 4.56 / 2.5      # W/L of a mirror finger, about 2 uA each
-PAIR_ASPECT = 8.0 / 15.0        # W/L of the input pair: strong enough to keep its drains above its tail at slow_cold
+FINGER_UM = (4.56, 2.5)         # W, L of a mirror finger before sizing; fixes its W/L
+FINGER_ASPECT = 4.56 / 2.5      # W/L of a mirror finger and of the copy pair, about 2 uA each
+PAIR_ASPECT = 2.0               # W/L of the input pair; its drains stay above its tail at slow_cold
 LEAST_PAIR_L_UM = 1.0           # the kit's threshold has no floor from 1 um
 RAMP_S = 10e-6
 OBSERVE_S = 50e-6
@@ -36,6 +38,7 @@ TIMEOUT_S = 600
 # bandgap (doc/bgr_sizing.md); the input pair and the mirror finger are sized here
 DEVICES = {
     "cascode": (100.0, 0.3, 10),
+    "cascode_r3": (100.0, 0.3, 10),  # at k times IREF's density it settles after the ramp; a k-times smaller one did not
     "standing": (0.15, 20.0, 1),
     "tail": (8.0, 2.0, 4),
     "tail_second": (2.0, 2.0, 1),
@@ -46,8 +49,8 @@ DEVICES = {
     "release_pull": (0.15, 20.0, 1),
     "start": (1.0, 0.5, 1),
 }
-FINGERS = {"b_fingers": 1, "bias_fingers": 4, "load_fingers": 2}
-CAPACITORS = {"compensation": (30.0, 30.0), "miller": (20.0, 20.0)}
+FINGERS = {"bias_fingers": 4, "load_fingers": 2}
+CAPACITORS = {"compensation": (50.0, 50.0), "miller": (20.0, 20.0)}
 
 
 class SizeError(RuntimeError):
@@ -178,19 +181,22 @@ def tc(design, corner, folder, cold=-40.0, hot=125.0, step=5.0):
     return temperature, vref, box_ppm(temperature, vref)
 
 
-def operating(design, corner, folder, mismatch=False, seed=1, groups=bgr.GROUPS, iref_v=IREF_V, probes=False):
+def operating(design, corner, folder, mismatch=False, seed=1, groups=bgr.GROUPS, iref_v=IREF_V, probes=False,
+              offset_v=0.0):
     saved = "v(vref) v(x1.na) v(x1.nb) v(x1.pg) v(x1.d3) i(viref) i(vdda)"
     if probes:
         saved += " i(v.x1.vmpa) i(v.x1.vmp3) i(v.x1.vmpr)"
     run(design, corner, f"op\nwrdata op.txt {saved}", folder, "op", mismatch, seed, groups=groups,
-        iref_v=iref_v, probes=probes)
+        iref_v=iref_v, probes=probes, offset_v=offset_v)
     _, values = table(folder, "op.txt", len(saved.split()))
     return dict(zip(saved.split(), (float(value[0]) for value in values)))
 
 
 def startup(design, corner, folder, mismatch=False, seed=1, offset_v=0.0):
-    """VREF at OBSERVE_S after a ramp from 0 V over RAMP_S, against the operating point."""
-    point = operating(design, corner, Path(folder) / "op", mismatch, seed)["v(vref)"]
+    """VREF at OBSERVE_S after a ramp from 0 V over RAMP_S, against the operating point of the
+    same circuit, its offset included."""
+    point = operating(design, corner, Path(folder) / "op", mismatch, seed, offset_v=offset_v)["v(vref)"]
+    folder = Path(folder) / "ramp"
     run(design, corner, f"tran 20n {OBSERVE_S:g} uic\nwrdata ramp.txt v(vref)", folder, "startup", mismatch,
         seed, ramp=RAMP_S, offset_v=offset_v)
     time, (vref,) = table(folder, "ramp.txt", 1)
@@ -199,13 +205,28 @@ def startup(design, corner, folder, mismatch=False, seed=1, offset_v=0.0):
     return point, float(vref[-1]), settle_error(float(vref[-1]), point)
 
 
+def copy_error(design, corner, folder):
+    """The mirror's copies over the tail node's range: IREF (MPR) against branch A per finger, and
+    the R3 branch (MP3) against branch B (MPB). The sweep of IREF's drain runs as one DC sweep, because
+    separate operating points with IREF above the core node converge slowly."""
+    low, high = IREF_SWEEP
+    saved = "i(v.x1.vmpa) i(v.x1.vmpb) i(v.x1.vmp3) i(v.x1.vmpr)"
+    run(design, corner, f"dc VIREF {low:g} {high:g} 0.05\nwrdata copy.txt {saved}", folder, "copy", probes=True)
+    drain, (branch_a, branch_b, r3, iref) = table(folder, "copy.txt", 4)
+    per_finger = branch_a / design.fingers["a_fingers"]
+    return [{"drain_v": round(float(v), 3),
+             "iref": float(i / (a * design.fingers["iref_fingers"]) - 1),
+             "r3": float(j / b - 1)}
+            for v, a, b, i, j in zip(drain, per_finger, branch_b, iref, r3)]
+
+
 # MEASURED DEVICE DATA
 
-def rppd_sheet(folder):
-    """Resistance of a w = WIDTH_UM rppd segment against its length, at tt and 27 C: per um and
+def rppd_sheet(folder, width_um=WIDTH_UM):
+    """Resistance of an rppd segment of width_um against its length, at tt and 27 C: per um and
     the two ends."""
     lengths = (5.0, 40.0)
-    lines = [f"V{index} r{index} 0 1\nXR{index} r{index} 0 0 rppd w={WIDTH_UM * 1e-6:g} l={length * 1e-6:g} b=0"
+    lines = [f"V{index} r{index} 0 1\nXR{index} r{index} 0 0 rppd w={width_um * 1e-6:g} l={length * 1e-6:g} b=0"
              for index, length in enumerate(lengths)]
     corner = corner_set(["tt"])["tt"]
     deck = (f"* rppd segments\n.lib cornerRES.lib {corner.res}\n.temp 27\n" + "\n".join(lines)
@@ -254,17 +275,19 @@ def pair_size(a_vt_mv_um, sensitivity, load_sigma_mv):
     return Mos(bgr.NMOS, round(area / length, 2), round(length, 2), 1), pair_mv
 
 
-def finger_size(a_vt_mv_um, gm_over_id, a_fingers, r3_fingers):
-    """The mirror finger whose mismatch keeps the R3 branch's copy of branch A within the mirror's
-    share: sigma(dI/I) = gm/Id x A_VT x sqrt((1/A_a + 1/A_3) / 2)."""
+def copy_size(a_vt_mv_um, gm_over_id):
+    """The R1 branch's device and the R3 branch's copy of it, whose mismatch keeps VREF within the
+    mirror's share: sigma(dI/I) = gm/Id x A_VT / sqrt(W L), A_VT of a pair. Branch B sets the
+    current, so this pair reaches VREF one to one, while branch A's k fingers only move the
+    current ratio k, which reaches dVbe through a logarithm."""
     limit = SHARES["mirror"] / gm_over_id * 1e3          # mV of threshold difference
-    area = a_vt_mv_um ** 2 * (1 / a_fingers + 1 / r3_fingers) / 2 / limit ** 2
+    area = (a_vt_mv_um / limit) ** 2
     length = math.sqrt(area / FINGER_ASPECT)
-    return Plate(round(length * FINGER_ASPECT, 2), round(length, 2))
+    return Mos(bgr.PMOS, round(length * FINGER_ASPECT, 2), round(length, 2), 1)
 
 
-def build(array, finger, pair, r1_l_um, r2_l_um, r1_segments, r3_segments, r3_fingers, vdd):
-    devices = {key: Mos(bgr.PMOS if key in ("cascode", "standing", "load_second", "output_second", "sense_mirror",
+def build(array, finger, copy, pair, r1_l_um, r2_l_um, r1_segments, r3_segments, r3_l_um, vdd):
+    devices = {key: Mos(bgr.PMOS if key in ("cascode", "cascode_r3", "standing", "load_second", "output_second", "sense_mirror",
                                             "start") else bgr.NMOS, *size) for key, size in DEVICES.items()}
     devices["pair"] = pair
     k = array["k"]
@@ -274,11 +297,11 @@ def build(array, finger, pair, r1_l_um, r2_l_um, r1_segments, r3_segments, r3_fi
                         array["dummies"], array["sense"], array["single_instance_ua"]),
         unit=Plate(WIDTH_UM, r2_l_um),
         segments={"r1": r1_segments, "r2a": R2A_SEGMENTS, "r2b": k * R2A_SEGMENTS, "r3": r3_segments},
-        finger=finger,
-        fingers={**FINGERS, "a_fingers": k, "r3_fingers": r3_fingers, "iref_fingers": k},
+        finger=finger, copy=copy,
+        fingers={**FINGERS, "a_fingers": k, "iref_fingers": k},
         devices=devices,
         compensation=Plate(*CAPACITORS["compensation"]), miller=Plate(*CAPACITORS["miller"]),
-        r1_segment=Plate(WIDTH_UM, r1_l_um))
+        r1_segment=Plate(WIDTH_UM, r1_l_um), r3_segment=Plate(WIDTH_UM, r3_l_um))
 
 
 # SIZING
@@ -288,16 +311,6 @@ def _segment_l(resistance, per_um, ends):
     if length < 1.0:
         raise SizeError(f"a {resistance:.0f} ohm rppd segment would be {length:.2f} um long, below 1 um")
     return round(length, 3)
-
-
-def _vref_knobs(target_ohm, unit_ohm, k):
-    """R3's segments and the R3 branch's fingers (each a copy of branch B) whose product comes
-    nearest the ideal core's R3, which carries one copy. Fewer than k / 2 fingers would need a
-    larger finger for the mirror's share."""
-    options = [(abs(n3 * unit_ohm * fingers - target_ohm) / target_ohm, n3, fingers)
-               for n3 in range(1, 9) for fingers in range(k // 2, 2 * k + 1)]
-    _, n3, fingers = min(options)
-    return n3, fingers
 
 
 def size(request, progress=None):
@@ -316,56 +329,53 @@ def size(request, progress=None):
     log = {}
 
     per_um, ends = rppd_sheet(folder / "rppd")
-    branch_a = k * (array["unit_instances"] * array["single_instance_ua"] * 1e-6 / k + 0.7 / ideal["r2_ohm"])
-    gm_over_id = finger_gm_over_id(Plate(4.56, 2.5), branch_a / k, folder / "finger")
+    branch_b = array["unit_instances"] * array["single_instance_ua"] * 1e-6 / k + CORE_NODE_V / ideal["r2_ohm"]
+    gm_over_id = finger_gm_over_id(Plate(*FINGER_UM), branch_b, folder / "finger")
     tick()
-    unit_ohm = ideal["r2_ohm"] / (k * R2A_SEGMENTS)
-    r3_segments, r3_fingers = _vref_knobs(ideal["r3_ohm"], unit_ohm, k)
-    finger = finger_size(coefficients[bgr.PMOS], gm_over_id, k, r3_fingers)
+    finger = Plate(*FINGER_UM)
+    copy = copy_size(coefficients[bgr.PMOS], gm_over_id)
     load_sigma = coefficients[bgr.PMOS] / math.sqrt(FINGERS["load_fingers"] * finger.w_um * finger.l_um)
     sensitivity = ideal["r3_ohm"] / ideal["r1_ohm"]
     pair, pair_mv = pair_size(coefficients[bgr.NMOS], sensitivity, load_sigma)
     log.update(gm_over_id=gm_over_id, rppd_ohm_per_um=per_um, rppd_ends_ohm=ends, pair_sigma_mv=pair_mv,
-               load_sigma_mv=load_sigma, sensitivity=sensitivity, branch_a_ua=branch_a * 1e6)
+               load_sigma_mv=load_sigma, sensitivity=sensitivity, branch_b_ua=branch_b * 1e6)
 
+    unit_ohm = ideal["r2_ohm"] / (k * R2A_SEGMENTS)
     r2_l = _segment_l(unit_ohm, per_um, ends)
     r1_segments = max(1, round(ideal["r1_ohm"] / unit_ohm))
+    r3_segments = max(1, round(ideal["r3_ohm"] / unit_ohm))
     tt = corner_set(["tt"])["tt"]
     tt = replace(tt, vdd=request.vdd)
 
-    def design_at(r1_ohm, n3=r3_segments, fingers=r3_fingers):
-        return build(array, finger, pair, _segment_l(r1_ohm / r1_segments, per_um, ends), r2_l, r1_segments,
-                     n3, fingers, request.vdd)
+    def design_at(r1_ohm, r3_ohm):
+        return build(array, finger, copy, pair, _segment_l(r1_ohm / r1_segments, per_um, ends), r2_l, r1_segments,
+                     r3_segments, _segment_l(r3_ohm / r3_segments, per_um, ends), request.vdd)
 
     # R1 FOR A FLAT VREF AT TT
+    r3_ohm = ideal["r3_ohm"]
+
     def slope(r1_ohm, index):
-        temperature, vref, _ = tc(design_at(r1_ohm), tt, folder / f"tune_{index}", request.cold, request.hot)
+        temperature, vref, _ = tc(design_at(r1_ohm, r3_ohm), tt, folder / f"tune_{index}", request.cold, request.hot)
         tick()
-        return float(vref[-1] - vref[0]), float(vref[len(vref) // 2])
+        return float(vref[-1] - vref[0]), float(np.interp(27.0, temperature, vref))
 
     tried = [(ideal["r1_ohm"], *slope(ideal["r1_ohm"], 0))]
     tried.append((ideal["r1_ohm"] * 1.02, *slope(ideal["r1_ohm"] * 1.02, 1)))
-    for index in range(2, 6):
+    for index in range(2, 8):
         (r_a, s_a, _), (r_b, s_b, _) = tried[-2], tried[-1]
-        if s_a == s_b:
+        if s_a == s_b or abs(s_b) < 2e-6:
             break
         r_next = r_b - s_b * (r_b - r_a) / (s_b - s_a)
         if not 0.5 * ideal["r1_ohm"] < r_next < 2 * ideal["r1_ohm"]:
             raise SizeError(f"R1 tuning left the range: {r_next:.0f} ohm from an ideal {ideal['r1_ohm']:.0f} ohm")
         tried.append((r_next, *slope(r_next, index)))
-        if abs(tried[-1][1]) < 2e-6:
-            break
     r1_ohm, last_slope, vref_mid = min(tried, key=lambda entry: abs(entry[1]))
     log["r1_tuning"] = [{"r1_ohm": round(r, 1), "vref_hot_less_cold_uv": round(s * 1e6, 2)} for r, s, _ in tried]
 
-    # VREF NEAR ITS TARGET
-    scale = VREF_TARGET / vref_mid * r3_segments * r3_fingers
-    options = [(abs(n3 * fingers - scale) / scale, n3, fingers) for n3 in range(1, 9)
-               for fingers in range(k // 2, 2 * k + 1)]
-    _, r3_segments, r3_fingers = min(options)
-    finger = finger_size(coefficients[bgr.PMOS], gm_over_id, k, r3_fingers)
-    design = build(array, finger, pair, _segment_l(r1_ohm / r1_segments, per_um, ends), r2_l, r1_segments,
-                   r3_segments, r3_fingers, request.vdd)
+    # VREF AT ITS TARGET
+    r3_ohm *= VREF_TARGET / vref_mid
+    design = design_at(r1_ohm, r3_ohm)
+    log.update(r1_ohm=r1_ohm, r3_ohm=r3_ohm, r2_unit_ohm=unit_ohm)
     return design, array, log
 
 
@@ -374,7 +384,7 @@ def size(request, progress=None):
 def _job(item):
     kind, design, corner, folder, extra = item
     if kind == "tc":
-        temperature, vref, box = tc(design, corner, folder)
+        temperature, vref, box = tc(design, corner, folder, *extra.get("span", (-40.0, 125.0)))
         return {"box_ppm": box, "vref_cold": float(vref[0]), "vref_mid": float(np.interp(27.0, temperature, vref)),
                 "vref_hot": float(vref[-1])}
     if kind == "op":
@@ -384,14 +394,7 @@ def _job(item):
                                       extra.get("offset_v", 0.0))
         return {"operating_v": point, "final_v": final, "error": error}
     if kind == "copy":
-        errors = []
-        for index, drain in enumerate(np.linspace(*IREF_SWEEP, 7)):
-            values = operating(design, corner, Path(folder) / f"v{index}", iref_v=float(drain), probes=True)
-            a_copy = values["i(v.x1.vmpa)"] / design.fingers["a_fingers"]
-            errors.append({"drain_v": round(float(drain), 3),
-                           "iref": values["i(v.x1.vmpr)"] / (a_copy * design.fingers["iref_fingers"]) - 1,
-                           "r3": values["i(v.x1.vmp3)"] / (a_copy * design.fingers["r3_fingers"]) - 1})
-        return errors
+        return copy_error(design, corner, folder)
     raise ValueError(kind)
 
 
@@ -404,11 +407,12 @@ def study(design, request, progress=None):
     def add(kind, corner, name, extra=None):
         work.append((kind, design, corner, folder / name, extra or {}))
 
+    span = {"span": (request.cold, request.hot)}
     for name, corner in named.items():
-        add("tc", corner, f"tc_{name}")
+        add("tc", corner, f"tc_{name}", span)
         add("startup", corner, f"startup_{name}")
     for corner in crossings():
-        add("tc", corner, f"tc_{corner.name}")
+        add("tc", corner, f"tc_{corner.name}", span)
     for sign in (1, -1):
         add("startup", slow, f"startup_offset_{'+' if sign > 0 else '-'}", {"offset_v": sign * FORCED_OFFSET_V})
     for temp in COPY_TEMPS:
@@ -433,12 +437,154 @@ def summarize(found, request):
     figures["startup"] = {name: found[f"startup_{name}"] for name in corner_set()}
     figures["startup_offset"] = {sign: found[f"startup_offset_{sign}"] for sign in "+-"}
     runs = [found[f"startup_mc/run_{index:03d}"]["error"] for index in range(request.runs)]
-    figures["startup_mismatch"] = {"runs": request.runs, "worst_error": max(runs, key=abs),
+    figures["startup_mismatch"] = {"runs": request.runs, "worst_error": worst(runs),
                                    "within": sum(abs(error) <= SETTLE_LIMIT for error in runs)}
     spreads = {}
     for group in ("all",) + bgr.GROUPS:
         values = np.array([found[f"mc_{group}/run_{index:03d}"]["v(vref)"] for index in range(request.runs)])
-        spreads[group] = {"mean_v": float(values.mean()), "sigma_over_mean": float(values.std(ddof=1) / values.mean())}
+        spreads[group] = {"mean_v": float(values.mean()), "sigma_over_mean": spread(values)}
     figures["spread"] = spreads
     figures["copy"] = {temp: found[f"copy_{temp:+.0f}"] for temp in COPY_TEMPS}
     return figures
+
+
+# OUTPUT
+
+def _plate(plate):
+    return {"w_um": plate.w_um, "l_um": plate.l_um}
+
+
+def _mos(device):
+    return {"w_um": device.w_um, "l_um": device.l_um, **({"ng": device.ng} if device.ng != 1 else {})}
+
+
+def _round(value, digits=6):
+    if isinstance(value, dict):
+        return {key: _round(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_round(item, digits) for item in value]
+    if isinstance(value, (float, np.floating)):
+        return float(f"{float(value):.{digits}g}")
+    return value
+
+
+def text(design, array, log, figures, command, source):
+    data = {
+        "command": command,
+        "kit": kit.KIT,
+        "cell": bgr.CELL,
+        "supply_v": design.supply_v,
+        "array": {"group": design.array.group, "unit_instances": design.array.m, "k": design.array.k,
+                  "rows": design.array.rows, "columns": design.array.columns, "dummies": design.array.dummies,
+                  "sense": design.array.sense, "total": design.array.total,
+                  "single_instance_ua": design.array.single_instance_ua, "hbt_share_pct": array["hbt_share_pct"],
+                  "dvbe_check_pct": array["dvbe_check_pct"], "from": str(source)},
+        "resistors": {"unit": _plate(design.unit), "r1_segment": _plate(design.r1_segment),
+                      "r3_segment": _plate(design.r3_segment),
+                      **{f"{key}_segments": count for key, count in design.segments.items()}},
+        "mirror": {"finger": _plate(design.finger), **design.fingers, "copy": _mos(design.copy)},
+        "devices": {key: _mos(device) for key, device in design.devices.items()},
+        "capacitors": {"compensation": _plate(design.compensation), "miller": _plate(design.miller)},
+        "sizing": _round(log),
+        "figures": _round(figures),
+    }
+    return ("# bgr: current-mode bandgap of ilfd2\n"
+            f"# Generated by `{command}` (darlock/size/bgr.py); do not edit.\n"
+            + yaml.safe_dump(data, sort_keys=False, width=110))
+
+
+def write(path, content):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.partial")
+    partial.write_text(content)
+    bgr.load(partial)
+    partial.replace(path)
+    return path
+
+
+def report(design, figures):
+    lines = [f"{'corner':<20}{'VREF -40 C':>12}{'27 C':>10}{'125 C':>10}{'box ppm/C':>11}"]
+    for name, entry in figures["tc"].items():
+        lines.append(f"{name:<20}{entry['vref_cold']:>12.5f}{entry['vref_mid']:>10.5f}{entry['vref_hot']:>10.5f}"
+                     f"{entry['box_ppm']:>11.2f}")
+    spread = figures["spread"]
+    lines.append(f"spread over {figures['startup_mismatch']['runs']} samples at tt: sigma/mean "
+                 f"{spread['all']['sigma_over_mean'] * 100:.3f}% (budget {BUDGET * 100:.2f}%), shares "
+                 + ", ".join(f"{group} {spread[group]['sigma_over_mean'] * 100:.3f}%" for group in bgr.GROUPS))
+    for name, entry in figures["startup"].items():
+        lines.append(f"start-up {name}: VREF {entry['final_v']:.5f} V at {OBSERVE_S * 1e6:.0f} us, "
+                     f"{entry['error'] * 100:+.4f}% from the operating point")
+    for sign, entry in figures["startup_offset"].items():
+        lines.append(f"start-up slow_cold, offset {sign}{FORCED_OFFSET_V * 1e3:.1f} mV: VREF {entry['final_v']:.5f} V, "
+                     f"{entry['error'] * 100:+.4f}% from its operating point")
+    runs = figures["startup_mismatch"]
+    lines.append(f"start-up slow_cold over {runs['runs']} samples: {runs['within']} within "
+                 f"{SETTLE_LIMIT * 100:.0f}%, worst {runs['worst_error'] * 100:+.4f}%")
+    for temp, sweep in figures["copy"].items():
+        iref = worst(entry["iref"] for entry in sweep)
+        r3 = worst(entry["r3"] for entry in sweep)
+        lines.append(f"copy error at {temp:g} C: IREF {iref * 100:+.3f}% worst over {IREF_SWEEP[0]:g} to "
+                     f"{IREF_SWEEP[1]:g} V, R3 branch {r3 * 100:+.4f}%")
+    lines += [f"UNMET {line}" for line in unmet(figures)]
+    return "\n".join(lines)
+
+
+# MONTE CARLO
+
+def monte_carlo(design, runs, seed, folder, jobs=None, progress=None):
+    """VREF at tt over runs mismatch samples, with every group's mismatch and with each group's
+    alone, seeds seed to seed + runs - 1 in every set."""
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 2:
+        raise SizeError(f"runs {runs!r}: at least 2 are needed for a sigma")
+    tt = corner_set(["tt"])["tt"]
+    sets = ("all",) + bgr.GROUPS
+    work = [("op", design, tt, Path(folder) / f"mc_{group}" / f"run_{index:03d}",
+             {"seed": seed + index, "groups": bgr.GROUPS if group == "all" else (group,)})
+            for group in sets for index in range(runs)]
+    values = [entry["v(vref)"] for entry in spice.parallel(_job, work, jobs, progress)]
+    return {group: np.array(values[position * runs:(position + 1) * runs]) for position, group in enumerate(sets)}
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or values.mean() <= 0:
+        raise SizeError("a spread needs two or more finite samples of a positive VREF")
+    return float(values.std(ddof=1) / values.mean())
+
+
+# VERDICTS
+
+def worst(values):
+    """The value of greatest magnitude; the first of equal magnitudes."""
+    values = list(values)
+    if not values:
+        raise SizeError("no figures to take the worst of")
+    return max(values, key=abs)
+
+
+def unmet(figures):
+    """Each figure of the study outside its limit or budget, in words; empty when all hold."""
+    found = []
+    for name, entry in figures["tc"].items():
+        if not entry["box_ppm"] <= TC_LIMIT_PPM:
+            found.append(f"vref_tc at {name}: {entry['box_ppm']:.2f} ppm/C, over {TC_LIMIT_PPM:g}")
+    total = figures["spread"]["all"]["sigma_over_mean"]
+    if not total <= BUDGET:
+        found.append(f"vref_spread: sigma/mean {total * 100:.3f}% over {figures['startup_mismatch']['runs']} samples, "
+                     f"over the {BUDGET * 100:.2f}% budget")
+    for group, share in SHARES.items():
+        measured = figures["spread"][group]["sigma_over_mean"]
+        if not measured <= share:
+            found.append(f"vref_spread share {group}: {measured * 100:.3f}%, over its {share * 100:.2f}%")
+    for name, entry in figures["startup"].items():
+        if not abs(entry["error"]) <= SETTLE_LIMIT:
+            found.append(f"vref_startup at {name}: {entry['error'] * 100:+.3f}%")
+    for sign, entry in figures["startup_offset"].items():
+        if not abs(entry["error"]) <= SETTLE_LIMIT:
+            found.append(f"vref_startup at slow_cold with {sign} offset: {entry['error'] * 100:+.3f}%")
+    runs = figures["startup_mismatch"]
+    if runs["within"] != runs["runs"]:
+        found.append(f"vref_startup_mismatch: {runs['runs'] - runs['within']} of {runs['runs']} samples outside "
+                     f"{SETTLE_LIMIT * 100:.0f}%, worst {runs['worst_error'] * 100:+.3f}%")
+    return found

@@ -20,13 +20,13 @@ resistors:
 mirror:
   finger: {w_um: 4.56, l_um: 2.5}
   a_fingers: 32
-  b_fingers: 1
-  r3_fingers: 27
+  copy: {w_um: 25.4, l_um: 13.93}
   iref_fingers: 32
   bias_fingers: 4
   load_fingers: 2
 devices:
-  cascode: {w_um: 100.0, l_um: 0.3, ng: 10}
+  cascode: {w_um: 100.0, l_um: 0.3, ng: 32}
+  cascode_r3: {w_um: 3.125, l_um: 0.3}
   standing: {w_um: 0.15, l_um: 20.0}
   tail: {w_um: 8.0, l_um: 2.0, ng: 4}
   tail_second: {w_um: 2.0, l_um: 2.0}

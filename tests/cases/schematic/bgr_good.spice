@@ -124,12 +124,12 @@ XQD37 VSS VSS VSS VSS npn13G2 Nx=1
 XQD38 VSS VSS VSS VSS npn13G2 Nx=1
 XQD39 VSS VSS VSS VSS npn13G2 Nx=1
 XMPA na pg VDDA VDDA sg13_lv_pmos w=145.92e-6 l=2.5e-6 ng=32 m=1
-XMPB nb pg VDDA VDDA sg13_lv_pmos w=4.56e-6 l=2.5e-6 ng=1 m=1
-XMP3 d3 pg VDDA VDDA sg13_lv_pmos w=123.12e-6 l=2.5e-6 ng=27 m=1
+XMPB nb pg VDDA VDDA sg13_lv_pmos w=25.4e-6 l=13.93e-6 ng=1 m=1
+XMP3 d3 pg VDDA VDDA sg13_lv_pmos w=25.4e-6 l=13.93e-6 ng=1 m=1
 XMPR dr pg VDDA VDDA sg13_lv_pmos w=145.92e-6 l=2.5e-6 ng=32 m=1
 XMPT nbias pg VDDA VDDA sg13_lv_pmos w=18.24e-6 l=2.5e-6 ng=4 m=1
-XMc3 VREF cg d3 d3 sg13_lv_pmos w=100e-6 l=0.3e-6 ng=10 m=1
-XMcR IREF cg dr dr sg13_lv_pmos w=100e-6 l=0.3e-6 ng=10 m=1
+XMc3 VREF cg d3 d3 sg13_lv_pmos w=3.125e-6 l=0.3e-6 ng=1 m=1
+XMcR IREF cg dr dr sg13_lv_pmos w=100e-6 l=0.3e-6 ng=32 m=1
 XMl1 o1x o1x VDDA VDDA sg13_lv_pmos w=9.12e-6 l=2.5e-6 ng=2 m=1
 XMl2 pg o1x VDDA VDDA sg13_lv_pmos w=9.12e-6 l=2.5e-6 ng=2 m=1
 XMn1 o1x nb t1 VSS sg13_lv_nmos w=8e-6 l=15e-6 ng=1 m=1

@@ -1,0 +1,223 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+from click.testing import CliRunner
+
+from darlock import bgr
+from darlock.cli import main
+from darlock.design import DesignError
+from darlock.size import bgr as sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "size_bgr"
+DESIGN = ROOT / "designs" / "bgr.yaml"
+
+
+# BOX TC BY HAND
+def test_box_by_hand():
+    # (0.301 - 0.2995) / (0.3001667 x 165 C) = 30.29 ppm/C, with the maximum and minimum in either order
+    temperature = np.array([-40.0, 27.0, 125.0])
+    vref = np.array([0.300, 0.301, 0.2995])
+    expected = 0.0015 / (vref.mean() * 165) * 1e6
+    assert expected == pytest.approx(30.286, abs=1e-3)
+    assert sizing.box_ppm(temperature, vref) == pytest.approx(expected, rel=1e-12)
+    assert sizing.box_ppm(temperature[::-1], vref[::-1]) == pytest.approx(expected, rel=1e-12)
+    assert sizing.box_ppm(temperature, vref[::-1]) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("temperature,vref", [
+    ([27.0], [0.3]),                        # one point
+    ([-40.0, 125.0], [0.3]),                # unequal lengths
+    ([-40.0, 125.0], [0.3, float("nan")]),
+    ([27.0, 27.0], [0.3, 0.31]),            # no span
+    ([-40.0, 125.0], [-0.3, -0.31]),
+], ids=["one", "unequal", "nan", "no_span", "negative"])
+def test_box_refused(temperature, vref):
+    with pytest.raises(sizing.SizeError):
+        sizing.box_ppm(temperature, vref)
+
+
+# LIMITS
+def figures(box=39.99, total=0.0039, shares=None, startup=0.0099, offset=0.0099, within=40):
+    shares = shares or {group: 0.0009 for group in bgr.GROUPS}
+    return {
+        "tc": {"tt": {"box_ppm": box}},
+        "spread": {"all": {"sigma_over_mean": total}, **{group: {"sigma_over_mean": value} for group, value in shares.items()}},
+        "startup": {"tt": {"error": startup}},
+        "startup_offset": {"+": {"error": offset}, "-": {"error": -offset}},
+        "startup_mismatch": {"runs": 40, "within": within, "worst_error": startup},
+    }
+
+
+def test_all_within():
+    assert sizing.unmet(figures()) == []
+
+
+@pytest.mark.parametrize("change,words", [
+    ({"box": 40.01}, "vref_tc at tt"),
+    ({"total": 0.00401}, "vref_spread: sigma/mean"),
+    ({"shares": {**{group: 0.0009 for group in bgr.GROUPS}, "amplifier": 0.00201}}, "share amplifier"),
+    ({"startup": 0.01001}, "vref_startup at tt"),
+    ({"startup": -0.01001}, "vref_startup at tt"),
+    ({"offset": 0.01001}, "offset"),
+    ({"within": 39}, "vref_startup_mismatch"),
+], ids=["tc", "spread", "share", "startup_high", "startup_low", "offset", "samples"])
+def test_just_past_each_limit(change, words):
+    found = sizing.unmet(figures(**change))
+    assert len(found) >= 1 and any(words in line for line in found)
+
+
+def test_settle_error_by_hand():
+    assert sizing.settle_error(0.303, 0.300) == pytest.approx(0.01)
+    assert sizing.settle_error(0.297, 0.300) == pytest.approx(-0.01)
+    for final, point in ((float("nan"), 0.3), (0.3, 0.0), (0.3, -0.3)):
+        with pytest.raises(sizing.SizeError):
+            sizing.settle_error(final, point)
+
+
+def test_worst_in_both_orders():
+    assert sizing.worst([0.001, -0.004, 0.003]) == -0.004
+    assert sizing.worst([0.003, -0.004, 0.001][::-1]) == -0.004
+    assert sizing.worst([-0.002, 0.005]) == 0.005
+    assert sizing.worst([0.005, -0.002]) == 0.005
+    with pytest.raises(sizing.SizeError):
+        sizing.worst([])
+
+
+def test_spread_by_hand():
+    values = np.array([0.299, 0.300, 0.301])
+    assert sizing.spread(values) == pytest.approx(0.001 / 0.300, rel=1e-9)
+    for bad in ([0.3], [0.3, float("nan")], [-0.3, -0.31]):
+        with pytest.raises(sizing.SizeError):
+            sizing.spread(bad)
+
+
+# SIZES BY HAND
+def test_copy_size_by_hand():
+    # 0.15% / 9.12 /V = 0.16447 mV; (3.1 / 0.16447)^2 = 355.3 um2 at the finger's W/L of 1.824
+    copy = sizing.copy_size(3.1, 9.12)
+    assert copy.w_um * copy.l_um == pytest.approx(355.3, rel=2e-3)
+    assert copy.w_um / copy.l_um == pytest.approx(sizing.FINGER_ASPECT, rel=2e-3)
+
+
+def test_pair_size_by_hand():
+    # 0.2% x 0.3 V / 0.6727 = 0.8919 mV; less 0.65 mV of the loads leaves 0.6107 mV; (5.47 / 0.6107)^2 = 80.2 um2
+    pair, sigma = sizing.pair_size(5.47, 0.6727, 0.65)
+    assert sigma == pytest.approx(0.6107, rel=1e-3)
+    assert pair.w_um * pair.l_um == pytest.approx(80.2, rel=2e-3)
+    assert pair.l_um >= sizing.LEAST_PAIR_L_UM
+
+
+def test_pair_refused_when_the_loads_use_the_budget():
+    with pytest.raises(sizing.SizeError, match="loads alone"):
+        sizing.pair_size(5.47, 0.6727, 0.90)
+
+
+# INPUTS REFUSED
+def test_ratio_without_its_array():
+    with pytest.raises(sizing.SizeError, match="--ratio 6"):
+        sizing.read_array(ROOT / "data" / "array.yaml", 6)
+
+
+@pytest.mark.parametrize("name", ["garbled.yaml", "no_currents.yaml", "nokit.yaml", "missing.yaml"])
+def test_array_file_refused(name):
+    with pytest.raises(sizing.SizeError):
+        sizing.read_array(CASES / name, 8)
+
+
+def test_pelgrom_file_refused():
+    with pytest.raises(sizing.SizeError):
+        sizing.read_pelgrom(CASES / "garbled.yaml")
+    with pytest.raises(sizing.SizeError):
+        sizing.read_pelgrom(CASES / "missing.yaml")
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan")])
+def test_supply_refused(vdd):
+    request = sizing.Request(vdd, 8, -40.0, 125.0, Path("unused"), "x")
+    with pytest.raises(sizing.SizeError, match="supply"):
+        sizing.check_request(request)
+
+
+@pytest.mark.parametrize("arguments,words", [
+    (["--vdd", "0"], "supply"),
+    (["--vdd", "-1.2"], "supply"),
+    (["--vdd", "one"], "not a number"),
+    (["--ratio", "6"], "--ratio 6"),
+    (["--kit", "nokit"], "nokit"),
+    (["--temp", "125,-40"], "cold end first"),
+    (["--temp", "hot"], "two temperatures"),
+    (["--array", str(CASES / "garbled.yaml")], "not YAML"),
+    (["--pelgrom", str(CASES / "missing.yaml")], "no such file"),
+], ids=["zero", "negative", "word", "ratio", "kit", "order", "temp", "array", "pelgrom"])
+def test_command_refused_and_writes_nothing(tmp_path, arguments, words):
+    out = tmp_path / "bgr.yaml"
+    result = CliRunner().invoke(main, ["size", "bgr", *arguments, "-o", str(out), "--work", str(tmp_path / "work")])
+    assert result.exit_code != 0
+    assert words in result.output
+    assert not out.exists()
+
+
+# THE COMMITTED DESIGN
+def test_committed_design_says_how_it_was_made():
+    text = DESIGN.read_text()
+    assert text.startswith("# bgr: current-mode bandgap of ilfd2\n# Generated by `darlock size bgr")
+    design = bgr.load(DESIGN)
+    data = yaml.safe_load(text)
+    assert data["array"]["total"] == design.array.total <= 150
+    assert design.fingers["a_fingers"] == design.array.k
+    assert design.segments["r2b"] == design.array.k * design.segments["r2a"]
+
+
+def test_committed_design_instance_count():
+    design = bgr.load(DESIGN)
+    npn = [name for name, (_, model, _, _) in bgr.instances(design).items() if model == "npn13G2"]
+    assert len(npn) == design.array.total
+
+
+def test_r3_current_two_ways(tmp_path):
+    # the R3 branch's current from its probe against VREF over R3 from the rppd segments' own
+    # resistance, a second route that catches a factor of 2 or a wrong branch
+    design = bgr.load(DESIGN)
+    tt = sizing.corner_set(["tt"])["tt"]
+    values = sizing.operating(design, tt, tmp_path / "op", probes=True)
+    per_um, ends = sizing.rppd_sheet(tmp_path / "rppd")
+    plate = design.segment("r3")
+    resistance = design.segments["r3"] * (per_um * plate.l_um / plate.w_um * sizing.WIDTH_UM + ends)
+    assert values["i(v.x1.vmp3)"] == pytest.approx(values["v(vref)"] / resistance, rel=5e-3)
+
+
+def test_design_garbled_refused(tmp_path):
+    path = tmp_path / "bgr.yaml"
+    data = yaml.safe_load(DESIGN.read_text())
+    data["mirror"]["a_fingers"] = data["array"]["k"] + 1
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match="a_fingers"):
+        bgr.load(path)
+    data = yaml.safe_load(DESIGN.read_text())
+    data["mirror"]["copy"]["l_um"] *= 1.02
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match="W/L"):
+        bgr.load(path)
+    path.write_text("cell: [bgr\n")
+    with pytest.raises(DesignError, match="not YAML"):
+        bgr.load(path)
+
+
+# DARLOCK MC
+def test_mc_runs(tmp_path):
+    result = CliRunner().invoke(main, ["mc", str(DESIGN), "--runs", "2", "--seed", "7", "-o", str(tmp_path)])
+    assert result.exit_code == 0, result.output
+    for group in bgr.GROUPS:
+        assert f"share: {group}" in result.output
+    assert (tmp_path / "mc.csv").is_file()
+
+
+@pytest.mark.parametrize("design", ["designs/ilfd2.yaml", "tests/cases/size_bgr/garbled.yaml", "no/such.yaml"])
+def test_mc_refused(tmp_path, design):
+    result = CliRunner().invoke(main, ["mc", str(ROOT / design), "--runs", "2", "-o", str(tmp_path)])
+    assert result.exit_code != 0
+    assert not (tmp_path / "mc.csv").exists()

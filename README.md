@@ -26,6 +26,7 @@ sign-off step, and darlock has no sign-off command of its own. The command line 
     darlock inductor designs/ilfd2.yaml --ac
     darlock pelgrom -o data/pelgrom.yaml
     darlock array -o data/array.yaml
+    darlock size bgr --vdd 1.2 --ratio 8 --temp -40,125 -o designs/bgr.yaml
     darlock mc designs/bgr.yaml --runs 40 --seed 7
 
 `darlock size ilfd` sizes the divider core from simulations of the kit's models at schematic
@@ -88,12 +89,28 @@ kit's mismatch models and writes data/pelgrom.yaml. `darlock array` runs the ban
 HBT units alone with the kit's HBT mismatch, finds the HBT share of VREF's spread against the
 instances a unit (M) and the branch ratio (k), and writes to data/array.yaml the pair with the
 fewest placed instances (dummies and start-up sense included) that holds the share within 0.30%,
-stays within the instance budget, keeps 10 nA in each group instance at -40 C and passes the dVbe
-check at 125 C. It writes nothing when no pair does. `darlock mc` gives VREF's mean and
-sigma/mean over mismatch samples of designs/bgr.yaml, share by share, with a CSV and a
-histogram in build/mc. Until the bandgap's schematic exists it runs the array with an ideal
-amplifier, mirror and resistors, and says so. Each ngspice run has its own folder, one thread
-and its own seed, and the runs share the cores. doc/mismatch.md gives the figures.
+stays within the budget of 150 instances and keeps 10 nA in each group instance at -40 C. It
+also compares dVbe at the chosen currents with dVbe at ten times them at 125 C. No pair within
+the share, the budget and the 10 nA floor holds that check within 0.1%, so the command takes the
+one with the least check figure, says UNMET and records the miss in the file. It writes nothing
+when no pair holds the share, the budget and the floor.
+
+`darlock size bgr` sizes the bandgap on that array: the R1 branch's PMOS and its copy in the R3
+branch from the measured PMOS coefficient and the mirror's gm/Id, the first amplifier's input
+pair from the measured NMOS coefficient, the rppd segments from the ideal core of the array
+study, and R1 tuned on the whole circuit for equal VREF at both ends of `--temp` at tt. It then
+runs the study: the box TC at the three corners and four crossings, the spread over `--runs`
+mismatch samples with each group's share, the start-up after a 10 us ramp (at each corner, over
+the samples at slow_cold and with a forced amplifier offset of each sign) and the mirror's copy
+error over the tail node's range. It prints each figure, marks those over their limits UNMET,
+and writes the design with its command line and figures. It refuses a non-positive supply, a
+ratio whose array study is not given, a kit other than ihp-sg13g2 and a missing or garbled
+array or coefficient file, and writes nothing then. `darlock mc` gives VREF's mean and
+sigma/mean over mismatch samples of a bgr design at tt, with every group's mismatch and with
+each group's alone (HBT, amplifier, mirror, resistors and the rest), with a CSV and a histogram
+in build/mc. Each ngspice run has its own folder, one thread and its own seed, and the runs share
+the cores. doc/mismatch.md gives the measured coefficients and the array study, and
+doc/bgr_sizing.md the bandgap.
 
 Developers keep the locked specification in step with `make lock`, which copies it from the
 shared lock. The pending list signoff/pending is the project's own narrowed copy and is not
@@ -149,5 +166,7 @@ drc, lvs and pex in signoff. Minj carries the whole tail and the core has no Mta
 layout` refuses a design with a tail section. The model of the tank's inductor3 is written for
 the design's geometry, and the mismatch that the bandgap is sized from is measured. The sizes in
 designs/ilfd2.yaml are written by `darlock size ilfd`, whose lock study is at schematic level
-(doc/ilfd_sizing.md), and `darlock lockscan` scans it (doc/lockscan.md). The bandgap and its sizing command, the macro top with its inductor and
-the benches are not built yet. Each is a row of signoff/pending.
+(doc/ilfd_sizing.md), and `darlock lockscan` scans it (doc/lockscan.md). The bandgap `bgr` is
+sized by `darlock size bgr` and exists as a schematic (doc/bgr_sizing.md), with no layout and
+no bench in signoff yet. The macro top with its inductor, the bias cell and the benches are not
+built yet. Each is a row of signoff/pending.

@@ -3,8 +3,8 @@
 The bandgap is sized from mismatch that darlock measures on the kit's own models. This note
 gives the MOS Pelgrom coefficients and the HBT array's share of VREF's spread against the unit
 size M and the branch ratio k within an instance budget. Every figure names the command that
-made it. The MOS pairs and `darlock mc` were run in this tree on 2026-12-22 and the HBT array
-study on 2026-12-23, on an 8-core machine with one thread for each ngspice run.
+made it. The MOS pairs were run in this tree on 2026-12-22 and the HBT array study and
+`darlock mc` on 2026-12-23, on an 8-core machine with one thread for each ngspice run.
 
 ## MOS pairs
 
@@ -119,15 +119,23 @@ designs/bgr.yaml still holds M = 32, k = 4 from the earlier study at a fixed 0.8
 
 ## darlock mc
 
-`darlock mc designs/bgr.yaml --runs 40 --seed 7` gave a VREF mean of 0.30003 V and a
-sigma/mean of 0.255%, all of it the HBT share, in 3.35 s wall time. Each run has its own folder
-under build/mc, one thread and the seed 7 plus its index, and the runs share the cores through
-a process pool. The command writes build/mc/mc.csv and a histogram, build/mc/mc.png.
+`darlock mc designs/bgr.yaml --runs 40 --seed 7 --jobs 5` runs the bandgap's schematic at tt
+with the kit's mismatch models, once with every group's mismatch and once with each group's
+alone, switching the others off with the models' mm_ok. It gave, in 43 s on 2026-12-23:
 
-The bandgap's schematic does not exist yet, so the command runs the array with an ideal
-amplifier, mirror and resistors, and says so. The amplifier, mirror and resistor shares are
-not measured until then. The shares are found by switching on the mismatch of one group at a
-time, and the total is their root sum of squares.
+| set | sigma/mean of VREF | budget |
+|---|---|---|
+| all groups (mean 0.30006 V) | 0.398% | 0.40% |
+| HBT array | 0.301% | 0.30% |
+| amplifiers | 0.281% | 0.20% |
+| mirror | 0.172% | 0.15% |
+| resistors | 0.130% | 0.10% |
+| bias, start-up and capacitors | 0.015% | |
+
+The shares' root sum is 0.465%, above the 0.398% that the same 40 seeds give with every group
+on, which shows how far a 40-sample sigma moves. Each run has its own folder under build/mc,
+one thread and the seed 7 plus its index. The command writes build/mc/mc.csv and a histogram,
+build/mc/mc.png. doc/bgr_sizing.md gives the bandgap.
 
 ## Simulation cost of the array
 
@@ -144,29 +152,26 @@ one lock transient of the core three ways, each once and one after the other, on
   node because its PMOS mirror is left out.
 
 The transient is the tt lock run of designs/ilfd2.yaml at 24 GHz and 200 mVpp, with code 9 and
-the 0.6767 V gate bias of the design's tt calibration, over 35 ns at the 1 ps step. The bgr
-design was the draft at the time, /work/scratch/bgr/draft/bgr.yaml, which has the array of
-data/array.yaml (81 active, 40 dummies and one sense device). designs/bgr.yaml still holds the
-earlier array study and does not load as a cell, so the script's default cannot be used yet.
-
-We ran it on 2026-12-23 on an 8-core machine (nproc 8), one thread a run, from the project
+the 0.6767 V gate bias of the design's tt calibration, over 35 ns at the 1 ps step, beside the
+bgr cell of designs/bgr.yaml (81 active npn13G2, 40 dummies and one sense device). We ran it on
+2026-12-23 on an otherwise idle 8-core machine (nproc 8), one thread a run, from the project
 root:
 
-    PYTHONPATH=. .venv/bin/python benchmarks/array_cost.py /work/scratch/bgr/draft/bgr.yaml
+    PYTHONPATH=. .venv/bin/python benchmarks/array_cost.py designs/bgr.yaml
 
 | case | npn13G2 instances | wall time, s | against the core alone |
 |---|---|---|---|
-| core alone | 0 | 6.6 | 1.00 |
-| core and bgr cell | 122 | 73.3 | 11.06 |
-| core and array | 122 | 42.4 | 6.40 |
+| core alone | 0 | 7.3 | 1.00 |
+| core and bgr cell | 122 | 91.3 | 12.58 |
+| core and array | 122 | 53.4 | 7.35 |
 
 The divider locked in all three runs with the same -74.5 dBc sideband, so the added circuit
-changes the run time and not the result. The cell itself sat at its operating point (VREF
-0.296 V in a separate .op run).
+changes the run time and not the result.
 
-Charged to its 122 npn13G2 instances, the whole cell costs 0.55 s of run time per instance
-and the array alone 0.29 s. The rest of the cell (140 rppd segments, the mirror and amplifier
-devices and two MIM capacitors) adds another 31 s, about as much as the array. The design
-review's figures (7.5 s alone, 116 s with 144 diode-connected npn13G2 and 200 s with 288) work
-out at 0.67 to 0.75 s an instance. Their deck was not kept, so we cannot say why it is more
-than twice our array figure. Each case was run once.
+Charged to its 122 npn13G2 instances, the whole cell costs 0.69 s of run time per instance
+and the array alone 0.38 s. The rest of the cell (224 rppd segments, the mirror and amplifier
+devices and two MIM capacitors) adds another 38 s. The design review's figures (7.5 s alone,
+116 s with 144 diode-connected npn13G2 and 200 s with 288) work out at 0.67 to 0.75 s an
+instance, close to the whole cell's figure. Their deck was not kept. Each case was run once,
+and two earlier runs of the script while other simulations shared the machine moved each time
+by up to 15%.
