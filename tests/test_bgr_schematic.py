@@ -8,6 +8,7 @@ from click.testing import CliRunner
 from darlock import bgr, schematic
 from darlock.cli import main
 from darlock.schematic import SchematicError, check, parse, render
+from test_schematic import cases
 
 DESIGN = Path(__file__).parent / "cases" / "design" / "bgr.yaml"     # the design of the committed netlists
 DIVIDER = Path(__file__).parent / "cases" / "design" / "ilfd2.yaml"
@@ -26,15 +27,6 @@ def design():
 
 def case(name):
     return (CASES / f"bgr_{name}.spice").read_text()
-
-
-def cases(table):
-    return [
-        pytest.param(name, pattern, id=name,
-                     marks=pytest.mark.xfail(strict=False, reason=KNOWN_MISSES[name]))
-        if name in KNOWN_MISSES else pytest.param(name, pattern, id=name)
-        for name, pattern in table.items()
-    ]
 
 
 def variant(tmp_path, **array):
@@ -128,7 +120,7 @@ FAULTS = {
 }
 
 
-@pytest.mark.parametrize("name, pattern", cases(FAULTS))
+@pytest.mark.parametrize("name, pattern", cases(FAULTS, KNOWN_MISSES))
 def test_fault(name, pattern, design):
     with pytest.raises(SchematicError, match=pattern) as caught:
         check(case(name), design)

@@ -29,11 +29,10 @@ def case(name):
     return (CASES / f"{name}.spice").read_text()
 
 
-def cases(table):
+def cases(table, known=KNOWN_MISSES):
     return [
-        pytest.param(name, pattern, id=name,
-                     marks=pytest.mark.xfail(strict=False, reason=KNOWN_MISSES[name]))
-        if name in KNOWN_MISSES else pytest.param(name, pattern, id=name)
+        pytest.param(name, pattern, id=name, marks=pytest.mark.xfail(strict=False, reason=known[name]))
+        if name in known else pytest.param(name, pattern, id=name)
         for name, pattern in table.items()
     ]
 

@@ -1,4 +1,4 @@
-command: none, written by hand as a test case of darlock schematic
+command: none, a test case of darlock schematic and not the output of darlock size bgr
 kit: ihp-sg13g2
 cell: bgr
 supply_v: 1.2

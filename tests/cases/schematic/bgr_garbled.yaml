@@ -1,4 +1,4 @@
-command: none, a garbled copy of bgr.yaml written by hand as a test case of darlock schematic
+command: none, a garbled copy of bgr.yaml, a test case of darlock schematic
 kit: ihp-sg13g2
 cell: bgr
 supply_v: 1.2

@@ -1,2 +1,3 @@
+# not YAML, a test case of darlock size bgr and darlock mc
 kit: ihp-sg13g2
 array: [group: 8

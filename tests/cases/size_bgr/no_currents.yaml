@@ -1,3 +1,4 @@
+# an array study without its currents, a test case of darlock size bgr
 kit: ihp-sg13g2
 array:
   group: 8
