@@ -20,8 +20,8 @@ SHARES = {"hbt": 0.0030, "amplifier": 0.0020, "mirror": 0.0015, "resistors": 0.0
 BUDGET = 0.0040                 # sigma/mean of VREF, root sum of the shares
 WIDTH_UM = 1.0                  # rppd segments of R1 and R2
 R2A_SEGMENTS = 4
-FINGER_UM = (4.56, 2.5)         # W, L of a mirror finger before sizing; fixes its W/L
-FINGER_ASPECT = 4.56 / 2.5      # W/L of a mirror finger and of the copy pair, about 2 uA each
+FINGER_UM = (4.56, 2.5)         # W, L of a mirror finger, 3 to 4 uA each
+FINGER_ASPECT = 4.56 / 2.5      # W/L of a finger and of the copy pair
 PAIR_ASPECT = 2.0               # W/L of the input pair; its drains stay above its tail at slow_cold
 LEAST_PAIR_L_UM = 1.0           # the kit's threshold has no floor from 1 um
 RAMP_S = 10e-6
@@ -35,10 +35,10 @@ COPY_TEMPS = (-40.0, 27.0, 125.0)
 TIMEOUT_S = 600
 
 # sizes of the amplifiers, the start-up and their bias, from the schematic study of the
-# bandgap (doc/bgr_sizing.md); the input pair and the mirror finger are sized here
+# bandgap (doc/bgr_sizing.md); the input pair and the copy pair are sized here
 DEVICES = {
     "cascode": (100.0, 0.3, 10),
-    "cascode_r3": (100.0, 0.3, 10),  # at k times IREF's density it settles after the ramp; a k-times smaller one did not
+    "cascode_r3": (100.0, 0.3, 10),  # as IREF's at a 37th of its current; one at IREF's density rang after the ramp
     "standing": (0.15, 20.0, 1),
     "tail": (8.0, 2.0, 4),
     "tail_second": (2.0, 2.0, 1),

@@ -78,9 +78,9 @@ The low-current check is not met. dVbe at ten times the chosen currents differs 
 them by 0.595% at 125 C, against the 0.1% asked (R24). No pair within the share, the budget
 and the 10 nA floor passes it (0.124% at best, k 8, and that pair misses the share). The
 difference comes from the top of the range, not the bottom: at ten times its current the
-single unit's instance carries 47 uA, where the kit's local emission coefficient rises from
-1.041 to 1.05 and above (helper probe of the array study, doc/mismatch.md). At the chosen
-currents the same effect is a tenth as large. signoff/pending lists the miss.
+single unit's instance carries 47 uA, where its series resistance and high-current effects
+raise its Vbe (doc/mismatch.md). At the chosen currents the same effect is a tenth as large.
+signoff/pending lists the miss.
 
 ## Figures
 

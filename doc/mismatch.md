@@ -75,9 +75,11 @@ temperature ratio, then raised until the solve without mismatch gives the group 
 the low-current check compares dVbe at the solved currents at 125 C with dVbe at ten times both
 currents. The two must agree within 0.1%.
 
-`darlock array --jobs 4` with its defaults (`--m 4,6,8,9,10,12,16 --k 4,8,16,32,64 --ratio 8
---budget 150 --runs 100 --seed 7`) ran on 2026-12-23 in 2 min 9 s wall time. The currents and
-the dVbe check come from the nominal solve, so they depend on k alone:
+`darlock array --jobs 6` with its defaults (`--m 4,6,8,9,10,12,16 --k 4,8,16,32,64 --ratio 8
+--budget 150 --runs 100 --seed 7 -o data/array.yaml`) ran on 2026-12-23 in 1 min 34 s wall time
+and wrote data/array.yaml. An earlier run of the same study with `--jobs 4` took 2 min 9 s and
+gave the same figures. The currents and the dVbe check come from the nominal solve, so they
+depend on k alone:
 
 | k | single-unit instance at 27 C, uA | at -40 C, uA | at 125 C, uA | group instance at -40 C, nA | at 125 C, nA | dVbe check |
 |---|---|---|---|---|---|---|
@@ -102,20 +104,19 @@ The same run gave the HBT share of VREF's sigma/mean below, over 100 samples eac
 The share times sqrt(M) stays within 1.36 to 1.45% at k = 4 and 0.77 to 0.83% at k = 64. The
 ratio of the two, 0.57, is close to ln 32 / ln 512 = 0.56, so raising k works as expected.
 
-No point passes the dVbe check, so the command wrote no data/array.yaml and exited 1. It named
-M = 10, k = 64 (137 instances, 0.251%) as the best share within the budget. The check figure
-grows with the single-unit current, whose instances reach 12 uA (k = 8) to 94 uA (k = 64) at ten
-times the solved current at 125 C. Even k = 8, close to both current floors, misses the limit
-at 0.124%. The 0.1% limit, or the factor of ten in the check, must be settled before the array
-can be chosen.
+No point within the share, the budget and the 10 nA floor passes the dVbe check. The check
+figure grows with the single-unit current, whose instances reach 12 uA (k = 8) to 94 uA
+(k = 64) at ten times the solved current at 125 C. Even k = 8, close to both current floors,
+misses the limit at 0.124%, and it misses the share. A DC sweep of one Nx = 1 instance at tt and
+125 C (a scratch deck, not kept) gave the same kind of figure, 0.58% for 3.5 uA against
+13.7 nA at 27 C, and 0.04% at 1.3 uA, so the miss comes from the top of the range, where the
+instance's series resistance and high-current effects raise its Vbe.
 
-Without the dVbe check the pick would be M = 8, k = 64 (113 instances, 0.287%), followed by
-M = 9, k = 32 (122 instances, 0.294%). Note that 100 samples estimate a sigma to about 7%, so
-both lie within the sampling error of the 0.30% limit.
-
-designs/bgr.yaml still holds M = 32, k = 4 from the earlier study at a fixed 0.8 uA
-(`darlock array --m 1,4,16,32,48,64,85 --k 1,2,4 --runs 100 --seed 7 -o designs/bgr.yaml`,
-0.262%). That array places 365 instances by the count above, well over the budget.
+The command then takes the point with the least check figure among those that miss only the
+check, says UNMET and records `dvbe_check_met: false` in the file. That is M = 9, k = 32
+(122 instances, 0.294%, 0.595%). M = 8, k = 64 would place fewer instances (113, 0.287%) but
+misses the check by 1.12%. Note that 100 samples estimate a sigma to about 7%, so both lie
+within the sampling error of the 0.30% limit. signoff/pending lists the miss.
 
 ## darlock mc
 
