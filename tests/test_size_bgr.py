@@ -185,6 +185,7 @@ def test_r3_current_two_ways(tmp_path):
     tt = sizing.corner_set(["tt"])["tt"]
     values = sizing.operating(design, tt, tmp_path / "op", probes=True)
     per_um, ends = sizing.rppd_sheet(tmp_path / "rppd")
+    assert per_um == pytest.approx(260.0, rel=0.03)     # the kit's rppd sheet, 260 ohm a square, at w 1 um
     plate = design.segment("r3")
     resistance = design.segments["r3"] * (per_um * plate.l_um / plate.w_um * sizing.WIDTH_UM + ends)
     assert values["i(v.x1.vmp3)"] == pytest.approx(values["v(vref)"] / resistance, rel=5e-3)
