@@ -139,7 +139,7 @@ Copy error of the mirror at tt and 1.2 V:
 | 125 C | -0.0000% | -0.54 to -1.05% |
 
 The R3 branch copies at the core node's Vsd, as R5 asks. IREF reads about 1% low because McR
-carries 32 times Mc3's current on the same gate, so MPR's drain sits above na. The tail row
+carries 37 times Mc3's current on the same gate, so MPR's drain sits above na. The tail row
 is judged against IREF itself, so this offset does not enter it. A McR at Mc3's current density
 (a cascode 32 times smaller for Mc3) removed the offset, but 5 of the 40 start-up samples then
 rang and missed 1% (worst -5.3%) at 50 us, so we kept the larger Mc3.
