@@ -32,6 +32,7 @@ FORCED_OFFSET_V = 1e-3          # about three sigma of the amplifier's offset
 IREF_V = 0.4                    # V, tail node at tt
 IREF_SWEEP = (0.15, 0.75)       # V, the tail node's range over the corners (R10, R14)
 COPY_TEMPS = (-40.0, 27.0, 125.0)
+MC_SETS = ("all",) + bgr.GROUPS     # every group's mismatch, then each group's alone
 TIMEOUT_S = 600
 
 # sizes of the amplifiers, the start-up and their bias, from the schematic study of the
@@ -418,16 +419,11 @@ def study(design, request, progress=None):
     for temp in COPY_TEMPS:
         add("copy", replace(named["tt"], name=f"tt_at_{temp:g}C", temp=temp), f"copy_{temp:+.0f}")
     for index in range(request.runs):
-        seed = request.seed + index
-        add("startup", slow, f"startup_mc/run_{index:03d}", {"mismatch": True, "seed": seed})
-        for group in ("all",) + bgr.GROUPS:
-            groups = bgr.GROUPS if group == "all" else (group,)
-            add("op", named["tt"], f"mc_{group}/run_{index:03d}", {"seed": seed, "groups": groups})
+        add("startup", slow, f"startup_mc/run_{index:03d}", {"mismatch": True, "seed": request.seed + index})
+    work += _mc_work(design, request.runs, request.seed, folder)
 
     results = spice.parallel(_job, work, request.jobs, progress)
-    found = {}
-    for (kind, _, corner, path, extra), result in zip(work, results):
-        found[str(path.relative_to(folder))] = result
+    found = {str(item[3].relative_to(folder)): result for item, result in zip(work, results)}
     return summarize(found, request)
 
 
@@ -440,7 +436,7 @@ def summarize(found, request):
     figures["startup_mismatch"] = {"runs": request.runs, "worst_error": worst(runs),
                                    "within": sum(abs(error) <= SETTLE_LIMIT for error in runs)}
     spreads = {}
-    for group in ("all",) + bgr.GROUPS:
+    for group in MC_SETS:
         values = np.array([found[f"mc_{group}/run_{index:03d}"]["v(vref)"] for index in range(request.runs)])
         spreads[group] = {"mean_v": float(values.mean()), "sigma_over_mean": spread(values)}
     figures["spread"] = spreads
@@ -532,18 +528,22 @@ def report(design, figures):
 
 # MONTE CARLO
 
+def _mc_work(design, runs, seed, folder):
+    """Operating points at tt over runs mismatch samples, with every group's mismatch and with
+    each group's alone, seeds seed to seed + runs - 1 in every set."""
+    tt = corner_set(["tt"])["tt"]
+    return [("op", design, tt, Path(folder) / f"mc_{group}" / f"run_{index:03d}",
+             {"seed": seed + index, "groups": bgr.GROUPS if group == "all" else (group,)})
+            for group in MC_SETS for index in range(runs)]
+
+
 def monte_carlo(design, runs, seed, folder, jobs=None, progress=None):
-    """VREF at tt over runs mismatch samples, with every group's mismatch and with each group's
-    alone, seeds seed to seed + runs - 1 in every set."""
+    """VREF of each set of _mc_work, by set."""
     if isinstance(runs, bool) or not isinstance(runs, int) or runs < 2:
         raise SizeError(f"runs {runs!r}: at least 2 are needed for a sigma")
-    tt = corner_set(["tt"])["tt"]
-    sets = ("all",) + bgr.GROUPS
-    work = [("op", design, tt, Path(folder) / f"mc_{group}" / f"run_{index:03d}",
-             {"seed": seed + index, "groups": bgr.GROUPS if group == "all" else (group,)})
-            for group in sets for index in range(runs)]
+    work = _mc_work(design, runs, seed, folder)
     values = [entry["v(vref)"] for entry in spice.parallel(_job, work, jobs, progress)]
-    return {group: np.array(values[position * runs:(position + 1) * runs]) for position, group in enumerate(sets)}
+    return {group: np.array(values[position * runs:(position + 1) * runs]) for position, group in enumerate(MC_SETS)}
 
 
 def spread(values):
