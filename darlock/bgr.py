@@ -58,6 +58,12 @@ class Array:
     dummies: int
     sense: int
     single_instance_ua: float
+    single_nx: int = 1          # emitters (Nx) of every instance of the single unit
+    group_nx: tuple = ()        # Nx of every instance of each of the group's units; () is all 1
+
+    def nx(self, unit):
+        """Nx of the instances of one of the group's units."""
+        return self.group_nx[unit] if self.group_nx else 1
 
     @property
     def total(self):
@@ -111,7 +117,8 @@ def load(path):
         array=Array(_number(array, "group", a, 1, int), _number(array, "unit_instances", a, 1, int),
                     _number(array, "k", a, 1, int), _number(array, "rows", a, 1, int),
                     _number(array, "columns", a, 1, int), _number(array, "dummies", a, 0, int),
-                    _number(array, "sense", a, 1, int), _number(array, "single_instance_ua", a, 1e-3)),
+                    _number(array, "sense", a, 1, int), _number(array, "single_instance_ua", a, 1e-3),
+                    *_emitters(array, a)),
         unit=_plate(unit, "unit", f"{where}.resistors"),
         segments={key: _number(unit, f"{key}_segments", f"{where}.resistors", 1, int) for key in ("r1", "r2a", "r2b", "r3")},
         finger=_plate(mirror, "finger", f"{where}.mirror"),
@@ -139,6 +146,24 @@ def load(path):
     return bandgap
 
 
+def _emitters(array, where):
+    """Nx of the single unit and of each of the group's units. The array's faults change them, and
+    the schematic and the layout follow."""
+    section = _section(array, "emitters", where)
+    inner = f"{where}.emitters"
+    single = _number(section, "single", inner, 1, int)
+    group = section.get("group")
+    count = array.get("group")
+    if not isinstance(group, list) or len(group) != count:
+        raise DesignError(f"{inner}.group: {group!r} is not a list of {count} emitter counts, one for each unit")
+    values = []
+    for index, value in enumerate(group):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise DesignError(f"{inner}.group[{index}]: {value!r} is not a whole number of emitters of 1 or more")
+        values.append(value)
+    return single, tuple(values)
+
+
 def _plate(data, key, where):
     section = _section(data, key, where)
     return Plate(_number(section, "w_um", f"{where}.{key}", 0.15), _number(section, "l_um", f"{where}.{key}", 0.13))
@@ -164,10 +189,10 @@ def instances(design):
     table = {}
     npn = {"Nx": 1}
     for index in range(array.m):
-        table[f"XQA{index}"] = (("na", "na", "VSS", "VSS"), "npn13G2", npn, "hbt")
+        table[f"XQA{index}"] = (("na", "na", "VSS", "VSS"), "npn13G2", {"Nx": array.single_nx}, "hbt")
     for unit in range(array.group):
         for index in range(array.m):
-            table[f"XQB{unit}_{index}"] = (("nb1", "nb1", "VSS", "VSS"), "npn13G2", npn, "hbt")
+            table[f"XQB{unit}_{index}"] = (("nb1", "nb1", "VSS", "VSS"), "npn13G2", {"Nx": array.nx(unit)}, "hbt")
     for index in range(array.dummies):
         table[f"XQD{index}"] = (("VSS", "VSS", "VSS", "VSS"), "npn13G2", npn, "hbt")
     table["XQS"] = (("cs", "na", "VSS", "VSS"), "npn13G2", npn, "other")

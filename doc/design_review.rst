@@ -11,10 +11,12 @@ Built so far are the layout and schematic of ``ilfd2_core``, the shield check
 (``darlock shield``), the drc, lvs and pex of that cell in ``signoff run
 signoff/ilfd2.toml``, the model of the tank's ``inductor3`` (doc/inductor.md), the measured mismatch
 (doc/mismatch.md), the divider's sizing (doc/ilfd_sizing.md) and the bandgap's schematic and
-sizing (doc/bgr_sizing.md). The simulations in this
+sizing (doc/bgr_sizing.md), and the bandgap's tc, vref and startup benches, which signoff
+runs on its schematic (doc/bgr_benches.md). The simulations in this
 project are the operating point of doc/runs/tail_node.sp, made for R10, the AC check of the
-inductor model, the Monte Carlo runs of MOS pairs and of the HBT array, and the DC, AC and
-transient runs of ``darlock size ilfd`` and ``darlock size bgr`` at schematic level. tests/test_review.py fails when a row below names a
+inductor model, the Monte Carlo runs of MOS pairs and of the HBT array, the DC, AC and
+transient runs of ``darlock size ilfd`` and ``darlock size bgr`` at schematic level, and the
+bandgap's benches in ``signoff run signoff/ilfd2.toml``. tests/test_review.py fails when a row below names a
 pending key or a test file that does not exist.
 
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the
@@ -78,8 +80,9 @@ R15 and R23 are entered with the parts they change.
        needs. ``darlock size bgr`` runs the copy error at -40, 27 and 125 C: the R3 branch
        copies MPB within 0.0002%, and IREF reads 0.5 to 1.3% low over a drain of 0.15 to
        0.75 V (doc/bgr_sizing.md).
-     - Copy-error runs: ``darlock size bgr`` (tests/test_size_bgr.py). TC bench: pending row
-       ``ilfd2:spec:vref_tc``.
+     - Copy-error runs: ``darlock size bgr`` (tests/test_size_bgr.py). The tc bench in the
+       signoff run, on the schematic: 18.99 ppm/C at slow_cold (doc/bgr_benches.md). After
+       extraction: pending row ``ilfd2:spec:vref_tc``.
    * - R6
      - A design at exactly 0.5% spread fails the fixed-seed 40-sample row about half the
        time, and the PMOS share was not counted.
@@ -88,8 +91,9 @@ R15 and R23 are entered with the parts they change.
        ``darlock size bgr`` report on the bandgap's schematic. Over 40 samples at tt the total
        is 0.398%, but every share is over its budget (HBT 0.301%, amplifiers 0.281%, mirror
        0.172%, resistors 0.130%, doc/bgr_sizing.md).
-     - Shares: tests/test_size_bgr.py. Pending rows ``darlock:case:bgr_spread_shares`` and
-       ``ilfd2:spec:vref_spread``.
+     - Shares: tests/test_size_bgr.py. The vref bench in the signoff run, on the schematic:
+       0.490% over signoff's 40 samples at tt, met with 2% to spare (doc/bgr_benches.md).
+       Pending rows ``darlock:case:bgr_spread_shares`` and ``ilfd2:spec:vref_spread``.
    * - R7
      - The kit's HBT mismatch is one area factor per instance whatever its Nx, so 1 + 8
        instances give 1.94% VREF sigma/mean.
@@ -97,7 +101,8 @@ R15 and R23 are entered with the parts they change.
      - Each array unit is a cluster of M parallel instances with a branch ratio k, chosen by a
        Monte Carlo of the array. With the instance budget of R19, ``darlock array`` chose
        M = 9, k = 32 at 0.294% over 100 runs (doc/mismatch.md, data/array.yaml).
-     - Study and choice: tests/test_mismatch.py. Spread of the built bandgap: pending row
+     - Study and choice: tests/test_mismatch.py. Spread of the bandgap's schematic: the vref
+       bench in the signoff run (0.490%, doc/bgr_benches.md). After extraction: pending row
        ``ilfd2:spec:vref_spread``.
    * - R8
      - With rhigh resistors the bandgap reaches 53.5 ppm/C at HBT wcs with res bcs.
@@ -105,7 +110,8 @@ R15 and R23 are entered with the parts they change.
      - R1 to R3 are rppd, and both crossings are run with the real amplifier before layout.
        ``darlock size bgr`` gave 33.0 ppm/C at ss and hbt wcs with res and cap bcs, and
        29.7 ppm/C at the reverse, both at 1.2 V (doc/bgr_sizing.md).
-     - Crossing runs: ``darlock size bgr`` (tests/test_size_bgr.py). After extraction:
+     - Crossing runs: ``darlock size bgr`` (tests/test_size_bgr.py). The tc bench at the three
+       corners in the signoff run, on the schematic (doc/bgr_benches.md). After extraction:
        pending rows ``ilfd2:spec:vref_tc`` and ``darlock:cell:bgr``.
    * - R9
      - At -40 C both core nodes can rest near 0.5 V with the HBTs off. An amplifier offset
@@ -119,8 +125,13 @@ R15 and R23 are entered with the parts they change.
        start device off through a PMOS mirror. After a 10 us ramp the 40 samples at slow_cold
        are all within 1% at 50 us (worst +0.158%), and a forced 1 mV on the first amplifier's
        input of either sign settles within 0.02% (doc/bgr_sizing.md).
-     - Start-up runs: ``darlock size bgr`` (tests/test_size_bgr.py). Pending rows
-       ``darlock:case:bgr_false_start`` and ``ilfd2:spec:vref_startup``.
+     - Start-up runs: ``darlock size bgr`` (tests/test_size_bgr.py). In the signoff run, on the
+       schematic: the startup bench at the three corners (worst 0.0146%) and the own row
+       vref_startup_mismatch over 40 samples at slow_cold (worst 0.273%); the bench refuses an
+       operating point with the HBTs off (tests/test_bgr_figures.py, doc/bgr_benches.md). At
+       slow_cold VREF comes up 11 to 14 us after the ramp and rings: pending row
+       ``darlock:case:bgr_slow_start``. After extraction: pending rows
+       ``ilfd2:spec:vref_startup`` and ``ilfd2:spec:vref_startup_mismatch``.
    * - R10
      - At fast_hot the tail node is near 0.60 V, and the PMOS copy that feeds the tail
        reference branch has its drain at the bandgap's core node, no higher. An NMOS and a
@@ -141,8 +152,9 @@ R15 and R23 are entered with the parts they change.
      - VREF near 0.3 V. The sized single-unit instance carries 4.7 uA at 125 C, so na sits at
        0.584 V at fast_hot, and VREF at 0.299 V leaves the R3 cascode 0.28 V. The copy error
        is run at -40, 27 and 125 C (R5).
-     - ``darlock size bgr`` (doc/bgr_sizing.md, tests/test_size_bgr.py). TC bench: pending
-       row ``ilfd2:spec:vref_tc``.
+     - ``darlock size bgr`` (doc/bgr_sizing.md, tests/test_size_bgr.py). The tc bench in the
+       signoff run, on the schematic: 17.33 ppm/C at fast_hot (doc/bgr_benches.md). After
+       extraction: pending row ``ilfd2:spec:vref_tc``.
    * - R16
      - Minj of 480/0.5 um with 1.5 of the 2.0 mA tail locks over 0.71% on a 0.5 nH tank and
        1.17 to 1.25% on a 1.0 nH one, against 2.85% needed. Its 1.15 pF gate shunts the drive.

@@ -7,6 +7,7 @@ from click.testing import CliRunner
 
 from darlock import bgr, schematic
 from darlock.cli import main
+from darlock.design import DesignError
 from darlock.schematic import SchematicError, check, parse, render
 from test_schematic import cases
 
@@ -97,6 +98,62 @@ def test_write(design, tmp_path):
     check(target.read_text(), design)
 
 
+# EMITTERS
+# Each unit's Nx is the design's: the array's faults change it, and the schematic follows.
+def emitters(tmp_path, single=1, group=(1,) * 8):
+    data = yaml.safe_load(DESIGN.read_text())
+    data["array"]["emitters"] = {"single": single, "group": list(group)}
+    path = tmp_path / "emitters.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return bgr.load(path)
+
+
+def nx_of(design):
+    return {name: params["Nx"] for name, (_, model, params, _) in bgr.instances(design).items() if model == "npn13G2"}
+
+
+def test_single_unit_emitters(tmp_path):
+    design = emitters(tmp_path, single=2)
+    nx = nx_of(design)
+    assert {nx[f"XQA{index}"] for index in range(design.array.m)} == {2}
+    assert {value for name, value in nx.items() if not name.startswith("XQA")} == {1}
+    instances = check(netlist_of(design, tmp_path), design)
+    assert instances["XQA0"].params["Nx"] == "2" and instances["XQB0_0"].params["Nx"] == "1"
+
+
+def test_one_group_unit_emitters(tmp_path):
+    design = emitters(tmp_path, group=(1, 1, 1, 2, 1, 1, 1, 1))
+    nx = nx_of(design)
+    assert {name for name, value in nx.items() if value == 2} == {f"XQB3_{index}" for index in range(design.array.m)}
+    instances = check(netlist_of(design, tmp_path), design)
+    assert instances["XQB3_8"].params["Nx"] == "2" and instances["XQB4_0"].params["Nx"] == "1"
+
+
+@pytest.mark.parametrize("section, pattern", [
+    (None, r"array: 'emitters' is missing"),
+    ({"group": [1] * 8}, r"emitters: 'single' is missing"),
+    ({"single": 0, "group": [1] * 8}, r"emitters\.single: 0 is below the least allowed 1"),
+    ({"single": 1.5, "group": [1] * 8}, r"emitters\.single: 1\.5 is not a whole number"),
+    ({"single": 1}, r"emitters\.group: None is not a list of 8"),
+    ({"single": 1, "group": [1] * 7}, r"emitters\.group: .* is not a list of 8"),
+    ({"single": 1, "group": [1] * 9}, r"emitters\.group: .* is not a list of 8"),
+    ({"single": 1, "group": [1, 1, 0, 1, 1, 1, 1, 1]}, r"emitters\.group\[2\]: 0 is not a whole number"),
+    ({"single": 1, "group": [1, 1, 1, True, 1, 1, 1, 1]}, r"emitters\.group\[3\]: True is not"),
+    ({"single": 1, "group": [1, 1, 1, 1, "2", 1, 1, 1]}, r"emitters\.group\[4\]: '2' is not"),
+], ids=["missing", "no_single", "single_zero", "single_fraction", "no_group", "group_short", "group_long",
+        "group_zero", "group_bool", "group_text"])
+def test_emitters_refused(section, pattern, tmp_path):
+    data = yaml.safe_load(DESIGN.read_text())
+    if section is None:
+        del data["array"]["emitters"]
+    else:
+        data["array"]["emitters"] = section
+    path = tmp_path / "bgr.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match=pattern):
+        bgr.load(path)
+
+
 # COMMITTED NETLISTS
 def test_good_is_xschem_output(design, tmp_path):
     assert netlist_of(design, tmp_path).splitlines()[1:] == case("good").splitlines()[1:]
@@ -114,6 +171,7 @@ FAULTS = {
     "qb3_4_base_on_nb": r"XQB3_4 connects nb1 nb VSS VSS, not nb1 nb1 VSS VSS",
     "mpa_ng_off_by_one": r"XMPA has ng=31, not 32",
     "mp3_m2": r"XMP3 has m=2; only m=1 is allowed",
+    "qa3_nx2": r"XQA3 has Nx=2, not 1",
     "ports_reordered": r"\.subckt bgr ports are VDDA IREF VREF VSS, not VDDA VREF IREF VSS",
     "no_subckt": r"the netlist has no \.subckt bgr$",
     "no_ends": r"the \.subckt bgr has no \.ends",

@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -170,6 +172,24 @@ def test_committed_design_says_how_it_was_made():
     assert data["array"]["total"] == design.array.total <= 150
     assert design.fingers["a_fingers"] == design.array.k
     assert design.segments["r2b"] == design.array.k * design.segments["r2a"]
+    assert data["array"]["emitters"] == {"single": 1, "group": [1] * design.array.group}
+
+
+@pytest.mark.parametrize("patch, single, group", [
+    ("array_emitters", 2, (1,) * 8),
+    ("array_emitters_one_unit", 1, (2,) + (1,) * 7),
+], ids=["single_unit", "one_group_unit"])
+def test_emitter_patches_apply_to_committed_design(patch, single, group, tmp_path):
+    # the planted fault and the probe patch the generated file; a new run of size bgr that moves
+    # its lines must not leave them applying to nothing
+    (tmp_path / "designs").mkdir()
+    shutil.copy(DESIGN, tmp_path / "designs" / "bgr.yaml")
+    source = ROOT / "tests" / "faults" / f"{patch}.patch"
+    assert source.read_text().startswith("deliberate test bug")
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(source)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    patched = bgr.load(tmp_path / "designs" / "bgr.yaml")
+    assert (patched.array.single_nx, patched.array.group_nx) == (single, group)
 
 
 def test_committed_design_instance_count():

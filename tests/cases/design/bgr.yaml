@@ -11,6 +11,7 @@ array:
   dummies: 40
   sense: 1
   single_instance_ua: 3.5
+  emitters: {single: 1, group: [1, 1, 1, 1, 1, 1, 1, 1]}
 resistors:
   unit: {w_um: 1.0, l_um: 14.3}
   r1_segments: 40

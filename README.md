@@ -112,6 +112,18 @@ in build/mc. Each ngspice run has its own folder, one thread and its own seed, a
 the cores. doc/mismatch.md gives the measured coefficients and the array study, and
 doc/bgr_sizing.md the bandgap.
 
+signoff holds the bandgap's rows on `bgr` through three ngspice decks in benches/: `tc` sweeps
+temperature from -40 to 125 C and prints the box TC, `vref` prints the operating point's VREF
+for the 40 mismatch samples of vref_spread, and `startup` ramps VDDA from 0 V in 10 us and prints
+VREF's error at 50 us against the operating point. benches/bgr_figures.py, the post script of tc
+and startup, turns the decks' tables into those figures, and fails with no figure on a missing
+or garbled table, a ramp that stops early or an operating point with the HBTs off (review R9).
+The project's own row `vref_startup_mismatch` in signoff/ilfd2.toml runs the startup bench over
+40 mismatch samples at slow_cold. The planted fault `array_emitters` gives the single unit's
+instances two emitters each and must fail vref_tc. doc/bgr_benches.md gives the benches'
+figures, the fault and a probe of the same change on one of the eight units
+(doc/runs/emitters_probe.sh, outside CI).
+
 Developers keep the locked specification in step with `make lock`, which copies it from the
 shared lock. The pending list signoff/pending is the project's own narrowed copy and is not
 overwritten.
@@ -127,7 +139,7 @@ The project needs these on PATH, with the kit `ihp-sg13g2` under `$PDK_ROOT`:
 | Magic | generates the MOS, rhigh and MIM cells; extraction in signoff |
 | Netgen, KLayout | run by signoff for LVS and DRC; KLayout's SG13_dev PCells give the npn13G2 |
 | ngspice | simulation, through signoff and spicelib, and the inductor model's AC check |
-| python3 (3.11), make, patch | the package, the build and the fault patches; `make setup` installs numpy, scipy, sympy, jinja2, spicelib, klayout, matplotlib and tqdm into .venv |
+| python3 (3.11), make, patch | the package, the build, the fault patches and the benches' post script (standard library only); `make setup` installs numpy, scipy, sympy, jinja2, spicelib, klayout, matplotlib and tqdm into .venv |
 
 Only a last line `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that all
 that failed is on signoff/pending, which CI prints after every run.
@@ -167,6 +179,7 @@ layout` refuses a design with a tail section. The model of the tank's inductor3 
 the design's geometry, and the mismatch that the bandgap is sized from is measured. The sizes in
 designs/ilfd2.yaml are written by `darlock size ilfd`, whose lock study is at schematic level
 (doc/ilfd_sizing.md), and `darlock lockscan` scans it (doc/lockscan.md). The bandgap `bgr` is
-sized by `darlock size bgr` and exists as a schematic (doc/bgr_sizing.md), with no layout and
-no bench in signoff yet. The macro top with its inductor, the bias cell and the benches are not
-built yet. Each is a row of signoff/pending.
+sized by `darlock size bgr` and exists as a schematic (doc/bgr_sizing.md). It has no layout yet,
+so signoff holds its tc, vref and startup rows on the schematic, where they are met, and the
+fault `array_emitters` is caught there (doc/bgr_benches.md). The macro top with its inductor,
+the bias cell and the divider's benches are not built yet. Each is a row of signoff/pending.

@@ -8,13 +8,16 @@ designs/bgr.yaml, written by
 
 on 2026-12-23 (1 min 25 s with `--jobs 7`, 8 cores, one thread an ngspice run). Every figure
 below comes from that run and stands in the file, unless another run is named. All are at
-schematic level on the kit's models. There is no layout and no signoff bench of the cell yet.
+schematic level on the kit's models. The same command was run again later that day, once the
+file gained the emitter count of each unit (`array.emitters`, which the array's faults change),
+and wrote the same figures (1 min 59 s with `--jobs 6`). There is no layout of the cell yet. The
+signoff benches of the cell and their figures are in doc/bgr_benches.md.
 
 ## Circuit
 
 | block | devices | notes |
 |---|---|---|
-| array | single unit 9 npn13G2 (node na), eight units of 9 (node nb1), 40 dummies, sense device QS | Nx = 1 each, diode-connected clusters; 122 instances |
+| array | single unit 9 npn13G2 (node na), eight units of 9 (node nb1), 40 dummies, sense device QS | Nx = 1 each (the design's `array.emitters` for the units), diode-connected clusters; 122 instances |
 | core resistors | R1 55 segments (nb to nb1), R2a 4 (na to VSS), R2b 128 (nb to VSS) | rppd, w 1 um; R2b is exactly k = 32 times R2a |
 | mirror | MPA 32 fingers (na), MPB (nb), all gates on pg | finger 4.56/2.5 um; MPB is one 25.48/13.97 um device of the finger's W/L |
 | first amplifier | NMOS pair 12.66/6.33 um, loads 2 fingers each, tail from a 4-finger copy of pg | drives pg, holds na and nb equal |
