@@ -31,6 +31,7 @@ FIXED = (
     ("XMpd2", "s", "cs", "VDDA", "VDDA", PMOS, "sense_mirror"),
     ("XMpdn", "s", "VDDA", "VSS", "VSS", NMOS, "release_pull"),
     ("XMst", "na", "s", "VDDA", "VDDA", PMOS, "start"),
+    ("XMsb", "nbias", "s", "VDDA", "VDDA", PMOS, "start_bias"),
 )
 # fingers of the mirror's small size: name, drain, the design's key
 MIRROR = (

@@ -92,7 +92,7 @@ R15 and R23 are entered with the parts they change.
        is 0.398%, but every share is over its budget (HBT 0.301%, amplifiers 0.281%, mirror
        0.172%, resistors 0.130%, doc/bgr_sizing.md).
      - Shares: tests/test_size_bgr.py. The vref bench in the signoff run, on the schematic:
-       0.490% over signoff's 40 samples at tt, met with 2% to spare (doc/bgr_benches.md).
+       0.483% over signoff's 40 samples at tt, met with 3% to spare (doc/bgr_benches.md).
        Pending rows ``darlock:case:bgr_spread_shares`` and ``ilfd2:spec:vref_spread``.
    * - R7
      - The kit's HBT mismatch is one area factor per instance whatever its Nx, so 1 + 8
@@ -102,7 +102,7 @@ R15 and R23 are entered with the parts they change.
        Monte Carlo of the array. With the instance budget of R19, ``darlock array`` chose
        M = 9, k = 32 at 0.294% over 100 runs (doc/mismatch.md, data/array.yaml).
      - Study and choice: tests/test_mismatch.py. Spread of the bandgap's schematic: the vref
-       bench in the signoff run (0.490%, doc/bgr_benches.md). After extraction: pending row
+       bench in the signoff run (0.483%, doc/bgr_benches.md). After extraction: pending row
        ``ilfd2:spec:vref_spread``.
    * - R8
      - With rhigh resistors the bandgap reaches 53.5 ppm/C at HBT wcs with res bcs.
@@ -122,15 +122,16 @@ R15 and R23 are entered with the parts they change.
        that shares the single unit's base and emitter, or across R1. The startup ramp also
        runs over 40 mismatch samples at slow_cold and with a forced offset of each sign. The
        bandgap's sense device QS shares the single unit's base and emitter and holds the
-       start device off through a PMOS mirror. After a 10 us ramp the 40 samples at slow_cold
-       are all within 1% at 50 us (worst +0.158%), and a forced 1 mV on the first amplifier's
-       input of either sign settles within 0.02% (doc/bgr_sizing.md).
+       start device off through a PMOS mirror. The signoff bench showed VREF coming up only 11
+       to 14 us after the ramp at slow_cold, and ringing, so a second start device on the same
+       sense (Msb) lifts the amplifiers' bias until the HBTs conduct. After a 10 us ramp the 40
+       samples at slow_cold are all within 1% at 50 us (worst -0.019%), and a forced 1 mV on the
+       first amplifier's input of either sign settles within 0.001% (doc/bgr_sizing.md).
      - Start-up runs: ``darlock size bgr`` (tests/test_size_bgr.py). In the signoff run, on the
-       schematic: the startup bench at the three corners (worst 0.0146%) and the own row
-       vref_startup_mismatch over 40 samples at slow_cold (worst 0.273%); the bench refuses an
-       operating point with the HBTs off (tests/test_bgr_figures.py, doc/bgr_benches.md). At
-       slow_cold VREF comes up 11 to 14 us after the ramp and rings: pending row
-       ``darlock:case:bgr_slow_start``. After extraction: pending rows
+       schematic: the startup bench at the three corners (worst 0.0004%) and the own row
+       vref_startup_mismatch over 40 samples at slow_cold (worst 0.025%, VREF at 0.2 V by
+       12.8 us); the bench refuses an operating point with the HBTs off
+       (tests/test_bgr_figures.py, doc/bgr_benches.md). After extraction: pending rows
        ``ilfd2:spec:vref_startup`` and ``ilfd2:spec:vref_startup_mismatch``.
    * - R10
      - At fast_hot the tail node is near 0.60 V, and the PMOS copy that feeds the tail

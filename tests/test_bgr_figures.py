@@ -55,7 +55,7 @@ def test_box_by_hand(order, tmp_path):
 
 
 def test_box_of_a_bench_run_against_the_sizing():
-    # tc_tt.txt is the tc bench's table at tt (signoff sim, schematic of designs/bgr.yaml); darlock
+    # tc_tt.txt is the tc bench's table at tt from signoff run on the schematic of designs/bgr.yaml; darlock
     # size bgr computed the box of its own run of the same sweep with numpy
     rows = figures.table(CASES / "tc_tt.txt", 1)
     sized = yaml.safe_load((ROOT / "designs" / "bgr.yaml").read_text())["figures"]["tc"]["tt"]["box_ppm"]

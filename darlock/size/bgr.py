@@ -49,6 +49,7 @@ DEVICES = {
     "sense_mirror": (4.0, 1.0, 1),
     "release_pull": (0.15, 20.0, 1),
     "start": (1.0, 0.5, 1),
+    "start_bias": (0.15, 5.0, 1),   # lifts the amplifiers' bias with Mst; without it pg slewed at 30 mV/us at slow_cold
 }
 FINGERS = {"bias_fingers": 4, "load_fingers": 2}
 CAPACITORS = {"compensation": (50.0, 50.0), "miller": (20.0, 20.0)}
@@ -289,7 +290,7 @@ def copy_size(a_vt_mv_um, gm_over_id):
 
 def build(array, finger, copy, pair, r1_l_um, r2_l_um, r1_segments, r3_segments, r3_l_um, vdd):
     devices = {key: Mos(bgr.PMOS if key in ("cascode", "cascode_r3", "standing", "load_second", "output_second", "sense_mirror",
-                                            "start") else bgr.NMOS, *size) for key, size in DEVICES.items()}
+                                            "start", "start_bias") else bgr.NMOS, *size) for key, size in DEVICES.items()}
     devices["pair"] = pair
     k = array["k"]
     return bgr.Bandgap(

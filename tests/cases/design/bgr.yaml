@@ -37,6 +37,7 @@ devices:
   output_second: {w_um: 20.0, l_um: 1.0, ng: 2}
   sense_mirror: {w_um: 4.0, l_um: 1.0}
   release_pull: {w_um: 0.15, l_um: 20.0}
+  start_bias: {w_um: 0.15, l_um: 5.0}
   start: {w_um: 1.0, l_um: 0.5}
 capacitors:
   compensation: {w_um: 30.0, l_um: 30.0}

@@ -150,6 +150,7 @@ XMpd cs cs VDDA VDDA sg13_lv_pmos w=4e-6 l=1e-6 ng=1 m=1
 XMpd2 s cs VDDA VDDA sg13_lv_pmos w=4e-6 l=1e-6 ng=1 m=1
 XMst na s VDDA VDDA sg13_lv_pmos w=1e-6 l=0.5e-6 ng=1 m=1
 XMpdn s VDDA VSS VSS sg13_lv_nmos w=0.15e-6 l=20e-6 ng=1 m=1
+XMsb nbias s VDDA VDDA sg13_lv_pmos w=0.15e-6 l=5e-6 ng=1 m=1
 XR1_0 nb r1_1 VSS rppd w=1e-6 l=14.3e-6 m=1 b=0
 XR1_1 r1_1 r1_2 VSS rppd w=1e-6 l=14.3e-6 m=1 b=0
 XR1_2 r1_2 r1_3 VSS rppd w=1e-6 l=14.3e-6 m=1 b=0

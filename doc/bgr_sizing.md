@@ -8,10 +8,12 @@ designs/bgr.yaml, written by
 
 on 2026-12-23 (1 min 25 s with `--jobs 7`, 8 cores, one thread an ngspice run). Every figure
 below comes from that run and stands in the file, unless another run is named. All are at
-schematic level on the kit's models. The same command was run again later that day, once the
-file gained the emitter count of each unit (`array.emitters`, which the array's faults change),
-and wrote the same figures (1 min 59 s with `--jobs 6`). There is no layout of the cell yet. The
-signoff benches of the cell and their figures are in doc/bgr_benches.md.
+schematic level on the kit's models. The same command was run twice more later that day: once
+the file gained the emitter count of each unit (`array.emitters`, which the array's faults
+change), which wrote the same figures, and once the start-up gained Msb (below), which is the
+run that the file and the figures here now come from (1 min 24 s with `--jobs 7`). Msb left
+every figure but the start-up's within 0.01 ppm/C or 0.001%. There is no layout of the cell yet.
+The signoff benches of the cell and their figures are in doc/bgr_benches.md.
 
 ## Circuit
 
@@ -24,7 +26,7 @@ signoff benches of the cell and their figures are in doc/bgr_benches.md.
 | R3 branch | MP3 (copy of MPB), cascode Mc3, R3 37 segments (VREF to VSS) | VREF near 0.3 V |
 | reference current | MPR 32 fingers (copy of MPA), cascode McR, port IREF | 111 uA at tt |
 | second amplifier | NMOS pair 4/4 um, PMOS loads, PMOS output stage | drives the cascodes' common gate cg so that d3 equals na |
-| start-up | QS on the single unit's base and emitter, PMOS mirror to node s, pull-down, PMOS Mst into na | injects into na until current flows in the HBTs |
+| start-up | QS on the single unit's base and emitter, PMOS mirror to node s, pull-down, PMOS Mst into na, PMOS Msb into nbias | injects into na and lifts the amplifiers' bias until current flows in the HBTs |
 | compensation | 50 x 50 um cap_cmim on pg, 20 x 20 um on the second stage | |
 
 The single unit carries k = 32 times the current of the eight units together, so dVbe is
@@ -52,7 +54,14 @@ the HBTs off, s is pulled low and Mst drives current into na, which turns the si
 and makes the first amplifier pull pg down. The amplifier tails take a copy of pg plus a
 standing current from a 0.15/20 um PMOS, so that the amplifier works while pg is still at
 VDDA. The tail copy is 4 fingers against 2-finger loads, so a load can always carry half the
-tail and the amplifier can't latch with pg at ground.
+tail and the amplifier can't latch with pg at ground. The standing current alone slewed pg and
+its 50 x 50 um capacitor at only about 30 mV/us at slow_cold, so while s is low a second start
+device, Msb (0.15/5 um), also drives current into nbias and lifts every amplifier tail. It turns
+off with Mst. A 0.15/2 um Msb came up faster, but one of signoff's 40 samples at slow_cold then
+stopped with a time step too small at 10.8 us. In a trial run of this command, a standing
+device of 0.15/5 um in place of 0.15/20 um also came up faster, but it moved VREF by 0.5% at
+slow_cold and the fast corner at 1.08 V to 35.3 ppm/C, since it sets the amplifiers' tails in
+operation too.
 
 ## Sizes from measured data
 
@@ -123,12 +132,16 @@ Start-up after a ramp of VDDA from 0 V over 10 us, VREF at 50 us against the ope
 
 | case | error |
 |---|---|
-| tt | -0.0000% |
-| slow_cold | -0.015% |
+| tt | +0.0000% |
+| slow_cold | -0.0004% |
 | fast_hot | +0.0000% |
-| slow_cold, +1 mV on the first amplifier's input | -0.019% |
-| slow_cold, -1 mV | -0.011% |
-| slow_cold, 40 mismatch samples (seeds 7 to 46) | all within 1%, worst +0.158% |
+| slow_cold, +1 mV on the first amplifier's input | -0.0008% |
+| slow_cold, -1 mV | -0.0002% |
+| slow_cold, 40 mismatch samples (seeds 7 to 46) | all within 1%, worst -0.019% |
+
+Before Msb the same runs gave -0.015% at slow_cold, -0.019% and -0.011% with the forced
+offsets and a worst of +0.158% over the samples, and signoff's startup bench showed why: at
+slow_cold VREF came up only 11 to 14 us after the ramp and then rang (doc/bgr_benches.md).
 
 The forced offset of 1 mV is about three sigma of the first amplifier's offset. It moves VREF
 by 0.33%, and the circuit reaches that point from the ramp with either sign.
@@ -162,7 +175,7 @@ rang and missed 1% (worst -5.3%) at 50 us, so we kept the larger Mc3.
 benchmarks/array_cost.py times one 35 ns lock transient of the divider core at tt, alone, with
 the whole bgr cell of designs/bgr.yaml beside it and with only its npn13G2 instances beside
 it, each once on one thread, on an otherwise idle 8-core machine (doc/mismatch.md gives the
-method). The run of 2026-12-23 with this design gave:
+method). The run of 2026-12-23 with this design, before Msb (one small MOS fewer), gave:
 
 | case | npn13G2 instances | wall time, s |
 |---|---|---|
