@@ -3,8 +3,8 @@
 * zero (uic). benches/bgr_figures.py compares VREF at 50 us with the operating point, and refuses
 * an operating point with no current in the HBTs (R9).
 * signoff supplies the models, the cell bgr and {vdd}.
-* a 1 TOhm shunt on every node (1 pA at 1 V, 1e-4 of the smallest HBT current): temperature
-* sweeps at the slow corners lose their pivots without it
+* the tc bench's 1 TOhm shunt on every node (1 pA at 1 V, 1e-4 of the smallest HBT current),
+* so that every bench of the cell solves the same circuit
 .option rshunt=1e12 method=gear
 VDDA VDDA 0 dc {vdd} pwl(0 0 10u {vdd})
 * the bias cell holds IREF's drain at the divider's tail node, about 0.4 V at tt

@@ -1,7 +1,7 @@
 * bgr vref: the operating point at the corner's supply; the row vref_spread holds VREF over
 * 40 mismatch samples. signoff supplies the models, the cell bgr and {vdd}.
-* a 1 TOhm shunt on every node (1 pA at 1 V, 1e-4 of the smallest HBT current): temperature
-* sweeps at the slow corners lose their pivots without it
+* the tc bench's 1 TOhm shunt on every node (1 pA at 1 V, 1e-4 of the smallest HBT current),
+* so that every bench of the cell solves the same circuit
 .option rshunt=1e12 method=gear
 VDDA VDDA 0 {vdd}
 * the bias cell holds IREF's drain at the divider's tail node, about 0.4 V at tt

@@ -148,8 +148,8 @@ def load(path):
 
 
 def _emitters(array, where):
-    """Nx of the single unit and of each of the group's units. The array's faults change them, and
-    the schematic and the layout follow."""
+    """Nx of the single unit and of each of the group's units. The array's emitter-count fault
+    changes them, and the schematic follows."""
     section = _section(array, "emitters", where)
     inner = f"{where}.emitters"
     single = _number(section, "single", inner, 1, int)
