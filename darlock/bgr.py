@@ -24,6 +24,8 @@ FIXED = (
     ("XMn2", "pg", "na", "t1", "VSS", NMOS, "pair"),
     ("XMn3", "o2x", "d3", "t2", "VSS", NMOS, "pair_second"),
     ("XMn4", "o2", "na", "t2", "VSS", NMOS, "pair_second"),
+    ("XMl1", "o1x", "o1x", "VDDA", "VDDA", PMOS, "load"),
+    ("XMl2", "pg", "o1x", "VDDA", "VDDA", PMOS, "load"),
     ("XMl3", "o2x", "o2x", "VDDA", "VDDA", PMOS, "load_second"),
     ("XMl4", "o2", "o2x", "VDDA", "VDDA", PMOS, "load_second"),
     ("XM6", "cg", "o2", "VDDA", "VDDA", PMOS, "output_second"),
@@ -38,8 +40,6 @@ MIRROR = (
     ("XMPA", "na", "a_fingers"),
     ("XMPR", "dr", "iref_fingers"),
     ("XMPT", "nbias", "bias_fingers"),
-    ("XMl1", "o1x", "load_fingers"),
-    ("XMl2", "pg", "load_fingers"),
 )
 # the R1 branch's device and its copy in the R3 branch: one large size, the finger's W/L
 COPIES = (("XMPB", "nb"), ("XMP3", "d3"))
@@ -52,7 +52,7 @@ RESISTORS = (("XR1", "nb", "nb1", "r1"), ("XR2a", "na", "VSS", "r2a"), ("XR2b", 
 @dataclass(frozen=True)
 class Array:
     group: int              # units beside the single one (8)
-    m: int                  # npn13G2 instances a unit, Nx = 1
+    m: int                  # npn13G2 instances of each of the group's units, Nx = 1
     k: int                  # current of the single unit over the group's
     rows: int
     columns: int
@@ -61,6 +61,11 @@ class Array:
     single_instance_ua: float
     single_nx: int = 1          # emitters (Nx) of every instance of the single unit
     group_nx: tuple = ()        # Nx of every instance of each of the group's units; () is all 1
+    single_m: int = 0           # npn13G2 instances of the single unit; 0 is m
+
+    @property
+    def single(self):
+        return self.single_m or self.m
 
     def nx(self, unit):
         """Nx of the instances of one of the group's units."""
@@ -68,7 +73,11 @@ class Array:
 
     @property
     def total(self):
-        return (1 + self.group) * self.m + self.dummies + self.sense
+        return self.active + self.dummies + self.sense
+
+    @property
+    def active(self):
+        return self.single + self.group * self.m
 
 
 @dataclass(frozen=True)
@@ -84,10 +93,11 @@ class Bandgap:
     fingers: dict               # MIRROR's keys
     copy: Mos                   # XMPB and XMP3
     devices: dict               # FIXED's keys: Mos
-    compensation: Plate         # cap_cmim, PG to VDDA
+    compensation: Plate         # cap_cmim, pg to VDDA, repeated compensation_instances times
     miller: Plate               # cap_cmim, second amplifier
     r1_segment: Plate | None = None     # R1's own segment, which tunes the TC; None: the unit
     r3_segment: Plate | None = None     # R3's own segment, wide for its mismatch; None: the unit
+    compensation_instances: int = 1
 
     def segment(self, key):
         own = {"r1": self.r1_segment, "r3": self.r3_segment}.get(key)
@@ -119,7 +129,7 @@ def load(path):
                     _number(array, "k", a, 1, int), _number(array, "rows", a, 1, int),
                     _number(array, "columns", a, 1, int), _number(array, "dummies", a, 0, int),
                     _number(array, "sense", a, 1, int), _number(array, "single_instance_ua", a, 1e-3),
-                    *_emitters(array, a)),
+                    *_emitters(array, a), _number(array, "single_instances", a, 1, int)),
         unit=_plate(unit, "unit", f"{where}.resistors"),
         segments={key: _number(unit, f"{key}_segments", f"{where}.resistors", 1, int) for key in ("r1", "r2a", "r2b", "r3")},
         finger=_plate(mirror, "finger", f"{where}.mirror"),
@@ -127,12 +137,13 @@ def load(path):
         copy=_mos(mirror, "copy", f"{where}.mirror", PMOS),
         devices={key: _mos(devices, key, f"{where}.devices", model) for *_, model, key in FIXED},
         compensation=_plate(caps, "compensation", f"{where}.capacitors"),
+        compensation_instances=_number(caps, "compensation_instances", f"{where}.capacitors", 1, int),
         miller=_plate(caps, "miller", f"{where}.capacitors"),
         r1_segment=_plate(unit, "r1_segment", f"{where}.resistors") if "r1_segment" in unit else None,
         r3_segment=_plate(unit, "r3_segment", f"{where}.resistors") if "r3_segment" in unit else None)
 
-    if bandgap.array.rows * bandgap.array.columns != (1 + bandgap.array.group) * bandgap.array.m:
-        raise DesignError(f"{a}: rows x columns is not the {(1 + bandgap.array.group) * bandgap.array.m} active instances")
+    if bandgap.array.rows * bandgap.array.columns != bandgap.array.active:
+        raise DesignError(f"{a}: rows x columns is not the {bandgap.array.active} active instances")
     if bandgap.array.sense != 1:
         raise DesignError(f"{a}.sense: {bandgap.array.sense}; the start-up has exactly one sense device")
     if bandgap.segments["r2b"] != bandgap.array.k * bandgap.segments["r2a"]:
@@ -189,7 +200,7 @@ def instances(design):
     array = design.array
     table = {}
     npn = {"Nx": 1}
-    for index in range(array.m):
+    for index in range(array.single):
         table[f"XQA{index}"] = (("na", "na", "VSS", "VSS"), "npn13G2", {"Nx": array.single_nx}, "hbt")
     for unit in range(array.group):
         for index in range(array.m):
@@ -209,9 +220,8 @@ def instances(design):
     finger = design.finger
     for name, drain, key in MIRROR:
         count = design.fingers[key]
-        gate = "o1x" if name in ("XMl1", "XMl2") else "pg"
-        group = "mirror" if name in MIRRORED else "amplifier" if name in AMPLIFIER else "other"
-        table[name] = ((drain, gate, "VDDA", "VDDA"), PMOS,
+        group = "mirror" if name in MIRRORED else "other"
+        table[name] = ((drain, "pg", "VDDA", "VDDA"), PMOS,
                        {"w": _m(finger.w_um * count), "l": _m(finger.l_um), "ng": count}, group)
     copy = design.copy
     for name, drain in COPIES:
@@ -222,7 +232,9 @@ def instances(design):
         table[name] = ((drain, gate, source, body), model,
                        {"w": _m(device.w_um), "l": _m(device.l_um), "ng": device.ng}, group)
 
-    table["XCpg"] = (("pg", "VDDA"), "cap_cmim", {"w": _m(design.compensation.w_um), "l": _m(design.compensation.l_um)}, "other")
+    for index in range(design.compensation_instances):
+        table[f"XCpg{index}"] = (("pg", "VDDA"), "cap_cmim", {"w": _m(design.compensation.w_um),
+                                                            "l": _m(design.compensation.l_um)}, "other")
     table["XCc2"] = (("cg", "o2"), "cap_cmim", {"w": _m(design.miller.w_um), "l": _m(design.miller.l_um)}, "other")
     return table
 

@@ -187,70 +187,78 @@ def pelgrom(out, pairs, seed, jobs, work):
 
 @main.command()
 @click.option("--m", "units", default="4,6,8,9,10,12,16", show_default=True,
-              help="npn13G2 instances a unit, comma-separated")
+              help="npn13G2 instances a group unit, comma-separated")
+@click.option("--single", "factors", default="1,2,3", show_default=True,
+              help="single-unit instances over a group unit's, whole factors, comma-separated")
 @click.option("--k", "ratios", default="4,8,16,32,64", show_default=True,
               help="current of the single unit over the group's units together, comma-separated")
 @click.option("--ratio", "group", default=8, show_default=True, type=click.IntRange(1),
               help="units in the group beside the single unit")
 @click.option("--budget", default=150, show_default=True, type=click.IntRange(1),
               help="most npn13G2 instances placed: active, dummy ring and start-up sense")
-@click.option("--runs", default=100, show_default=True, type=int, help="mismatch samples for each M and k")
+@click.option("--runs", default=100, show_default=True, type=int, help="mismatch samples for each M, factor and k")
 @click.option("--seed", default=7, show_default=True, type=int, help="seed of the first run; each next adds 1")
 @click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
 @click.option("-o", "--out", default="data/array.yaml", show_default=True, type=click.Path(dir_okay=False),
               help="the chosen array and the study, with this command line")
 @click.option("--work", default="build/array", show_default=True, type=click.Path(file_okay=False))
-def array(units, ratios, group, budget, runs, seed, jobs, out, work):
-    """Find the HBT share of VREF's spread against M and k, and write the array with the fewest
-    instances within the share, the budget, the 10 nA floor and the dVbe check."""
+def array(units, factors, ratios, group, budget, runs, seed, jobs, out, work):
+    """Find the HBT share of VREF's spread against M, the single unit's factor and k, and write the
+    array with the fewest instances within the share's bound, the budget, the 10 nA floor and the
+    dVbe check."""
     from darlock import mc
     from darlock.spice import SpiceError
 
     ms = _numbers(units, int, "--m")
+    singles = _numbers(factors, int, "--single")
     ks = _numbers(ratios, int, "--k")
-    command = (f"darlock array --m {units} --k {ratios} --ratio {group} --budget {budget} --runs {runs} "
-               f"--seed {seed} -o {out}")
+    command = (f"darlock array --m {units} --single {factors} --k {ratios} --ratio {group} --budget {budget} "
+               f"--runs {runs} --seed {seed} -o {out}")
     points = []
     cores = {}
     try:
         if runs < 2:
             raise mc.MismatchError(f"runs {runs}: at least 2 are needed for a sigma")
         for m in ms:
-            mc.placement(m, group)
-        with _bar(len(ms) * len(ks) * runs, "array") as bar:
+            for factor in singles:
+                mc.placement(m, group, factor)
+        with _bar(len(ms) * len(singles) * len(ks) * runs, "array") as bar:
             for k in ks:
-                cores[k] = mc.operating(k, Path(work) / f"k{k}", group)
-                for m in ms:
-                    values = mc.samples(cores[k].array(m), runs, seed, Path(work) / f"k{k}_m{m}", jobs, bar.update)
-                    points.append(mc.point(cores[k], m, values))
+                for factor in singles:
+                    core = cores[k, factor] = mc.operating(k, Path(work) / f"k{k}_s{factor}", group, factor=factor)
+                    for m in ms:
+                        values = mc.samples(core.array(m), runs, seed, Path(work) / f"k{k}_s{factor * m}_m{m}",
+                                            jobs, bar.update)
+                        points.append(mc.point(core, m, values))
         chosen = mc.pick(points, budget=budget)
     except (mc.MismatchError, SpiceError, KitError) as error:
         raise click.ClickException(str(error)) from None
 
     # TABLE
-    click.echo(f"{'M':>4}{'k':>4}{'total':>7}{'HBT share %':>13}{'x sqrt(M) %':>13}{'VREF V':>9}"
-               f"{'single uA':>11}{'at -40C':>9}{'at 125C':>9}{'group nA -40C':>15}{'at 125C':>9}"
+    click.echo(f"{'M':>4}{'k':>4}{'total':>7}{'S':>4}{'HBT share %':>13}{'bound %':>9}{'x sqrt(M) %':>13}"
+               f"{'VREF V':>9}{'single uA':>11}{'at -40C':>9}{'at 125C':>9}{'group nA -40C':>15}{'at 125C':>9}"
                f"{'dVbe check %':>14}  out")
     for point in points:
-        click.echo(f"{point.m:>4}{point.k:>4}{point.total:>7}{point.share * 100:>13.3f}"
-                   f"{point.share * 100 * point.m ** 0.5:>13.2f}{point.mean:>9.4f}"
+        click.echo(f"{point.m:>4}{point.k:>4}{point.total:>7}{point.s:>4}{point.share * 100:>13.3f}"
+                   f"{point.bound * 100:>9.3f}{point.share * 100 * point.m ** 0.5:>13.2f}{point.mean:>9.4f}"
                    f"{point.single * 1e6:>11.2f}{point.single_cold * 1e6:>9.3f}{point.single_hot * 1e6:>9.3f}"
                    f"{point.group_cold * 1e9:>15.2f}{point.group_hot * 1e9:>9.2f}{point.dvbe * 100:>14.3f}"
                    f"  {','.join(mc.faults(point, budget=budget)) or '-'}")
 
     if chosen is None:
         top = mc.best(points, budget)
-        named = (f"best share within the budget {top.share * 100:.3f}% at M {top.m}, k {top.k} "
+        named = (f"best share within the budget {top.share * 100:.3f}% at S {top.s}, M {top.m}, k {top.k} "
                  f"({top.total} instances)" if top else "no point run is within the budget")
-        click.echo(f"no M and k of those run hold the HBT share to {mc.SHARE_LIMIT * 100:.2f}% within "
+        click.echo(f"no S, M and k of those run hold the HBT share's 95% bound to {mc.SHARE_LIMIT * 100:.2f}% within "
                    f"{budget} instances and {mc.MIN_GROUP_A * 1e9:.0f} nA at -40 C: {named}; {out} is not written")
         sys.exit(1)
     if mc.faults(chosen, budget=budget):
         click.echo(f"UNMET: every point within the share, the budget and the floor misses the dVbe check of "
                    f"{mc.DVBE_LIMIT * 100:.1f}% at 125 C; the least figure, {chosen.dvbe * 100:.3f}%, is taken")
-    path = mc.write_study(out, chosen, cores[chosen.k], seed, points, command)
-    click.echo(f"chosen M {chosen.m}, k {chosen.k}: {chosen.total} instances, HBT share {chosen.share * 100:.3f}% "
-               f"over {runs} runs; wrote {path}")
+    path = mc.write_study(out, chosen, cores[chosen.k, chosen.factor], seed, points, command)
+    click.echo(f"chosen S {chosen.s}, M {chosen.m}, k {chosen.k}: {chosen.total} instances, HBT share "
+               f"{chosen.share * 100:.3f}% (bound {chosen.bound * 100:.3f}%) over {runs} runs, single-unit "
+               f"instance {chosen.single * 1e6:.2f} uA at 27 C; wrote {path}")
 
 
 @main.command("mc")
@@ -411,9 +419,13 @@ def size_bgr(vdd, ratio, temps, array_file, pelgrom_file, runs, kit, seed, jobs,
             def progress(count=1):
                 bar.update(count)
             design, array, log = sizing.size(request, progress)
-            bar.total = runs * (2 + len(sizing.bgr.GROUPS)) + 16
+            bar.total = runs * (4 + len(sizing.bgr.GROUPS)) + 16 + len(sizing.loop_points())
             figures = sizing.study(design, request, progress)
         click.echo(sizing.report(design, figures))
+        refused = sizing.loop_faults(figures)
+        if refused:
+            raise sizing.SizeError(f"{out} is not written: a loop holds less than {sizing.LEAST_MARGIN_DEG:g} degrees "
+                                   "of phase margin: " + "; ".join(refused))
         path = sizing.write(out, sizing.text(design, array, log, figures, command, array_file))
     except (sizing.SizeError, SpiceError, KitError, DesignError) as error:
         raise click.ClickException(str(error)) from None

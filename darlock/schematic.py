@@ -59,7 +59,8 @@ def _bandgap(design):
     return dict(array=design.array, unit=design.unit, segments=design.segments,
                 plates={key: design.segment(key) for key in design.segments},
                 finger=design.finger, fingers=design.fingers, copy=design.copy, devices=design.devices,
-                compensation=design.compensation, miller=design.miller)
+                compensation=design.compensation, compensation_instances=design.compensation_instances,
+                miller=design.miller)
 
 
 def cell_of(design):

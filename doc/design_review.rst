@@ -21,8 +21,8 @@ pending key or a test file that does not exist.
 
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the
 inductor model and R16 with the divider's sizing. R18, R20, R21 and R22 came with the band
-repair of ``darlock size ilfd``, and R12, R19 and R24 with ``darlock size bgr``. R11, R13 to
-R15 and R23 are entered with the parts they change.
+repair of ``darlock size ilfd``, R12, R19 and R24 with ``darlock size bgr``, and R25 with its
+repair (issue 32). R11, R13 to R15 and R23 are entered with the parts they change.
 
 .. list-table::
    :header-rows: 1
@@ -88,28 +88,31 @@ R15 and R23 are entered with the parts they change.
        time, and the PMOS share was not counted.
      - major
      - The spread is budgeted at 0.40% with named shares, which ``darlock mc`` and
-       ``darlock size bgr`` report on the bandgap's schematic. Over 40 samples at tt the total
-       is 0.398%, but every share is over its budget (HBT 0.301%, amplifiers 0.281%, mirror
-       0.172%, resistors 0.130%, doc/bgr_sizing.md).
+       ``darlock size bgr`` report on the bandgap's schematic, and the true figure is shown by
+       200 samples (R25). After the repair of issue 32, 200 samples at tt with seed 555 give
+       0.350% (90% interval 0.324 to 0.382%), with HBT 0.249%, amplifiers 0.160%, mirror
+       0.123% and resistors 0.050%, each within its budget (doc/bgr_sizing.md).
      - Shares: tests/test_size_bgr.py. The vref bench in the signoff run, on the schematic:
-       0.483% over signoff's 40 samples at tt, met with 3% to spare (doc/bgr_benches.md).
-       Pending rows ``darlock:case:bgr_spread_shares`` and ``ilfd2:spec:vref_spread``.
+       0.286% over signoff's 40 samples at tt (doc/bgr_benches.md). After extraction: pending
+       row ``ilfd2:spec:vref_spread``.
    * - R7
      - The kit's HBT mismatch is one area factor per instance whatever its Nx, so 1 + 8
        instances give 1.94% VREF sigma/mean.
      - serious
      - Each array unit is a cluster of M parallel instances with a branch ratio k, chosen by a
-       Monte Carlo of the array. With the instance budget of R19, ``darlock array`` chose
-       M = 9, k = 32 at 0.294% over 100 runs (doc/mismatch.md, data/array.yaml).
+       Monte Carlo of the array. With the instance budget of R19, and a single unit of S = M,
+       2 M or 3 M instances judged by the upper 95% bound of its share, ``darlock array``
+       chose S = 20, M = 10, k = 16 at 0.263% over 100 runs, bound 0.293% (doc/mismatch.md,
+       data/array.yaml).
      - Study and choice: tests/test_mismatch.py. Spread of the bandgap's schematic: the vref
-       bench in the signoff run (0.483%, doc/bgr_benches.md). After extraction: pending row
+       bench in the signoff run (0.286%, doc/bgr_benches.md). After extraction: pending row
        ``ilfd2:spec:vref_spread``.
    * - R8
      - With rhigh resistors the bandgap reaches 53.5 ppm/C at HBT wcs with res bcs.
      - major
      - R1 to R3 are rppd, and both crossings are run with the real amplifier before layout.
-       ``darlock size bgr`` gave 33.0 ppm/C at ss and hbt wcs with res and cap bcs, and
-       29.7 ppm/C at the reverse, both at 1.2 V (doc/bgr_sizing.md).
+       ``darlock size bgr`` gave 33.6 ppm/C at ss and hbt wcs with res and cap bcs, and
+       33.4 ppm/C at the reverse, both at 1.2 V (doc/bgr_sizing.md).
      - Crossing runs: ``darlock size bgr`` (tests/test_size_bgr.py). The tc bench at the three
        corners in the signoff run, on the schematic (doc/bgr_benches.md). After extraction:
        pending rows ``ilfd2:spec:vref_tc`` and ``darlock:cell:bgr``.
@@ -203,10 +206,10 @@ R15 and R23 are entered with the parts they change.
        lock run, and the M = 32, k = 4 array had 288 instances.
      - serious
      - The array's instances, dummies and the sense device included, are a budget of about
-       150. ``darlock array`` counts them and chose 122 (M 9, k 32). benchmarks/array_cost.py
-       timed one 35 ns lock run of the core at 5.9 s alone, 40.4 s beside the array and
-       79.2 s beside the whole cell, whose 224 rppd segments cost about as much as the array
-       (doc/bgr_sizing.md).
+       150. ``darlock array`` counts them and chose 145 (S 20, M 10, k 16).
+       benchmarks/array_cost.py timed one 35 ns lock run of the core at 6.1 s alone, 47.0 s
+       beside the array and 116.7 s beside the whole cell, whose other devices cost more than
+       the array (doc/bgr_sizing.md).
      - Count and choice: tests/test_mismatch.py. Segments: pending row
        ``darlock:case:bgr_segment_cost``.
    * - R20
@@ -251,7 +254,24 @@ R15 and R23 are entered with the parts they change.
        current, so a check against the ideal formula fails every array.
      - moderate
      - The low-current check compares dVbe at the chosen currents with dVbe at ten times them,
-       at 125 C, within 0.1%. ``darlock array`` runs it for every pair. No pair within the
-       share, the budget and the 10 nA floor passes; the chosen one gives 0.595%, because at
-       ten times its current the single unit's instance runs at 47 uA (doc/bgr_sizing.md).
+       at 125 C, within 0.1%. ``darlock array`` runs it for every point. No point within the
+       share's bound, the budget and the 10 nA floor passes; the chosen one (S 20, M 10, k 16)
+       gives 0.124%, the least of them, against 0.595% for the earlier M 9, k 32, whose
+       single-unit instance ran at 47 uA at ten times its current (doc/mismatch.md).
      - Check: tests/test_mismatch.py. Pending row ``darlock:case:bgr_dvbe_low_current``.
+   * - R25
+     - The bandgap's first loop, at the mirror gate pg, had 2.7 degrees of phase margin at tt
+       and -9.7 with slow_cold's process and temperature at 1.2 V, where VREF oscillated near
+       2 MHz after the ramp; the three corners did not show it.
+     - serious
+     - The first pair's tail fell from four fingers' current to one, pg gained 46.7 pF of
+       cap_cmim (six 72 x 72 um instances), and the pair, 0.3 in W/L and 380 um2, keeps the
+       crossover at 71 to 153 kHz, well below nb's pole. ``darlock size bgr`` gives the first
+       loop 63.5 to 81.9 degrees and the second 50.0 to 51.2 at the three corners and the
+       supply crossings, and over 40 samples at each loop's worst point 62.5 and
+       48.1 degrees; it refuses a design under 45 degrees at any of them (doc/bgr_sizing.md).
+     - Loop gain and margin reader: tests/test_loop.py; refusal: tests/test_size_bgr.py. The
+       loop bench with the own row ``vref_loop_margin`` and the startup bench with
+       ``vref_startup_supply`` at every corner at 1.08, 1.2 and 1.32 V in the signoff run, on
+       the schematic (doc/bgr_benches.md). Pending rows ``ilfd2:spec:vref_loop_margin``,
+       ``ilfd2:spec:vref_startup_supply`` and ``darlock:case:bgr_gain_slow_cold``.

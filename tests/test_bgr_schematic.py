@@ -79,13 +79,16 @@ def test_netlist_of_test_design(design, tmp_path):
 
     instances = check(text, design)
     assert set(instances) == set(bgr.instances(design))
+    # the single unit of 18 instances beside units of 9
+    assert "XQA17" in instances and "XQA18" not in instances and "XQB7_8" in instances and "XQB7_9" not in instances
+    assert "XCpg1" in instances and "XCpg2" not in instances
     subckt = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
     assert subckt.split()[1:] == ["bgr", "VDDA", "VREF", "IREF", "VSS"]
 
 
 def test_netlist_of_larger_units(tmp_path):
     # 16 instances a unit wrap each cluster onto a second line, and k = 20 puts 60 segments in R2b
-    larger = variant(tmp_path, unit_instances=16, rows=12, columns=12, dummies=0, k=20)
+    larger = variant(tmp_path, single_instances=16, unit_instances=16, rows=12, columns=12, dummies=0, k=20)
     instances = check(netlist_of(larger, tmp_path), larger)
     assert len(instances) == len(bgr.instances(larger))
     assert "XQD0" not in instances and "XQB7_15" in instances and "XR2b_59" in instances

@@ -152,9 +152,60 @@ def test_placement_refused(m, group):
         mc.placement(m, group)
 
 
+@pytest.mark.parametrize("m,factor,expected", [
+    (8, 2, (8, 10, 80, 40, 1, 121)),
+    (9, 2, (9, 10, 90, 42, 1, 133)),
+    (9, 3, (9, 11, 99, 44, 1, 144)),
+    (7, 2, (7, 10, 70, 38, 1, 109)),
+], ids=["s16_m8", "s18_m9", "s27_m9", "s14_m7"])
+def test_placement_of_larger_single_unit(m, factor, expected):
+    # a plain rectangle nearest a square of (factor + 8) M instances, ring 2 (rows + columns) + 4
+    place = mc.placement(m, 8, factor)
+    assert (place.a, place.b) == (None, None)
+    assert (place.rows, place.columns, place.active, place.dummies, place.sense, place.total) == expected
+
+
+def test_symmetric_split_by_hand():
+    # 3 x 3: one orbit of 4 (corners), two of 2 (edge middles about each axis), the centre
+    assert mc.symmetric_split(3, 3, 5) == (1, 0, 1)
+    assert mc.symmetric_split(3, 3, 9) == (1, 2, 1)
+    assert mc.symmetric_split(8, 10, 16) == (4, 0, 0)
+    assert mc.symmetric_split(9, 10, 18) == (4, 1, 0)
+
+
+@pytest.mark.parametrize("rows,columns,count", [(2, 3, 3), (4, 4, 6), (3, 3, 10)],
+                         ids=["odd_without_centre", "pairs_without_orbit_of_2", "more_than_cells"])
+def test_symmetric_split_refused(rows, columns, count):
+    with pytest.raises(mc.MismatchError, match="symmetric about both axes"):
+        mc.symmetric_split(rows, columns, count)
+
+
+@pytest.mark.parametrize("m,group,factor", [(1, 3, 3), (8, 8, 0), (8, 8, 1.5), (8, 0, 2)],
+                         ids=["no_centre", "factor0", "fractional_factor", "no_group"])
+def test_placement_of_larger_single_unit_refused(m, group, factor):
+    with pytest.raises(mc.MismatchError):
+        mc.placement(m, group, factor)
+
+
+def test_bound_by_hand():
+    # chi-square large-sample bound on a sigma: s (1 + 1.645 / sqrt(2 (n - 1)))
+    assert mc.bound(0.003, 100) == pytest.approx(0.003 * (1 + 1.645 / math.sqrt(198)), rel=1e-12)
+    assert mc.bound(0.003, 200) < mc.bound(0.003, 100)
+
+
+@pytest.mark.parametrize("share,runs", [(0.003, 1), (0.003, 2.0), (float("nan"), 100), (-0.001, 100)],
+                         ids=["one_run", "float_runs", "nan", "negative"])
+def test_bound_refused(share, runs):
+    with pytest.raises(mc.MismatchError):
+        mc.bound(share, runs)
+
+
 # PICK
-def spot(m=8, k=64, share=0.0028, total=113, group_cold=10.5e-9, dvbe=0.0005):
-    return mc.Point(m, k, share, 0.3, 100, total, 7e-6, 5.4e-6, 9.4e-6, group_cold, 18e-9, dvbe)
+EDGE = 0.003 / (1 + 1.645 / math.sqrt(99 * 2))     # share whose 95% bound over 100 runs is the limit
+
+
+def spot(m=8, k=64, share=0.0026, total=113, group_cold=10.5e-9, dvbe=0.0005, s=None):
+    return mc.Point(m, k, share, 0.3, 100, total, 7e-6, 5.4e-6, 9.4e-6, group_cold, 18e-9, dvbe, s)
 
 
 def test_pick_fewest_instances():
@@ -174,7 +225,7 @@ def test_pick_ties_by_k_then_m():
 
 @pytest.mark.parametrize("inside,outside,fault", [
     ({"total": 150}, {"total": 151}, "budget"),
-    ({"share": 0.0030}, {"share": 0.00301}, "share"),
+    ({"share": EDGE * (1 - 1e-9)}, {"share": EDGE * 1.001}, "share"),
     ({"group_cold": 10e-9}, {"group_cold": 9.99e-9}, "10nA"),
     ({"dvbe": 0.001}, {"dvbe": 0.00101}, "dVbe"),
     ({"dvbe": -0.001}, {"dvbe": -0.00101}, "dVbe"),
@@ -186,6 +237,20 @@ def test_pick_edges(inside, outside, fault):
     assert mc.pick([spot(**outside)]) == (spot(**outside) if fault == "dVbe" else None)
     # the point over the edge is passed over for one with more instances
     assert mc.pick([spot(**outside), spot(m=10, total=137)]) == spot(m=10, total=137)
+
+
+def test_pick_counts_share_by_its_bound():
+    # 0.0029 over 100 runs is within the limit itself but its bound, 0.00324, is not
+    assert mc.faults(spot(share=0.0029)) == ["share"]
+    assert mc.pick([spot(share=0.0029)]) is None
+
+
+def test_pick_ties_by_factor():
+    # same total, k and M: the smaller single unit wins, in either order
+    points = [spot(m=8, k=16, total=121, s=24), spot(m=8, k=16, total=121, s=16)]
+    for order in (points, points[::-1]):
+        assert mc.pick(order).s == 16
+    assert spot(m=8, s=24).factor == 3 and spot(m=8).s == 8
 
 
 def test_pick_least_dvbe_miss():
@@ -258,6 +323,10 @@ def test_first_current():
     needed = 10.5e-9 * 8 * 64 * 300.15 / 233.15
     assert needed <= mc.first_current(64) < needed + 1e-8
     assert mc.first_current(64, group=24) > 2.9 * mc.first_current(64)
+    # a single unit of twice the instances halves each one's current for the same group current
+    assert needed / 2 <= mc.first_current(64, factor=2) < needed / 2 + 1e-8
+    with pytest.raises(mc.MismatchError, match="single-unit factor"):
+        mc.first_current(64, factor=0)
 
 
 # THE IDEAL CORE
@@ -295,6 +364,25 @@ def test_deck_follows_group():
     assert "XB5 " in text and "XB6 " not in text and "XA1 " in text and "XA2 " not in text
 
 
+def test_deck_follows_single_unit():
+    text = mc.deck(2, 4, 1, False, 27.0, 1e-6, "single of 6", s=6)
+    assert "(the single unit of 6)" in text
+    assert "XA5 " in text and "XA6 " not in text and "XB15 " in text and "XB16 " not in text
+
+
+def test_core_of_larger_single_unit(tmp_path):
+    # a single unit of 2 instances: each group instance carries 2 / (k group) of a single-unit
+    # instance's current, so dVbe across R1 is VT ln(k group / 2) at twice the R1 current
+    one = mc.operating(16, tmp_path / "one")
+    two = mc.operating(16, tmp_path / "two", factor=2)
+    assert two.factor == 2 and two.array(8).s == 16
+    assert two.currents[27.0][0] == pytest.approx(two.single, rel=1e-3)
+    assert two.currents[27.0][1] == pytest.approx(2 * two.single / (16 * 8), rel=1e-3)
+    # dVbe: VT ln(k group / factor) = VT ln 64 against VT ln 128, at twice the R1 current
+    ratio = (two.r1 * 2 * two.single / 16) / (one.r1 * one.single / 16)
+    assert ratio == pytest.approx(math.log(64) / math.log(128), rel=0.03)
+
+
 def test_core_of_other_group(tmp_path):
     # dVbe across R1 is VT ln(group k), 1 to 5% above it from the kit's emission coefficient
     core = mc.design(1, 2, tmp_path, group=3)
@@ -329,8 +417,8 @@ def test_committed_array_says_how_it_was_made():
     assert path.read_text().startswith("# Generated by `darlock array")
     core = mc.load(path)
     data = yaml.safe_load(path.read_text())["array"]
-    assert data["total"] == mc.placement(core.m, core.group).total <= mc.BUDGET
-    assert data["hbt_share_pct"] <= mc.SHARE_LIMIT * 100
+    assert data["total"] == mc.placement(core.m, core.group, core.s // core.m).total <= mc.BUDGET
+    assert data["hbt_share_bound_pct"] <= mc.SHARE_LIMIT * 100
     figures = yaml.safe_load(path.read_text())
     assert figures["currents"]["group_instance_na"][-40] >= 10
     assert figures["dvbe_check_met"] == (abs(figures["dvbe_check_pct"]) <= mc.DVBE_LIMIT * 100)
@@ -350,15 +438,17 @@ def made_core():
 
 def test_study_file_round_trip(tmp_path):
     core = made_core()
-    chosen = mc.Point(8, 64, 0.00287, 0.3001, 100, 113, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
+    chosen = mc.Point(8, 64, 0.00257, 0.3001, 100, 113, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
     other = mc.Point(12, 64, 0.00239, 0.3000, 100, 155, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
     path = mc.write_study(tmp_path / "array.yaml", chosen, core, 7, [chosen, other], "darlock array --runs 100")
     text = path.read_text()
     assert text.startswith("# Generated by `darlock array --runs 100` (darlock/mc.py")
     data = yaml.safe_load(text)
-    assert data["array"] == {"group": 8, "unit_instances": 8, "k": 64, "single_instance_ua": 7.0, "rows": 6,
-                             "columns": 12, "active": 72, "dummies": 40, "sense": 1, "total": 113,
-                             "hbt_share_pct": 0.287, "runs": 100, "seed": 7}
+    assert data["array"] == {"group": 8, "single_instances": 8, "unit_instances": 8, "k": 64,
+                             "single_instance_ua": 7.0, "rows": 6, "columns": 12, "active": 72, "dummies": 40,
+                             "sense": 1, "total": 113, "hbt_share_pct": 0.257,
+                             "hbt_share_bound_pct": round(mc.bound(0.00257, 100) * 100, 4), "runs": 100, "seed": 7}
+    assert data["array"]["hbt_share_bound_pct"] == pytest.approx(0.2870, abs=1e-4)
     assert data["currents"]["group_instance_na"] == {-40: 10.5, 27: 13.67, 125: 18.45}
     assert data["dvbe_check_pct"] == 0.05
     assert [row["faults"] for row in data["study"]] == [[], ["budget"]]
@@ -371,6 +461,13 @@ def test_array_file_read():
     assert (core.m, core.k, core.group) == (8, 64, 8)
     assert core.single == pytest.approx(7e-6)
     assert core.nominal == pytest.approx(8 * 7e-6 / 64)
+
+
+def test_array_file_with_larger_single_unit():
+    core = mc.load(CASES / "array_single.yaml")
+    assert (core.m, core.s, core.k) == (8, 16, 64)
+    assert core.nominal == pytest.approx(16 * 7e-6 / 64)
+    assert mc.load(CASES / "array.yaml").s == 8
 
 
 @pytest.mark.parametrize("name,message", [
@@ -392,9 +489,11 @@ def test_array_file_refused(name, message):
      "whole numbers"),
     ("kit: ihp-sg13g2\narray: {unit_instances: 4, ratio: 2}\ncore: {r1_ohm: -1, r2_ohm: 1, r3_ohm: 1}\n",
      "positive"),
+    ("kit: ihp-sg13g2\narray: {unit_instances: 4, single_instances: 8.5, ratio: 2}\n"
+     "core: {r1_ohm: 1, r2_ohm: 1, r3_ohm: 1}\n", "whole numbers"),
     ("kit: [ihp-sg13g2\n", "not YAML"),
     ("- 1\n", "not a mapping"),
-], ids=["nokit", "missing_ratio", "fractional_m", "negative_r1", "garbled", "list"])
+], ids=["nokit", "missing_ratio", "fractional_m", "fractional_single", "negative_r1", "garbled", "list"])
 def test_design_refused(tmp_path, text, message):
     path = tmp_path / "bgr.yaml"
     path.write_text(text)
@@ -414,14 +513,25 @@ def test_array_command_refuses_group(tmp_path):
 def test_array_command_without_fit(tmp_path):
     # one instance a unit cannot hold the share: the command names the best and writes nothing
     out = tmp_path / "array.yaml"
-    result = CliRunner().invoke(main, ["array", "--m", "1", "--k", "8", "--runs", "2", "--seed", "3", "--jobs", "2",
-                                       "-o", str(out), "--work", str(tmp_path / "work")])
+    result = CliRunner().invoke(main, ["array", "--m", "1", "--single", "1", "--k", "8", "--runs", "2", "--seed", "3",
+                                       "--jobs", "2", "-o", str(out), "--work", str(tmp_path / "work")])
     assert result.exit_code == 1, result.output
-    assert "best share within the budget" in result.output and "M 1, k 8 (26 instances)" in result.output
+    assert "best share within the budget" in result.output and "S 1, M 1, k 8 (26 instances)" in result.output
     assert "is not written" in result.output
     assert not out.exists()
-    row = [line for line in result.output.splitlines() if line.split()[:3] == ["1", "8", "26"]]
+    row = [line for line in result.output.splitlines() if line.split()[:4] == ["1", "8", "26", "1"]]
     assert len(row) == 1 and row[0].rstrip().endswith("share,dVbe")
+
+
+def test_array_command_with_larger_single_unit(tmp_path):
+    # a single unit of 2 beside units of 1: 10 active in 2 x 5, 18 dummies and the sense device
+    out = tmp_path / "array.yaml"
+    result = CliRunner().invoke(main, ["array", "--m", "1", "--single", "2", "--k", "8", "--runs", "2", "--seed", "3",
+                                       "--jobs", "2", "-o", str(out), "--work", str(tmp_path / "work")])
+    assert result.exit_code == 1, result.output
+    assert "S 2, M 1, k 8 (29 instances)" in result.output
+    row = [line for line in result.output.splitlines() if line.split()[:4] == ["1", "8", "29", "2"]]
+    assert len(row) == 1
 
 
 @pytest.mark.parametrize("arguments,message", [

@@ -43,9 +43,16 @@ def test_box_refused(temperature, vref):
 
 
 # LIMITS
-def figures(box=39.99, total=0.0039, shares=None, startup=0.0099, offset=0.0099, within=40):
+def figures(box=39.99, total=0.0039, shares=None, startup=0.0099, offset=0.0099, within=40, margin=45.0,
+            loop_within=40):
     shares = shares or {group: 0.0009 for group in bgr.GROUPS}
     return {
+        "loop": {"tt": {net: {"margin_deg": 60.0, "crossover_hz": 1e5} for net in sizing.LOOP_NETS},
+                 "slow_cold_1v2": {"pg": {"margin_deg": margin, "crossover_hz": 2e5},
+                                   "cg": {"margin_deg": 50.0, "crossover_hz": 9e6}}},
+        "loop_mismatch": {net: {"point": "slow_cold_1v2", "runs": 40, "seed": 7, "least_margin_deg": 46.0,
+                                "least_crossover_hz": 2e5, "least_run": 3, "within": loop_within}
+                          for net in sizing.LOOP_NETS},
         "tc": {"tt": {"box_ppm": box}},
         "spread": {"all": {"sigma_over_mean": total}, **{group: {"sigma_over_mean": value} for group, value in shares.items()}},
         "startup": {"tt": {"error": startup}},
@@ -66,10 +73,37 @@ def test_all_within():
     ({"startup": -0.01001}, "vref_startup at tt"),
     ({"offset": 0.01001}, "offset"),
     ({"within": 39}, "vref_startup_mismatch"),
-], ids=["tc", "spread", "share", "startup_high", "startup_low", "offset", "samples"])
+    ({"margin": 44.99}, "loop pg at slow_cold_1v2: 45.0 deg"),
+    ({"loop_within": 39}, "1 of 40 samples under 45 deg"),
+], ids=["tc", "spread", "share", "startup_high", "startup_low", "offset", "samples", "loop", "loop_samples"])
 def test_just_past_each_limit(change, words):
     found = sizing.unmet(figures(**change))
     assert len(found) >= 1 and any(words in line for line in found)
+
+
+def test_loop_faults_name_the_point():
+    assert sizing.loop_faults(figures()) == []
+    assert sizing.loop_faults(figures(margin=44.99)) == ["loop pg at slow_cold_1v2: 45.0 deg, under 45"]
+    found = sizing.loop_faults(figures(loop_within=38))
+    assert found == [f"loop {net} at slow_cold_1v2: 2 of 40 samples under 45 deg, least 46.0" for net in sizing.LOOP_NETS]
+
+
+def test_worst_loop_point_in_both_orders():
+    low = {"pg": {"margin_deg": 47.0}, "cg": {"margin_deg": 60.0}}
+    high = {"pg": {"margin_deg": 52.0}, "cg": {"margin_deg": 49.0}}
+    assert sizing.worst_point({"a": low, "b": high}, "pg") == "a"
+    assert sizing.worst_point({"b": high, "a": low}, "pg") == "a"
+    assert sizing.worst_point({"a": low, "b": high}, "cg") == "b"
+    assert sizing.worst_point({"b": high, "a": low}, "cg") == "b"
+    with pytest.raises(sizing.SizeError):
+        sizing.worst_point({}, "pg")
+
+
+def test_loop_points():
+    points = {point.name: point for point in sizing.loop_points()}
+    assert list(points) == ["tt", "slow_cold", "fast_hot", "slow_cold_1v2", "slow_cold_1v32", "fast_hot_1v08"]
+    assert (points["slow_cold_1v2"].vdd, points["slow_cold_1v2"].temp, points["slow_cold_1v2"].mos) == (1.2, -40.0, "mos_ss")
+    assert (points["fast_hot_1v08"].vdd, points["fast_hot_1v08"].temp, points["fast_hot_1v08"].mos) == (1.08, 125.0, "mos_ff")
 
 
 def test_settle_error_by_hand():
@@ -99,23 +133,25 @@ def test_spread_by_hand():
 
 # SIZES BY HAND
 def test_copy_size_by_hand():
-    # 0.15% / 9.12 /V = 0.16447 mV; (3.1 / 0.16447)^2 = 355.3 um2 at the finger's W/L of 1.824
+    # 0.7 x 0.15% / 9.12 /V = 0.11513 mV; (3.1 / 0.11513)^2 = 725.0 um2 at the finger's W/L of 1.824
     copy = sizing.copy_size(3.1, 9.12)
-    assert copy.w_um * copy.l_um == pytest.approx(355.3, rel=2e-3)
+    assert copy.w_um * copy.l_um == pytest.approx(725.0, rel=2e-3)
     assert copy.w_um / copy.l_um == pytest.approx(sizing.FINGER_ASPECT, rel=2e-3)
 
 
 def test_pair_size_by_hand():
-    # 0.2% x 0.3 V / 0.6727 = 0.8919 mV; less 0.65 mV of the loads leaves 0.6107 mV; (5.47 / 0.6107)^2 = 80.2 um2
+    # 0.8 x 0.2% x 0.3 V / 0.6727 = 0.71352 mV; less 0.65 mV of the loads leaves 0.29430 mV;
+    # (5.47 / 0.2943)^2 = 345.5 um2, at W/L 0.3
     pair, sigma = sizing.pair_size(5.47, 0.6727, 0.65)
-    assert sigma == pytest.approx(0.6107, rel=1e-3)
-    assert pair.w_um * pair.l_um == pytest.approx(80.2, rel=2e-3)
+    assert sigma == pytest.approx(0.2943, rel=1e-3)
+    assert pair.w_um * pair.l_um == pytest.approx(345.5, rel=3e-3)
+    assert pair.w_um / pair.l_um == pytest.approx(0.3, rel=3e-3)
     assert pair.l_um >= sizing.LEAST_PAIR_L_UM
 
 
 def test_pair_refused_when_the_loads_use_the_budget():
     with pytest.raises(sizing.SizeError, match="loads alone"):
-        sizing.pair_size(5.47, 0.6727, 0.90)
+        sizing.pair_size(5.47, 0.6727, 0.714)
 
 
 # INPUTS REFUSED
@@ -192,6 +228,27 @@ def test_emitter_patches_apply_to_committed_design(patch, single, group, tmp_pat
     assert (patched.array.single_nx, patched.array.group_nx) == (single, group)
 
 
+def test_sensitivity_against_the_forced_offsets():
+    # the sizing's R3 (1/R1 + 1/R2b) against VREF's move between the study's operating points at
+    # -1 mV and +1 mV on the first amplifier's input, at slow_cold: within 15%, where the old
+    # R3 / R1 read 30% low
+    data = yaml.safe_load(DESIGN.read_text())
+    offset = data["figures"]["startup_offset"]
+    moved = (offset["-"]["operating_v"] - offset["+"]["operating_v"]) / (2 * sizing.FORCED_OFFSET_V)
+    assert moved == pytest.approx(data["sizing"]["sensitivity"], rel=0.15)
+
+
+def test_committed_design_loops():
+    data = yaml.safe_load(DESIGN.read_text())
+    loops = data["figures"]["loop"]
+    assert list(loops) == [point.name for point in sizing.loop_points()]
+    for name, entry in loops.items():
+        for net in sizing.LOOP_NETS:
+            assert entry[net]["margin_deg"] >= sizing.LEAST_MARGIN_DEG, (name, net)
+    for net, entry in data["figures"]["loop_mismatch"].items():
+        assert entry["within"] == entry["runs"] == 40 and entry["least_margin_deg"] >= sizing.LEAST_MARGIN_DEG
+
+
 def test_committed_design_instance_count():
     design = bgr.load(DESIGN)
     npn = [name for name, (_, model, _, _) in bgr.instances(design).items() if model == "npn13G2"]
@@ -205,7 +262,7 @@ def test_r3_current_two_ways(tmp_path):
     tt = sizing.corner_set(["tt"])["tt"]
     values = sizing.operating(design, tt, tmp_path / "op", probes=True)
     per_um, ends = sizing.rppd_sheet(tmp_path / "rppd")
-    assert per_um == pytest.approx(260.0, rel=0.03)     # the kit's rppd sheet, 260 ohm a square, at w 1 um
+    assert per_um * sizing.WIDTH_UM == pytest.approx(260.0, rel=0.03)     # the kit's rppd sheet, 260 ohm a square
     plate = design.segment("r3")
     resistance = design.segments["r3"] * (per_um * plate.l_um / plate.w_um * sizing.WIDTH_UM + ends)
     assert values["i(v.x1.vmp3)"] == pytest.approx(values["v(vref)"] / resistance, rel=5e-3)

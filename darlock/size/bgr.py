@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from darlock import bgr, kit, spice, tools
+from darlock import bgr, kit, loop, spice, tools
 from darlock.design import Mos, Plate
 from darlock.size.benches import corners
 
@@ -18,11 +18,13 @@ VREF_TARGET = 0.3               # V (R12)
 CORE_NODE_V = 0.7               # V, na and nb at tt, for the first estimate of branch B's current
 SHARES = {"hbt": 0.0030, "amplifier": 0.0020, "mirror": 0.0015, "resistors": 0.0010}
 BUDGET = 0.0040                 # sigma/mean of VREF, root sum of the shares
-WIDTH_UM = 1.0                  # rppd segments of R1 and R2
+WIDTH_UM = 2.0                  # rppd segments: twice the old 1 um halves their mismatch at the same count (R26)
+SIZING_FRACTION = 0.8           # the input pair is sized for this part of the amplifier's share
+COPY_FRACTION = 0.7             # the copy pair for this part of the mirror's: the kit reads some 20% above gm/Id A_VT / sqrt(W L)
 R2A_SEGMENTS = 4
 FINGER_UM = (4.56, 2.5)         # W, L of a mirror finger, 3 to 4 uA each
 FINGER_ASPECT = 4.56 / 2.5      # W/L of a finger and of the copy pair
-PAIR_ASPECT = 2.0               # W/L of the input pair; its drains stay above its tail at slow_cold
+PAIR_ASPECT = 0.3               # W/L of the input pair: Vgs enough at -40 C and 1.08 V, weak enough inversion at 125 C (doc/bgr_sizing.md)
 LEAST_PAIR_L_UM = 1.0           # the kit's threshold has no floor from 1 um
 RAMP_S = 10e-6
 OBSERVE_S = 50e-6
@@ -34,14 +36,19 @@ IREF_SWEEP = (0.15, 0.75)       # V, the tail node's range over the corners (R10
 COPY_TEMPS = (-40.0, 27.0, 125.0)
 MC_SETS = ("all",) + bgr.GROUPS     # every group's mismatch, then each group's alone
 TIMEOUT_S = 600
+LOOP_NETS = ("pg", "cg")        # the first amplifier's loop at the mirror gate, the second's at the cascode gate
+LEAST_MARGIN_DEG = 45.0         # phase margin of each loop at every point of loop_points() and every sample
 
 # sizes of the amplifiers, the start-up and their bias, from the schematic study of the
 # bandgap (doc/bgr_sizing.md); the input pair and the copy pair are sized here
 DEVICES = {
     "cascode": (100.0, 0.3, 10),
     "cascode_r3": (100.0, 0.3, 10),  # as IREF's at a 37th of its current; one at IREF's density rang after the ramp
-    "standing": (0.15, 20.0, 1),
-    "tail": (8.0, 2.0, 4),
+    "standing": (0.15, 40.0, 1),    # with the tails 1:1 on nbias, 0.15/20 um lifted VREF at -40 C and 1.08 V (doc/bgr_sizing.md)
+    # one finger's current in nbias (FINGERS) and in each tail, 1:1: the first loop's crossover
+    # falls with the first pair's gm, and the start-up's lift of nbias reaches the tails whole (R25)
+    "tail": (2.0, 2.0, 1),
+    "load": (12.0, 13.0, 1),        # half a finger's current at the finger's Vsg, so pg sits at o1x
     "tail_second": (2.0, 2.0, 1),
     "pair_second": (4.0, 4.0, 1),
     "load_second": (10.0, 1.0, 1),
@@ -51,8 +58,11 @@ DEVICES = {
     "start": (1.0, 0.5, 1),
     "start_bias": (0.15, 5.0, 1),   # lifts the amplifiers' bias with Mst; without it pg slewed at 30 mV/us at slow_cold
 }
-FINGERS = {"bias_fingers": 4, "load_fingers": 2}
-CAPACITORS = {"compensation": (50.0, 50.0), "miller": (20.0, 20.0)}
+FINGERS = {"bias_fingers": 1}
+# pg's compensation: cap_cmim, whose kit cell holds at most 8 pF, so it is repeated; a PMOS
+# capacitor of the same value drew enough gate current to move VREF by 0.27% at tt (R25)
+CAPACITORS = {"compensation": (72.0, 72.0), "miller": (20.0, 20.0)}
+COMPENSATION_INSTANCES = 6
 
 
 class SizeError(RuntimeError):
@@ -90,8 +100,8 @@ def read_array(path, ratio):
     try:
         kit.require_kit(data["kit"])
         array, currents = data["array"], data["currents"]
-        found = {key: array[key] for key in ("group", "unit_instances", "k", "rows", "columns", "dummies",
-                                             "sense", "single_instance_ua", "hbt_share_pct")}
+        found = {key: array[key] for key in ("group", "single_instances", "unit_instances", "k", "rows", "columns",
+                                             "dummies", "sense", "single_instance_ua", "hbt_share_pct")}
         found["core"] = {key: float(data["core"][key]) for key in ("r1_ohm", "r2_ohm", "r3_ohm")}
         found["group_cold_na"] = float(currents["group_instance_na"][-40])
         found["dvbe_check_pct"] = float(data["dvbe_check_pct"])
@@ -131,13 +141,28 @@ def crossings():
     ]
 
 
+def loop_points():
+    """The three corners, and slow_cold's process and temperature at 1.2 and 1.32 V and
+    fast_hot's at 1.08 V: the corners alone hid the first loop's oscillation (R25)."""
+    named = corner_set()
+    slow, fast = named["slow_cold"], named["fast_hot"]
+    return [*named.values(), replace(slow, name="slow_cold_1v2", vdd=1.2),
+            replace(slow, name="slow_cold_1v32", vdd=1.32), replace(fast, name="fast_hot_1v08", vdd=1.08)]
+
+
 def run(design, corner, analysis, folder, name="bench", mismatch=False, seed=1, ramp=None, iref_v=IREF_V,
-        groups=bgr.GROUPS, offset_v=0.0, probes=False):
+        groups=bgr.GROUPS, offset_v=0.0, probes=False, cut=()):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     spice.prepare(folder)
-    (folder / "bgr.spice").write_text(bgr.subcircuit(design, groups if mismatch else bgr.GROUPS, offset_v, probes))
+    cell = bgr.subcircuit(design, groups if mismatch else bgr.GROUPS, offset_v, probes)
+    try:
+        for net in cut:
+            cell = loop.split(cell, bgr.CELL, net)
+    except loop.LoopError as error:
+        raise SizeError(str(error)) from None
+    (folder / "bgr.spice").write_text(cell)
     deck = tools.templates().get_template("bgr_bench.cir.j2").render(
         title=f"bgr {name}, {corner.name}", corner=corner, seed=seed, mismatch=mismatch,
         ramp=f"{ramp:g}" if ramp else None, iref_v=f"{iref_v:g}", analysis=analysis)
@@ -207,6 +232,16 @@ def startup(design, corner, folder, mismatch=False, seed=1, offset_v=0.0):
     return point, float(vref[-1]), settle_error(float(vref[-1]), point)
 
 
+def loop_margins(design, corner, folder, mismatch=False, seed=1):
+    """Phase margin in degrees and unity-gain frequency of each loop of LOOP_NETS, by double
+    injection with both loops' DC paths kept (darlock/loop.py, the loop bench's method)."""
+    run(design, corner, loop.analysis(LOOP_NETS), folder, "loop", mismatch, seed, cut=LOOP_NETS)
+    try:
+        return {net: loop.margin(*loop.loop_gain(folder, net)) for net in LOOP_NETS}
+    except loop.LoopError as error:
+        raise SizeError(f"{folder}: {error}") from None
+
+
 def copy_error(design, corner, folder):
     """The mirror's copies over the tail node's range: IREF (MPR) against branch A per finger, and
     the R3 branch (MP3) against branch B (MPB). The sweep of IREF's drain runs as one DC sweep, because
@@ -267,7 +302,7 @@ def finger_gm_over_id(finger, current, folder):
 def pair_size(a_vt_mv_um, sensitivity, load_sigma_mv):
     """The input pair whose offset, with the loads', keeps VREF's amplifier share within its
     budget: sigma(VREF) = sensitivity x sigma(Vos), Vos = pair and loads in root sum."""
-    total_mv = SHARES["amplifier"] * VREF_TARGET / sensitivity * 1e3
+    total_mv = SIZING_FRACTION * SHARES["amplifier"] * VREF_TARGET / sensitivity * 1e3
     if not load_sigma_mv < total_mv:
         raise SizeError(f"the amplifier's loads alone give {load_sigma_mv:.3f} mV of offset, the whole "
                         f"{total_mv:.3f} mV that the amplifier's share allows")
@@ -282,27 +317,30 @@ def copy_size(a_vt_mv_um, gm_over_id):
     mirror's share: sigma(dI/I) = gm/Id x A_VT / sqrt(W L), A_VT of a pair. Branch B sets the
     current, so this pair reaches VREF one to one, while branch A's k fingers only move the
     current ratio k, which reaches dVbe through a logarithm."""
-    limit = SHARES["mirror"] / gm_over_id * 1e3          # mV of threshold difference
+    limit = COPY_FRACTION * SHARES["mirror"] / gm_over_id * 1e3          # mV of threshold difference
     area = (a_vt_mv_um / limit) ** 2
     length = math.sqrt(area / FINGER_ASPECT)
     return Mos(bgr.PMOS, round(length * FINGER_ASPECT, 2), round(length, 2), 1)
 
 
 def build(array, finger, copy, pair, r1_l_um, r2_l_um, r1_segments, r3_segments, r3_l_um, vdd):
-    devices = {key: Mos(bgr.PMOS if key in ("cascode", "cascode_r3", "standing", "load_second", "output_second", "sense_mirror",
-                                            "start", "start_bias") else bgr.NMOS, *size) for key, size in DEVICES.items()}
+    devices = {key: Mos(bgr.PMOS if key in ("cascode", "cascode_r3", "standing", "load", "load_second", "output_second",
+                                            "sense_mirror", "start", "start_bias") else bgr.NMOS, *size)
+               for key, size in DEVICES.items()}
     devices["pair"] = pair
     k = array["k"]
     return bgr.Bandgap(
         path=Path("designs/bgr.yaml"), kit=kit.KIT, origin="", supply_v=vdd,
         array=bgr.Array(array["group"], array["unit_instances"], k, array["rows"], array["columns"],
-                        array["dummies"], array["sense"], array["single_instance_ua"], 1, (1,) * array["group"]),
+                        array["dummies"], array["sense"], array["single_instance_ua"], 1, (1,) * array["group"],
+                        array["single_instances"]),
         unit=Plate(WIDTH_UM, r2_l_um),
         segments={"r1": r1_segments, "r2a": R2A_SEGMENTS, "r2b": k * R2A_SEGMENTS, "r3": r3_segments},
         finger=finger, copy=copy,
         fingers={**FINGERS, "a_fingers": k, "iref_fingers": k},
         devices=devices,
-        compensation=Plate(*CAPACITORS["compensation"]), miller=Plate(*CAPACITORS["miller"]),
+        compensation=Plate(*CAPACITORS["compensation"]), compensation_instances=COMPENSATION_INSTANCES,
+        miller=Plate(*CAPACITORS["miller"]),
         r1_segment=Plate(WIDTH_UM, r1_l_um), r3_segment=Plate(WIDTH_UM, r3_l_um))
 
 
@@ -331,13 +369,15 @@ def size(request, progress=None):
     log = {}
 
     per_um, ends = rppd_sheet(folder / "rppd")
-    branch_b = array["unit_instances"] * array["single_instance_ua"] * 1e-6 / k + CORE_NODE_V / ideal["r2_ohm"]
+    branch_b = array["single_instances"] * array["single_instance_ua"] * 1e-6 / k + CORE_NODE_V / ideal["r2_ohm"]
     gm_over_id = finger_gm_over_id(Plate(*FINGER_UM), branch_b, folder / "finger")
     tick()
     finger = Plate(*FINGER_UM)
     copy = copy_size(coefficients[bgr.PMOS], gm_over_id)
-    load_sigma = coefficients[bgr.PMOS] / math.sqrt(FINGERS["load_fingers"] * finger.w_um * finger.l_um)
-    sensitivity = ideal["r3_ohm"] / ideal["r1_ohm"]
+    load = DEVICES["load"]
+    load_sigma = coefficients[bgr.PMOS] / math.sqrt(load[0] * load[1])
+    # an offset moves nb against na, so branch B's current by Vos (1/R1 + 1/R2b), and VREF by R3 times it
+    sensitivity = ideal["r3_ohm"] * (1 / ideal["r1_ohm"] + 1 / ideal["r2_ohm"])
     pair, pair_mv = pair_size(coefficients[bgr.NMOS], sensitivity, load_sigma)
     log.update(gm_over_id=gm_over_id, rppd_ohm_per_um=per_um, rppd_ends_ohm=ends, pair_sigma_mv=pair_mv,
                load_sigma_mv=load_sigma, sensitivity=sensitivity, branch_b_ua=branch_b * 1e6)
@@ -397,6 +437,9 @@ def _job(item):
         return {"operating_v": point, "final_v": final, "error": error}
     if kind == "copy":
         return copy_error(design, corner, folder)
+    if kind == "loop":
+        margins = loop_margins(design, corner, folder, extra.get("mismatch", False), extra.get("seed", 1))
+        return {net: {"margin_deg": margin, "crossover_hz": crossover} for net, (margin, crossover) in margins.items()}
     raise ValueError(kind)
 
 
@@ -421,11 +464,31 @@ def study(design, request, progress=None):
         add("copy", replace(named["tt"], name=f"tt_at_{temp:g}C", temp=temp), f"copy_{temp:+.0f}")
     for index in range(request.runs):
         add("startup", slow, f"startup_mc/run_{index:03d}", {"mismatch": True, "seed": request.seed + index})
+    for point in loop_points():
+        add("loop", point, f"loop_{point.name}")
     work += _mc_work(design, request.runs, request.seed, folder)
 
     results = spice.parallel(_job, work, request.jobs, progress)
     found = {str(item[3].relative_to(folder)): result for item, result in zip(work, results)}
+
+    # each loop's worst point again over the mismatch samples
+    points = {point.name: point for point in loop_points()}
+    nominal = {name: found[f"loop_{name}"] for name in points}
+    worst_points = {net: worst_point(nominal, net) for net in LOOP_NETS}
+    work = []
+    for name in dict.fromkeys(worst_points.values()):
+        for index in range(request.runs):
+            add("loop", points[name], f"loop_mc_{name}/run_{index:03d}", {"mismatch": True, "seed": request.seed + index})
+    results = spice.parallel(_job, work, request.jobs, progress)
+    found.update({str(item[3].relative_to(folder)): result for item, result in zip(work, results)})
     return summarize(found, request)
+
+
+def worst_point(margins, net):
+    """The point of least margin of net's loop; the first of equal margins."""
+    if not margins:
+        raise SizeError("no loop runs to take the worst of")
+    return min(margins, key=lambda name: margins[name][net]["margin_deg"])
 
 
 def summarize(found, request):
@@ -442,6 +505,17 @@ def summarize(found, request):
         spreads[group] = {"mean_v": float(values.mean()), "sigma_over_mean": spread(values)}
     figures["spread"] = spreads
     figures["copy"] = {temp: found[f"copy_{temp:+.0f}"] for temp in COPY_TEMPS}
+    figures["loop"] = {point.name: found[f"loop_{point.name}"] for point in loop_points()}
+    figures["loop_mismatch"] = {}
+    for net in LOOP_NETS:
+        name = worst_point(figures["loop"], net)
+        samples = [found[f"loop_mc_{name}/run_{index:03d}"][net] for index in range(request.runs)]
+        least = min(range(request.runs), key=lambda index: samples[index]["margin_deg"])
+        figures["loop_mismatch"][net] = {"point": name, "runs": request.runs, "seed": request.seed,
+                                         "least_margin_deg": samples[least]["margin_deg"],
+                                         "least_crossover_hz": samples[least]["crossover_hz"],
+                                         "least_run": least,
+                                         "within": sum(sample["margin_deg"] >= LEAST_MARGIN_DEG for sample in samples)}
     return figures
 
 
@@ -471,7 +545,8 @@ def text(design, array, log, figures, command, source):
         "kit": kit.KIT,
         "cell": bgr.CELL,
         "supply_v": design.supply_v,
-        "array": {"group": design.array.group, "unit_instances": design.array.m, "k": design.array.k,
+        "array": {"group": design.array.group, "single_instances": design.array.single,
+                  "unit_instances": design.array.m, "k": design.array.k,
                   "rows": design.array.rows, "columns": design.array.columns, "dummies": design.array.dummies,
                   "sense": design.array.sense, "total": design.array.total,
                   "single_instance_ua": design.array.single_instance_ua, "hbt_share_pct": array["hbt_share_pct"],
@@ -482,7 +557,8 @@ def text(design, array, log, figures, command, source):
                       **{f"{key}_segments": count for key, count in design.segments.items()}},
         "mirror": {"finger": _plate(design.finger), **design.fingers, "copy": _mos(design.copy)},
         "devices": {key: _mos(device) for key, device in design.devices.items()},
-        "capacitors": {"compensation": _plate(design.compensation), "miller": _plate(design.miller)},
+        "capacitors": {"compensation": _plate(design.compensation),
+                       "compensation_instances": design.compensation_instances, "miller": _plate(design.miller)},
         "sizing": _round(log),
         "figures": _round(figures),
     }
@@ -524,8 +600,31 @@ def report(design, figures):
         r3 = worst(entry["r3"] for entry in sweep)
         lines.append(f"copy error at {temp:g} C: IREF {iref * 100:+.3f}% worst over {IREF_SWEEP[0]:g} to "
                      f"{IREF_SWEEP[1]:g} V, R3 branch {r3 * 100:+.4f}%")
+    lines.append(f"{'loop margin, deg at MHz':<20}" + "".join(f"{net:>22}" for net in LOOP_NETS))
+    for name, entry in figures["loop"].items():
+        lines.append(f"{name:<20}" + "".join(f"{entry[net]['margin_deg']:>12.1f} at {entry[net]['crossover_hz'] / 1e6:>6.3f}"
+                                         for net in LOOP_NETS))
+    for net, entry in figures["loop_mismatch"].items():
+        lines.append(f"loop {net} over {entry['runs']} samples at {entry['point']}: least {entry['least_margin_deg']:.1f} deg "
+                     f"at {entry['least_crossover_hz'] / 1e6:.3f} MHz (run {entry['least_run']}, seed "
+                     f"{entry['seed'] + entry['least_run']}), {entry['within']} within {LEAST_MARGIN_DEG:g} deg")
     lines += [f"UNMET {line}" for line in unmet(figures)]
     return "\n".join(lines)
+
+
+def loop_faults(figures):
+    """Each point and loop under LEAST_MARGIN_DEG, nominal or in a sample, in words; empty when
+    every loop holds. darlock size bgr writes no design while this holds a line."""
+    found = []
+    for name, entry in figures["loop"].items():
+        for net in LOOP_NETS:
+            if not entry[net]["margin_deg"] >= LEAST_MARGIN_DEG:
+                found.append(f"loop {net} at {name}: {entry[net]['margin_deg']:.1f} deg, under {LEAST_MARGIN_DEG:g}")
+    for net, entry in figures["loop_mismatch"].items():
+        if entry["within"] != entry["runs"]:
+            found.append(f"loop {net} at {entry['point']}: {entry['runs'] - entry['within']} of {entry['runs']} samples "
+                         f"under {LEAST_MARGIN_DEG:g} deg, least {entry['least_margin_deg']:.1f}")
+    return found
 
 
 # MONTE CARLO
@@ -589,4 +688,4 @@ def unmet(figures):
     if runs["within"] != runs["runs"]:
         found.append(f"vref_startup_mismatch: {runs['runs'] - runs['within']} of {runs['runs']} samples outside "
                      f"{SETTLE_LIMIT * 100:.0f}%, worst {runs['worst_error'] * 100:+.3f}%")
-    return found
+    return found + loop_faults(figures)

@@ -4,11 +4,12 @@ cell: bgr
 supply_v: 1.2
 array:
   group: 8
+  single_instances: 18
   unit_instances: 9
   k: 32
   rows: 9
-  columns: 9
-  dummies: 40
+  columns: 10
+  dummies: 42
   sense: 1
   single_instance_ua: 3.5
   emitters: {single: 1, group: [1, 1, 1, 1, 1, 1, 1, 1]}
@@ -24,7 +25,6 @@ mirror:
   copy: {w_um: 25.4, l_um: 13.93}
   iref_fingers: 32
   bias_fingers: 4
-  load_fingers: 2
 devices:
   cascode: {w_um: 100.0, l_um: 0.3, ng: 32}
   cascode_r3: {w_um: 3.125, l_um: 0.3}
@@ -32,6 +32,7 @@ devices:
   tail: {w_um: 8.0, l_um: 2.0, ng: 4}
   tail_second: {w_um: 2.0, l_um: 2.0}
   pair: {w_um: 8.0, l_um: 15.0}
+  load: {w_um: 12.0, l_um: 13.0}
   pair_second: {w_um: 4.0, l_um: 4.0}
   load_second: {w_um: 10.0, l_um: 1.0}
   output_second: {w_um: 20.0, l_um: 1.0, ng: 2}
@@ -41,4 +42,5 @@ devices:
   start: {w_um: 1.0, l_um: 0.5}
 capacitors:
   compensation: {w_um: 30.0, l_um: 30.0}
+  compensation_instances: 2
   miller: {w_um: 20.0, l_um: 20.0}

@@ -10,6 +10,15 @@ XQA5 na na VSS VSS npn13G2 Nx=1
 XQA6 na na VSS VSS npn13G2 Nx=1
 XQA7 na na VSS VSS npn13G2 Nx=1
 XQA8 na na VSS VSS npn13G2 Nx=1
+XQA9 na na VSS VSS npn13G2 Nx=1
+XQA10 na na VSS VSS npn13G2 Nx=1
+XQA11 na na VSS VSS npn13G2 Nx=1
+XQA12 na na VSS VSS npn13G2 Nx=1
+XQA13 na na VSS VSS npn13G2 Nx=1
+XQA14 na na VSS VSS npn13G2 Nx=1
+XQA15 na na VSS VSS npn13G2 Nx=1
+XQA16 na na VSS VSS npn13G2 Nx=1
+XQA17 na na VSS VSS npn13G2 Nx=1
 XQS cs na VSS VSS npn13G2 Nx=1
 XQB0_0 nb1 nb1 VSS VSS npn13G2 Nx=1
 XQB0_1 nb1 nb1 VSS VSS npn13G2 Nx=1
@@ -123,6 +132,8 @@ XQD36 VSS VSS VSS VSS npn13G2 Nx=1
 XQD37 VSS VSS VSS VSS npn13G2 Nx=1
 XQD38 VSS VSS VSS VSS npn13G2 Nx=1
 XQD39 VSS VSS VSS VSS npn13G2 Nx=1
+XQD40 VSS VSS VSS VSS npn13G2 Nx=1
+XQD41 VSS VSS VSS VSS npn13G2 Nx=1
 XMPA na pg VDDA VDDA sg13_lv_pmos w=145.92e-6 l=2.5e-6 ng=31 m=1
 XMPB nb pg VDDA VDDA sg13_lv_pmos w=25.4e-6 l=13.93e-6 ng=1 m=1
 XMP3 d3 pg VDDA VDDA sg13_lv_pmos w=25.4e-6 l=13.93e-6 ng=1 m=1
@@ -130,12 +141,13 @@ XMPR dr pg VDDA VDDA sg13_lv_pmos w=145.92e-6 l=2.5e-6 ng=32 m=1
 XMPT nbias pg VDDA VDDA sg13_lv_pmos w=18.24e-6 l=2.5e-6 ng=4 m=1
 XMc3 VREF cg d3 d3 sg13_lv_pmos w=3.125e-6 l=0.3e-6 ng=1 m=1
 XMcR IREF cg dr dr sg13_lv_pmos w=100e-6 l=0.3e-6 ng=32 m=1
-XMl1 o1x o1x VDDA VDDA sg13_lv_pmos w=9.12e-6 l=2.5e-6 ng=2 m=1
-XMl2 pg o1x VDDA VDDA sg13_lv_pmos w=9.12e-6 l=2.5e-6 ng=2 m=1
+XMl1 o1x o1x VDDA VDDA sg13_lv_pmos w=12e-6 l=13e-6 ng=1 m=1
+XMl2 pg o1x VDDA VDDA sg13_lv_pmos w=12e-6 l=13e-6 ng=1 m=1
 XMn1 o1x nb t1 VSS sg13_lv_nmos w=8e-6 l=15e-6 ng=1 m=1
 XMn2 pg na t1 VSS sg13_lv_nmos w=8e-6 l=15e-6 ng=1 m=1
 XMt1 t1 nbias VSS VSS sg13_lv_nmos w=8e-6 l=2e-6 ng=4 m=1
-XCpg pg VDDA cap_cmim w=30e-6 l=30e-6 m=1
+XCpg0 pg VDDA cap_cmim w=30e-6 l=30e-6 m=1
+XCpg1 pg VDDA cap_cmim w=30e-6 l=30e-6 m=1
 XMl3 o2x o2x VDDA VDDA sg13_lv_pmos w=10e-6 l=1e-6 ng=1 m=1
 XMl4 o2 o2x VDDA VDDA sg13_lv_pmos w=10e-6 l=1e-6 ng=1 m=1
 XM6 cg o2 VDDA VDDA sg13_lv_pmos w=20e-6 l=1e-6 ng=2 m=1

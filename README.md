@@ -87,13 +87,15 @@ gives the model, its assumptions and figures.
 `darlock pelgrom` measures Pelgrom coefficients of sg13_lv_nmos and sg13_lv_pmos pairs on the
 kit's mismatch models and writes data/pelgrom.yaml. `darlock array` runs the bandgap's 1 + 8
 HBT units alone with the kit's HBT mismatch, finds the HBT share of VREF's spread against the
-instances a unit (M) and the branch ratio (k), and writes to data/array.yaml the pair with the
-fewest placed instances (dummies and start-up sense included) that holds the share within 0.30%,
-stays within the budget of 150 instances and keeps 10 nA in each group instance at -40 C. It
-also compares dVbe at the chosen currents with dVbe at ten times them at 125 C. No pair within
-the share, the budget and the 10 nA floor holds that check within 0.1%, so the command takes the
-one with the least check figure, says UNMET and records the miss in the file. It writes nothing
-when no pair holds the share, the budget and the floor.
+instances of an eight-unit unit (M), the single unit's instances as a multiple of M (`--single`,
+S = M, 2 M and 3 M by default) and the branch ratio (k), and writes to data/array.yaml the
+point with the fewest placed instances (dummies and start-up sense included) whose share, by its
+upper 95% bound over the runs, is within 0.30%, that stays within the budget of 150 instances
+and keeps 10 nA in each group instance at -40 C. It also compares dVbe at the chosen currents
+with dVbe at ten times them at 125 C. No point within the share, the budget and the 10 nA floor
+holds that check within 0.1%, so the command takes the one with the least check figure, says
+UNMET and records the miss in the file. It writes nothing when no point holds the share, the
+budget and the floor, or when a single unit can't be placed symmetric about both axes.
 
 `darlock size bgr` sizes the bandgap on that array: the R1 branch's PMOS and its copy in the R3
 branch from the measured PMOS coefficient and the mirror's gm/Id, the first amplifier's input
@@ -101,9 +103,13 @@ pair from the measured NMOS coefficient, the rppd segments from the ideal core o
 study, and R1 tuned on the whole circuit for equal VREF at both ends of `--temp` at tt. It then
 runs the study: the box TC at the three corners and four crossings, the spread over `--runs`
 mismatch samples with each group's share, the start-up after a 10 us ramp (at each corner, over
-the samples at slow_cold and with a forced amplifier offset of each sign) and the mirror's copy
-error over the tail node's range. It prints each figure, marks those over their limits UNMET,
-and writes the design with its command line and figures. It refuses a non-positive supply, a
+the samples at slow_cold and with a forced amplifier offset of each sign), the mirror's copy
+error over the tail node's range, and the phase margin of both amplifier loops at the three
+corners, at 1.2 and 1.32 V with slow_cold's process and temperature and at 1.08 V with
+fast_hot's, and over the samples at each loop's worst point. It prints each figure, marks those
+over their limits UNMET, and writes the design with its command line and figures, unless a loop
+holds less than 45 degrees somewhere: then it names each such point and loop and writes
+nothing. It refuses a non-positive supply, a
 ratio whose array study is not given, a kit other than ihp-sg13g2 and a missing or garbled
 array or coefficient file, and writes nothing then. `darlock mc` gives VREF's mean and
 sigma/mean over mismatch samples of a bgr design at tt, with every group's mismatch and with
@@ -119,7 +125,13 @@ VREF's error at 50 us against the operating point. benches/bgr_figures.py, the p
 and startup, turns the decks' tables into those figures, and fails with no figure on a missing
 or garbled table, a ramp that stops early or an operating point with the HBTs off (review R9).
 The project's own row `vref_startup_mismatch` in signoff/ilfd2.toml runs the startup bench over
-40 mismatch samples at slow_cold. The planted fault `array_emitters` gives the single unit's
+40 mismatch samples at slow_cold, and `vref_startup_supply` runs it at every corner at 1.08,
+1.2 and 1.32 V (review R25). The command bench `loop` (benches/loop.py with the fixture
+benches/loop_bgr.sp, on darlock/loop.py) cuts the netlist of `bgr` at the mirror gate pg and at
+the cascode gate cg, keeps both DC paths, and prints each loop's phase margin by Middlebrook's
+double injection; the own row `vref_loop_margin` holds both at 45 degrees or more at every
+corner at 1.08, 1.2 and 1.32 V. The bench takes the fixture and the nets as arguments, so the
+bias cell's loop can run on it at the same points. The planted fault `array_emitters` gives the single unit's
 instances two emitters each and must fail vref_tc. doc/bgr_benches.md gives the benches'
 figures, the fault and a probe of the same change on one of the eight units
 (doc/runs/emitters_probe.sh, outside CI).
@@ -180,6 +192,7 @@ the design's geometry, and the mismatch that the bandgap is sized from is measur
 designs/ilfd2.yaml are written by `darlock size ilfd`, whose lock study is at schematic level
 (doc/ilfd_sizing.md), and `darlock lockscan` scans it (doc/lockscan.md). The bandgap `bgr` is
 sized by `darlock size bgr` and exists as a schematic (doc/bgr_sizing.md). It has no layout yet,
-so signoff holds its tc, vref and startup rows on the schematic, where they are met, and the
+so signoff holds its tc, vref and startup rows and the own loop and supply rows on the
+schematic, where they are met, and the
 fault `array_emitters` is caught there (doc/bgr_benches.md). The macro top with its inductor,
 the bias cell and the divider's benches are not built yet. Each is a row of signoff/pending.

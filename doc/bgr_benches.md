@@ -1,13 +1,13 @@
 # Bandgap benches in sign-off
 
 `signoff run signoff/ilfd2.toml` holds the three reference rows of the specification and the
-project's own row `vref_startup_mismatch` on the cell `bgr`. `bgr` has no layout yet, so
-signoff judges each row on the schematic netlist that `darlock schematic` writes
-(build/netlist/bgr.spice) as the item ROW/schematic, and fails the row itself as "no layout
-yet", which signoff/pending lists. The figures below come from the second of two `signoff run
-signoff/ilfd2.toml` on 2026-12-23 (build/signoff/ilfd2/report.json and spec/values.csv), made
-on the design with the start-up device Msb, unless another run is named. The first run, on the
-design before Msb, is the one that showed the slow start below.
+project's own rows `vref_startup_mismatch`, `vref_loop_margin` and `vref_startup_supply` on the
+cell `bgr`. `bgr` has no layout yet, so signoff judges each row on the schematic netlist that
+`darlock schematic` writes (build/netlist/bgr.spice) as the item ROW/schematic, and fails the
+row itself as "no layout yet", which signoff/pending lists. The figures below come from the
+`signoff run signoff/ilfd2.toml` of 2026-12-23 on the design that `darlock size bgr` wrote for
+issue 32 (build/signoff/ilfd2/report.json and spec/values.csv), unless another run is named.
+The sections on the start-up before Msb and on the cost name the earlier runs they come from.
 
 ## Benches
 
@@ -22,6 +22,7 @@ the temperature sweeps lose their pivots at the slow corners, as in `darlock siz
 | tc | benches/tc.sp | DC sweep of temperature, -40 to 125 C in 5 C steps | vref_tc_ppm, (max - min) / (mean x 165 C), by benches/bgr_figures.py from the table |
 | vref | benches/vref.sp | operating point | vref_v |
 | startup | benches/startup.sp | operating point from the DC value of VDDA, then VDDA from 0 V to the corner's supply in 10 us, 50 us of transient from zero | settle_error_pct, the magnitude of VREF at 50 us against the operating point, by benches/bgr_figures.py |
+| loop | command: benches/loop.py with the fixture benches/loop_bgr.sp and the nets pg and cg | operating point, then for each net an AC sweep from 10 Hz to 10 GHz (20 points a decade) with a voltage injection and one with a current injection | pg_margin_deg, cg_margin_deg, their crossovers, and margin_deg once for each loop |
 
 benches/bgr_figures.py is the post script of tc and startup. It reads the tables that the deck
 wrote with wrdata in the run's folder and refuses, with no figure, a missing, empty, short or
@@ -32,46 +33,69 @@ than one VT (20 mV at -40 C). tests/test_bgr_figures.py checks the box against a
 with the maximum and the minimum in both orders, a settle error 1.01% from each side, the
 working-state limit at -40 and 27 C, and each refusal.
 
+The loop bench is a command, not a deck, because it changes the netlist: benches/loop.py
+reads the netlist that signoff gives it, cuts the cell `bgr` at each named net with
+darlock/loop.py (the drains of the MOS devices and the capacitors on the net go to a new node
+NET_drive, the gates and resistors stay on NET, and a 0 V source and a current source stand in
+the cut), and runs one deck with signoff's header, the cut netlist, the fixture and the sweeps.
+Both loops stay closed at DC, so the operating point is the circuit's own. Middlebrook's double
+injection gives T from the two ratios, and the margin is read where |T| crosses 1, the least of
+several crossings. A missing variable or file, a failed run, a short or garbled table, a loop
+that never rises above 1, one still above 1 at 10 GHz and one of positive feedback at 10 Hz
+exit 1 with no figure. tests/test_loop.py checks the reader on two-pole loops just over and
+just under 45 degrees, three crossings in both orders, and the double injection against a
+circuit of known loop gain (tests/cases/loop/known.cir), within 1e-4 at every frequency. The
+bench takes the fixture and the nets as arguments, so the bias cell's loop can run on it.
+
 ## Figures
 
 | row | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| vref_tc, ppm/C | 9.39 | 18.99 | 17.33 | 40 |
-| vref_startup, % | 0.00001 | 0.0004 | 0.000003 | 1 |
-| vref_spread, sigma/mean over 40 samples | 0.483% | | | 0.5% |
-| vref_startup_mismatch, % over 40 samples | | worst 0.025% (sample 31) | | 1 |
+| vref_tc, ppm/C | 16.03 | 25.50 | 25.14 | 40 |
+| vref_startup, % | 0.000005 | 0.0103 | 0.00002 | 1 |
+| vref_spread, sigma/mean over 40 samples | 0.286% | | | 0.5% |
+| vref_startup_mismatch, % over 40 samples | | worst 0.126% (sample 15) | | 1 |
 
-The tc bench's boxes equal those of `darlock size bgr` (9.39119, 18.9898 and 17.331 ppm/C in
-designs/bgr.yaml) to the fifth digit: the same sweep, run by signoff's deck and by the sizing's
-own bench, with the box computed by benches/bgr_figures.py and by numpy.
+The own rows at the supply crossings, each corner's process and temperature at 1.08, 1.2 and
+1.32 V:
 
-VREF over the 40 samples at tt (seeds 1 to 40) has a mean of 0.30013 V and runs from 0.29592 to
-0.30281 V. Its sigma/mean of 0.483% meets the row's 0.5% with 3% to spare. The first run, on the
-design before Msb, gave 0.490% on the same seeds, and `darlock size bgr` gave 0.398% over seeds
-7 to 46; the root sum of its groups' shares is 0.465% (doc/bgr_sizing.md). The spread between
-the sets of seeds is what review R6 warned of: with the shares over their budgets, whether the
-row holds is a matter of the draw. signoff/pending keeps the case
-`darlock:case:bgr_spread_shares`.
+| row | corner | 1.08 V | 1.2 V | 1.32 V | limit |
+|---|---|---|---|---|---|
+| vref_loop_margin, first loop (pg), deg | tt | 70.2 | 68.9 | 68.7 | 45 |
+| | slow_cold | 81.9 | 63.9 | 63.5 | |
+| | fast_hot | 74.4 | 74.2 | 74.0 | |
+| vref_loop_margin, second loop (cg), deg | tt | 49.9 | 50.0 | 50.0 | 45 |
+| | slow_cold | 50.3 | 50.4 | 50.3 | |
+| | fast_hot | 51.1 | 51.2 | 51.2 | |
+| vref_startup_supply, % | tt | 0.0000001 | 0.000005 | 0.000001 | 1 |
+| | slow_cold | 0.0103 | 0.000006 | 0.000007 | |
+| | fast_hot | 0.0002 | 0.00004 | 0.00002 | |
+
+The tc bench's boxes equal those of `darlock size bgr` (16.0272, 25.5024 and 25.1399 ppm/C in
+designs/bgr.yaml) to the fourth digit, and the loop bench's margins those of its study (68.90,
+63.85 and 63.54 degrees of the first loop at tt, and at slow_cold's process at 1.2 and 1.32 V):
+the same decks and the same method, run by signoff and by the sizing.
+
+VREF over the 40 samples at tt (seeds 1 to 40) has a mean of 0.30005 V and runs from 0.29848 to
+0.30189 V. Its sigma/mean of 0.286% meets the row's 0.5%. Before the repair of issue 32 the same
+seeds gave 0.483%. doc/bgr_sizing.md gives the 200-sample figure and the shares.
+
+The row vref_startup_supply repeats, at each corner's own supply, the runs of vref_startup;
+the two agree (0.0103% at slow_cold and 1.08 V in both). With the design before the repair,
+`signoff sim signoff/ilfd2.toml startup --corner slow_cold --schematic --at vdd=1.2` gave a
+settle error of 17.78%, and 2 of its 40 mismatch samples stopped near 11 us with a time step
+too small (issue 32).
 
 ## Start-up at slow_cold
 
-The first run, on the design before Msb, met both start-up rows but late. In all 41 startup runs
-at slow_cold (the corner and its 40 samples) VREF first reached 0.2 V between 21.4 and 24.1 us
-after the ramp started, 11 to 14 us after VDDA was up, and then rang. In two samples VREF still
-left 1% between 40 and 50 us (1.21% in sample 31 and 1.49% in sample 24), and sample 24 ended
-0.273% off at 50 us. A copy of signoff's slow_cold deck with the inner nodes added to its wrdata
-showed why: the start device Mst held na at 0.485 V through R2a while the HBTs, at -40 C, need
-about 0.79 V, and nb stayed at 0 V until the mirror conducted. The first amplifier's tail ran
-only on the standing current through XMps, so it slewed pg and its 50 x 50 um capacitor down
-from VDDA at about 30 mV/us, and the mirror came on near 21 us.
-
-The start-up now has a second device, Msb (0.15/5 um), on the same node s as Mst, which drives
-current into nbias, and so into every amplifier tail, until current flows in the HBTs. It is off
-in operation, and `darlock size bgr` gave the same TC, spread and copy errors with it
-(doc/bgr_sizing.md). In the second run VREF first reaches 0.2 V between 12.1 and 12.8 us in all
-41 runs at slow_cold, no sample leaves 0.25% between 40 and 50 us (worst 0.245%, sample 24), and
-the worst error at 50 us is 0.025% (sample 31). At tt and fast_hot VREF passes half its final
-value at 10.2 and 7.6 us (signoff sim of the startup bench on the same netlist).
+The runs of 2026-12-23 before issue 32 showed a slow start at slow_cold: on the design before
+the start device Msb, VREF first reached 0.2 V 11 to 14 us after VDDA was up and then rang,
+because the first amplifier's tail ran only on the standing current and slewed pg and its
+capacitor at about 30 mV/us. Msb (0.15/5 um) drives current into nbias until current flows in
+the HBTs. With the repair of issue 32 each tail is a 1:1 copy of nbias, so Msb's current
+reaches the first tail whole and slews the 46.7 pF on pg; a trial with the tails at a quarter of
+nbias left VREF at 0 V after 50 us at every corner (doc/bgr_sizing.md). The largest error at
+50 us over the 52 startup runs of this signoff run is 0.126% (slow_cold, sample 15).
 
 ## The emitter-count fault
 
@@ -81,35 +105,39 @@ signoff runs the tc bench on it. The run caught it on vref_tc/schematic at all t
 
 | case | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| design | 9.39 | 18.99 | 17.33 |
-| single unit Nx 2 (fault array_emitters, in CI) | 230.48 | 207.50 | 244.32 |
-| first of the eight units Nx 2 (probe, outside CI) | 24.87 | 44.27 | 15.73 |
+| design | 16.03 | 25.50 | 25.14 |
+| single unit Nx 2 (fault array_emitters, in CI) | 428.13 | 323.69 | 484.16 |
+| first of the eight units Nx 2 (probe, outside CI) | 36.17 | 55.88 | 26.85 |
 
 By hand: doubling the single unit's emitter area at the same current lowers its Vbe by VT ln 2,
-17.9 mV at 27 C. VREF is R3 times branch B's current, dVbe / R1 + Vbe_A / R2b, so it carries
-that change twice: through dVbe with R3/R1 = 97.29/148.96 kOhm = 0.653, and through the CTAT
-current with R3/R2b = 97.29/348.49 kOhm = 0.279. VREF falls by 0.932 x 17.9 = 16.7 mV at 27 C,
-in proportion to absolute temperature: 55.7 uV/C, 9.2 mV over 165 C, a box of 197 ppm/C about a
-mean near 0.283 V. The run at tt gave VREF 17.9 mV lower at 25 C (0.28212 V against 0.30001 V)
-and 11.3 mV of fall over the range, against 16.6 and 9.2 mV by hand, and boxes of 207 to
-244 ppm/C, where the design's own curvature adds to the line.
+17.8 mV at 25 C. VREF is R3 times branch B's current, dVbe / R1 + Vbe_A / R2b, so it carries
+that change twice: through dVbe with R3/R1 = 92.45/101.66 kOhm = 0.909, and through the CTAT
+current with R3/R2b = 92.45/344.9 kOhm = 0.268. VREF falls by 1.177 x 17.8 = 21.0 mV at
+25 C. The run at tt gave 17.2 mV (0.28281 V against 0.29999 V at 25 C), 18% less than the hand
+figure, where on the design before issue 32 the run gave 8% more (17.9 against 16.6 mV). We
+have not found the cause; a kit model whose saturation current grows by less than Nx would
+give a smaller run figure, but we did not check it. The fault is caught by a factor of ten
+whichever figure holds.
 
-The probe gives one of the eight units (XQB0_0 to XQB0_8) two emitters. That lowers Vbe of the
-group by VT ln(9/8), 3.0 mV at 27 C, and raises dVbe by as much, which reaches VREF through R3/R1
-alone: +2.0 mV at 27 C by hand, +2.06 mV in the run at tt (0.30207 V at 25 C), a slope of
-6.6 uV/C, or 22 ppm/C added to the design's own curve. doc/runs/emitters_probe.sh runs it
-with `signoff sim signoff/ilfd2.toml tc --schematic` on a patched copy
-(build/probe/array_emitters_one_unit); it was run on the design before Msb and again after,
-with the same figures. It exceeds the row only at slow_cold, by 4.3 ppm/C, so the TC row
-catches it on the schematic, without margin. It is a probe outside CI, not a planted fault,
-and its figure after extraction is not known.
+The probe gives one of the eight units (XQB0_0 to XQB0_9) two emitters. That lowers Vbe of the
+group by VT ln(9/8), 3.03 mV at 25 C, and raises dVbe by as much, which reaches VREF through
+R3/R1 alone: +2.75 mV at 25 C by hand, +2.72 mV in the run at tt (0.30272 V at 25 C).
+doc/runs/emitters_probe.sh runs it with `signoff sim signoff/ilfd2.toml tc --schematic` on a
+patched copy (build/probe/array_emitters_one_unit); it was run on 2026-12-23 on the design of
+issue 32. It exceeds the row only at slow_cold, by 15.9 ppm/C (before issue 32, by 4.3), so
+the TC row catches it on the schematic. It is a probe outside CI, not a planted fault, and its
+figure after extraction is not known.
 
 ## Cost
 
-The spec check of the second run took 48 s on 8 cores, and the faults 46 s. One thread gives about
-6.3 s for a startup run, 1.2 s for an operating point and 4.2 s for a temperature sweep. The rows
-take 43 startup runs, 40 operating points and 3 sweeps, and the fault 3 sweeps more: about
-6 min of single-thread time, or 3 min on the two cores of CI.
+The spec check of this run took 59 s on 8 cores, and the faults 18 s. On their own, `signoff
+sim` of the loop bench took 5.5 s at tt, 11.5 s at slow_cold and 4.4 s at fast_hot for the
+three supplies together, and the startup bench 41 s at slow_cold with its 40 samples. The rows
+now take 52 startup runs, 9 loop runs, 40 operating points and 3 sweeps, and the fault 3 sweeps
+more. The run before issue 32 counted about 6 min of single-thread time for the rest; the new
+rows add 9 loop runs (at most some 11 s each) and 9 startup runs (about 6 s each), about 2.5 min,
+so some 4 to 5 min on the two cores of CI. These are counts of this run's times, not a
+benchmark.
 
 ## What was not done
 
@@ -117,5 +145,6 @@ take 43 startup runs, 40 operating points and 3 sweeps, and the fault 3 sweeps m
 - IREF's drain is held at 0.4 V at every corner. The bias cell will hold it at the tail node,
   0.18 to 0.60 V over the corners. `darlock size bgr` ran the mirror's copy error over 0.15 to
   0.75 V, but no bench runs VREF with IREF's drain at the corner's tail node.
-- No loop-gain run of the bandgap's two amplifier loops was made.
+- The loop row runs every corner at all three supplies but not over mismatch samples; the 40
+  samples at each loop's worst point are run by `darlock size bgr` (doc/bgr_sizing.md), not in CI.
 - The probe on one of the eight units ran on the first unit only.

@@ -6,93 +6,139 @@ designs/bgr.yaml, written by
 
     darlock size bgr --vdd 1.2 --ratio 8 --temp -40,125 -o designs/bgr.yaml
 
-on 2026-12-23 (1 min 25 s with `--jobs 7`, 8 cores, one thread an ngspice run). Every figure
-below comes from that run and stands in the file, unless another run is named. All are at
-schematic level on the kit's models. The same command was run twice more later that day: once
-the file gained the emitter count of each unit (`array.emitters`, which the array's faults
-change), which wrote the same figures, and once the start-up gained Msb (below), which is the
-run that the file and the figures here now come from (1 min 24 s with `--jobs 7`). Msb left
-every figure but the start-up's within 0.01 ppm/C or 0.001%. There is no layout of the cell yet.
-The signoff benches of the cell and their figures are in doc/bgr_benches.md.
+on 2026-12-23 with `--jobs 7` (8 cores, one thread an ngspice run, work folder
+/tmp/s32/size_real3). Every figure below comes from that run and stands in the file, unless
+another run is named. All are at schematic level on the kit's models. There is no layout of
+the cell yet. The signoff benches of the cell and their figures are in doc/bgr_benches.md.
+
+The design was sized again for issue 32: the first amplifier's loop had 2.7 degrees of phase
+margin at tt and oscillated with slow_cold's process and temperature at 1.2 V (review R25), and
+the spread met its row only on some draws of seeds (R6). The section "Repair of R25 and R6"
+says what changed and why; the trial runs it names were made with the study's own benches
+(darlock/size/bgr.py) on trial sizes in scratch folders and were not kept.
 
 ## Circuit
 
 | block | devices | notes |
 |---|---|---|
-| array | single unit 9 npn13G2 (node na), eight units of 9 (node nb1), 40 dummies, sense device QS | Nx = 1 each (the design's `array.emitters` for the units), diode-connected clusters; 122 instances |
-| core resistors | R1 55 segments (nb to nb1), R2a 4 (na to VSS), R2b 128 (nb to VSS) | rppd, w 1 um; R2b is exactly k = 32 times R2a |
-| mirror | MPA 32 fingers (na), MPB (nb), all gates on pg | finger 4.56/2.5 um; MPB is one 25.48/13.97 um device of the finger's W/L |
-| first amplifier | NMOS pair 12.66/6.33 um, loads 2 fingers each, tail from a 4-finger copy of pg | drives pg, holds na and nb equal |
-| R3 branch | MP3 (copy of MPB), cascode Mc3, R3 37 segments (VREF to VSS) | VREF near 0.3 V |
-| reference current | MPR 32 fingers (copy of MPA), cascode McR, port IREF | 111 uA at tt |
+| array | single unit 20 npn13G2 (node na), eight units of 10 (node nb1), 44 dummies, sense device QS | Nx = 1 each (the design's `array.emitters` for the units), diode-connected clusters; 145 instances |
+| core resistors | R1 19 segments (nb to nb1), R2a 4 (na to VSS), R2b 64 (nb to VSS) | rppd, w 2 um; R2b is exactly k = 16 times R2a |
+| mirror | MPA 16 fingers (na), MPB (nb), all gates on pg | finger 4.56/2.5 um; MPB is one 36.08/19.78 um device of the finger's W/L |
+| first amplifier | NMOS pair 11.54/32.96 um, PMOS loads 12/13 um, tail 2/2 um from nbias | drives pg, holds na and nb equal |
+| bias | MPT, one finger on pg, into the 2/2 um diode XMnb (nbias); standing PMOS 0.15/40 um | every tail is a 1:1 copy of nbias |
+| R3 branch | MP3 (copy of MPB), cascode Mc3, R3 18 segments (VREF to VSS) | VREF near 0.3 V |
+| reference current | MPR 16 fingers (copy of MPA), cascode McR, port IREF | 71 uA at tt |
 | second amplifier | NMOS pair 4/4 um, PMOS loads, PMOS output stage | drives the cascodes' common gate cg so that d3 equals na |
 | start-up | QS on the single unit's base and emitter, PMOS mirror to node s, pull-down, PMOS Mst into na, PMOS Msb into nbias | injects into na and lifts the amplifiers' bias until current flows in the HBTs |
-| compensation | 50 x 50 um cap_cmim on pg, 20 x 20 um on the second stage | |
+| compensation | 6 x cap_cmim 72 x 72 um on pg (46.7 pF), 20 x 20 um on the second stage | |
 
-The single unit carries k = 32 times the current of the eight units together, so dVbe is
-VT ln 256 and the R1 current is PTAT. The first amplifier holds na and nb equal. Branch A (the
-single unit and R2a) carries 32 fingers of current and branch B (R1, the eight units and R2b)
-one finger's worth, because R2b is 32 times R2a.
+The single unit carries k = 16 times the current of the eight units together, on twice their
+unit's instances, so dVbe is VT ln(16 x 8 x 10 / 20) = VT ln 64 and the R1 current is PTAT. The
+first amplifier holds na and nb equal. Branch A (the single unit and R2a) carries 16 fingers of
+current and branch B (R1, the eight units and R2b) one finger's worth, because R2b is 16 times
+R2a.
 
 We copy branch B, not branch A, into the R3 branch. Branch B's current is what R1 and R2b
-set, so a mismatch of MPB against MP3 reaches VREF one to one, while branch A's 32 fingers
+set, so a mismatch of MPB against MP3 reaches VREF one to one, while branch A's 16 fingers
 only move the ratio k, which reaches dVbe through a logarithm. MPB and MP3 are therefore one
-large device each (356 um2), and MPA keeps the small finger, 32 times. MPA and MPB differ in
-length, and the kit gives their current ratio 1.137 at -40 C and 1.116 at 125 C at tt (a DC
-check of the two devices on a common gate, not kept). That drift reaches VREF through the
-logarithm and is taken out by the R1 tuning below.
+large device each (714 um2), and MPA keeps the small finger, 16 times. MPA and MPB differ in
+length, so their current ratio drifts with temperature and corner (1.137 at -40 C and 1.116 at
+125 C at tt for the earlier 356 um2 device, a DC check of the two devices on a common gate, not
+kept, and not repeated for this one). That drift reaches VREF through the logarithm and is taken
+out by the R1 tuning below.
 
 The R3 branch's drain d3 is held at the core node na by the cascode Mc3, whose gate the second
 amplifier drives (R5). The amplifier has a PMOS output stage, because at 125 C the cascode's
 gate must sit near 0.25 V, below the reach of a single NMOS-input stage whose inputs sit at na.
-VREF is 0.30 V, so Mc3 keeps 0.28 V at fast_hot, where na is 0.584 V (R12). IREF is a copy of
+VREF is 0.30 V, so Mc3 keeps 0.25 V at fast_hot, where na is 0.545 V (R12). IREF is a copy of
 branch A through McR on the same gate, for the bias cell to hold at the tail node.
 
 The start-up senses the HBT current, not the branch current (R9). QS shares the single unit's
 base and emitter, and its collector current, mirrored into node s, holds the PMOS Mst off. With
 the HBTs off, s is pulled low and Mst drives current into na, which turns the single unit on
-and makes the first amplifier pull pg down. The amplifier tails take a copy of pg plus a
-standing current from a 0.15/20 um PMOS, so that the amplifier works while pg is still at
-VDDA. The tail copy is 4 fingers against 2-finger loads, so a load can always carry half the
-tail and the amplifier can't latch with pg at ground. The standing current alone slewed pg and
-its 50 x 50 um capacitor at only about 30 mV/us at slow_cold, so while s is low a second start
-device, Msb (0.15/5 um), also drives current into nbias and lifts every amplifier tail. It turns
-off with Mst. A 0.15/2 um Msb came up faster, but one of signoff's 40 samples at slow_cold then
-stopped with a time step too small at 10.8 us. In a trial run of this command, a standing
-device of 0.15/5 um in place of 0.15/20 um also came up faster, but it moved VREF by 0.5% at
-slow_cold and the fast corner at 1.08 V to 35.3 ppm/C, since it sets the amplifiers' tails in
-operation too.
+and makes the first amplifier pull pg down. The amplifier tails take a copy of nbias, which
+MPT (one finger on pg) and a standing current from a 0.15/40 um PMOS feed, so that the
+amplifier works while pg is still at VDDA. While s is low a second start device, Msb
+(0.15/5 um), also drives current into nbias and so into every tail, whole, since each tail is a
+1:1 copy of XMnb. It turns off with Mst.
+
+## Repair of R25 and R6
+
+The design before this repair (122 npn13G2, pair 12.66/6.33 um, a tail of four fingers, a
+50 x 50 um cap_cmim on pg) had these loop margins by the study's loop run: 2.7 degrees at tt,
+3.1 at slow_cold, 21.3 at fast_hot, -9.7 and -10.3 with slow_cold's process and temperature at
+1.2 and 1.32 V, and 22.5 with fast_hot's at 1.08 V; the second loop had 51 degrees at each.
+Its spread over 200 samples was 0.458% (issue 32). What changed, and why:
+
+- The first loop. pg carries the dominant pole (the mirror's gates and the capacitor), and nb a
+  second one near the old crossover of about 2.4 MHz: R2b in parallel with R1 and the eight
+  units, loaded by the pair's gate. The loop through na is positive feedback and takes about a
+  fifth of the negative path's gain at DC, which adds lag. The crossover therefore had to fall
+  well below nb's pole. The first pair's tail went from four fingers' current to one (bias
+  one finger, each tail a 1:1 copy of nbias), which cut its gm, and pg gained 46.7 pF of
+  cap_cmim in six instances of 72 x 72 um, the kit cell's largest (8 pF). A PMOS capacitor of
+  the same value on pg (a 100 x 35 um sg13_lv_pmos, S, D and body on VDDA) drew enough gate
+  current to move VREF by 0.27% at tt and to leave na and nb 4 mV apart at fast_hot (trial
+  runs), so the capacitor is MIM. With the tail at a quarter of nbias but the start-up's lift
+  shared 1:4 as well, VREF stayed at 0 V 50 us after the ramp at every corner (trial run of
+  this command), so the tails became 1:1 copies. The crossover is now 0.07 to 0.15 MHz.
+- The first pair. The loop's margin asked for a lower gm, the share for a larger area, and
+  the headroom at -40 C and 1.08 V for a larger Vgs: pg sits near 0.45 V there and na near
+  0.77 V, so the pair's source must stay some 0.1 V below pg. The kit's long sg13_lv_nmos has
+  a low threshold, 0.27 V of Vgs at 1.5 uA and W/L 2 at ss and -40 C with 0.3 V on its source,
+  so the old W/L of 2 left the pair in triode there (loop gain 8.6). The pair is now 0.3 in
+  W/L: the trials at 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5 and 0.6 moved the worst box TC
+  between the slow corner at -40 C (gain too low, 0.6) and the hot corners (strong
+  inversion, 0.2), and only 0.25 to 0.35 held every corner and crossing within 40 ppm/C. Its
+  loads are their own 12/13 um devices, at half a finger's current near the finger's Vsg, in
+  place of two mirror fingers each.
+- The standing current. With the tails 1:1 on nbias, the 0.15/20 um standing PMOS put its
+  whole current into the first tail, and the fast corner at 1.08 V read 60.3 ppm/C (lifted
+  VREF at -40 C, trial run of this command); at 0.15/40 um it reads 35.2.
+- The pair's sizing rule. dVREF/dVos was taken as R3/R1 of the ideal core (0.673). An offset
+  moves nb against na, so branch B's current by Vos (1/R1 + 1/R2b), and VREF by R3 times that:
+  1.281 for this array. The study's forced offsets of +/-1 mV at slow_cold move VREF by
+  2.315 mV, 1.158 mV/mV (tests/test_size_bgr.py compares the two within 15%). The pair is now
+  sized for 80% of the amplifier's share, with the loads' offset taken whole.
+- The array. `darlock array` now also runs a single unit of twice and three times the
+  eight units' unit, and judges a share by its upper 95% bound over its runs. It chose S = 20,
+  M = 10, k = 16 (doc/mismatch.md), 145 instances against 122.
+- The copy pair MPB and MP3 is sized for 70% of the mirror's share: the kit's mismatch read
+  about 20% above gm/Id x A_VT / sqrt(W L) for it. A copy of 2184 um2 (sized for 40%) put
+  enough drain capacitance on nb and threshold shift on pg to cut the worst margin to
+  31.7 degrees (trial run), so the copy stays near the share it needs.
+- The rppd segments are 2 um wide in place of 1 um, at the same count rule, so each is twice as
+  long and its mismatch about half.
+
+The count of devices changed to 145 npn13G2, 75 sg13_lv fingers, 105 rppd segments and 7
+cap_cmim, against 122, 110, 224 and 2. At R26's costs for extracted devices (0.6, 0.75 and
+0.18 s each in a 35 ns run) that is about 162 s against 196 s. The schematic netlist ran slower
+all the same (below).
 
 ## Sizes from measured data
 
 | item | rule | figure |
 |---|---|---|
-| mirror gm/Id | one finger at 3.0 uA and 10% more, tt, 27 C | 9.12 /V |
-| MPB and MP3 | gm/Id x A_VT,p / sqrt(W L) within the mirror's 0.15% share, A_VT,p 3.10 mV um (data/pelgrom.yaml) | 25.48/13.97 um, 356 um2 |
-| first pair | offset within 0.20% of VREF, dVREF/dVos = R3/R1 of the ideal core (0.673), less the loads' 0.650 mV, A_VT,n 5.47 mV um | 0.611 mV, 12.66/6.33 um (80 um2) |
-| rppd | 256.9 ohm per um at w 1 um, 70.1 ohm of ends, from two segments at tt | unit 10.324 um (2722.6 ohm) |
-| R1 | the ideal core's 149.2 kOhm, then tuned on the whole circuit at tt for equal VREF at -40 and 125 C | 148.96 kOhm, 55 x 10.269 um |
-| R3 | scaled for VREF = 0.300 V at 27 C | 97.29 kOhm, 37 x 9.962 um |
+| mirror gm/Id | one finger at 3.1 uA and 10% more, tt, 27 C | 9.04 /V |
+| MPB and MP3 | gm/Id x A_VT,p / sqrt(W L) within 70% of the mirror's 0.15% share, A_VT,p 3.10 mV um (data/pelgrom.yaml) | 36.08/19.78 um, 714 um2 |
+| first pair | offset within 80% of the amplifier's 0.20% of VREF, dVREF/dVos = R3 (1/R1 + 1/R2b) of the ideal core (1.281), less the loads' 0.248 mV, A_VT,n 5.47 mV um, W/L 0.3 | 0.281 mV, 11.54/32.96 um (380 um2) |
+| rppd | 129.2 ohm per um at w 2 um, 35.0 ohm of ends, from two segments at tt | unit 41.434 um (5389.3 ohm) |
+| R1 | the ideal core's 100.1 kOhm, then tuned on the whole circuit at tt for equal VREF at -40 and 125 C | 101.66 kOhm, 19 x 41.134 um |
+| R3 | scaled for VREF = 0.300 V at 27 C | 92.45 kOhm, 18 x 39.475 um |
 
-The pair's W/L is 2. A pair of W/L 0.53 gave an amplifier share of 0.356% over 40 samples, and
-one of W/L 2 with the 30 x 30 um compensation capacitor did not settle after the ramp at tt and
-slow_cold, so the capacitor grew to 50 x 50 um (runs of the study's benches on trial designs,
-not kept). The R1 tuning took three whole-circuit sweeps, ending at -0.6 uV between 125 and
--40 C.
+The R1 tuning took four whole-circuit sweeps, ending at -0.23 uV between 125 and -40 C.
 
-The array comes from data/array.yaml (`darlock array --m 4,6,8,9,10,12,16 --k 4,8,16,32,64
---ratio 8 --budget 150 --runs 100 --seed 7 -o data/array.yaml`, doc/mismatch.md): M 9, k 32,
-81 active instances, 40 dummies and the sense device, 122 in all against the budget of 150,
-and an HBT share of 0.294% over 100 runs. Each eight-unit instance carries 10.5 nA at -40 C and
-18.5 nA at 125 C, each single-unit instance 2.69 and 4.72 uA.
+The array comes from data/array.yaml (`darlock array --m 4,6,8,9,10,12,16 --single 1,2,3
+--k 4,8,16,32,64 --ratio 8 --budget 150 --runs 100 --seed 7 -o data/array.yaml`,
+doc/mismatch.md): S 20, M 10, k 16, 100 active instances, 44 dummies and the sense device, 145
+in all against the budget of 150, and an HBT share of 0.263% over 100 runs (bound 0.293%). Each
+eight-unit instance carries 10.6 nA at -40 C and 18.6 nA at 125 C, each single-unit instance
+0.68 and 1.19 uA.
 
 The low-current check is not met. dVbe at ten times the chosen currents differs from dVbe at
-them by 0.595% at 125 C, against the 0.1% asked (R24). No pair within the share, the budget
-and the 10 nA floor passes it (0.124% at best, k 8, and that pair misses the share). The
-difference comes from the top of the range, not the bottom: at ten times its current the
-single unit's instance carries 47 uA, where its series resistance and high-current effects
-raise its Vbe (doc/mismatch.md). At the chosen currents the same effect is a tenth as large.
-signoff/pending lists the miss.
+them by 0.124% at 125 C, against the 0.1% asked (R24); the old array gave 0.595%. No point
+within the share's bound, the budget and the 10 nA floor passes it, and the command takes the
+least figure. signoff/pending lists the miss.
 
 ## Figures
 
@@ -100,90 +146,103 @@ Box TC of VREF from -40 to 125 C, at each corner's process and supply and at fou
 
 | corner | VREF at -40 C | 27 C | 125 C | box ppm/C |
 |---|---|---|---|---|
-| tt | 0.29960 | 0.30001 | 0.29955 | 9.4 |
-| slow_cold | 0.30038 | 0.30108 | 0.30130 | 19.0 |
-| fast_hot | 0.29929 | 0.29946 | 0.29863 | 17.3 |
-| slow at 1.32 V | 0.30105 | 0.30174 | 0.30174 | 16.1 |
-| fast at 1.08 V | 0.29926 | 0.29902 | 0.29826 | 20.2 |
-| ss and hbt wcs, res and cap bcs, 1.2 V | 0.30159 | 0.30266 | 0.30324 | 33.0 |
-| ff and hbt bcs, res and cap wcs, 1.2 V | 0.29822 | 0.29810 | 0.29679 | 29.7 |
+| tt | 0.29925 | 0.30000 | 0.29922 | 16.0 |
+| slow_cold | 0.30036 | 0.30128 | 0.30140 | 25.5 |
+| fast_hot | 0.29841 | 0.29890 | 0.29767 | 25.1 |
+| slow at 1.32 V | 0.30113 | 0.30220 | 0.30193 | 23.8 |
+| fast at 1.08 V | 0.29896 | 0.29848 | 0.29723 | 35.2 |
+| ss and hbt wcs, res and cap bcs, 1.2 V | 0.30104 | 0.30239 | 0.30251 | 33.6 |
+| ff and hbt bcs, res and cap wcs, 1.2 V | 0.29801 | 0.29826 | 0.29668 | 33.4 |
 
-All are within the 40 ppm/C of vref_tc. The crossings of transistors against passives are the
-worst, as review R8 expected, and leave 7 ppm/C for the layout.
+All are within the 40 ppm/C of vref_tc, with less to spare than before the repair (9.4, 19.0
+and 17.3 at the three corners, 33.0 at the worst crossing). The fast corner at 1.08 V is now the
+worst: its -40 C end sits where the first amplifier's headroom ends.
+
+Phase margin of each loop by double injection (darlock/loop.py, the loop bench's method), and
+its unity-gain frequency:
+
+| point | first loop (pg) | crossover | loop gain at 10 Hz | second loop (cg) | crossover |
+|---|---|---|---|---|---|
+| tt | 68.9 deg | 110 kHz | 108 | 50.0 deg | 8.42 MHz |
+| slow_cold (1.08 V) | 81.9 deg | 73 kHz | 4.1 | 50.3 deg | 9.03 MHz |
+| fast_hot (1.32 V) | 74.0 deg | 73 kHz | 88 | 51.2 deg | 7.21 MHz |
+| slow_cold's process and temperature, 1.2 V | 63.9 deg | 149 kHz | 118 | 50.3 deg | 9.16 MHz |
+| the same, 1.32 V | 63.5 deg | 153 kHz | 155 | 50.3 deg | 9.28 MHz |
+| fast_hot's, 1.08 V | 74.4 deg | 71 kHz | 67 | 51.1 deg | 7.10 MHz |
+
+Over 40 mismatch samples (seeds 7 to 46) at each loop's worst point, the first loop's least
+margin is 62.5 degrees at 159 kHz (slow_cold's process at 1.32 V, seed 28) and the second's
+48.1 degrees at 8.75 MHz (tt, seed 36); every sample holds 45 degrees. The loop gains at 10 Hz
+come from the same runs' tables. The first loop's gain at slow_cold is only 4.1: there the pair
+has about 0.1 V across it. It holds the TC at that corner, but an offset there is corrected
+only by a factor of five.
 
 Spread of VREF at tt over 40 mismatch samples (seeds 7 to 46), each group alone and all
 together:
 
 | group | sigma/mean | budget |
 |---|---|---|
-| HBT array | 0.301% | 0.30% |
-| amplifiers (both pairs, their loads, the output stage, the cascodes) | 0.281% | 0.20% |
-| mirror (MPA, MPB, MP3, MPR) | 0.172% | 0.15% |
-| resistors | 0.130% | 0.10% |
-| the rest (bias, start-up, capacitors) | 0.015% | |
-| all groups | 0.398% | 0.40% |
+| HBT array | 0.218% | 0.30% |
+| amplifiers (both pairs, their loads, the output stage, the cascodes) | 0.145% | 0.20% |
+| mirror (MPA, MPB, MP3, MPR) | 0.118% | 0.15% |
+| resistors | 0.050% | 0.10% |
+| the rest (bias, start-up, capacitors) | 0.033% | |
+| all groups | 0.323% | 0.40% |
 
-The total is within the 0.40% budget and the 0.5% of vref_spread, but every share is over its
-own budget, and their root sum is 0.465%, so the total of this set of seeds reads low. Over 40
-samples a sigma reads up to 1.18 times its true value at the 95th percentile (R6), so the row
-is not safe until the shares come down. signoff/pending holds it.
+Over 200 samples with seed 555, the seed of the 0.458% of issue 32 (`darlock mc
+designs/bgr.yaml --runs 200 --seed 555 --jobs 7`, doc/mismatch.md), the spread is a sigma/mean of 0.350% (90% interval 0.324 to 0.382%), with the HBT share at 0.249%, the amplifiers at 0.160%, the mirror at 0.123%, the resistors at 0.050% and the rest at 0.027%, each within its budget, and a root sum of 0.325%. The run before the repair gave 0.458% on the same seeds.
 
 Start-up after a ramp of VDDA from 0 V over 10 us, VREF at 50 us against the operating point:
 
 | case | error |
 |---|---|
-| tt | +0.0000% |
-| slow_cold | -0.0004% |
-| fast_hot | +0.0000% |
-| slow_cold, +1 mV on the first amplifier's input | -0.0008% |
-| slow_cold, -1 mV | -0.0002% |
-| slow_cold, 40 mismatch samples (seeds 7 to 46) | all within 1%, worst -0.019% |
+| tt | -0.0000% |
+| slow_cold | -0.0103% |
+| fast_hot | -0.0000% |
+| slow_cold, +1 mV on the first amplifier's input | -0.0104% |
+| slow_cold, -1 mV | -0.0102% |
+| slow_cold, 40 mismatch samples (seeds 7 to 46) | all within 1%, worst +0.126% |
 
-Before Msb the same runs gave -0.015% at slow_cold, -0.019% and -0.011% with the forced
-offsets and a worst of +0.158% over the samples, and signoff's startup bench showed why: at
-slow_cold VREF came up only 11 to 14 us after the ramp and then rang (doc/bgr_benches.md).
-
-The forced offset of 1 mV is about three sigma of the first amplifier's offset. It moves VREF
-by 0.33%, and the circuit reaches that point from the ramp with either sign.
+signoff's own rows run the startup bench at every corner at 1.08, 1.2 and 1.32 V
+(doc/bgr_benches.md).
 
 Copy error of the mirror at tt and 1.2 V:
 
-| temperature | R3 branch (MP3 against MPB) | IREF (MPR against MPA a finger), IREF's drain 0.15 to 0.75 V |
+| temperature | R3 branch (MP3 against MPB) | IREF (MPR against MPA a finger), worst over IREF's drain at 0.15 to 0.75 V |
 |---|---|---|
-| -40 C | +0.0002% | -1.11 to -1.26% |
-| 27 C | +0.0001% | -0.97 to -1.10% |
-| 125 C | -0.0000% | -0.54 to -1.05% |
+| -40 C | -0.0000% | -0.93% |
+| 27 C | -0.0001% | -0.84% |
+| 125 C | -0.0003% | -0.97% |
 
 The R3 branch copies at the core node's Vsd, as R5 asks. IREF reads about 1% low because McR
-carries 37 times Mc3's current on the same gate, so MPR's drain sits above na. The tail row
-is judged against IREF itself, so this offset does not enter it. A McR at Mc3's current density
-(a cascode 32 times smaller for Mc3) removed the offset, but 5 of the 40 start-up samples then
-rang and missed 1% (worst -5.3%) at 50 us, so we kept the larger Mc3.
+carries 16 times Mc3's current on the same gate, so MPR's drain sits above na. The tail row
+is judged against IREF itself, so this offset does not enter it.
 
 ## What was not done
 
-- No loop-gain run of the two amplifier loops was made, so their phase margins are not known.
-  The evidence for stability is the settling of the start-up runs above. The trial that rang
-  shows the margin is not large. signoff/pending holds the case.
-- The supply current is 273 uA at tt (247 uA at slow_cold, 297 uA at fast_hot), with IREF into
-  0.4 V. IREF is 111 uA, its final value waits for the bias cell.
-- The resistor chains have 224 rppd segments. In the benchmark below they cost about as much
-  simulation time as the array, which the divider benches' count of R19 leaves out.
+- The first loop's gain at slow_cold (4.1 at -40 C and 1.08 V) is low; no topology change
+  (a folded stage or a lower input common mode) was tried. signoff/pending holds the case.
+- The supply current is 171 uA at tt (160 uA at slow_cold, 180 uA at fast_hot), with IREF into
+  0.4 V (operating points of the committed design, run after the sizing). IREF is 71 uA at tt;
+  its final value waits for the bias cell.
+- The rise of the cell's run time beside the divider (below) is not explained.
 
 ## Simulation cost
 
 benchmarks/array_cost.py times one 35 ns lock transient of the divider core at tt, alone, with
 the whole bgr cell of designs/bgr.yaml beside it and with only its npn13G2 instances beside
 it, each once on one thread, on an otherwise idle 8-core machine (doc/mismatch.md gives the
-method). The run of 2026-12-23 with this design, before Msb (one small MOS fewer), gave:
+method). Its run of 2026-12-23 on this design, and the earlier run on the design before the
+repair:
 
-| case | npn13G2 instances | wall time, s |
-|---|---|---|
-| core alone | 0 | 7.3 |
-| core and bgr cell | 122 | 91.3 |
-| core and array | 122 | 53.4 |
+| case | npn13G2 instances | wall time, s | before the repair: instances | wall time, s |
+|---|---|---|---|---|
+| core alone | 0 | 6.1 | 0 | 7.3 |
+| core and bgr cell | 145 | 116.7 | 122 | 91.3 |
+| core and array | 145 | 47.0 | 122 | 53.4 |
 
-That is 0.69 s for each npn13G2 instance with the whole cell and 0.38 s with the array alone.
-The rest of the cell, mostly its 224 rppd segments, adds 38 s. Two earlier runs of the same
-script while other simulations shared the machine gave 5.9 to 7.0 s, 79 to 89 s and 40 to
-49 s, so a single run moves by some 15%.
+The array alone costs 0.28 s an instance against 0.38 s, within the 15% that single runs of the
+script move by. The rest of the cell costs 70 s against 38 s, although it has fewer rppd
+segments and MOS instances; we have not found why. In the schematic netlist a MOS of many
+fingers is one instance, so R26's counts by finger do not apply to this run; they apply after
+extraction. signoff/pending keeps the case `darlock:case:bgr_segment_cost`.
