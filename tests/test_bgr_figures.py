@@ -39,7 +39,7 @@ def printed(result):
 
 
 # BOX TC
-# BY HAND: 0.300, 0.301, 0.2995 V at -40, 42.5 and 125 C. max - min = 1.5 mV, mean 0.300167 V,
+# WORKED FROM THE FORMULA: 0.300, 0.301, 0.2995 V at -40, 42.5 and 125 C. max - min = 1.5 mV, mean 0.300167 V,
 # span 165 C: 1.5e-3 / (0.300167 x 165) = 30.286 ppm/C.
 HAND_TC = 30.286
 
@@ -87,7 +87,7 @@ def test_ramp_short_of_50us(tmp_path):
     assert result.returncode != 0 and "before 50 us" in result.stderr and not result.stdout
 
 
-# BY HAND: VT at -40 C is 8.617e-5 x 233.15 = 20.09 mV; in the state with the HBTs off the drop
+# WORKED FROM THE FORMULA: VT at -40 C is 8.617e-5 x 233.15 = 20.09 mV; in the state with the HBTs off the drop
 # across R1 is microvolts
 @pytest.mark.parametrize("drop, temp, works", [(0.0201, -40.0, True), (0.0200, -40.0, False),
                                                (0.0258, 27.0, False), (0.0259, 27.0, True), (2e-6, -40.0, False)],

@@ -32,7 +32,7 @@ def exact(dc, first, second):
 
 
 # PHASE MARGIN
-def test_margin_of_two_poles_by_hand():
+def test_margin_of_two_poles_against_the_formula():
     # T0 = 1000, poles at 1 kHz and 1 MHz: x sqrt(1 + x^2) = 1 at x = f / 1 MHz = 0.786, so the
     # crossing is at 786 kHz and the margin 180 - atan(786) - atan(0.786) = 180 - 89.93 - 38.17 = 51.9 deg
     margin, crossover = loop.margin(GRID, two_poles(1000, 1e3, 1e6))
@@ -100,7 +100,7 @@ def test_margin_refuses_bad_input(frequency, gain):
 
 
 # DOUBLE INJECTION
-def test_double_injection_by_hand():
+def test_double_injection_against_the_formula():
     # Tv = Ti = T: (T^2 - 1) / (2 T + 2) = (T - 1) / 2 ... only where both ratios are the loop
     # gain itself, which happens for an ideal source into an infinite load; here Tv = 9, Ti = 99
     # (load ten times the source's impedance): T = (891 - 1) / (9 + 99 + 2) = 8.0909
@@ -177,7 +177,7 @@ Xsub n3 VSS other
 """
 
 
-def test_split_by_hand():
+def test_split_line_by_line():
     cut = loop.split(CELL, "amp", "n1")
     lines = cut.splitlines()
     assert "XMd n1_drive in VSS VSS sg13_lv_nmos w=1u l=1u" in lines
@@ -217,7 +217,7 @@ def test_split_refuses_a_side_missing():
 
 
 # THE BENCH
-def test_bench_deck_by_hand():
+def test_bench_deck_line_by_line():
     sys.path.insert(0, str(ROOT))
     from benches import loop as bench_loop
     fixture = "* fixture\nVDDA VDDA 0 dc {vdd}\nX1 VDDA VREF IREF 0 bgr\n.end\n"

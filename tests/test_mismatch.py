@@ -165,7 +165,7 @@ def test_placement_of_larger_single_unit(m, factor, expected):
     assert (place.rows, place.columns, place.active, place.dummies, place.sense, place.total) == expected
 
 
-def test_symmetric_split_by_hand():
+def test_symmetric_split_counted():
     # 3 x 3: one orbit of 4 (corners), two of 2 (edge middles about each axis), the centre
     assert mc.symmetric_split(3, 3, 5) == (1, 0, 1)
     assert mc.symmetric_split(3, 3, 9) == (1, 2, 1)
@@ -187,7 +187,7 @@ def test_placement_of_larger_single_unit_refused(m, group, factor):
         mc.placement(m, group, factor)
 
 
-def test_bound_by_hand():
+def test_bound_against_the_formula():
     # chi-square large-sample bound on a sigma: s (1 + 1.645 / sqrt(2 (n - 1)))
     assert mc.bound(0.003, 100) == pytest.approx(0.003 * (1 + 1.645 / math.sqrt(198)), rel=1e-12)
     assert mc.bound(0.003, 200) < mc.bound(0.003, 100)

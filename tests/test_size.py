@@ -418,7 +418,7 @@ def test_other_failures_of_the_load_runs_stop_the_sizing(monkeypatch):
 def test_headroom_against_the_model_and_a_hand_figure(tmp_path):
     # Minj's gds from the drain sweep against the PSP model's own gds at the same operating point,
     # its gate against the current it gives there alone, and the tail node's fall per ampere
-    # against the pair's emitter resistance by hand, nf VT / Itail + RE / 2 = 13.8 ohm at -40 C. The hand figure leaves out the base resistance
+    # against the pair's emitter resistance from the formula, nf VT / Itail + RE / 2 = 13.8 ohm at -40 C. The formula leaves out the base resistance
     # over beta, so it reads low: 17.4 ohm was simulated (run of 2026-12-22).
     from darlock import design as designs
     from darlock import spice as ngspice

@@ -18,7 +18,7 @@ CASES = Path(__file__).parent / "cases" / "size_bgr"
 DESIGN = ROOT / "designs" / "bgr.yaml"
 
 
-# BOX TC BY HAND
+# BOX TC AGAINST ITS FORMULA
 def test_box_by_hand():
     # (0.301 - 0.2995) / (0.3001667 x 165 C) = 30.29 ppm/C, with the maximum and minimum in either order
     temperature = np.array([-40.0, 27.0, 125.0])
@@ -131,7 +131,7 @@ def test_spread_by_hand():
             sizing.spread(bad)
 
 
-# SIZES BY HAND
+# SIZES AGAINST THEIR FORMULAS
 def test_copy_size_by_hand():
     # 0.7 x 0.15% / 9.12 /V = 0.11513 mV; (3.1 / 0.11513)^2 = 725.0 um2 at the finger's W/L of 1.824
     copy = sizing.copy_size(3.1, 9.12)

@@ -37,7 +37,7 @@ COPY_TEMPS = (-40.0, 27.0, 125.0)
 MC_SETS = ("all",) + bgr.GROUPS     # every group's mismatch, then each group's alone
 TIMEOUT_S = 600
 LOOP_NETS = ("pg", "cg")        # the first amplifier's loop at the mirror gate, the second's at the cascode gate
-LEAST_MARGIN_DEG = 45.0         # phase margin of each loop at every point of loop_points() and every sample
+LEAST_MARGIN_DEG = loop.LEAST_MARGIN_DEG    # each loop at every point of loop_points() and every sample
 
 # sizes of the amplifiers, the start-up and their bias, from the schematic study of the
 # bandgap (doc/bgr_sizing.md); the input pair and the copy pair are sized here

@@ -29,7 +29,7 @@ wrote with wrdata in the run's folder and refuses, with no figure, a missing, em
 garbled table, a ramp that stops before 50 us, and an operating point that is not the working
 state. The last is the state of review R9 with the HBTs off: there the drop across R1 is
 microvolts, where a working core has dVbe across it, at least VT ln 8. The script asks for more
-than one VT (20 mV at -40 C). tests/test_bgr_figures.py checks the box against a hand figure
+than one VT (20 mV at -40 C). tests/test_bgr_figures.py checks the box against a figure worked from its formula
 with the maximum and the minimum in both orders, a settle error 1.01% from each side, the
 working-state limit at -40 and 27 C, and each refusal.
 
@@ -109,19 +109,19 @@ signoff runs the tc bench on it. The run caught it on vref_tc/schematic at all t
 | single unit Nx 2 (fault array_emitters, in CI) | 428.13 | 323.69 | 484.16 |
 | first of the eight units Nx 2 (probe, outside CI) | 36.17 | 55.88 | 26.85 |
 
-By hand: doubling the single unit's emitter area at the same current lowers its Vbe by VT ln 2,
+From the circuit's equations: doubling the single unit's emitter area at the same current lowers its Vbe by VT ln 2,
 17.8 mV at 25 C. VREF is R3 times branch B's current, dVbe / R1 + Vbe_A / R2b, so it carries
 that change twice: through dVbe with R3/R1 = 92.45/101.66 kOhm = 0.909, and through the CTAT
 current with R3/R2b = 92.45/344.9 kOhm = 0.268. VREF falls by 1.177 x 17.8 = 21.0 mV at
-25 C. The run at tt gave 17.2 mV (0.28281 V against 0.29999 V at 25 C), 18% less than the hand
-figure, where on the design before issue 32 the run gave 8% more (17.9 against 16.6 mV). We
+25 C. The run at tt gave 17.2 mV (0.28281 V against 0.29999 V at 25 C), 18% less than the
+calculated figure, where on the design before issue 32 the run gave 8% more (17.9 against 16.6 mV). We
 have not found the cause; a kit model whose saturation current grows by less than Nx would
 give a smaller run figure, but we did not check it. The fault is caught by a factor of ten
 whichever figure holds.
 
 The probe gives one of the eight units (XQB0_0 to XQB0_9) two emitters. That lowers Vbe of the
 group by VT ln(9/8), 3.03 mV at 25 C, and raises dVbe by as much, which reaches VREF through
-R3/R1 alone: +2.75 mV at 25 C by hand, +2.72 mV in the run at tt (0.30272 V at 25 C).
+R3/R1 alone: +2.75 mV at 25 C from the equations, +2.72 mV in the run at tt (0.30272 V at 25 C).
 doc/runs/emitters_probe.sh runs it with `signoff sim signoff/ilfd2.toml tc --schematic` on a
 patched copy (build/probe/array_emitters_one_unit); it was run on 2026-12-23 on the design of
 issue 32. It exceeds the row only at slow_cold, by 15.9 ppm/C (before issue 32, by 4.3), so
@@ -138,6 +138,17 @@ more. The run before issue 32 counted about 6 min of single-thread time for the 
 rows add 9 loop runs (at most some 11 s each) and 9 startup runs (about 6 s each), about 2.5 min,
 so some 4 to 5 min on the two cores of CI. These are counts of this run's times, not a
 benchmark.
+
+Every bench here simulates the cell `bgr` alone, without the divider: on the schematic 145
+npn13G2, 26 MOS instances carrying 75 fingers, 105 rppd segments and 7 cap_cmim, 283 devices
+in all. The loop bench's run is one operating point and, for each of its two nets, two AC sweeps
+of 161 points (10 Hz to 10 GHz at 20 a decade), 644 complex solutions of those 283 devices; its
+9 runs in each signoff run are the R25 points of `vref_loop_margin`. `vref_startup_supply` adds
+9 transients of 50 us at a 20 ns step on the same devices. After extraction each finger is its
+own device unless our netlist joins them (R31): 75 fingers in place of 26 MOS instances, 332
+devices, about 17% more than the schematic's; no run on an extracted `bgr` exists yet. The
+divider benches, which will carry the cell beside the core, are counted in
+`darlock:case:bgr_segment_cost` (doc/bgr_sizing.md).
 
 ## What was not done
 
