@@ -5,15 +5,17 @@ the run's folder in SIGNOFF_DIR; it prints "name = number" for signoff to judge.
     python3 benches/bgr_figures.py tc        tc.txt -> vref_tc_ppm
     python3 benches/bgr_figures.py startup   op.txt, startup.txt -> settle_error_pct
 
-Standard library only: signoff calls the system python3. Anything missing, empty, short or
-unreadable exits non-zero with the reason and prints no figure.
+Standard library only, darlock/conditions.py included: signoff calls the system python3.
+Anything missing, empty, short or unreadable exits non-zero with the reason and prints no figure.
 """
 import math
 import os
 import sys
 from pathlib import Path
 
-OBSERVE_S = 50e-6           # the startup row: VREF 50 us after the start of the ramp
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from darlock import conditions  # noqa: E402
+
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 
 
@@ -85,10 +87,14 @@ def startup(folder, temp_c):
     if not working(nb - nb1, temp_c):
         raise FigureError(f"the operating point is not the working state: {(nb - nb1) * 1e3:.3f} mV across R1 "
                           f"at {temp_c:g} C (VREF {operating:.4f} V)")
+    try:
+        observe = conditions.read(conditions.BGR, ("observe_s",))["observe_s"]
+    except conditions.ConditionError as error:
+        raise FigureError(str(error)) from None
     ramp = table(folder / "startup.txt", 1)
     end, (final,) = ramp[-1]
-    if end < OBSERVE_S * (1 - 1e-6):
-        raise FigureError(f"{folder / 'startup.txt'}: the ramp stops at {end * 1e6:.3f} us, before {OBSERVE_S * 1e6:g} us")
+    if end < observe * (1 - 1e-6):
+        raise FigureError(f"{folder / 'startup.txt'}: the ramp stops at {end * 1e6:.3f} us, before {observe * 1e6:g} us")
     return {"settle_error_pct": settle_error_pct(final, operating)}
 
 

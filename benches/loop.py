@@ -22,6 +22,7 @@ from pathlib import Path
 
 from darlock import loop, spice
 
+ROOT = Path(__file__).resolve().parents[1]
 TIMEOUT_S = 600
 
 
@@ -58,7 +59,8 @@ def deck(header, netlist, fixture, nets):
     cell, name = instance(fixture)
     for net in nets:
         netlist = loop.split(netlist, cell, net)
-    body = [line for line in fixture.splitlines() if line.strip().lower() != ".end"]
+    # signoff fills in $ROOT only in the decks it runs itself
+    body = [line.replace("$ROOT", str(ROOT)) for line in fixture.splitlines() if line.strip().lower() != ".end"]
     title, rest = body[0], body[1:]
     return (f"{title}\n.include {header}\n{netlist}\n" + "\n".join(rest)
             + "\n.control\n" + loop.analysis(nets, name) + ".endc\n.end\n")

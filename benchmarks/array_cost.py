@@ -9,10 +9,10 @@ from pathlib import Path
 
 from spicelib import RawRead
 
-from darlock import bgr, design, scan, tools
+from darlock import bgr, design, lock, scan, tools
 from darlock import spice as ngspice
-from darlock.size import benches
-from darlock.size.benches import Transient
+from darlock.lock import Transient
+from darlock.size import SizeError, benches
 
 CORE = "designs/ilfd2.yaml"
 FIN = 24e9
@@ -46,7 +46,7 @@ def whole_cell(cell):
 
 def array_only(cell):
     array = cell.array
-    single = array.single_instance_ua * array.m * 1e-6
+    single = array.single_instance_ua * array.single * 1e-6
     lines = ["* ARRAY BESIDE THE CORE (study bench only)",
              f"IQA 0 na {single:.6g}",
              f"IQB 0 nb1 {single / array.k:.6g}"]
@@ -75,7 +75,7 @@ def timed(job, deck, files):
     start = time.perf_counter()
     ngspice.batch(deck, folder, "bench", TIMEOUT_S, ("-r", "bench.raw"))
     wall = time.perf_counter() - start
-    result = benches.measure(RawRead(str(folder / "bench.raw"), verbose=False), job.fin, job.ratio, False)
+    result = lock.measure(lock.read(RawRead(str(folder / "bench.raw"), verbose=False)), job.fin, job.ratio, False)
     return wall, result
 
 
@@ -92,9 +92,9 @@ def main():
     count = sum(model == "npn13G2" for _, model, _, _ in bgr.instances(cell).values())
 
     def job(name):
-        return Transient(str(folder / name), sized.design, sized.tank, corner, vb, code, FIN, VINJ / 4, stop=STOP_S)
+        return Transient(str(folder / name), sized.design, sized.tank, corner, vb, code, FIN, lock.pin_peak(VINJ), stop=STOP_S)
 
-    deck = benches.transient_deck(job("core"))
+    deck = lock.deck(job("core"))
     cases = [("core alone", 0, "core", deck, {}),
              ("core and bgr cell", count, "bgr", beside(deck, whole_cell(cell)), {"bgr.spice": bgr.subcircuit(cell)}),
              ("core and array", count, "array", beside(deck, array_only(cell)), {})]
@@ -104,7 +104,7 @@ def main():
     for label, instances, name, text, files in cases:
         try:
             wall, result = timed(job(name), text, files)
-        except (ngspice.SpiceError, benches.SizeError) as error:
+        except (ngspice.SpiceError, SizeError) as error:
             print(f"{label}: failed ({error})", file=sys.stderr)
             rows.append((label, instances, "failed", "", ""))
             continue
@@ -113,7 +113,7 @@ def main():
         rows.append((label, instances, f"{wall:.1f}", against, f"{result.sideband_dbc:.1f}"))
 
     print(f"{cell_path}, tt, code {code}, vb {vb:.4f} V, fin {FIN / 1e9:g} GHz, {VINJ * 1e3:.0f} mVpp, "
-          f"{STOP_S * 1e9:g} ns at {benches.STEP_S * 1e12:g} ps; one thread a run, {os.cpu_count()} cores")
+          f"{STOP_S * 1e9:g} ns at {lock.STEP_S * 1e12:g} ps; one thread a run, {os.cpu_count()} cores")
     print(f"{'case':<20}{'npn13G2':>9}{'wall s':>9}{'x core':>8}{'sideband dBc':>14}")
     for label, instances, wall, against, dbc in rows:
         print(f"{label:<20}{instances:>9}{wall:>9}{against:>8}{dbc:>14}")

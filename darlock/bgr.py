@@ -9,6 +9,9 @@ CELL = "bgr"
 PORTS = ("VDDA", "VREF", "IREF", "VSS")
 GROUPS = ("hbt", "amplifier", "mirror", "resistors", "other")    # mismatch shares of darlock mc
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+VREF_TARGET = 0.3               # V (R12)
+SHARES = {"hbt": 0.0030, "amplifier": 0.0020, "mirror": 0.0015, "resistors": 0.0010}   # sigma/mean of VREF
+SPREAD_BUDGET = 0.0040          # sigma/mean of VREF, root sum of the shares
 
 # Every fixed device of the amplifiers, the start-up and their bias: name, drain, gate, source,
 # body, model, the design's key. Their sizes come from designs/bgr.yaml.

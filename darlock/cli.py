@@ -7,6 +7,37 @@ from darlock.design import DesignError
 from darlock.kit import KitError, require_kit
 
 
+UNRECORDED = ("jobs", "work")  # where the runs go and how many at once, not what they give
+
+
+def recorded(context):
+    """The command line as it was parsed, every value written out but those of UNRECORDED, so that
+    a changed default leaves a design's record true."""
+    import shlex
+
+    words = []
+    node = context
+    while node.parent is not None:
+        words.insert(0, node.info_name)
+        node = node.parent
+    words.insert(0, "darlock")
+    for param in context.command.params:
+        value = context.params.get(param.name)
+        if param.name in UNRECORDED or value is None:
+            continue
+        if isinstance(param, click.Argument):
+            words.append(_word(value))
+        elif param.is_flag:
+            words += [max(param.opts, key=len)] if value else []
+        else:
+            words += [max(param.opts, key=len), _word(value)]
+    return shlex.join(words)
+
+
+def _word(value):
+    return repr(value) if isinstance(value, float) else str(value)
+
+
 @click.group()
 def main():
     """Size, draw and check injection-locked frequency dividers on IHP SG13G2."""
@@ -166,7 +197,7 @@ def pelgrom(out, pairs, seed, jobs, work):
     from darlock import pelgrom as pelgroms
     from darlock.spice import SpiceError
 
-    command = f"darlock pelgrom -o {out} --pairs {pairs} --seed {seed}"
+    command = recorded(click.get_current_context())
     try:
         sizes = len(pelgroms.SIZES) * len(pelgroms.DEVICES)
         with _bar(sizes + len(pelgroms.DEVICES), "pelgrom") as bar:
@@ -206,32 +237,33 @@ def array(units, factors, ratios, group, budget, runs, seed, jobs, out, work):
     """Find the HBT share of VREF's spread against M, the single unit's factor and k, and write the
     array with the fewest instances within the share's bound, the budget, the 10 nA floor and the
     dVbe check."""
-    from darlock import mc
+    from darlock import bgr
+    from darlock import hbt_array as study
+    from darlock.size import SizeError
     from darlock.spice import SpiceError
 
     ms = _numbers(units, int, "--m")
     singles = _numbers(factors, int, "--single")
     ks = _numbers(ratios, int, "--k")
-    command = (f"darlock array --m {units} --single {factors} --k {ratios} --ratio {group} --budget {budget} "
-               f"--runs {runs} --seed {seed} -o {out}")
+    command = recorded(click.get_current_context())
     points = []
     cores = {}
     try:
         if runs < 2:
-            raise mc.MismatchError(f"runs {runs}: at least 2 are needed for a sigma")
+            raise study.MismatchError(f"runs {runs}: at least 2 are needed for a sigma")
         for m in ms:
             for factor in singles:
-                mc.placement(m, group, factor)
+                study.placement(m, group, factor)
         with _bar(len(ms) * len(singles) * len(ks) * runs, "array") as bar:
             for k in ks:
                 for factor in singles:
-                    core = cores[k, factor] = mc.operating(k, Path(work) / f"k{k}_s{factor}", group, factor=factor)
+                    core = cores[k, factor] = study.operating(k, Path(work) / f"k{k}_s{factor}", group, factor=factor)
                     for m in ms:
-                        values = mc.samples(core.array(m), runs, seed, Path(work) / f"k{k}_s{factor * m}_m{m}",
+                        values = study.samples(core.array(m), runs, seed, Path(work) / f"k{k}_s{factor * m}_m{m}",
                                             jobs, bar.update)
-                        points.append(mc.point(core, m, values))
-        chosen = mc.pick(points, budget=budget)
-    except (mc.MismatchError, SpiceError, KitError) as error:
+                        points.append(study.point(core, m, values))
+        chosen = study.pick(points, budget=budget)
+    except (SizeError, SpiceError, KitError) as error:
         raise click.ClickException(str(error)) from None
 
     # TABLE
@@ -243,19 +275,19 @@ def array(units, factors, ratios, group, budget, runs, seed, jobs, out, work):
                    f"{point.bound * 100:>9.3f}{point.share * 100 * point.m ** 0.5:>13.2f}{point.mean:>9.4f}"
                    f"{point.single * 1e6:>11.2f}{point.single_cold * 1e6:>9.3f}{point.single_hot * 1e6:>9.3f}"
                    f"{point.group_cold * 1e9:>15.2f}{point.group_hot * 1e9:>9.2f}{point.dvbe * 100:>14.3f}"
-                   f"  {','.join(mc.faults(point, budget=budget)) or '-'}")
+                   f"  {','.join(study.faults(point, budget=budget)) or '-'}")
 
     if chosen is None:
-        top = mc.best(points, budget)
+        top = study.best(points, budget)
         named = (f"best share within the budget {top.share * 100:.3f}% at S {top.s}, M {top.m}, k {top.k} "
                  f"({top.total} instances)" if top else "no point run is within the budget")
-        click.echo(f"no S, M and k of those run hold the HBT share's 95% bound to {mc.SHARE_LIMIT * 100:.2f}% within "
-                   f"{budget} instances and {mc.MIN_GROUP_A * 1e9:.0f} nA at -40 C: {named}; {out} is not written")
+        click.echo(f"no S, M and k of those run hold the HBT share's 95% bound to {bgr.SHARES['hbt'] * 100:.2f}% within "
+                   f"{budget} instances and {study.MIN_GROUP_A * 1e9:.0f} nA at -40 C: {named}; {out} is not written")
         sys.exit(1)
-    if mc.faults(chosen, budget=budget):
+    if study.faults(chosen, budget=budget):
         click.echo(f"UNMET: every point within the share, the budget and the floor misses the dVbe check of "
-                   f"{mc.DVBE_LIMIT * 100:.1f}% at 125 C; the least figure, {chosen.dvbe * 100:.3f}%, is taken")
-    path = mc.write_study(out, chosen, cores[chosen.k, chosen.factor], seed, points, command)
+                   f"{study.DVBE_LIMIT * 100:.1f}% at 125 C; the least figure, {chosen.dvbe * 100:.3f}%, is taken")
+    path = study.write_study(out, chosen, cores[chosen.k, chosen.factor], seed, points, command)
     click.echo(f"chosen S {chosen.s}, M {chosen.m}, k {chosen.k}: {chosen.total} instances, HBT share "
                f"{chosen.share * 100:.3f}% (bound {chosen.bound * 100:.3f}%) over {runs} runs, single-unit "
                f"instance {chosen.single * 1e6:.2f} uA at 27 C; wrote {path}")
@@ -270,26 +302,29 @@ def array(units, factors, ratios, group, budget, runs, seed, jobs, out, work):
               help="run folders, mc.csv and mc.png")
 def monte_carlo(design, runs, seed, jobs, out):
     """VREF's mean and sigma/mean over RUNS mismatch samples of the bandgap in DESIGN, share by share."""
-    from darlock import bgr, mc
-    from darlock.size import bgr as sizing
+    from darlock import bgr, bgr_mc
+    from darlock.size import SizeError
     from darlock.spice import SpiceError
 
     try:
         sized = bgr.load(design)
         folder = Path(out)
-        with _bar(runs * (1 + len(bgr.GROUPS)), "mc") as bar:
-            sets = sizing.monte_carlo(sized, runs, seed, folder, jobs, bar.update)
-        each = {group: sizing.spread(values) for group, values in sets.items()}
+        if isinstance(runs, bool) or runs < 2:
+            raise SizeError(f"--runs {runs}: at least 2 are needed for a sigma")
+        work = bgr_mc.work(sized, runs, seed, folder)
+        with _bar(len(work), "mc") as bar:
+            sets = bgr_mc.monte_carlo(work, runs, jobs, bar.update)
+        each = {group: bgr_mc.spread(values) for group, values in sets.items()}
         values = sets["all"]
-        mc.write_csv(folder / "mc.csv", values, seed)
-        mc.histogram(folder / "mc.png", values, f"{design}: M {sized.array.m}, k {sized.array.k}, {runs} runs, seed {seed}")
-    except (DesignError, KitError, sizing.SizeError, SpiceError, mc.MismatchError) as error:
+        bgr_mc.write_csv(folder / "mc.csv", values, seed)
+        bgr_mc.histogram(folder / "mc.png", values, f"{design}: M {sized.array.m}, k {sized.array.k}, {runs} runs, seed {seed}")
+    except (DesignError, KitError, SizeError, SpiceError) as error:
         raise click.ClickException(str(error)) from None
     root = sum(each[group] ** 2 for group in bgr.GROUPS) ** 0.5
     click.echo(f"{'VREF mean':<24}{values.mean():.5f} V")
-    click.echo(f"{'VREF sigma/mean':<24}{each['all'] * 100:.3f}% (budget {sizing.BUDGET * 100:.2f}%)")
+    click.echo(f"{'VREF sigma/mean':<24}{each['all'] * 100:.3f}% (budget {bgr.SPREAD_BUDGET * 100:.2f}%)")
     for group in bgr.GROUPS:
-        budget = sizing.SHARES.get(group)
+        budget = bgr.SHARES.get(group)
         click.echo(f"{'share: ' + group:<24}{each[group] * 100:.3f}%"
                    + (f" (budget {budget * 100:.2f}%)" if budget else ""))
     click.echo(f"{'root sum of the shares':<24}{root * 100:.3f}%")
@@ -344,16 +379,11 @@ def _si(text, name):
               help="the sized design, with this command line and the study's figures")
 def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs, work, out):
     """Size the divider core, its tank and band select, and run the lock study."""
-    from darlock.size import ilfd
-    from darlock.size.benches import SizeError
+    from darlock.size import SizeError, benches, ilfd
     from darlock.spice import SpiceError
     from darlock.inductor.trace import InductorError
 
-    command = (f"darlock size ilfd --fin {fin} --ratio {ratio} --vinj {vinj} --itail {itail}"
-               + (f" --inductance {inductance}" if inductance != "1.5n" else "")
-               + (f" --corners {corners}" if corners != "tt,slow_cold,fast_hot,slow_hot,fast_cold" else "")
-               + (f" --k {ks}" if ks != "0.5,0.75" else "") + (f" --seed {seed}" if seed != 1 else "")
-               + f" -o {out}")
+    command = recorded(click.get_current_context())
     try:
         couplings = tuple(float(part) for part in ks.split(",") if part.strip())
     except ValueError:
@@ -364,7 +394,7 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
                            seed=seed, command=command)
     try:
         require_kit(kit)
-        ilfd.benches.corners(request.corners)
+        benches.corners(request.corners)
         ilfd.check_request(request)
         with _bar(0, "size ilfd") as bar:
             def progress(done, added):
@@ -397,13 +427,11 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
               help="the sized bandgap, with this command line and the study's figures")
 def size_bgr(vdd, ratio, temps, array_file, pelgrom_file, runs, kit, seed, jobs, work, out):
     """Size the bandgap from the array study and the measured coefficients, and run its study."""
+    from darlock.size import SizeError
     from darlock.size import bgr as sizing
     from darlock.spice import SpiceError
 
-    command = (f"darlock size bgr --vdd {vdd} --ratio {ratio} --temp {temps}"
-               + (f" --array {array_file}" if array_file != "data/array.yaml" else "")
-               + (f" --pelgrom {pelgrom_file}" if pelgrom_file != "data/pelgrom.yaml" else "")
-               + (f" --runs {runs}" if runs != 40 else "") + (f" --seed {seed}" if seed != 7 else "") + f" -o {out}")
+    command = recorded(click.get_current_context())
     try:
         require_kit(kit)
         parts = [part.strip() for part in temps.split(",")]
@@ -424,10 +452,10 @@ def size_bgr(vdd, ratio, temps, array_file, pelgrom_file, runs, kit, seed, jobs,
         click.echo(sizing.report(design, figures))
         refused = sizing.loop_faults(figures)
         if refused:
-            raise sizing.SizeError(f"{out} is not written: a loop holds less than {sizing.LEAST_MARGIN_DEG:g} degrees "
+            raise SizeError(f"{out} is not written: a loop holds less than {sizing.LEAST_MARGIN_DEG:g} degrees "
                                    "of phase margin: " + "; ".join(refused))
         path = sizing.write(out, sizing.text(design, array, log, figures, command, array_file))
-    except (sizing.SizeError, SpiceError, KitError, DesignError) as error:
+    except (SizeError, SpiceError, KitError, DesignError) as error:
         raise click.ClickException(str(error)) from None
     click.echo(f"wrote {path}")
 
@@ -446,10 +474,11 @@ def lockscan(design, corners, span, vinj, kit, seed, jobs, work, out):
     """Run the lock of DESIGN over an input range at each corner, against the predicted edges."""
     from darlock import scan
     from darlock import spice as ngspice
-    from darlock.size.benches import SizeError, corners as spec_corners
+    from darlock.size import SizeError
+    from darlock.size.benches import corners as spec_corners
     from darlock.inductor.trace import InductorError
 
-    command = f"darlock lockscan {design} --corners {corners} --fin {span}" + (f" --vinj {vinj}" if vinj != "0.2" else "")
+    command = recorded(click.get_current_context())
     try:
         require_kit(kit)
         fins = scan.frequencies(span)

@@ -8,20 +8,18 @@ from pathlib import Path
 import numpy as np
 
 from darlock import design as designs
+from darlock import lock
 from darlock import spectrum
 from darlock import tools
 from darlock.inductor import model as inductors
+from darlock.lock import Transient
+from darlock.size import SizeError
 from darlock.size import band as bands
-from darlock.size import benches, ilfd
-from darlock.size.benches import SizeError, Transient
+from darlock.size import ilfd
 
 ALIASES = {"tt": "tt", "ff": "fast_hot", "ss": "slow_cold"}   # slow_hot and fast_cold go by their names
 MOST_POINTS = 2000
 REFINE_HZ = 10e6            # tt edges are bisected to this beyond the grid
-PHASE_BOUND = math.pi / 2   # the second decision: locked while the output's phase stays within this
-# Just outside an edge the phase creeps for most of a slip and then jumps, so the second
-# decision watches 40 ns, four times the spectrum's window, to see a slip there.
-PHASE_WINDOW_S = 40e-9
 
 
 class ScanError(RuntimeError):
@@ -121,25 +119,6 @@ def edges(fins, locked, centre):
     return low, high, holes
 
 
-def phase_locked(time, value, fin, ratio, stop, length):
-    """The second decision: the output's phase against fin/ratio, period by period over the window,
-    stays within PHASE_BOUND of its mean. Returns the decision and the phase's span in rad."""
-    fout = fin / ratio
-    start, periods = spectrum.window(stop, fout, length)
-    points = spectrum.POINTS_PER_PERIOD
-    grid = start + np.arange(periods * points) / (points * fout)
-    time = np.abs(np.asarray(time, dtype=float))
-    if not (time[0] <= start and time[-1] >= stop * (1 - 1e-9)):
-        raise ScanError("the window is not inside the run")
-    samples = np.interp(grid, time, np.asarray(value, dtype=float))
-    mixed = (samples * np.exp(-2j * np.pi * fout * grid)).reshape(periods, points).mean(axis=1)
-    if np.any(np.abs(mixed) < 1e-9):
-        raise ScanError("the output holds no line at fin/ratio in some period")
-    phase = np.unwrap(np.angle(mixed))
-    span = float(phase.max() - phase.min())
-    return span <= PHASE_BOUND, span
-
-
 # RUNS
 
 @dataclass(frozen=True)
@@ -151,22 +130,17 @@ class Point:
 
 def _run(point):
     try:
-        return benches.transient(point.job)
+        return lock.transient(point.job)
     except (SizeError, spectrum.SpectrumError) as error:
         raise ScanError(f"{point.corner} at {point.fin / 1e9:.4f} GHz: {error}") from None
 
 
 def _waveform(point):
-    """The differential output of one run, kept for the second decision."""
+    """The run's waveforms, kept for the second decision."""
     try:
-        folder = benches.prepare(point.job.folder, point.job.design, point.job.inductor)
-        raw = benches.run(benches.transient_deck(point.job), folder)
-        time = np.abs(benches.wave(raw, "time"))
-        output = benches.wave(raw, "v(out_p)") - benches.wave(raw, "v(out_n)")
-        (folder / "bench.raw").unlink()
+        return lock.simulate(point.job)
     except SizeError as error:
         raise ScanError(f"{point.corner} at {point.fin / 1e9:.4f} GHz: {error}") from None
-    return time, output
 
 
 @dataclass
@@ -186,13 +160,13 @@ class Corner:
 
     @property
     def locked(self):
-        return [spectrum.locked(result.sideband_dbc) for result in self.results]
+        return [result.locked for result in self.results]
 
 
 def scan(sized, corner_list, fins, vinj, folder, runner, seed=1):
     """Calibrate each corner, run every input, find and refine the edges."""
     folder = Path(folder)
-    amplitude = vinj / 4
+    amplitude = lock.pin_peak(vinj)
     done = []
     for corner in corner_list:
         entry = Corner(corner)
@@ -230,18 +204,18 @@ def scan(sized, corner_list, fins, vinj, folder, runner, seed=1):
         if entry.corner.name != "tt" or math.isnan(entry.low) or len(fins) < 2:
             continue
         step = fins[1] - fins[0]
-        bounds = {side: [edge, edge + side * step] for side, edge in ((-1, entry.low), (1, entry.high))
-                  if fins[0] <= edge + side * step <= fins[-1]}
-        index = 0
-        while any(abs(outside - inside) > REFINE_HZ for inside, outside in bounds.values()):
-            sides = [side for side, (inside, outside) in bounds.items() if abs(outside - inside) > REFINE_HZ]
-            middles = {side: sum(bounds[side]) / 2 for side in sides}
-            results = runner(_run, [job(entry, f"refine{side:+d}_{index}", entry.code, middles[side], amplitude)
-                                    for side in sides])
-            for side, result in zip(sides, results):
-                bounds[side][0 if spectrum.locked(result.sideband_dbc) else 1] = middles[side]
-            index += 1
-        for side, (inside, outside) in bounds.items():
+        brackets = {side: (edge, edge + side * step) for side, edge in ((-1, entry.low), (1, entry.high))
+                    if fins[0] <= edge + side * step <= fins[-1]}
+        rounds = []
+
+        def decide(middles):
+            work = [job(entry, f"refine{side:+d}_{len(rounds)}", entry.code, fin, amplitude)
+                    for side, fin in middles.items()]
+            rounds.append(middles)
+            return {side: result.locked for side, result in zip(middles, runner(_run, work))}
+
+        brackets, _ = lock.bisect(brackets, decide, REFINE_HZ)
+        for side, (inside, outside) in brackets.items():
             entry.refined[side] = (inside, outside)
             if side < 0:
                 entry.low = inside
@@ -256,16 +230,18 @@ def confirm(entry, sized, folder, vinj, runner, seed=1):
     side = 1 if 1 in entry.refined else -1
     if side not in entry.refined:
         raise ScanError(f"{entry.corner.name}: no refined edge for the second decision")
-    stop = benches.SETTLE_S + PHASE_WINDOW_S
+    stop = lock.SETTLE_S + lock.PHASE_WINDOW_S
     points = [Point(entry.corner.name, fin, Transient(
         str(Path(folder) / entry.corner.name / f"phase_{name}"), sized.design, sized.tank, entry.corner, entry.vb,
-        entry.code, fin, vinj / 4, seed=seed, stop=stop)) for name, fin in zip(("inside", "outside"), entry.refined[side])]
+        entry.code, fin, lock.pin_peak(vinj), seed=seed, stop=stop)) for name, fin in zip(("inside", "outside"), entry.refined[side])]
     found = []
-    for point, (time, output) in zip(points, runner(_waveform, points)):
+    for point, waveform in zip(points, runner(_waveform, points)):
         # the spectrum over the scan's own window, the phase over the longer one
-        dbc = spectrum.sideband_dbc(time, output, point.fin, 2, benches.SETTLE_S + benches.WINDOW_S,
-                                    benches.WINDOW_S)
-        phase, span = phase_locked(time, output, point.fin, 2, stop, PHASE_WINDOW_S)
+        try:
+            dbc = lock.sideband(waveform, point.fin, 2)
+            phase, span = lock.phase_locked(waveform.time, waveform.output, point.fin, 2, stop, lock.PHASE_WINDOW_S)
+        except (SizeError, spectrum.SpectrumError) as error:
+            raise ScanError(f"{point.corner} at {point.fin / 1e9:.4f} GHz: {error}") from None
         found.append({"fin_ghz": point.fin / 1e9, "sideband_dbc": dbc, "spectral": spectrum.locked(dbc),
                       "phase": phase, "phase_span_rad": span})
     return found

@@ -87,6 +87,16 @@ def test_ramp_short_of_50us(tmp_path):
     assert result.returncode != 0 and "before 50 us" in result.stderr and not result.stdout
 
 
+def test_observe_time_from_the_include(tmp_path, monkeypatch):
+    # the row's 50 us is read from benches/bgr_conditions.inc; without it no figure is printed
+    wrdata(tmp_path / "op.txt", [(1.08, [0.3, 0.79, 0.67])])
+    wrdata(tmp_path / "startup.txt", [(0.0, [0.0]), (50e-6, [0.3])])
+    assert figures.startup(tmp_path, -40.0)["settle_error_pct"] == pytest.approx(0.0, abs=1e-12)
+    monkeypatch.setattr(figures.conditions, "BGR", tmp_path / "none.inc")
+    with pytest.raises(figures.FigureError, match="none.inc: can't be read"):
+        figures.startup(tmp_path, -40.0)
+
+
 # WORKED FROM THE FORMULA: VT at -40 C is 8.617e-5 x 233.15 = 20.09 mV; in the state with the HBTs off the drop
 # across R1 is microvolts
 @pytest.mark.parametrize("drop, temp, works", [(0.0201, -40.0, True), (0.0200, -40.0, False),

@@ -7,7 +7,9 @@ import pytest
 import yaml
 from click.testing import CliRunner
 
-from darlock import kit, mc, pelgrom, spice
+from darlock import bgr, bgr_mc, kit, pelgrom, spice
+from darlock import hbt_array as study
+from darlock.size import SizeError
 from darlock.cli import main
 from darlock.kit import KitError
 
@@ -118,17 +120,17 @@ def test_shares_known_split():
     # HBT 0.30% on 400 runs, resistors 0.10% on 100 runs, given in both orders
     hbt, resistors = draws(0.003, 400, 1), draws(0.001, 100, 2)
     for groups in ({"hbt": hbt, "resistors": resistors}, {"resistors": resistors, "hbt": hbt}):
-        each, total = mc.shares(groups)
+        each, total = study.shares(groups)
         assert each["hbt"] == pytest.approx(0.003, rel=0.12)
         assert each["resistors"] == pytest.approx(0.001, rel=0.2)
         assert total == pytest.approx(math.hypot(each["hbt"], each["resistors"]))
 
 
 def test_spread_refuses_one_run():
-    with pytest.raises(mc.MismatchError, match="two samples"):
-        mc.spread([0.3])
-    with pytest.raises(mc.MismatchError, match="no group"):
-        mc.shares({})
+    with pytest.raises(SizeError, match="two or more finite samples"):
+        bgr_mc.spread([0.3])
+    with pytest.raises(study.MismatchError, match="no group"):
+        study.shares({})
 
 
 # PLACEMENT
@@ -141,15 +143,15 @@ def test_spread_refuses_one_run():
     (4, 24, (2, 2, 10, 10, 100, 44, 1, 145)),
 ], ids=["m8", "prime_m7", "square_m9", "m12", "m1", "group24"])
 def test_placement_by_hand(m, group, expected):
-    place = mc.placement(m, group)
+    place = study.placement(m, group)
     assert (place.a, place.b, place.rows, place.columns, place.active, place.dummies, place.sense,
             place.total) == expected
 
 
 @pytest.mark.parametrize("m,group", [(8, 3), (8, 7), (8, 0), (0, 8), (2.5, 8)])
 def test_placement_refused(m, group):
-    with pytest.raises(mc.MismatchError):
-        mc.placement(m, group)
+    with pytest.raises(study.MismatchError):
+        study.placement(m, group)
 
 
 @pytest.mark.parametrize("m,factor,expected", [
@@ -160,44 +162,44 @@ def test_placement_refused(m, group):
 ], ids=["s16_m8", "s18_m9", "s27_m9", "s14_m7"])
 def test_placement_of_larger_single_unit(m, factor, expected):
     # a plain rectangle nearest a square of (factor + 8) M instances, ring 2 (rows + columns) + 4
-    place = mc.placement(m, 8, factor)
+    place = study.placement(m, 8, factor)
     assert (place.a, place.b) == (None, None)
     assert (place.rows, place.columns, place.active, place.dummies, place.sense, place.total) == expected
 
 
 def test_symmetric_split_counted():
     # 3 x 3: one orbit of 4 (corners), two of 2 (edge middles about each axis), the centre
-    assert mc.symmetric_split(3, 3, 5) == (1, 0, 1)
-    assert mc.symmetric_split(3, 3, 9) == (1, 2, 1)
-    assert mc.symmetric_split(8, 10, 16) == (4, 0, 0)
-    assert mc.symmetric_split(9, 10, 18) == (4, 1, 0)
+    assert study.symmetric_split(3, 3, 5) == (1, 0, 1)
+    assert study.symmetric_split(3, 3, 9) == (1, 2, 1)
+    assert study.symmetric_split(8, 10, 16) == (4, 0, 0)
+    assert study.symmetric_split(9, 10, 18) == (4, 1, 0)
 
 
 @pytest.mark.parametrize("rows,columns,count", [(2, 3, 3), (4, 4, 6), (3, 3, 10)],
                          ids=["odd_without_centre", "pairs_without_orbit_of_2", "more_than_cells"])
 def test_symmetric_split_refused(rows, columns, count):
-    with pytest.raises(mc.MismatchError, match="symmetric about both axes"):
-        mc.symmetric_split(rows, columns, count)
+    with pytest.raises(study.MismatchError, match="symmetric about both axes"):
+        study.symmetric_split(rows, columns, count)
 
 
 @pytest.mark.parametrize("m,group,factor", [(1, 3, 3), (8, 8, 0), (8, 8, 1.5), (8, 0, 2)],
                          ids=["no_centre", "factor0", "fractional_factor", "no_group"])
 def test_placement_of_larger_single_unit_refused(m, group, factor):
-    with pytest.raises(mc.MismatchError):
-        mc.placement(m, group, factor)
+    with pytest.raises(study.MismatchError):
+        study.placement(m, group, factor)
 
 
 def test_bound_against_the_formula():
     # chi-square large-sample bound on a sigma: s (1 + 1.645 / sqrt(2 (n - 1)))
-    assert mc.bound(0.003, 100) == pytest.approx(0.003 * (1 + 1.645 / math.sqrt(198)), rel=1e-12)
-    assert mc.bound(0.003, 200) < mc.bound(0.003, 100)
+    assert study.bound(0.003, 100) == pytest.approx(0.003 * (1 + 1.645 / math.sqrt(198)), rel=1e-12)
+    assert study.bound(0.003, 200) < study.bound(0.003, 100)
 
 
 @pytest.mark.parametrize("share,runs", [(0.003, 1), (0.003, 2.0), (float("nan"), 100), (-0.001, 100)],
                          ids=["one_run", "float_runs", "nan", "negative"])
 def test_bound_refused(share, runs):
-    with pytest.raises(mc.MismatchError):
-        mc.bound(share, runs)
+    with pytest.raises(study.MismatchError):
+        study.bound(share, runs)
 
 
 # PICK
@@ -205,22 +207,22 @@ EDGE = 0.003 / (1 + 1.645 / math.sqrt(99 * 2))     # share whose 95% bound over 
 
 
 def spot(m=8, k=64, share=0.0026, total=113, group_cold=10.5e-9, dvbe=0.0005, s=None):
-    return mc.Point(m, k, share, 0.3, 100, total, 7e-6, 5.4e-6, 9.4e-6, group_cold, 18e-9, dvbe, s)
+    return study.Point(m, k, share, 0.3, 100, total, 7e-6, 5.4e-6, 9.4e-6, group_cold, 18e-9, dvbe, s)
 
 
 def test_pick_fewest_instances():
     # the smaller total wins over the smaller k and M, in either order
     small, large = spot(m=8, k=64, total=113), spot(m=9, k=32, total=122)
     for order in ([small, large], [large, small]):
-        assert mc.pick(order) == small
+        assert study.pick(order) == small
 
 
 def test_pick_ties_by_k_then_m():
     points = [spot(m=9, k=32, total=120), spot(m=8, k=16, total=120), spot(m=6, k=32, total=120)]
     for order in (points, points[::-1]):
-        assert mc.pick(order) == spot(m=8, k=16, total=120)
+        assert study.pick(order) == spot(m=8, k=16, total=120)
     points = [spot(m=9, k=16, total=120), spot(m=8, k=16, total=120)]
-    assert mc.pick(points) == spot(m=8, k=16, total=120)
+    assert study.pick(points) == spot(m=8, k=16, total=120)
 
 
 @pytest.mark.parametrize("inside,outside,fault", [
@@ -231,25 +233,25 @@ def test_pick_ties_by_k_then_m():
     ({"dvbe": -0.001}, {"dvbe": -0.00101}, "dVbe"),
 ], ids=["budget", "share", "current", "dvbe", "dvbe_negative"])
 def test_pick_edges(inside, outside, fault):
-    assert mc.pick([spot(**inside)]) == spot(**inside)
-    assert mc.faults(spot(**outside)) == [fault]
+    assert study.pick([spot(**inside)]) == spot(**inside)
+    assert study.faults(spot(**outside)) == [fault]
     # a point that misses only the dVbe check is still taken where nothing better exists
-    assert mc.pick([spot(**outside)]) == (spot(**outside) if fault == "dVbe" else None)
+    assert study.pick([spot(**outside)]) == (spot(**outside) if fault == "dVbe" else None)
     # the point over the edge is passed over for one with more instances
-    assert mc.pick([spot(**outside), spot(m=10, total=137)]) == spot(m=10, total=137)
+    assert study.pick([spot(**outside), spot(m=10, total=137)]) == spot(m=10, total=137)
 
 
 def test_pick_counts_share_by_its_bound():
     # 0.0029 over 100 runs is within the limit itself but its bound, 0.00324, is not
-    assert mc.faults(spot(share=0.0029)) == ["share"]
-    assert mc.pick([spot(share=0.0029)]) is None
+    assert study.faults(spot(share=0.0029)) == ["share"]
+    assert study.pick([spot(share=0.0029)]) is None
 
 
 def test_pick_ties_by_factor():
     # same total, k and M: the smaller single unit wins, in either order
     points = [spot(m=8, k=16, total=121, s=24), spot(m=8, k=16, total=121, s=16)]
     for order in (points, points[::-1]):
-        assert mc.pick(order).s == 16
+        assert study.pick(order).s == 16
     assert spot(m=8, s=24).factor == 3 and spot(m=8).s == 8
 
 
@@ -258,22 +260,22 @@ def test_pick_least_dvbe_miss():
     # with another fault is never taken
     small, large = spot(m=9, k=32, total=122, dvbe=0.00595), spot(m=8, k=64, total=113, dvbe=0.0112)
     for order in ([small, large], [large, small]):
-        assert mc.pick(order) == small
-    assert mc.pick([spot(total=151, dvbe=0.002), large]) == large
-    assert mc.pick([spot(total=151, dvbe=0.002)]) is None
+        assert study.pick(order) == small
+    assert study.pick([spot(total=151, dvbe=0.002), large]) == large
+    assert study.pick([spot(total=151, dvbe=0.002)]) is None
 
 
 def test_pick_budget_option():
-    assert mc.pick([spot(total=113)], budget=112) is None
-    assert mc.pick([spot(total=113)], budget=113) == spot(total=113)
+    assert study.pick([spot(total=113)], budget=112) is None
+    assert study.pick([spot(total=113)], budget=113) == spot(total=113)
 
 
 def test_best_within_budget():
     points = [spot(m=16, total=197, share=0.0020), spot(m=10, total=137, share=0.0025),
               spot(m=8, total=113, share=0.0029)]
-    assert mc.best(points) == spot(m=10, total=137, share=0.0025)
-    assert mc.best(points, budget=120) == spot(m=8, total=113, share=0.0029)
-    assert mc.best(points, budget=100) is None
+    assert study.best(points) == spot(m=10, total=137, share=0.0025)
+    assert study.best(points, budget=120) == spot(m=8, total=113, share=0.0029)
+    assert study.best(points, budget=100) is None
 
 
 # DVBE CHECK
@@ -293,8 +295,8 @@ def test_dvbe_check_ideal_diode():
     near = diode_sweep(nominal, k, group, 1.018)
     far = diode_sweep(10 * nominal, k, group, 1.018)
     current = 1.31e-7
-    assert mc.dvbe(near, current) == pytest.approx(1.018 * THERMAL_HOT * math.log(128), rel=1e-9)
-    assert mc.dvbe_check(near, far, current) == pytest.approx(0.0, abs=1e-12)
+    assert study.dvbe(near, current) == pytest.approx(1.018 * THERMAL_HOT * math.log(128), rel=1e-9)
+    assert study.dvbe_check(near, far, current) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_dvbe_check_series_resistance():
@@ -305,28 +307,28 @@ def test_dvbe_check_series_resistance():
     far = diode_sweep(10 * nominal, k, group, 1.018, resistance)
     current = 1.31e-7
     low = 1.018 * THERMAL_HOT * math.log(128) + resistance * k * current
-    assert mc.dvbe_check(near, far, current) == pytest.approx(resistance * k * current * 9 / low, rel=1e-6)
-    figure = mc.dvbe_check(near, far, current)
+    assert study.dvbe_check(near, far, current) == pytest.approx(resistance * k * current * 9 / low, rel=1e-6)
+    figure = study.dvbe_check(near, far, current)
     assert figure == pytest.approx(0.001113, abs=1e-6)
-    assert mc.faults(spot(dvbe=figure)) == ["dVbe"]
+    assert study.faults(spot(dvbe=figure)) == ["dVbe"]
 
 
 def test_dvbe_check_refuses_current_outside_sweep():
     near = diode_sweep(0.1e-6, 16, 8, 1.0)
     far = diode_sweep(0.5e-6, 16, 8, 1.0)
-    with pytest.raises(mc.MismatchError, match="outside the sweep"):
-        mc.dvbe_check(near, far, 1.31e-7)
+    with pytest.raises(study.MismatchError, match="outside the sweep"):
+        study.dvbe_check(near, far, 1.31e-7)
 
 
 def test_first_current():
-    assert mc.first_current(4) == pytest.approx(0.8e-6)
+    assert study.first_current(4) == pytest.approx(0.8e-6)
     needed = 10.5e-9 * 8 * 64 * 300.15 / 233.15
-    assert needed <= mc.first_current(64) < needed + 1e-8
-    assert mc.first_current(64, group=24) > 2.9 * mc.first_current(64)
+    assert needed <= study.first_current(64) < needed + 1e-8
+    assert study.first_current(64, group=24) > 2.9 * study.first_current(64)
     # a single unit of twice the instances halves each one's current for the same group current
-    assert needed / 2 <= mc.first_current(64, factor=2) < needed / 2 + 1e-8
-    with pytest.raises(mc.MismatchError, match="single-unit factor"):
-        mc.first_current(64, factor=0)
+    assert needed / 2 <= study.first_current(64, factor=2) < needed / 2 + 1e-8
+    with pytest.raises(study.MismatchError, match="single-unit factor"):
+        study.first_current(64, factor=0)
 
 
 # THE IDEAL CORE
@@ -337,35 +339,35 @@ def test_solve_by_hand():
     eight = 0.6 + thermal * np.log(current / 1e-6)
     single = eight + thermal * math.log(8 * 2)
     r1 = thermal * math.log(16) / 1e-6
-    found, node = mc.solve(current, single, eight, r1)
+    found, node = study.solve(current, single, eight, r1)
     assert found == pytest.approx(1e-6, rel=1e-4)
     assert node == pytest.approx(0.6 + thermal * math.log(16), rel=1e-4)
 
 
 def test_solve_refuses_no_crossing():
     current = np.linspace(1e-6, 2e-6, 5)
-    with pytest.raises(mc.MismatchError, match="0 operating points"):
-        mc.solve(current, np.full(5, 0.7), np.full(5, 0.6), 1.0)
+    with pytest.raises(study.MismatchError, match="0 operating points"):
+        study.solve(current, np.full(5, 0.7), np.full(5, 0.6), 1.0)
 
 
 def test_ideal_core_without_mismatch(tmp_path):
-    core = mc.design(1, 2, tmp_path)
-    readings = [mc.vref(core, *mc.curves(1, 2, 1, False, t, core.nominal, tmp_path / f"t{t:+.0f}"))
-                for t in mc.TEMPERATURES]
-    assert readings[1] == pytest.approx(mc.VREF_TARGET, rel=1e-6)
+    core = study.design(1, 2, tmp_path)
+    readings = [study.vref(core, *study.curves(1, 2, 1, False, t, core.nominal, tmp_path / f"t{t:+.0f}"))
+                for t in study.TEMPERATURES]
+    assert readings[1] == pytest.approx(bgr.VREF_TARGET, rel=1e-6)
     assert readings[0] == pytest.approx(readings[2], rel=1e-6)
     # dVbe is VT ln(8 k) at 27 C across R1
     assert core.r1 * core.nominal == pytest.approx(0.025852 * math.log(16), rel=0.03)
 
 
 def test_deck_follows_group():
-    text = mc.deck(2, 4, 1, False, 27.0, 1e-6, "group of 3", group=3)
+    text = study.deck(2, 4, 1, False, 27.0, 1e-6, "group of 3", group=3)
     assert "1 + 3 units of 2 npn13G2" in text
     assert "XB5 " in text and "XB6 " not in text and "XA1 " in text and "XA2 " not in text
 
 
 def test_deck_follows_single_unit():
-    text = mc.deck(2, 4, 1, False, 27.0, 1e-6, "single of 6", s=6)
+    text = study.deck(2, 4, 1, False, 27.0, 1e-6, "single of 6", s=6)
     assert "(the single unit of 6)" in text
     assert "XA5 " in text and "XA6 " not in text and "XB15 " in text and "XB16 " not in text
 
@@ -373,8 +375,8 @@ def test_deck_follows_single_unit():
 def test_core_of_larger_single_unit(tmp_path):
     # a single unit of 2 instances: each group instance carries 2 / (k group) of a single-unit
     # instance's current, so dVbe across R1 is VT ln(k group / 2) at twice the R1 current
-    one = mc.operating(16, tmp_path / "one")
-    two = mc.operating(16, tmp_path / "two", factor=2)
+    one = study.operating(16, tmp_path / "one")
+    two = study.operating(16, tmp_path / "two", factor=2)
     assert two.factor == 2 and two.array(8).s == 16
     assert two.currents[27.0][0] == pytest.approx(two.single, rel=1e-3)
     assert two.currents[27.0][1] == pytest.approx(2 * two.single / (16 * 8), rel=1e-3)
@@ -385,29 +387,29 @@ def test_core_of_larger_single_unit(tmp_path):
 
 def test_core_of_other_group(tmp_path):
     # dVbe across R1 is VT ln(group k), 1 to 5% above it from the kit's emission coefficient
-    core = mc.design(1, 2, tmp_path, group=3)
+    core = study.design(1, 2, tmp_path, group=3)
     assert core.group == 3
     assert core.r1 * core.nominal / (0.025865 * math.log(6)) == pytest.approx(1.03, abs=0.02)
 
 
 def test_current_raised_for_cold_group(tmp_path):
-    core = mc.operating(64, tmp_path)
+    core = study.operating(64, tmp_path)
     single_cold, group_cold = core.currents[-40.0]
-    assert mc.MIN_GROUP_A * mc.CURRENT_MARGIN <= group_cold < 1.02 * mc.MIN_GROUP_A * mc.CURRENT_MARGIN
+    assert study.MIN_GROUP_A * study.CURRENT_MARGIN <= group_cold < 1.02 * study.MIN_GROUP_A * study.CURRENT_MARGIN
     assert single_cold == pytest.approx(64 * 8 * group_cold, rel=1e-9)
-    assert core.single > mc.SINGLE_INSTANCE_A
+    assert core.single > study.SINGLE_INSTANCE_A
     assert core.currents[125.0][1] > core.currents[27.0][1] > group_cold
     # the kit's Vbe curves bend at 125 C, so the check is a fraction of a percent, not zero
     assert 0 < core.dvbe < 0.05
 
 
 def test_samples_refused(tmp_path):
-    core = mc.Array(1, 1, 1e4, 1e5, 1e5)
+    core = study.Array(1, 1, 1e4, 1e5, 1e5)
     for runs in (0, 1):
-        with pytest.raises(mc.MismatchError, match="at least 2"):
-            mc.samples(core, runs, 7, tmp_path)
-    with pytest.raises(mc.MismatchError, match="not a whole number"):
-        mc.samples(core, 4, 7.5, tmp_path)
+        with pytest.raises(study.MismatchError, match="at least 2"):
+            study.samples(core, runs, 7, tmp_path)
+    with pytest.raises(study.MismatchError, match="not a whole number"):
+        study.samples(core, 4, 7.5, tmp_path)
     assert not any(tmp_path.iterdir())
 
 
@@ -415,59 +417,59 @@ def test_samples_refused(tmp_path):
 def test_committed_array_says_how_it_was_made():
     path = ROOT / "data" / "array.yaml"
     assert path.read_text().startswith("# Generated by `darlock array")
-    core = mc.load(path)
+    core = study.load(path)
     data = yaml.safe_load(path.read_text())["array"]
-    assert data["total"] == mc.placement(core.m, core.group, core.s // core.m).total <= mc.BUDGET
-    assert data["hbt_share_bound_pct"] <= mc.SHARE_LIMIT * 100
+    assert data["total"] == study.placement(core.m, core.group, core.s // core.m).total <= study.BUDGET
+    assert data["hbt_share_bound_pct"] <= bgr.SHARES["hbt"] * 100
     figures = yaml.safe_load(path.read_text())
     assert figures["currents"]["group_instance_na"][-40] >= 10
-    assert figures["dvbe_check_met"] == (abs(figures["dvbe_check_pct"]) <= mc.DVBE_LIMIT * 100)
+    assert figures["dvbe_check_met"] == (abs(figures["dvbe_check_pct"]) <= study.DVBE_LIMIT * 100)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: no array within the share, the budget and the 10 nA floor "
                                       "holds dVbe at ten times its currents within 0.1% at 125 C (signoff/pending)")
 def test_committed_array_within_dvbe_check():
     figures = yaml.safe_load((ROOT / "data" / "array.yaml").read_text())
-    assert abs(figures["dvbe_check_pct"]) <= mc.DVBE_LIMIT * 100
+    assert abs(figures["dvbe_check_pct"]) <= study.DVBE_LIMIT * 100
 
 
 def made_core():
-    return mc.Operating(64, 8, 7e-6, 14000.0, 60000.0, 17000.0,
+    return study.Operating(64, 8, 7e-6, 14000.0, 60000.0, 17000.0,
                         {-40.0: (5.376e-6, 10.5e-9), 27.0: (7e-6, 13.67e-9), 125.0: (9.446e-6, 18.45e-9)}, 0.0005)
 
 
 def test_study_file_round_trip(tmp_path):
     core = made_core()
-    chosen = mc.Point(8, 64, 0.00257, 0.3001, 100, 113, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
-    other = mc.Point(12, 64, 0.00239, 0.3000, 100, 155, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
-    path = mc.write_study(tmp_path / "array.yaml", chosen, core, 7, [chosen, other], "darlock array --runs 100")
+    chosen = study.Point(8, 64, 0.00257, 0.3001, 100, 113, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
+    other = study.Point(12, 64, 0.00239, 0.3000, 100, 155, 7e-6, 5.376e-6, 9.446e-6, 10.5e-9, 18.45e-9, 0.0005)
+    path = study.write_study(tmp_path / "array.yaml", chosen, core, 7, [chosen, other], "darlock array --runs 100")
     text = path.read_text()
-    assert text.startswith("# Generated by `darlock array --runs 100` (darlock/mc.py")
+    assert text.startswith("# Generated by `darlock array --runs 100` (darlock/hbt_array.py")
     data = yaml.safe_load(text)
     assert data["array"] == {"group": 8, "single_instances": 8, "unit_instances": 8, "k": 64,
                              "single_instance_ua": 7.0, "rows": 6, "columns": 12, "active": 72, "dummies": 40,
                              "sense": 1, "total": 113, "hbt_share_pct": 0.257,
-                             "hbt_share_bound_pct": round(mc.bound(0.00257, 100) * 100, 4), "runs": 100, "seed": 7}
+                             "hbt_share_bound_pct": round(study.bound(0.00257, 100) * 100, 4), "runs": 100, "seed": 7}
     assert data["array"]["hbt_share_bound_pct"] == pytest.approx(0.2870, abs=1e-4)
     assert data["currents"]["group_instance_na"] == {-40: 10.5, 27: 13.67, 125: 18.45}
     assert data["dvbe_check_pct"] == 0.05
     assert [row["faults"] for row in data["study"]] == [[], ["budget"]]
-    loaded = mc.load(path)
-    assert loaded == mc.Array(8, 64, 1750.0, 7500.0, 2125.0, 8, pytest.approx(7e-6))
+    loaded = study.load(path)
+    assert loaded == study.Array(8, 64, 1750.0, 7500.0, 2125.0, 8, pytest.approx(7e-6))
 
 
 def test_array_file_read():
-    core = mc.load(CASES / "array.yaml")
+    core = study.load(CASES / "array.yaml")
     assert (core.m, core.k, core.group) == (8, 64, 8)
     assert core.single == pytest.approx(7e-6)
     assert core.nominal == pytest.approx(8 * 7e-6 / 64)
 
 
 def test_array_file_with_larger_single_unit():
-    core = mc.load(CASES / "array_single.yaml")
+    core = study.load(CASES / "array_single.yaml")
     assert (core.m, core.s, core.k) == (8, 16, 64)
     assert core.nominal == pytest.approx(16 * 7e-6 / 64)
-    assert mc.load(CASES / "array.yaml").s == 8
+    assert study.load(CASES / "array.yaml").s == 8
 
 
 @pytest.mark.parametrize("name,message", [
@@ -478,8 +480,8 @@ def test_array_file_with_larger_single_unit():
     ("array_missing.yaml", "no such file; `darlock array` writes one"),
 ])
 def test_array_file_refused(name, message):
-    with pytest.raises(mc.MismatchError, match=re.escape(message)):
-        mc.load(CASES / name)
+    with pytest.raises(study.MismatchError, match=re.escape(message)):
+        study.load(CASES / name)
 
 
 @pytest.mark.parametrize("text,message", [
@@ -497,8 +499,8 @@ def test_array_file_refused(name, message):
 def test_design_refused(tmp_path, text, message):
     path = tmp_path / "bgr.yaml"
     path.write_text(text)
-    with pytest.raises((mc.MismatchError, KitError), match=message):
-        mc.load(path)
+    with pytest.raises((study.MismatchError, KitError), match=message):
+        study.load(path)
 
 
 def test_array_command_refuses_group(tmp_path):
@@ -569,9 +571,9 @@ def test_command_runs(tmp_path):
 
 
 def test_same_seed_same_samples(tmp_path):
-    core = mc.load(ROOT / "data" / "array.yaml")
-    first = mc.samples(core, 2, 5, tmp_path / "a")
-    second = mc.samples(core, 2, 5, tmp_path / "b")
+    core = study.load(ROOT / "data" / "array.yaml")
+    first = study.samples(core, 2, 5, tmp_path / "a")
+    second = study.samples(core, 2, 5, tmp_path / "b")
     assert np.array_equal(first, second)
     assert first[0] != first[1]
 

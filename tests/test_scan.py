@@ -2,7 +2,6 @@ import csv
 import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 from click.testing import CliRunner
 
@@ -10,8 +9,6 @@ from darlock import cli, scan
 from darlock.scan import ScanError
 
 CASES = Path(__file__).parent / "cases"
-STOP = 35e-9
-LENGTH = 10e-9
 
 
 # RANGE
@@ -96,38 +93,6 @@ def test_garbled_lock_map(fins, locked):
         scan.edges(fins, locked, 24e9)
 
 
-# SECOND DECISION
-
-def tone(frequency, points=200000):
-    time = np.linspace(0, STOP, points)
-    return time, 0.2 * np.cos(2 * np.pi * frequency * time + 0.4) + 0.01 * np.cos(4 * np.pi * frequency * time)
-
-
-def test_phase_bounded_at_half_fin():
-    assert scan.phase_locked(*tone(12e9), 24e9, 2, STOP, LENGTH)[0]
-
-
-def test_phase_slips_off_half_fin():
-    # 12.02 GHz against 12 GHz slips 2 pi every 50 ns, 1.26 rad over the 10 ns window
-    locked, span = scan.phase_locked(*tone(12.05e9), 24e9, 2, STOP, LENGTH)
-    assert not locked
-    assert span == pytest.approx(2 * np.pi * 0.05e9 * (LENGTH - 1 / 12e9), rel=0.05)
-
-
-def test_phase_on_simulated_waveforms():
-    # written by tests/cases/lock/make_waveforms.py
-    time, value = np.load(CASES / "lock" / "locked.npy")
-    assert scan.phase_locked(time, value, 24e9, 2, STOP, LENGTH)[0]
-    time, value = np.load(CASES / "lock" / "unlocked.npy")
-    assert not scan.phase_locked(time, value, 27e9, 2, STOP, LENGTH)[0]
-
-
-def test_phase_outside_the_run_fails():
-    time, value = tone(12e9)
-    with pytest.raises(ScanError):
-        scan.phase_locked(time[:1000], value[:1000], 24e9, 2, STOP, LENGTH)
-
-
 # PREDICTION
 
 def test_error_against_a_hand_figure():
@@ -189,12 +154,13 @@ def test_three_point_scan_at_tt(tmp_path):
 
 
 def test_failed_run_names_corner_and_frequency(monkeypatch):
-    from darlock.size import benches
+    from darlock import lock
+    from darlock.size import SizeError
 
     def broken(job):
-        raise benches.SizeError("ngspice wrote no results")
+        raise SizeError("ngspice wrote no results")
 
-    monkeypatch.setattr(benches, "transient", broken)
+    monkeypatch.setattr(lock, "transient", broken)
     point = scan.Point("slow_cold", 23.45e9, None)
     with pytest.raises(ScanError, match=r"slow_cold at 23\.4500 GHz: ngspice wrote no results"):
         scan._run(point)

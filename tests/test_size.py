@@ -10,8 +10,9 @@ from scipy.interpolate import RegularGridInterpolator
 from darlock import cli
 from darlock.inductor import model as inductors
 from darlock.inductor.geometry import Geometry
-from darlock.size import band, benches, ilfd
-from darlock.size.benches import Edge, Result, SizeError
+from darlock import lock
+from darlock.lock import Edge, Result
+from darlock.size import SizeError, band, benches, ilfd
 
 CASES = Path(__file__).parent / "cases" / "size"
 
@@ -174,38 +175,6 @@ def test_hand_a2():
     expected = 0.0274 / (2 * thermal) / (1 + 1e-3 / thermal * 7.13)
     assert ilfd.hand_a2(0.0274, 2e-3, 27) == pytest.approx(expected, rel=1e-9)
     assert 0.35 < expected < 0.45
-
-
-# EDGE SEARCH
-
-def fake_transient(lower, upper):
-    def transient(job):
-        locked = lower <= job.fin <= upper
-        return Result(12e9, 0.4, 2e-3, -60.0 if locked else 10.0, 0.015)
-    return transient
-
-
-@pytest.mark.parametrize("side, expected", [(-1, 0.03), (1, 0.025)])
-def test_edge_search_finds_each_side(monkeypatch, side, expected):
-    centre = 24.0e9
-    monkeypatch.setattr(benches, "transient", fake_transient(centre * 0.97, centre * 1.025))
-    edge = benches.edge(benches.Transient("unused", None, None, None, 0.5, 0, 24e9, 0.05), centre, side)
-    assert edge.side == side
-    assert edge.locked <= expected < edge.unlocked
-    assert edge.unlocked - edge.locked == pytest.approx(0.12 / 256)
-
-
-def test_edge_search_not_locked_at_the_centre_fails(monkeypatch):
-    monkeypatch.setattr(benches, "transient", fake_transient(25e9, 26e9))
-    corner = benches.corners(["tt"])[0]
-    with pytest.raises(SizeError, match="not locked"):
-        benches.edge(benches.Transient("unused", None, None, corner, 0.5, 0, 24e9, 0.05), 24e9, 1)
-
-
-def test_edge_search_locked_at_its_reach(monkeypatch):
-    monkeypatch.setattr(benches, "transient", fake_transient(1e9, 100e9))
-    edge = benches.edge(benches.Transient("unused", None, None, None, 0.5, 0, 24e9, 0.05), 24e9, 1)
-    assert math.isnan(edge.unlocked) and edge.offset == 0.12
 
 
 # THE FACTOR OF TWO BEFORE THE YAML
@@ -386,23 +355,11 @@ def test_a2_against_the_hand_figure(tmp_path):
     assert 0.7 < mixing.a2_small / mixing.hand < 1.1
 
 
-def test_injection_deck_amplitudes():
-    from darlock import design as designs
-
-    corner = benches.corners(["tt"])[0]
-    job = benches.Transient("unused", designs.load("designs/ilfd2.yaml"), None, corner, 0.5, 13, 24e9, 0.2 / 4)
-    deck = benches.transient_deck(job)
-    assert "VSP SP 0 dc 0 sin(0 0.05 2.4e+10)" in deck
-    assert "VSN SN 0 dc 0 sin(0 -0.05 2.4e+10)" in deck
-    assert "VCAL0 CAL0 0 1.2\nVCAL1 CAL1 0 0\nVCAL2 CAL2 0 1.2\nVCAL3 CAL3 0 1.2\n" in deck
-    assert "XCORE OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 0 ilfd2_core" in deck
-
-
 def test_a_load_that_does_not_start_has_no_swing(monkeypatch):
     def silent(job):
-        raise benches.NoOscillation("fewer than three rising crossings: no oscillation")
+        raise lock.NoOscillation("fewer than three rising crossings: no oscillation")
 
-    monkeypatch.setattr(benches, "free_running", silent)
+    monkeypatch.setattr(lock, "free_running", silent)
     assert ilfd._swing(None) == 0.0
 
 
@@ -410,7 +367,7 @@ def test_other_failures_of_the_load_runs_stop_the_sizing(monkeypatch):
     def broken(job):
         raise SizeError("ngspice wrote no results")
 
-    monkeypatch.setattr(benches, "free_running", broken)
+    monkeypatch.setattr(lock, "free_running", broken)
     with pytest.raises(SizeError, match="no results"):
         ilfd._swing(None)
 

@@ -8,9 +8,10 @@ import pytest
 import yaml
 from click.testing import CliRunner
 
-from darlock import bgr
+from darlock import bgr, bgr_mc
 from darlock.cli import main
 from darlock.design import DesignError
+from darlock.size import SizeError, bgr_benches
 from darlock.size import bgr as sizing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,9 +26,9 @@ def test_box_by_hand():
     vref = np.array([0.300, 0.301, 0.2995])
     expected = 0.0015 / (vref.mean() * 165) * 1e6
     assert expected == pytest.approx(30.286, abs=1e-3)
-    assert sizing.box_ppm(temperature, vref) == pytest.approx(expected, rel=1e-12)
-    assert sizing.box_ppm(temperature[::-1], vref[::-1]) == pytest.approx(expected, rel=1e-12)
-    assert sizing.box_ppm(temperature, vref[::-1]) == pytest.approx(expected, rel=1e-12)
+    assert bgr_benches.box_ppm(temperature, vref) == pytest.approx(expected, rel=1e-12)
+    assert bgr_benches.box_ppm(temperature[::-1], vref[::-1]) == pytest.approx(expected, rel=1e-12)
+    assert bgr_benches.box_ppm(temperature, vref[::-1]) == pytest.approx(expected, rel=1e-12)
 
 
 @pytest.mark.parametrize("temperature,vref", [
@@ -38,8 +39,8 @@ def test_box_by_hand():
     ([-40.0, 125.0], [-0.3, -0.31]),
 ], ids=["one", "unequal", "nan", "no_span", "negative"])
 def test_box_refused(temperature, vref):
-    with pytest.raises(sizing.SizeError):
-        sizing.box_ppm(temperature, vref)
+    with pytest.raises(SizeError):
+        bgr_benches.box_ppm(temperature, vref)
 
 
 # LIMITS
@@ -81,6 +82,15 @@ def test_just_past_each_limit(change, words):
     assert len(found) >= 1 and any(words in line for line in found)
 
 
+@pytest.mark.parametrize("group", list(bgr.SHARES))
+def test_each_share_at_its_budget(group):
+    share = bgr.SHARES[group]
+    for inside in (share * 0.999, share):
+        assert sizing.unmet(figures(shares={**{name: 0.0009 for name in bgr.GROUPS}, group: inside})) == []
+    found = sizing.unmet(figures(shares={**{name: 0.0009 for name in bgr.GROUPS}, group: share * 1.001}))
+    assert len(found) == 1 and found[0].startswith(f"vref_spread share {group}: ")
+
+
 def test_loop_faults_name_the_point():
     assert sizing.loop_faults(figures()) == []
     assert sizing.loop_faults(figures(margin=44.99)) == ["loop pg at slow_cold_1v2: 45.0 deg, under 45"]
@@ -95,7 +105,7 @@ def test_worst_loop_point_in_both_orders():
     assert sizing.worst_point({"b": high, "a": low}, "pg") == "a"
     assert sizing.worst_point({"a": low, "b": high}, "cg") == "b"
     assert sizing.worst_point({"b": high, "a": low}, "cg") == "b"
-    with pytest.raises(sizing.SizeError):
+    with pytest.raises(SizeError):
         sizing.worst_point({}, "pg")
 
 
@@ -107,28 +117,34 @@ def test_loop_points():
 
 
 def test_settle_error_by_hand():
-    assert sizing.settle_error(0.303, 0.300) == pytest.approx(0.01)
-    assert sizing.settle_error(0.297, 0.300) == pytest.approx(-0.01)
+    assert bgr_benches.settle_error(0.303, 0.300) == pytest.approx(0.01)
+    assert bgr_benches.settle_error(0.297, 0.300) == pytest.approx(-0.01)
     for final, point in ((float("nan"), 0.3), (0.3, 0.0), (0.3, -0.3)):
-        with pytest.raises(sizing.SizeError):
-            sizing.settle_error(final, point)
+        with pytest.raises(SizeError):
+            bgr_benches.settle_error(final, point)
 
 
 def test_worst_in_both_orders():
     assert sizing.worst([0.001, -0.004, 0.003]) == -0.004
-    assert sizing.worst([0.003, -0.004, 0.001][::-1]) == -0.004
+    assert sizing.worst([-0.004, 0.001, 0.003]) == -0.004
+    assert sizing.worst([0.003, 0.001, -0.004]) == -0.004
     assert sizing.worst([-0.002, 0.005]) == 0.005
     assert sizing.worst([0.005, -0.002]) == 0.005
-    with pytest.raises(sizing.SizeError):
+    with pytest.raises(SizeError):
         sizing.worst([])
+
+
+def test_worst_of_equal_magnitudes():
+    assert sizing.worst([0.004, -0.004]) == 0.004
+    assert sizing.worst([-0.004, 0.004]) == -0.004
 
 
 def test_spread_by_hand():
     values = np.array([0.299, 0.300, 0.301])
-    assert sizing.spread(values) == pytest.approx(0.001 / 0.300, rel=1e-9)
+    assert bgr_mc.spread(values) == pytest.approx(0.001 / 0.300, rel=1e-9)
     for bad in ([0.3], [0.3, float("nan")], [-0.3, -0.31]):
-        with pytest.raises(sizing.SizeError):
-            sizing.spread(bad)
+        with pytest.raises(SizeError):
+            bgr_mc.spread(bad)
 
 
 # SIZES AGAINST THEIR FORMULAS
@@ -150,33 +166,33 @@ def test_pair_size_by_hand():
 
 
 def test_pair_refused_when_the_loads_use_the_budget():
-    with pytest.raises(sizing.SizeError, match="loads alone"):
+    with pytest.raises(SizeError, match="loads alone"):
         sizing.pair_size(5.47, 0.6727, 0.714)
 
 
 # INPUTS REFUSED
 def test_ratio_without_its_array():
-    with pytest.raises(sizing.SizeError, match="--ratio 6"):
+    with pytest.raises(SizeError, match="--ratio 6"):
         sizing.read_array(ROOT / "data" / "array.yaml", 6)
 
 
 @pytest.mark.parametrize("name", ["garbled.yaml", "no_currents.yaml", "nokit.yaml", "missing.yaml"])
 def test_array_file_refused(name):
-    with pytest.raises(sizing.SizeError):
+    with pytest.raises(SizeError):
         sizing.read_array(CASES / name, 8)
 
 
 def test_pelgrom_file_refused():
-    with pytest.raises(sizing.SizeError):
+    with pytest.raises(SizeError):
         sizing.read_pelgrom(CASES / "garbled.yaml")
-    with pytest.raises(sizing.SizeError):
+    with pytest.raises(SizeError):
         sizing.read_pelgrom(CASES / "missing.yaml")
 
 
 @pytest.mark.parametrize("vdd", [0.0, -1.2, float("nan")])
 def test_supply_refused(vdd):
     request = sizing.Request(vdd, 8, -40.0, 125.0, Path("unused"), "x")
-    with pytest.raises(sizing.SizeError, match="supply"):
+    with pytest.raises(SizeError, match="supply"):
         sizing.check_request(request)
 
 
@@ -259,9 +275,9 @@ def test_r3_current_two_ways(tmp_path):
     # the R3 branch's current from its probe against VREF over R3 from the rppd segments' own
     # resistance, a second route that catches a factor of 2 or a wrong branch
     design = bgr.load(DESIGN)
-    tt = sizing.corner_set(["tt"])["tt"]
-    values = sizing.operating(design, tt, tmp_path / "op", probes=True)
-    per_um, ends = sizing.rppd_sheet(tmp_path / "rppd")
+    tt = bgr_benches.corner_set(["tt"])["tt"]
+    values = bgr_benches.operating(design, tt, tmp_path / "op", probes=True)
+    per_um, ends = bgr_benches.rppd_sheet(tmp_path / "rppd", sizing.WIDTH_UM)
     assert per_um * sizing.WIDTH_UM == pytest.approx(260.0, rel=0.03)     # the kit's rppd sheet, 260 ohm a square
     plate = design.segment("r3")
     resistance = design.segments["r3"] * (per_um * plate.l_um / plate.w_um * sizing.WIDTH_UM + ends)

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from darlock.size.benches import SizeError
+from darlock.size import SizeError
 
 BITS = 4
 STEP_SHARE = 0.0085             # largest band step planned at any point, as a share of 2fo

@@ -6,18 +6,18 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from darlock import bgr, kit, loop, spice, tools
+from darlock import bgr, bgr_mc, kit, loop, spice, tools
 from darlock.design import Mos, Plate
-from darlock.size.benches import corners
+from darlock.size import SizeError
+from darlock.size import bgr_benches as benches
+from darlock.size.bgr_benches import (IREF_SWEEP, LOOP_NETS, copy_error, corner_set, crossings, finger_gm_over_id,
+                                      loop_margins, loop_points, operating, rppd_sheet, startup, tc)
 
 ROOT = Path(__file__).resolve().parents[2]
 ARRAY = ROOT / "data" / "array.yaml"
 PELGROM = ROOT / "data" / "pelgrom.yaml"
 
-VREF_TARGET = 0.3               # V (R12)
 CORE_NODE_V = 0.7               # V, na and nb at tt, for the first estimate of branch B's current
-SHARES = {"hbt": 0.0030, "amplifier": 0.0020, "mirror": 0.0015, "resistors": 0.0010}
-BUDGET = 0.0040                 # sigma/mean of VREF, root sum of the shares
 WIDTH_UM = 2.0                  # rppd segments: twice the old 1 um halves their mismatch at the same count (R26)
 SIZING_FRACTION = 0.8           # the input pair is sized for this part of the amplifier's share
 COPY_FRACTION = 0.7             # the copy pair for this part of the mirror's: the kit reads some 20% above gm/Id A_VT / sqrt(W L)
@@ -26,17 +26,10 @@ FINGER_UM = (4.56, 2.5)         # W, L of a mirror finger, 3 to 4 uA each
 FINGER_ASPECT = 4.56 / 2.5      # W/L of a finger and of the copy pair
 PAIR_ASPECT = 0.3               # W/L of the input pair: Vgs enough at -40 C and 1.08 V, weak enough inversion at 125 C (doc/bgr_sizing.md)
 LEAST_PAIR_L_UM = 1.0           # the kit's threshold has no floor from 1 um
-RAMP_S = 10e-6
-OBSERVE_S = 50e-6
 SETTLE_LIMIT = 0.01
 TC_LIMIT_PPM = 40.0
 FORCED_OFFSET_V = 1e-3          # about three sigma of the amplifier's offset
-IREF_V = 0.4                    # V, tail node at tt
-IREF_SWEEP = (0.15, 0.75)       # V, the tail node's range over the corners (R10, R14)
 COPY_TEMPS = (-40.0, 27.0, 125.0)
-MC_SETS = ("all",) + bgr.GROUPS     # every group's mismatch, then each group's alone
-TIMEOUT_S = 600
-LOOP_NETS = ("pg", "cg")        # the first amplifier's loop at the mirror gate, the second's at the cascode gate
 LEAST_MARGIN_DEG = loop.LEAST_MARGIN_DEG    # each loop at every point of loop_points() and every sample
 
 # sizes of the amplifiers, the start-up and their bias, from the schematic study of the
@@ -65,9 +58,6 @@ CAPACITORS = {"compensation": (72.0, 72.0), "miller": (20.0, 20.0)}
 COMPENSATION_INSTANCES = 6
 
 
-class SizeError(RuntimeError):
-    pass
-
 
 @dataclass(frozen=True)
 class Request:
@@ -91,6 +81,8 @@ def check_request(request):
         raise SizeError(f"--temp {request.cold:g},{request.hot:g}: give the cold end first, then the hot end")
     if request.runs < 2:
         raise SizeError(f"--runs {request.runs}: at least 2 are needed for a sigma")
+    corner_set()
+    loop_points()
 
 
 # INPUTS
@@ -124,185 +116,12 @@ def read_pelgrom(path):
         raise SizeError(f"{path}: needs a_vt_mv_um of {bgr.NMOS} and {bgr.PMOS}") from None
 
 
-# BENCHES
-
-def corner_set(names=("tt", "slow_cold", "fast_hot")):
-    return {corner.name: corner for corner in corners(list(names))}
-
-
-def crossings():
-    """Transistors against passives, and the supplies swapped at the two ends."""
-    tt, slow, fast = (corner_set()[name] for name in ("tt", "slow_cold", "fast_hot"))
-    return [
-        replace(slow, name="slow_high_supply", vdd=fast.vdd),
-        replace(fast, name="fast_low_supply", vdd=slow.vdd),
-        replace(slow, name="slow_passives_bcs", res=fast.res, cap=fast.cap, vdd=tt.vdd),
-        replace(fast, name="fast_passives_wcs", res=slow.res, cap=slow.cap, vdd=tt.vdd),
-    ]
-
-
-def loop_points():
-    """The three corners, and slow_cold's process and temperature at 1.2 and 1.32 V and
-    fast_hot's at 1.08 V: the corners alone hid the first loop's oscillation (R25)."""
-    named = corner_set()
-    slow, fast = named["slow_cold"], named["fast_hot"]
-    return [*named.values(), replace(slow, name="slow_cold_1v2", vdd=1.2),
-            replace(slow, name="slow_cold_1v32", vdd=1.32), replace(fast, name="fast_hot_1v08", vdd=1.08)]
-
-
-def run(design, corner, analysis, folder, name="bench", mismatch=False, seed=1, ramp=None, iref_v=IREF_V,
-        groups=bgr.GROUPS, offset_v=0.0, probes=False, cut=()):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    spice.prepare(folder)
-    cell = bgr.subcircuit(design, groups if mismatch else bgr.GROUPS, offset_v, probes)
-    try:
-        for net in cut:
-            cell = loop.split(cell, bgr.CELL, net)
-    except loop.LoopError as error:
-        raise SizeError(str(error)) from None
-    (folder / "bgr.spice").write_text(cell)
-    deck = tools.templates().get_template("bgr_bench.cir.j2").render(
-        title=f"bgr {name}, {corner.name}", corner=corner, seed=seed, mismatch=mismatch,
-        ramp=f"{ramp:g}" if ramp else None, iref_v=f"{iref_v:g}", analysis=analysis)
-    try:
-        return spice.batch(deck, folder, name, TIMEOUT_S)
-    except spice.SpiceError as error:
-        raise SizeError(str(error)) from None
-
-
-def table(folder, name, columns):
-    """The columns that wrdata wrote: ngspice gives each vector with its own scale."""
-    path = Path(folder) / name
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SizeError(f"{path}: no results ({error})") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < 1:
-        raise SizeError(f"{path}: {data.shape[1]} columns where {2 * columns} were expected")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
-
-
-def box_ppm(temperature, vref):
-    """Box temperature coefficient: (max - min) / (mean x span)."""
-    temperature, vref = np.asarray(temperature, dtype=float), np.asarray(vref, dtype=float)
-    if temperature.size < 2 or temperature.size != vref.size or not np.all(np.isfinite(vref)):
-        raise SizeError("a box TC needs two or more finite points, one VREF for each temperature")
-    span = float(temperature.max() - temperature.min())
-    mean = float(vref.mean())
-    if span <= 0 or mean <= 0:
-        raise SizeError("a box TC needs a temperature span and a positive VREF")
-    return float((vref.max() - vref.min()) / (mean * span) * 1e6)
-
-
-def settle_error(final, operating):
-    if not (math.isfinite(final) and math.isfinite(operating)) or operating <= 0:
-        raise SizeError(f"settling needs a finite VREF and a positive operating point, not {final!r}, {operating!r}")
-    return final / operating - 1
-
-
-def tc(design, corner, folder, cold=-40.0, hot=125.0, step=5.0):
-    run(design, corner, f"dc temp {cold:g} {hot:g} {step:g}\nwrdata tc.txt v(vref)", folder, "tc")
-    temperature, (vref,) = table(folder, "tc.txt", 1)
-    return temperature, vref, box_ppm(temperature, vref)
-
-
-def operating(design, corner, folder, mismatch=False, seed=1, groups=bgr.GROUPS, iref_v=IREF_V, probes=False,
-              offset_v=0.0):
-    saved = "v(vref) v(x1.na) v(x1.nb) v(x1.pg) v(x1.d3) i(viref) i(vdda)"
-    if probes:
-        saved += " i(v.x1.vmpa) i(v.x1.vmp3) i(v.x1.vmpr)"
-    run(design, corner, f"op\nwrdata op.txt {saved}", folder, "op", mismatch, seed, groups=groups,
-        iref_v=iref_v, probes=probes, offset_v=offset_v)
-    _, values = table(folder, "op.txt", len(saved.split()))
-    return dict(zip(saved.split(), (float(value[0]) for value in values)))
-
-
-def startup(design, corner, folder, mismatch=False, seed=1, offset_v=0.0):
-    """VREF at OBSERVE_S after a ramp from 0 V over RAMP_S, against the operating point of the
-    same circuit, its offset included."""
-    point = operating(design, corner, Path(folder) / "op", mismatch, seed, offset_v=offset_v)["v(vref)"]
-    folder = Path(folder) / "ramp"
-    run(design, corner, f"tran 20n {OBSERVE_S:g} uic\nwrdata ramp.txt v(vref)", folder, "startup", mismatch,
-        seed, ramp=RAMP_S, offset_v=offset_v)
-    time, (vref,) = table(folder, "ramp.txt", 1)
-    if time[-1] < OBSERVE_S * 0.999:
-        raise SizeError(f"{folder}: the ramp stopped at {time[-1] * 1e6:.2f} us")
-    return point, float(vref[-1]), settle_error(float(vref[-1]), point)
-
-
-def loop_margins(design, corner, folder, mismatch=False, seed=1):
-    """Phase margin in degrees and unity-gain frequency of each loop of LOOP_NETS, by double
-    injection with both loops' DC paths kept (darlock/loop.py, the loop bench's method)."""
-    run(design, corner, loop.analysis(LOOP_NETS), folder, "loop", mismatch, seed, cut=LOOP_NETS)
-    try:
-        return {net: loop.margin(*loop.loop_gain(folder, net)) for net in LOOP_NETS}
-    except loop.LoopError as error:
-        raise SizeError(f"{folder}: {error}") from None
-
-
-def copy_error(design, corner, folder):
-    """The mirror's copies over the tail node's range: IREF (MPR) against branch A per finger, and
-    the R3 branch (MP3) against branch B (MPB). The sweep of IREF's drain runs as one DC sweep, because
-    separate operating points with IREF above the core node converge slowly."""
-    low, high = IREF_SWEEP
-    saved = "i(v.x1.vmpa) i(v.x1.vmpb) i(v.x1.vmp3) i(v.x1.vmpr)"
-    run(design, corner, f"dc VIREF {low:g} {high:g} 0.05\nwrdata copy.txt {saved}", folder, "copy", probes=True)
-    drain, (branch_a, branch_b, r3, iref) = table(folder, "copy.txt", 4)
-    per_finger = branch_a / design.fingers["a_fingers"]
-    return [{"drain_v": round(float(v), 3),
-             "iref": float(i / (a * design.fingers["iref_fingers"]) - 1),
-             "r3": float(j / b - 1)}
-            for v, a, b, i, j in zip(drain, per_finger, branch_b, iref, r3)]
-
-
-# MEASURED DEVICE DATA
-
-def rppd_sheet(folder, width_um=WIDTH_UM):
-    """Resistance of an rppd segment of width_um against its length, at tt and 27 C: per um and
-    the two ends."""
-    lengths = (5.0, 40.0)
-    lines = [f"V{index} r{index} 0 1\nXR{index} r{index} 0 0 rppd w={width_um * 1e-6:g} l={length * 1e-6:g} b=0"
-             for index, length in enumerate(lengths)]
-    corner = corner_set(["tt"])["tt"]
-    deck = (f"* rppd segments\n.lib cornerRES.lib {corner.res}\n.temp 27\n" + "\n".join(lines)
-            + "\n.control\nop\nwrdata rppd.txt " + " ".join(f"i(v{index})" for index in range(len(lengths)))
-            + "\n.endc\n.end\n")
-    folder = Path(folder)
-    try:
-        spice.batch(deck, folder, "rppd", TIMEOUT_S)
-    except spice.SpiceError as error:
-        raise SizeError(str(error)) from None
-    _, currents = table(folder, "rppd.txt", len(lengths))
-    resistance = [1 / abs(float(current[0])) for current in currents]
-    per_um = (resistance[1] - resistance[0]) / (lengths[1] - lengths[0])
-    return per_um, resistance[0] - per_um * lengths[0]
-
-
-def finger_gm_over_id(finger, current, folder):
-    """gm/Id of one mirror finger at its current, from two operating points 10% apart."""
-    deck = (f"* mirror finger\n.lib cornerMOSlv.lib mos_tt\n.temp 27\nVDD vdd 0 1.2\n"
-            f"I1 d1 0 {current:g}\nX1 d1 d1 vdd vdd {bgr.PMOS} w={finger.w_um * 1e-6:g} l={finger.l_um * 1e-6:g}\n"
-            f"I2 d2 0 {current * 1.1:g}\nX2 d2 d2 vdd vdd {bgr.PMOS} w={finger.w_um * 1e-6:g} l={finger.l_um * 1e-6:g}\n"
-            ".control\nop\nwrdata finger.txt v(d1) v(d2)\n.endc\n.end\n")
-    try:
-        spice.batch(deck, folder, "finger", TIMEOUT_S)
-    except spice.SpiceError as error:
-        raise SizeError(str(error)) from None
-    _, (first, second) = table(folder, "finger.txt", 2)
-    step = float(first[0] - second[0])
-    if step <= 0:
-        raise SizeError(f"{folder}: the finger's gate did not move with its current")
-    return math.log(1.1) / step
-
-
 # SIZES
 
 def pair_size(a_vt_mv_um, sensitivity, load_sigma_mv):
     """The input pair whose offset, with the loads', keeps VREF's amplifier share within its
     budget: sigma(VREF) = sensitivity x sigma(Vos), Vos = pair and loads in root sum."""
-    total_mv = SIZING_FRACTION * SHARES["amplifier"] * VREF_TARGET / sensitivity * 1e3
+    total_mv = SIZING_FRACTION * bgr.SHARES["amplifier"] * bgr.VREF_TARGET / sensitivity * 1e3
     if not load_sigma_mv < total_mv:
         raise SizeError(f"the amplifier's loads alone give {load_sigma_mv:.3f} mV of offset, the whole "
                         f"{total_mv:.3f} mV that the amplifier's share allows")
@@ -317,7 +136,7 @@ def copy_size(a_vt_mv_um, gm_over_id):
     mirror's share: sigma(dI/I) = gm/Id x A_VT / sqrt(W L), A_VT of a pair. Branch B sets the
     current, so this pair reaches VREF one to one, while branch A's k fingers only move the
     current ratio k, which reaches dVbe through a logarithm."""
-    limit = COPY_FRACTION * SHARES["mirror"] / gm_over_id * 1e3          # mV of threshold difference
+    limit = COPY_FRACTION * bgr.SHARES["mirror"] / gm_over_id * 1e3          # mV of threshold difference
     area = (a_vt_mv_um / limit) ** 2
     length = math.sqrt(area / FINGER_ASPECT)
     return Mos(bgr.PMOS, round(length * FINGER_ASPECT, 2), round(length, 2), 1)
@@ -368,7 +187,7 @@ def size(request, progress=None):
     ideal = array["core"]
     log = {}
 
-    per_um, ends = rppd_sheet(folder / "rppd")
+    per_um, ends = rppd_sheet(folder / "rppd", WIDTH_UM)
     branch_b = array["single_instances"] * array["single_instance_ua"] * 1e-6 / k + CORE_NODE_V / ideal["r2_ohm"]
     gm_over_id = finger_gm_over_id(Plate(*FINGER_UM), branch_b, folder / "finger")
     tick()
@@ -415,7 +234,7 @@ def size(request, progress=None):
     log["r1_tuning"] = [{"r1_ohm": round(r, 1), "vref_hot_less_cold_uv": round(s * 1e6, 2)} for r, s, _ in tried]
 
     # VREF AT ITS TARGET
-    r3_ohm *= VREF_TARGET / vref_mid
+    r3_ohm *= bgr.VREF_TARGET / vref_mid
     design = design_at(r1_ohm, r3_ohm)
     log.update(r1_ohm=r1_ohm, r3_ohm=r3_ohm, r2_unit_ohm=unit_ohm)
     return design, array, log
@@ -466,7 +285,7 @@ def study(design, request, progress=None):
         add("startup", slow, f"startup_mc/run_{index:03d}", {"mismatch": True, "seed": request.seed + index})
     for point in loop_points():
         add("loop", point, f"loop_{point.name}")
-    work += _mc_work(design, request.runs, request.seed, folder)
+    work += bgr_mc.work(design, request.runs, request.seed, folder)
 
     results = spice.parallel(_job, work, request.jobs, progress)
     found = {str(item[3].relative_to(folder)): result for item, result in zip(work, results)}
@@ -500,9 +319,9 @@ def summarize(found, request):
     figures["startup_mismatch"] = {"runs": request.runs, "worst_error": worst(runs),
                                    "within": sum(abs(error) <= SETTLE_LIMIT for error in runs)}
     spreads = {}
-    for group in MC_SETS:
+    for group in bgr_mc.SETS:
         values = np.array([found[f"mc_{group}/run_{index:03d}"]["v(vref)"] for index in range(request.runs)])
-        spreads[group] = {"mean_v": float(values.mean()), "sigma_over_mean": spread(values)}
+        spreads[group] = {"mean_v": float(values.mean()), "sigma_over_mean": bgr_mc.spread(values)}
     figures["spread"] = spreads
     figures["copy"] = {temp: found[f"copy_{temp:+.0f}"] for temp in COPY_TEMPS}
     figures["loop"] = {point.name: found[f"loop_{point.name}"] for point in loop_points()}
@@ -584,10 +403,10 @@ def report(design, figures):
                      f"{entry['box_ppm']:>11.2f}")
     spread = figures["spread"]
     lines.append(f"spread over {figures['startup_mismatch']['runs']} samples at tt: sigma/mean "
-                 f"{spread['all']['sigma_over_mean'] * 100:.3f}% (budget {BUDGET * 100:.2f}%), shares "
+                 f"{spread['all']['sigma_over_mean'] * 100:.3f}% (budget {bgr.SPREAD_BUDGET * 100:.2f}%), shares "
                  + ", ".join(f"{group} {spread[group]['sigma_over_mean'] * 100:.3f}%" for group in bgr.GROUPS))
     for name, entry in figures["startup"].items():
-        lines.append(f"start-up {name}: VREF {entry['final_v']:.5f} V at {OBSERVE_S * 1e6:.0f} us, "
+        lines.append(f"start-up {name}: VREF {entry['final_v']:.5f} V at {benches.observe_s() * 1e6:.0f} us, "
                      f"{entry['error'] * 100:+.4f}% from the operating point")
     for sign, entry in figures["startup_offset"].items():
         lines.append(f"start-up slow_cold, offset {sign}{FORCED_OFFSET_V * 1e3:.1f} mV: VREF {entry['final_v']:.5f} V, "
@@ -627,33 +446,6 @@ def loop_faults(figures):
     return found
 
 
-# MONTE CARLO
-
-def _mc_work(design, runs, seed, folder):
-    """Operating points at tt over runs mismatch samples, with every group's mismatch and with
-    each group's alone, seeds seed to seed + runs - 1 in every set."""
-    tt = corner_set(["tt"])["tt"]
-    return [("op", design, tt, Path(folder) / f"mc_{group}" / f"run_{index:03d}",
-             {"seed": seed + index, "groups": bgr.GROUPS if group == "all" else (group,)})
-            for group in MC_SETS for index in range(runs)]
-
-
-def monte_carlo(design, runs, seed, folder, jobs=None, progress=None):
-    """VREF of each set of _mc_work, by set."""
-    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 2:
-        raise SizeError(f"runs {runs!r}: at least 2 are needed for a sigma")
-    work = _mc_work(design, runs, seed, folder)
-    values = [entry["v(vref)"] for entry in spice.parallel(_job, work, jobs, progress)]
-    return {group: np.array(values[position * runs:(position + 1) * runs]) for position, group in enumerate(MC_SETS)}
-
-
-def spread(values):
-    values = np.asarray(values, dtype=float)
-    if values.size < 2 or not np.all(np.isfinite(values)) or values.mean() <= 0:
-        raise SizeError("a spread needs two or more finite samples of a positive VREF")
-    return float(values.std(ddof=1) / values.mean())
-
-
 # VERDICTS
 
 def worst(values):
@@ -671,10 +463,10 @@ def unmet(figures):
         if not entry["box_ppm"] <= TC_LIMIT_PPM:
             found.append(f"vref_tc at {name}: {entry['box_ppm']:.2f} ppm/C, over {TC_LIMIT_PPM:g}")
     total = figures["spread"]["all"]["sigma_over_mean"]
-    if not total <= BUDGET:
+    if not total <= bgr.SPREAD_BUDGET:
         found.append(f"vref_spread: sigma/mean {total * 100:.3f}% over {figures['startup_mismatch']['runs']} samples, "
-                     f"over the {BUDGET * 100:.2f}% budget")
-    for group, share in SHARES.items():
+                     f"over the {bgr.SPREAD_BUDGET * 100:.2f}% budget")
+    for group, share in bgr.SHARES.items():
         measured = figures["spread"][group]["sigma_over_mean"]
         if not measured <= share:
             found.append(f"vref_spread share {group}: {measured * 100:.3f}%, over its {share * 100:.2f}%")

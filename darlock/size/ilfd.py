@@ -8,16 +8,17 @@ import yaml
 from scipy.interpolate import RegularGridInterpolator
 
 from darlock import design as designs
-from darlock import spectrum
+from darlock import lock
 from darlock import spice as ngspice
 from darlock.design import Bit, Mos, Plate
 from darlock.inductor import model as inductors
 from darlock.inductor.geometry import Geometry
 from darlock.kit import CMIM_LEAST_UM
+from darlock.lock import Transient
+from darlock.size import SizeError
 from darlock.size import band as bands
 from darlock.size import benches
 from darlock.size.band import RESIDUE
-from darlock.size.benches import SizeError, Transient
 
 BOLTZMANN_Q = 8.617333262e-5    # V/K
 PAIR_RE = 7.13                  # npn13G2 at Nx 4: emitter resistance, ohm (kit model card)
@@ -291,7 +292,7 @@ def gate_amplitude(design, tank, corner, vb, fin, amplitude, folder):
     """Minj's gate amplitude at fin from an AC run at the operating point."""
     folder = benches.prepare(folder, design, tank)
     deck = benches.render("ilfd_ac.cir.j2", title=f"ilfd2 injection, {corner.name}", corner=corner, vb=vb,
-                          load=f"{benches.LOAD_F:g}", amplitude=f"{amplitude:g}", fin=f"{fin:g}", bits=_bits(design))
+                          load=f"{lock.LOAD_F:g}", amplitude=f"{amplitude:g}", fin=f"{fin:g}", bits=_bits(design))
     raw = benches.run(deck, folder)
     try:
         values = np.asarray(ngspice.trace(raw, "v(xcore.ginj)"))
@@ -448,18 +449,18 @@ class Runner:
 
 
 def _free(item):
-    return benches.free_running(item)
+    return lock.free_running(item)
 
 
 def _lock(item):
-    return benches.transient(item)
+    return lock.transient(item)
 
 
 def _swing(item):
     """The free-running swing, nil where the core does not start."""
     try:
-        return benches.free_running(item).swing
-    except benches.NoOscillation:
+        return lock.free_running(item).swing
+    except lock.NoOscillation:
         return 0.0
 
 
@@ -475,7 +476,7 @@ def size(request, progress=None):
     folder = Path(request.folder)
     runner = Runner(request, progress)
     fout = request.fin / request.ratio
-    amplitude = request.vinj / 4
+    amplitude = lock.pin_peak(request.vinj)
     span = request.fin / 48
     fins = (request.fin - span, request.fin, request.fin + span)
     notes = {}
@@ -499,7 +500,7 @@ def size(request, progress=None):
     work = [(job(str(folder / f"minj_{fingers}" / f"edge_{side}"), trial, tank, typical, gate, 0, request.fin,
                  amplitude), request.ratio * free.frequency, side, 0.12, WIDTH_EDGE_STEPS)
             for (fingers, trial, _, gate), free in zip(trials, frees) for side in (-1, 1)]
-    edges = runner.map(benches.edge_job, work)
+    edges = runner.map(lock.edge_job, work)
     widths = [WidthTrial(fingers, room, request.ratio * free.frequency, tuple(edges[2 * index:2 * index + 2]))
               for index, ((fingers, _, room, _), free) in enumerate(zip(trials, frees))]
     chosen = choose_width(widths)
@@ -559,7 +560,7 @@ def size(request, progress=None):
                                    case.vb, 0, request.fin, 0.0)
                                for case in (tt, models["slow_hot"], twins["slow_hot"], models["fast_cold"],
                                             twins["fast_cold"])])
-    shape = tuple(runner.map(benches.edge_job, [
+    shape = tuple(runner.map(lock.edge_job, [
         (job(str(folder / "target" / f"edge_tt_{side}"), design, tank, typical, tt.vb, 0, request.fin, amplitude),
          request.ratio * first[0].frequency, side) for side in (-1, 1)]))
     early = [Drift("slow", replace(twins["slow_hot"], codes=[first[2]]), replace(models["slow_hot"], codes=[first[1]]), 0),
@@ -628,7 +629,7 @@ def size(request, progress=None):
     work = [(job(str(folder / f"edge_{case.label}_{side}"), design, tanks[case.label], case.corner, case.vb,
                  case.code, request.fin, amplitude), request.ratio * case.free.frequency, side)
             for case in cases for side in (-1, 1)]
-    results = runner.map(benches.edge_job, work)
+    results = runner.map(lock.edge_job, work)
     for index, case in enumerate(cases):
         case.edges = tuple(results[2 * index:2 * index + 2])
 
@@ -750,7 +751,7 @@ def _mhz(value):
 
 def _lock_figures(locks):
     return {f"{fin / 1e9:g} GHz": {"sideband_dbc": round(result.sideband_dbc, 1),
-                                    "locked": spectrum.locked(result.sideband_dbc),
+                                    "locked": result.locked,
                                     "swing_mvpp": round(result.swing * 1e3, 1),
                                     "core_current_ma": round(result.current * 1e3, 3),
                                     "gate_mv": round(result.gate * 1e3, 2)}
@@ -896,13 +897,13 @@ def summary(study):
     for case in study.cases:
         low, high = (100 * edge.offset for edge in case.edges)
         prediction = "" if math.isnan(case.predicted) else f"{100 * case.predicted:.2f}"
-        locks = " ".join("yes" if spectrum.locked(result.sideband_dbc) else "NO" for result in case.locks.values())
+        locks = " ".join("yes" if result.locked else "NO" for result in case.locks.values())
         off = 100 * (ratio * case.free.frequency / study.target.frequency - 1)
         lines.append(f"{case.label:<22}{case.code:>5}{off:>+10.2f}{ratio * case.free.frequency / 1e9:>12.4f}{low:>8.2f}{high:>8.2f}"
                      f"{prediction:>8}{case.locks[study.fins[1]].swing * 1e3:>7.0f}"
                      f"{case.locks[study.fins[1]].current * 1e3:>7.3f}  {locks}")
     for drift in study.drifts:
-        locks = " ".join("yes" if spectrum.locked(result.sideband_dbc) else "NO" for result in drift.locks.values())
+        locks = " ".join("yes" if result.locked else "NO" for result in drift.locks.values())
         lines.append(f"drift {drift.name}: calibrated at {drift.calibration.corner.name} (code {drift.code}), "
                      f"2fo {100 * (drift.ratio - 1):+.2f}% at {drift.operation.corner.name}; lock at "
                      + " ".join(f"{fin / 1e9:g}" for fin in drift.locks) + f": {locks}")

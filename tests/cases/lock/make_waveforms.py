@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from darlock import design as designs
+from darlock import lock
 from darlock.inductor import model
 from darlock.size import benches, ilfd
 
@@ -22,13 +23,10 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         vb, _ = ilfd.bias(design, tank, corner, 2e-3, Path(scratch) / "bias")
         for name, fin in (("locked", 24e9), ("unlocked", 27e9)):
-            job = benches.Transient(str(Path(scratch) / name), design, tank, corner, vb, 3, fin, 0.05)
-            folder = benches.prepare(job.folder, design, tank)
-            raw = benches.run(benches.transient_deck(job), folder)
-            time = np.abs(benches.wave(raw, "time"))
-            output = benches.wave(raw, "v(out_p)") - benches.wave(raw, "v(out_n)")
-            keep = time >= benches.SETTLE_S + benches.WINDOW_S - 10.5e-9
-            np.save(HERE / f"{name}.npy", np.vstack([time[keep], output[keep]]).astype(np.float64))
+            job = lock.Transient(str(Path(scratch) / name), design, tank, corner, vb, 3, fin, lock.pin_peak(0.2))
+            waveform = lock.simulate(job)
+            keep = waveform.time >= lock.SETTLE_S + lock.WINDOW_S - 10.5e-9
+            np.save(HERE / f"{name}.npy", np.vstack([waveform.time[keep], waveform.output[keep]]).astype(np.float64))
             print(name, fin, keep.sum(), "points")
 
 
