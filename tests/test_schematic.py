@@ -211,6 +211,25 @@ def test_number(text, value):
     assert number(text) == pytest.approx(value, rel=1e-12)
 
 
+@pytest.mark.parametrize("width, matches", [
+    ("16.0000000144e-6", True),
+    ("15.9999999856e-6", True),
+    ("16.0000000176e-6", False),
+    ("15.9999999824e-6", False),
+], ids=["high_inside", "low_inside", "high_past", "low_past"])
+def test_parameter_tolerance(width, matches, design):
+    # 0.9e-9 and 1.1e-9 of 16 um, either side of the 1e-9 relative tolerance
+    assert schematic._equal(width, 16e-6) is matches
+    line = "XMb2n SB2N CAL2 VSS VSS sg13_lv_nmos w=16e-6"
+    text = case("good").replace(line, line.replace("16e-6", width))
+    assert text != case("good")
+    if matches:
+        check(text, design)
+    else:
+        with pytest.raises(SchematicError, match=f"XMb2n has w={width}, not 1.6e-05"):
+            check(text, design)
+
+
 @pytest.mark.parametrize("text", ["abc", "", "u", "1..2", "e-6"])
 def test_number_refused(text):
     with pytest.raises(ValueError, match=re.escape(repr(text))):

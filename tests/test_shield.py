@@ -60,7 +60,7 @@ KNOWN_MISSES = {
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(strict=False, reason=KNOWN_MISSES[name]))
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=KNOWN_MISSES[name]))
     if name in KNOWN_MISSES else name
     for name in JUDGED
 ])
@@ -113,9 +113,20 @@ def test_far_plate(tmp_path):
     assert {gap.layer for gap in bottom.failures} == {"TopMetal1"}
 
 
+@pytest.mark.parametrize("name", ["two_nets_p_first", "two_nets_n_first"])
+def test_worst_across_nets(name, tmp_path):
+    report = run(name, tmp_path)
+    lines = report.text().splitlines()
+    assert "INJ_P: worst gap 0.600 um (Metal3 under)" in lines
+    assert "INJ_N: worst gap 1.300 um (Metal3 under)" in lines
+    assert [gap.net for gap in report.failures] == ["INJ_N"]
+
+
 def test_limits_are_options(tmp_path):
     assert run("under_gap_over", tmp_path, max_gap_um=1.005).passed
     assert run("side_beyond_reach", tmp_path, side_reach_um=2.005).passed
+    assert run("keepout_over", tmp_path, margin_um=1.005).passed
+    assert not run("keepout_at", tmp_path, margin_um=0.995).passed
 
 
 # ERRORS
@@ -168,6 +179,8 @@ def test_label_off_metal(tmp_path):
     ("pair_shielded", [], 0),
     ("under_gap_over", [], 1),
     ("side_gap_over", ["--max-gap", "1.005"], 0),
+    ("keepout_over", ["--margin", "1.005"], 0),
+    ("keepout_at", ["--margin", "0.995"], 1),
     ("pair_shielded", ["--net", "INJ_Q"], 2),
     ("pair_shielded", ["--ground", "GND"], 2),
 ])
