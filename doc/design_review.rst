@@ -1,28 +1,9 @@
 Design review
 =============
 
-The findings below come from the reviews of the plan (darlock architecture), as Design
-review of the darlock plan records them. We keep each finding with its failing case, the fix
-in the plan as it now stands and what covers it here. Where the cover is not built yet, the
-row points at its key in signoff/pending, which CI prints on every run. No limit of the
-specification was changed.
-
-Built so far are the layout and schematic of ``ilfd2_core``, the shield check
-(``darlock shield``), the drc, lvs and pex of that cell in ``signoff run
-signoff/ilfd2.toml``, the model of the tank's ``inductor3`` (doc/inductor.md), the measured mismatch
-(doc/mismatch.md), the divider's sizing (doc/ilfd_sizing.md) and the bandgap's schematic and
-sizing (doc/bgr_sizing.md), and the bandgap's tc, vref and startup benches, which signoff
-runs on its schematic (doc/bgr_benches.md). The simulations in this
-project are the operating point of doc/runs/tail_node.sp, made for R10, the AC check of the
-inductor model, the Monte Carlo runs of MOS pairs and of the HBT array, the DC, AC and
-transient runs of ``darlock size ilfd`` and ``darlock size bgr`` at schematic level, and the
-bandgap's benches in ``signoff run signoff/ilfd2.toml``. tests/test_review.py fails when a row below names a
-pending key or a test file that does not exist.
-
-R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the
-inductor model and R16 with the divider's sizing. R18, R20, R21 and R22 came with the band
-repair of ``darlock size ilfd``, R12, R19 and R24 with ``darlock size bgr``, and R25 with its
-repair (issue 32). R11, R13 to R15 and R23 are entered with the parts they change.
+The table holds the findings of the reviews of the darlock plan, as *Design review of the
+darlock plan* records them, each with its failing case, the fix in the plan as it now stands and
+what covers it here.
 
 .. list-table::
    :header-rows: 1
@@ -78,10 +59,10 @@ repair (issue 32). R11, R13 to R15 and R23 are entered with the parts they chang
      - The R3 and reference-current branches copy at the core node's Vsd through a cascode
        driven by a second amplifier, whose PMOS output stage reaches the low gate that 125 C
        needs. ``darlock size bgr`` runs the copy error at -40, 27 and 125 C: the R3 branch
-       copies MPB within 0.0002%, and IREF reads 0.5 to 1.3% low over a drain of 0.15 to
-       0.75 V (doc/bgr_sizing.md).
+       copies MPB within 0.0003%, and IREF reads 0.84 to 0.97% low over a drain of 0.15 to
+       0.75 V (``darlock size bgr`` of designs/bgr.yaml, *Bandgap sizing*, section Figures).
      - Copy-error runs: ``darlock size bgr`` (tests/test_size_bgr.py). The tc bench in the
-       signoff run, on the schematic: 18.99 ppm/C at slow_cold (doc/bgr_benches.md). After
+       signoff run, on the schematic: 25.50 ppm/C at slow_cold (doc/bgr_benches.md). After
        extraction: pending row ``ilfd2:spec:vref_tc``.
    * - R6
      - A design at exactly 0.5% spread fails the fixed-seed 40-sample row about half the
@@ -128,12 +109,13 @@ repair (issue 32). R11, R13 to R15 and R23 are entered with the parts they chang
        start device off through a PMOS mirror. The signoff bench showed VREF coming up only 11
        to 14 us after the ramp at slow_cold, and ringing, so a second start device on the same
        sense (Msb) lifts the amplifiers' bias until the HBTs conduct. After a 10 us ramp the 40
-       samples at slow_cold are all within 1% at 50 us (worst -0.019%), and a forced 1 mV on the
-       first amplifier's input of either sign settles within 0.001% (doc/bgr_sizing.md).
+       samples at slow_cold are all within 1% at 50 us (worst +0.126%), and a forced 1 mV on the
+       first amplifier's input of either sign settles within 0.0104% (``darlock size bgr`` of
+       designs/bgr.yaml, *Bandgap sizing*, section Figures).
      - Start-up runs: ``darlock size bgr`` (tests/test_size_bgr.py). In the signoff run, on the
-       schematic: the startup bench at the three corners (worst 0.0004%) and the own row
-       vref_startup_mismatch over 40 samples at slow_cold (worst 0.025%, VREF at 0.2 V by
-       12.8 us); the bench refuses an operating point with the HBTs off
+       schematic: the startup bench at the three corners (worst 0.0103%, slow_cold) and the own
+       row vref_startup_mismatch over 40 samples at slow_cold (worst 0.126%, sample 15); the
+       bench refuses an operating point with the HBTs off
        (tests/test_bgr_figures.py, doc/bgr_benches.md). After extraction: pending rows
        ``ilfd2:spec:vref_startup`` and ``ilfd2:spec:vref_startup_mismatch``.
    * - R10
@@ -153,11 +135,11 @@ repair (issue 32). R11, R13 to R15 and R23 are entered with the parts they chang
        125 C, below a VREF of 0.6 V and the tail node, and the cascodes can't hold the copies'
        drains there.
      - serious
-     - VREF near 0.3 V. The sized single-unit instance carries 4.7 uA at 125 C, so na sits at
-       0.584 V at fast_hot, and VREF at 0.299 V leaves the R3 cascode 0.28 V. The copy error
-       is run at -40, 27 and 125 C (R5).
+     - VREF near 0.3 V. The sized single-unit instance carries 1.19 uA at 125 C (data/array.yaml),
+       so na sits at 0.545 V at fast_hot, and VREF at 0.30 V leaves the R3 cascode 0.25 V. The
+       copy error is run at -40, 27 and 125 C (R5).
      - ``darlock size bgr`` (doc/bgr_sizing.md, tests/test_size_bgr.py). The tc bench in the
-       signoff run, on the schematic: 17.33 ppm/C at fast_hot (doc/bgr_benches.md). After
+       signoff run, on the schematic: 25.14 ppm/C at fast_hot (doc/bgr_benches.md). After
        extraction: pending row ``ilfd2:spec:vref_tc``.
    * - R16
      - Minj of 480/0.5 um with 1.5 of the 2.0 mA tail locks over 0.71% on a 0.5 nH tank and
@@ -207,9 +189,10 @@ repair (issue 32). R11, R13 to R15 and R23 are entered with the parts they chang
      - serious
      - The array's instances, dummies and the sense device included, are a budget of about
        150. ``darlock array`` counts them and chose 145 (S 20, M 10, k 16).
-       benchmarks/array_cost.py timed one 35 ns lock run of the core at 6.1 s alone, 47.0 s
-       beside the array and 116.7 s beside the whole cell, whose other devices cost more than
-       the array (doc/bgr_sizing.md).
+       One 35 ns lock run of the core took 6.1 s alone, 55.8 s beside the array and 116.1 s
+       beside the whole cell, whose other devices cost more than the array
+       (``python benchmarks/array_cost.py designs/bgr.yaml /tmp/docs33/array_cost``, run of
+       2026-12-23; *Bandgap sizing*, section Simulation cost).
      - Count and choice: tests/test_mismatch.py. Segments: pending row
        ``darlock:case:bgr_segment_cost``.
    * - R20
@@ -275,3 +258,27 @@ repair (issue 32). R11, R13 to R15 and R23 are entered with the parts they chang
        ``vref_startup_supply`` at every corner at 1.08, 1.2 and 1.32 V in the signoff run, on
        the schematic (doc/bgr_benches.md). Pending rows ``ilfd2:spec:vref_loop_margin``,
        ``ilfd2:spec:vref_startup_supply`` and ``darlock:case:bgr_gain_slow_cold``.
+
+Sources and status
+------------------
+
+R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the inductor
+model and R16 with the divider's sizing. R18, R20, R21 and R22 came with the band repair of
+``darlock size ilfd``, R12, R19 and R24 with ``darlock size bgr``, and R25 with its repair
+(issue 32). R11, R13 to R15 and R23 are entered with the parts they change. No limit of the
+specification was changed.
+
+Built so far are the layout and schematic of ``ilfd2_core``, the shield check (``darlock
+shield``), the drc, lvs and pex of that cell in ``signoff run signoff/ilfd2.toml``, the model of
+the tank's ``inductor3`` (doc/inductor.md), the measured mismatch (doc/mismatch.md), the
+divider's sizing (doc/ilfd_sizing.md), the bandgap's schematic and sizing (doc/bgr_sizing.md),
+and the bandgap's tc, vref and startup benches, which signoff runs on its schematic
+(doc/bgr_benches.md). The simulations in this project are the operating point of
+doc/runs/tail_node.sp, made for R10, the AC check of the inductor model, the Monte Carlo runs
+of MOS pairs and of the HBT array, the DC, AC and transient runs of ``darlock size ilfd`` and
+``darlock size bgr`` at schematic level, the bandgap's benches in ``signoff run
+signoff/ilfd2.toml`` and the timing runs of benchmarks/array_cost.py.
+
+Where a cover is not built yet, the row points at its key in signoff/pending, which CI prints
+on every run. tests/test_review.py fails when a row names a pending key or a test file that
+does not exist.

@@ -30,25 +30,46 @@ sign-off step, and darlock has no sign-off command of its own. The command line 
     darlock mc designs/bgr.yaml --runs 40 --seed 7
 
 `darlock size ilfd` sizes the divider core from simulations of the kit's models at schematic
-level: the inductor3 geometry, Minj, the coupling capacitor, the rppd load that sets the
-swing, the fixed tank capacitor and the four band-select bits. It sizes on five points: the
-specification's three corners and the range's two frequency extremes, `slow_hot` (ss, cap and
-hbt wcs, res bcs, 125 C, 1.08 V) and `fast_cold` (ff, cap and hbt bcs, res wcs, -40 C, 1.32 V).
-Minj is the width with the widest lock window at tt among those whose gate at slow_cold, with
-the drain at the core's own tail node, stays 0.3 V below VDDA. The band puts every point within
-0.5% of the calibration target, with its spare codes at the top. The target is set so that the
-lock window holds fin - fin/48 to fin + fin/48 after a calibration at either end of the
-temperature range. The command then calibrates each point, runs the lock at those three inputs,
-searches both lock edges at each point and at each forced k, and runs the calibration at -40 C
-with lock at 125 C at the slow extreme, and the reverse at the fast extreme. It fits a2 from a
-DC sweep of the core and writes the YAML, with its command line and every figure, only if the
-documents' predicted edge is within a factor of 2 of the transient edge at tt, every point
-has a code within 0.5% with steps of at most 1% near it, and two codes are spare at the top. It refuses other ratios than 2, a non-positive frequency, current or amplitude,
-an unknown corner, a corner list without tt, slow_cold and both extremes, a spread that no
-four-bit band covers and any kit but ihp-sg13g2, and writes nothing on an error. The run of
-doc/ilfd_sizing.md took 14 min 40 s with `--jobs 8` (429 ngspice runs, each in its own folder
-under build/size/ilfd with one thread and a fixed seed). doc/ilfd_sizing.md gives the choices
-and figures.
+level: the inductor3 geometry, Minj, the coupling capacitor, the rppd load that sets the swing,
+the fixed tank capacitor and the four band-select bits. It sizes on five points, the
+specification's three corners and the range's frequency extremes `slow_hot` (ss, cap and hbt
+wcs, res bcs, 125 C, 1.08 V) and `fast_cold` (ff, cap and hbt bcs, res wcs, -40 C, 1.32 V).
+Minj is the width with the widest lock window at tt among those with headroom at slow_cold, and
+the band puts every point near a calibration target that keeps fin - fin/48 to fin + fin/48
+locked after a calibration at either end of the temperature range. The command then runs the
+lock at those three inputs and searches both lock edges at each point and each forced k. It
+runs the calibration at -40 C with lock at 125 C at the slow extreme, and the reverse at the
+fast extreme, fits a2 from a DC sweep of the core and writes the YAML with its command line and
+every figure. The run of *Sizing of the ilfd2 divider core* took 14 min 40 s with `--jobs 8`
+(429 ngspice runs, each in its own folder under build/size/ilfd with one thread and a fixed
+seed). That note gives the choices and figures.
+
+The command stops and writes nothing in these cases:
+
+| refused | found | reason |
+|---|---|---|
+| a kit other than ihp-sg13g2 | before any run | darlock knows that kit only |
+| `--ratio` other than 2 | before any run | only division by 2 is sized |
+| `--fin`, `--vinj`, `--itail` or `--inductance` that is not a positive number | before any run | a frequency, drive, current or inductance must be above zero (an SI prefix such as 2m or 24G is read) |
+| a `--k` that is not a number between 0 and 1 | before any run | it is a coupling of the tank's halves |
+| a missing or garbled specification, or a corner that is neither in it nor an extreme | before any run | the corners come from signoff/ilfd2.limits.toml |
+| `--corners` without tt, slow_cold, slow_hot and fast_cold | before any run | the edges are searched at tt, Minj's headroom is judged at slow_cold, and the band and the drift are sized on the extremes |
+| an `--inductance` that takes the inductor search below the PCell's least inner diameter | inductor choice | the PCell would draw its least diameter instead |
+| `--itail` outside the gate sweep of 0.3 to 1.1 V, or a core current that does not rise with the gate | bias runs | the gate bias is read off that sweep |
+| no Minj of 4 to 30 fingers with headroom at slow_cold | width search | its gate, with the drain at the core's own tail node, must stay 0.3 V below VDDA, and the loop through the core within 0.25 of the bias loop |
+| no rppd load 4 to 16 um long that gives 350 mVpp at the point of least swing | load runs | the swing target lies outside the loads tried |
+| a free-running frequency that does not fall as the tank capacitance grows, or a band select that adds none (or over 120%) of its capacitance when on | band placement | the band is placed on that fit, and such switches do not work |
+| points further apart than 15 steps of 0.85% of 2fo | band placement | no four-bit band covers them |
+| a least bit whose smallest plate steps more than 0.85% of 2fo | band placement | the band is planned with steps of at most 0.85%, below the 1% checked before writing |
+| a fixed tank MIM below the least plate | band placement | the tank's own capacitance is too large, so a smaller `--inductance` is needed |
+| a point that does not lock at twice its free-running frequency | edge search | each edge is bisected from there |
+| a drift in which 2fo does not fall as the part warms | after the runs | the allowance of warming and cooling assumes it |
+| a predicted edge outside a factor of 2 of the transient edge at tt | before writing | the documents' edge relation must hold on the sized core (review R3) |
+| a point with no code within 0.5% of the calibration target after four band designs | before writing | the residue that the calibration target allows |
+| a step over 1% between codes near a point's own | before writing | a larger step cannot keep every code within 0.5% |
+| fewer than two spare codes above the top point | before writing | the wiring of the drawn top only adds capacitance |
+| a written YAML that does not load as a design | writing | the partial file is removed |
+| an ngspice run that fails, or a run whose output is short | any run | no figure is taken from it |
 
 `darlock lockscan` runs the sized divider over a range of input frequencies at tt, ff
 (fast_hot) and ss (slow_cold), or at any corner of the specification and the extremes slow_hot

@@ -13,9 +13,11 @@ The sections on the start-up before Msb and on the cost name the earlier runs th
 
 Each bench is a plain ngspice deck in benches/ that instantiates `bgr` by name and feeds VDDA
 from the corner's `{vdd}`. signoff supplies the kit's models at the corner, the temperature, the
-seed and the netlist. IREF's drain is held at 0.4 V, where the bias cell will hold it at the
-divider's tail node. Every deck sets `rshunt=1e12` (1 pA at 1 V on every node), without which
-the temperature sweeps lose their pivots at the slow corners, as in `darlock size bgr`.
+seed and the netlist. Every deck includes benches/bgr_conditions.inc, which `darlock size bgr`
+and benches/bgr_figures.py read as well. It holds IREF's drain at 0.4 V, where the bias cell
+will hold it at the divider's tail node, the supply ramp of 10 us and the 50 us at which VREF is
+read, and sets `rshunt=1e12` (1 pA at 1 V on every node), without which the temperature sweeps
+lose their pivots at the slow corners.
 
 | bench | deck | runs | prints |
 |---|---|---|---|
@@ -111,8 +113,8 @@ signoff runs the tc bench on it. The run caught it on vref_tc/schematic at all t
 
 From the circuit's equations: doubling the single unit's emitter area at the same current lowers its Vbe by VT ln 2,
 17.8 mV at 25 C. VREF is R3 times branch B's current, dVbe / R1 + Vbe_A / R2b, so it carries
-that change twice: through dVbe with R3/R1 = 92.45/101.66 kOhm = 0.909, and through the CTAT
-current with R3/R2b = 92.45/344.9 kOhm = 0.268. VREF falls by 1.177 x 17.8 = 21.0 mV at
+that change twice: through dVbe with R3/R1 = 92.48/101.63 kOhm = 0.910, and through the CTAT
+current with R3/R2b = 92.48/344.9 kOhm = 0.268 (designs/bgr.yaml). VREF falls by 1.178 x 17.8 = 21.0 mV at
 25 C. The run at tt gave 17.2 mV (0.28281 V against 0.29999 V at 25 C), 18% less than the
 calculated figure, where on the design before issue 32 the run gave 8% more (17.9 against 16.6 mV). We
 have not found the cause; a kit model whose saturation current grows by less than Nx would
