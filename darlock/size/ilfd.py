@@ -99,10 +99,23 @@ def finger(width_um, low=0.3, high=6.0):
 
 # INDUCTOR
 
+@dataclass(frozen=True)
+class Inductor:
+    tank: object
+    q: float                    # at the output frequency
+    table: list                 # (tank, q) of each trace width
+
+    @property
+    def note(self):
+        return {"l_diff_ph": self.tank.l_diff * 1e12, "k": self.tank.k, "q": self.q,
+                "candidates": [{"w_um": t.geometry.w_um, "d_um": t.geometry.d_um,
+                                "l_diff_ph": round(t.l_diff * 1e12, 1), "q": round(value, 2)}
+                               for t, value in self.table]}
+
+
 def choose_inductor(target, frequency):
     """The two-turn inductor3 of each trace width whose L_diff is nearest target; the one with the
     highest Q at the output frequency."""
-    best = None
     table = []
     for w in INDUCTOR_WIDTHS:
         low, high = 20, 600                 # half microns of inner diameter
@@ -116,9 +129,8 @@ def choose_inductor(target, frequency):
         tank = min(options, key=lambda option: abs(option.l_diff - target))
         q = 2 * math.pi * frequency * tank.l_diff / (tank.resistance["a"] + tank.resistance["b"])
         table.append((tank, q))
-        if best is None or q > best[1]:
-            best = (tank, q)
-    return best[0], best[1], table
+    tank, q = max(table, key=lambda candidate: candidate[1])
+    return Inductor(tank, q, table)
 
 
 def forced(tank, k):
@@ -439,13 +451,13 @@ class Runner:
         self.count = 0
 
     def map(self, job, work):
-        work = list(work)
+        """job over the items of work, a dict, in one pool; the results under the same keys."""
         if self.progress:
             self.progress(0, len(work))
-        results = ngspice.parallel(job, work, self.request.jobs,
+        results = ngspice.parallel(job, list(work.values()), self.request.jobs,
                                    (lambda: self.progress(1, 0)) if self.progress else None)
         self.count += len(work)
-        return results
+        return dict(zip(work, results))
 
 
 def _free(item):
@@ -464,217 +476,366 @@ def _swing(item):
         return 0.0
 
 
-def size(request, progress=None):
-    check_request(request)
+# SIZING STEPS
 
-    def job(*arguments):
-        return Transient(*arguments, ratio=request.ratio, seed=request.seed)
+SIDES = (-1, 1)                 # lock edges below and above 2 f_free
+TWINS = {"slow_hot": "slow_cold", "fast_cold": "fast_hot"}     # extreme -> corner of its calibration temperature
+DRIFTS = {"slow": "slow_hot", "fast": "fast_cold"}              # drift -> extreme it runs at
 
-    points = benches.corners(request.corners)
-    named = {corner.name: corner for corner in points}
-    typical, slow = named["tt"], named["slow_cold"]
-    folder = Path(request.folder)
-    runner = Runner(request, progress)
-    fout = request.fin / request.ratio
-    amplitude = lock.pin_peak(request.vinj)
-    span = request.fin / 48
-    fins = (request.fin - span, request.fin, request.fin + span)
-    notes = {}
 
-    # INDUCTOR
-    tank, q, table = choose_inductor(request.inductance, fout)
-    notes["inductor"] = {"l_diff_ph": tank.l_diff * 1e12, "k": tank.k, "q": q,
-                         "candidates": [{"w_um": t.geometry.w_um, "d_um": t.geometry.d_um,
-                                         "l_diff_ph": round(t.l_diff * 1e12, 1), "q": round(value, 2)}
-                                        for t, value in table]}
+@dataclass(frozen=True)
+class Flow:
+    """What every step shares: the request, its points, the input tones and the runner."""
+    request: Request
+    runner: Runner
+    points: list                # Corner of each name in the request, in its order
+    fins: tuple                 # the band's low end, centre and high end
+    amplitude: float            # V peak on each injection pin, open-circuit
 
-    # INJECTION DEVICE: headroom at slow_cold, then the widest window at tt
-    trials = []
+    @classmethod
+    def start(cls, request, progress):
+        span = request.fin / 48
+        return cls(request, Runner(request, progress), benches.corners(request.corners),
+                   (request.fin - span, request.fin, request.fin + span), lock.pin_peak(request.vinj))
+
+    @property
+    def named(self):
+        return {corner.name: corner for corner in self.points}
+
+    @property
+    def folder(self):
+        return Path(self.request.folder)
+
+    @property
+    def fout(self):
+        return self.request.fin / self.request.ratio
+
+    def job(self, *arguments):
+        return Transient(*arguments, ratio=self.request.ratio, seed=self.request.seed)
+
+    def free(self, folder, design, tank, corner, vb, code):
+        return self.job(str(folder), design, tank, corner, vb, code, self.request.fin, 0.0)
+
+    def injected(self, folder, design, tank, corner, vb, code, fin):
+        return self.job(str(folder), design, tank, corner, vb, code, fin, self.amplitude)
+
+
+@dataclass(frozen=True)
+class Choice:
+    design: object
+    note: dict                  # the figures it was chosen on, for the YAML's choices
+
+
+@dataclass(frozen=True)
+class Candidate:
+    """A Minj on the starting design, with its headroom at slow_cold and its gate at tt."""
+    design: object
+    headroom: Headroom
+    gate: float
+
+
+@dataclass
+class Points:
+    """Every case of the study, the extremes' twins at the other end's temperature, and the tank
+    of each by label."""
+    cases: list
+    twins: dict                 # extreme name -> Case
+    tanks: dict
+
+    @property
+    def models(self):
+        return {case.corner.name: case for case in self.cases if not case.forced}
+
+    @property
+    def placed(self):
+        return [case for case in self.cases if not case.forced]
+
+    @property
+    def others(self):
+        """The cases that take their codes from the finished band: the forced couplings and the twins."""
+        return [case for case in self.cases if case.forced] + list(self.twins.values())
+
+
+@dataclass(frozen=True)
+class Calibration:
+    target: object              # band.Target
+    window: object              # band.Window at tt on the starting band
+    heat: float
+    cool: float
+
+    @property
+    def note(self):
+        return {"window_tt_pct": [round(100 * self.window.below, 3), round(100 * self.window.above, 3)],
+                "heat_pct": round(100 * self.heat, 3), "cool_pct": round(100 * self.cool, 3),
+                "low_mhz": _mhz(self.target.low), "high_mhz": _mhz(self.target.high), "holds": self.target.holds,
+                "target_mhz": _mhz(self.target.frequency)}
+
+
+def with_core(design, **changes):
+    return replace(design, core=replace(design.core, **changes))
+
+
+def minj_bias(flow, tank):
+    """Each Minj width's headroom at slow_cold and its gate for the tail current at tt."""
+    candidates = {}
     for fingers in INJECTION_FINGERS:
-        trial = starting_design(folder, fingers, tank)
-        room = headroom(trial, tank, slow, request.itail, folder / f"minj_{fingers}" / "headroom")
-        gate, _ = bias(trial, tank, typical, request.itail, folder / f"minj_{fingers}" / "bias_tt")
-        trials.append((fingers, trial, room, gate))
-    frees = runner.map(_free, [job(str(folder / f"minj_{fingers}" / "free"), trial, tank, typical, gate, 0,
-                                   request.fin, 0.0) for fingers, trial, _, gate in trials])
-    work = [(job(str(folder / f"minj_{fingers}" / f"edge_{side}"), trial, tank, typical, gate, 0, request.fin,
-                 amplitude), request.ratio * free.frequency, side, 0.12, WIDTH_EDGE_STEPS)
-            for (fingers, trial, _, gate), free in zip(trials, frees) for side in (-1, 1)]
-    edges = runner.map(lock.edge_job, work)
-    widths = [WidthTrial(fingers, room, request.ratio * free.frequency, tuple(edges[2 * index:2 * index + 2]))
-              for index, ((fingers, _, room, _), free) in enumerate(zip(trials, frees))]
-    chosen = choose_width(widths)
-    design = next(trial for fingers, trial, _, _ in trials if fingers == chosen.fingers)
-    notes["injection"] = {"fingers": chosen.fingers, "trials": {str(trial.fingers): {
+        design = starting_design(flow.folder, fingers, tank)
+        folder = flow.folder / f"minj_{fingers}"
+        room = headroom(design, tank, flow.named["slow_cold"], flow.request.itail, folder / "headroom")
+        gate, _ = bias(design, tank, flow.named["tt"], flow.request.itail, folder / "bias_tt")
+        candidates[fingers] = Candidate(design, room, gate)
+    return candidates
+
+
+def choose_minj(flow, tank, candidates):
+    """The widest lock window at tt of the widths with headroom."""
+    typical, ratio = flow.named["tt"], flow.request.ratio
+    free = flow.runner.map(_free, {
+        fingers: flow.free(flow.folder / f"minj_{fingers}" / "free", minj.design, tank, typical, minj.gate, 0)
+        for fingers, minj in candidates.items()})
+    edges = flow.runner.map(lock.edge_job, {
+        (fingers, side): (flow.injected(flow.folder / f"minj_{fingers}" / f"edge_{side}", minj.design, tank, typical,
+                                        minj.gate, 0, flow.request.fin),
+                          ratio * free[fingers].frequency, side, 0.12, WIDTH_EDGE_STEPS)
+        for fingers, minj in candidates.items() for side in SIDES})
+    trials = [WidthTrial(fingers, minj.headroom, ratio * free[fingers].frequency,
+                         tuple(edges[fingers, side] for side in SIDES))
+              for fingers, minj in candidates.items()]
+    chosen = choose_width(trials)
+    return Choice(candidates[chosen.fingers].design, {"fingers": chosen.fingers, "trials": {str(trial.fingers): {
         "gate_slow_cold_v": round(trial.headroom.gate, 4), "gate_ceiling_v": round(trial.headroom.ceiling, 3),
         "tail_node_v": round(trial.headroom.tail, 4), "loop_share": round(trial.headroom.loop_share, 4),
         "passes": trial.headroom.passes, "free_2fo_mhz": _mhz(trial.free2),
-        "half_range_pct": [round(100 * edge.offset, 3) for edge in trial.edges]} for trial in widths}}
+        "half_range_pct": [round(100 * edge.offset, 3) for edge in trial.edges]} for trial in trials}})
 
-    # BIAS
+
+def bias_points(flow, design, tank):
+    """The gate bias of every case, and of the extremes at the temperature they are calibrated at."""
     cases = []
-    for corner in points:
-        vb, tail = bias(design, tank, corner, request.itail, folder / f"bias_{corner.name}")
+    for corner in flow.points:
+        vb, tail = bias(design, tank, corner, flow.request.itail, flow.folder / f"bias_{corner.name}")
         cases.append(Case(corner, tank.k, False, vb, tail))
         if corner.name in SPECIFICATION:
-            cases += [Case(corner, k, True, vb, tail) for k in request.ks]
-    models = {case.corner.name: case for case in cases if not case.forced}
-    tanks = {case.label: (forced(tank, case.k) if case.forced else tank) for case in cases}
+            cases += [Case(corner, k, True, vb, tail) for k in flow.request.ks]
+
     twins = {}
-    for name, other in (("slow_hot", "slow_cold"), ("fast_cold", "fast_hot")):
-        extreme = named[name]
-        corner = benches.at_temperature(extreme, benches.corners([other])[0].temp)
-        vb, tail = bias(design, tank, corner, request.itail, folder / f"bias_{corner.name}")
+    for name, other in TWINS.items():
+        corner = benches.at_temperature(flow.named[name], benches.corners([other])[0].temp)
+        vb, tail = bias(design, tank, corner, flow.request.itail, flow.folder / f"bias_{corner.name}")
         twins[name] = Case(corner, tank.k, False, vb, tail)
 
-    # COUPLING CAPACITOR
+    tanks = {case.label: (forced(tank, case.k) if case.forced else tank) for case in cases}
+    tanks.update({case.label: tank for case in twins.values()})
+    return Points(cases, twins, tanks)
+
+
+def choose_coupling(flow, design, tank, tt):
+    """The least coupling capacitor that passes COUPLING_SHARE of the largest one's gate amplitude."""
     gates = {}
     for side in COUPLING_SIDES:
-        trial = replace(design, core=replace(design.core, coupling_cap=Plate(side, side)))
-        gates[side] = gate_amplitude(trial, tank, typical, models["tt"].vb, request.fin, amplitude,
-                                     folder / f"coupling_{side:g}")
+        gates[side] = gate_amplitude(with_core(design, coupling_cap=Plate(side, side)), tank, tt.corner, tt.vb,
+                                     flow.request.fin, flow.amplitude, flow.folder / f"coupling_{side:g}")
     side = next(side for side in COUPLING_SIDES if gates[side] >= COUPLING_SHARE * gates[COUPLING_SIDES[-1]])
-    design = replace(design, core=replace(design.core, coupling_cap=Plate(side, side)))
-    notes["coupling"] = {"side_um": side, "gate_mv": {str(key): round(value * 1e3, 2) for key, value in gates.items()}}
+    return Choice(with_core(design, coupling_cap=Plate(side, side)),
+                  {"side_um": side, "gate_mv": {str(key): round(value * 1e3, 2) for key, value in gates.items()}})
 
-    # LOAD RESISTOR: the loaded Q, for the swing at the point of least swing
-    work = [job(str(folder / f"load_{corner.name}_{length:g}"),
-                replace(design, core=replace(design.core, load_resistor=Plate(LOAD_WIDTH, length))),
-                tank, corner, models[corner.name].vb, 0, request.fin, 0.0)
-            for corner in points for length in LOAD_LENGTHS]
-    swings = np.array(runner.map(_swing, work)).reshape(len(points), len(LOAD_LENGTHS))
-    least = swings.min(axis=0)
+
+def choose_load(flow, design, tank, models):
+    """The load resistor, so the loaded Q, that gives SWING_TARGET at the point of least swing."""
+    swing = flow.runner.map(_swing, {
+        (corner.name, length): flow.free(flow.folder / f"load_{corner.name}_{length:g}",
+                                         with_core(design, load_resistor=Plate(LOAD_WIDTH, length)), tank, corner,
+                                         models[corner.name].vb, 0)
+        for corner in flow.points for length in LOAD_LENGTHS})
+    swings = {corner.name: [swing[corner.name, length] for length in LOAD_LENGTHS] for corner in flow.points}
+    least = np.min(list(swings.values()), axis=0)
     if not least[0] < SWING_TARGET < least[-1]:
         raise SizeError(f"the least swing over the points runs from {least[0] * 1e3:.0f} to {least[-1] * 1e3:.0f} "
                         f"mVpp over the load resistors tried, which misses {SWING_TARGET * 1e3:.0f} mVpp")
     length = round(float(np.interp(SWING_TARGET, least, LOAD_LENGTHS)), 1)
-    design = replace(design, core=replace(design.core, load_resistor=Plate(LOAD_WIDTH, length)))
-    at_length = [float(np.interp(length, LOAD_LENGTHS, row)) for row in swings]
-    notes["load"] = {"length_um": length, "least_at": points[int(np.argmin(at_length))].name, "swing_mvpp": {
-        corner.name: {str(key): round(float(value) * 1e3, 1) for key, value in zip(LOAD_LENGTHS, row)}
-        for corner, row in zip(points, swings)}}
+    at_length = {name: float(np.interp(length, LOAD_LENGTHS, row)) for name, row in swings.items()}
+    return Choice(with_core(design, load_resistor=Plate(LOAD_WIDTH, length)), {
+        "length_um": length, "least_at": min(at_length, key=at_length.get), "swing_mvpp": {
+            name: {str(key): round(float(value) * 1e3, 1) for key, value in zip(LOAD_LENGTHS, row)}
+            for name, row in swings.items()}})
 
-    # CALIBRATION TARGET: the window's shape at tt and the drift at the extremes, on the starting band
-    tt = models["tt"]
-    first = runner.map(_free, [job(str(folder / "target" / f"free_{case.corner.name}"), design, tank, case.corner,
-                                   case.vb, 0, request.fin, 0.0)
-                               for case in (tt, models["slow_hot"], twins["slow_hot"], models["fast_cold"],
-                                            twins["fast_cold"])])
-    shape = tuple(runner.map(lock.edge_job, [
-        (job(str(folder / "target" / f"edge_tt_{side}"), design, tank, typical, tt.vb, 0, request.fin, amplitude),
-         request.ratio * first[0].frequency, side) for side in (-1, 1)]))
-    early = [Drift("slow", replace(twins["slow_hot"], codes=[first[2]]), replace(models["slow_hot"], codes=[first[1]]), 0),
-             Drift("fast", replace(twins["fast_cold"], codes=[first[4]]), replace(models["fast_cold"], codes=[first[3]]), 0)]
+
+def calibration_target(flow, design, tank, points):
+    """The target from the window's shape at tt and the drift at the extremes, on the starting band."""
+    tt, models, twins = points.models["tt"], points.models, points.twins
+    starts = [tt] + [case for extreme in DRIFTS.values() for case in (models[extreme], twins[extreme])]
+    free = flow.runner.map(_free, {
+        case.label: flow.free(flow.folder / "target" / f"free_{case.corner.name}", design, tank, case.corner,
+                              case.vb, 0)
+        for case in starts})
+    edges = flow.runner.map(lock.edge_job, {
+        side: (flow.injected(flow.folder / "target" / f"edge_tt_{side}", design, tank, tt.corner, tt.vb, 0,
+                             flow.request.fin),
+               flow.request.ratio * free[tt.label].frequency, side)
+        for side in SIDES})
+    early = [Drift(name, replace(twins[extreme], codes=[free[twins[extreme].label]]),
+                   replace(models[extreme], codes=[free[models[extreme].label]]), 0)
+             for name, extreme in DRIFTS.items()]
     heat, cool = drift_shares(early)
-    window = bands.Window(shape[0].offset, shape[1].offset)
-    target = bands.target(window, RESIDUE, heat, cool, fins[0], fins[-1])
-    notes["target"] = {"window_tt_pct": [round(100 * window.below, 3), round(100 * window.above, 3)],
-                       "heat_pct": round(100 * heat, 3), "cool_pct": round(100 * cool, 3),
-                       "low_mhz": _mhz(target.low), "high_mhz": _mhz(target.high), "holds": target.holds,
-                       "target_mhz": _mhz(target.frequency)}
+    window = bands.Window(edges[-1].offset, edges[1].offset)
+    fins = flow.fins
+    return Calibration(bands.target(window, RESIDUE, heat, cool, fins[0], fins[-1]), window, heat, cool)
 
-    # BAND SELECT: four bits placed on the points, with the forced couplings' and the drift's codes after
+
+def band_codes(flow, design, cases, tanks, folder):
+    """Fills each case's free-running result on every code of the band."""
+    codes = range(2 ** _bits(design))
+    free = flow.runner.map(_free, {
+        (case.label, code): flow.free(folder / f"code_{case.label}_{code}", design, tanks[case.label], case.corner,
+                                      case.vb, code)
+        for case in cases for code in codes})
+    for case in cases:
+        case.codes = [free[case.label, code] for code in codes]
+
+
+def band_round(flow, design, tank, points, target, ron_um, folder):
+    """One band design: the tank's fit at each placed point, the bits placed on them, and every
+    code run on the new band."""
+    placed, tt = points.placed, points.models["tt"]
+    wide = mim_side(1.3 * mim_capacitance(design.core.tank_cap.w_um))
+    trials = {0: design, 1: with_core(design, tank_cap=Plate(wide, wide))}
+    fixed = {index: mim_capacitance(trial.core.tank_cap.w_um) for index, trial in trials.items()}
+    work = {(case.label, index): flow.free(folder / f"fit_{case.label}_{index}", trial, tank, case.corner, case.vb, 0)
+            for case in placed for index, trial in trials.items()}
+    work["all_on"] = flow.free(folder / "fit_all_on", design, tank, tt.corner, tt.vb, 2 ** _bits(design) - 1)
+    free = flow.runner.map(_free, work)
+    fits = {case.corner.name: bands.fit([(fixed[index], free[case.label, index].frequency) for index in trials])
+            for case in placed}
+    efficiency = (fits["tt"].capacitance(free["all_on"].frequency) - fixed[0]) / band_total(design)
+    placement = bands.place(fits, target.frequency / flow.request.ratio, efficiency, band_total(design),
+                            mim_capacitance(CMIM_LEAST_UM))
+    design = design_band(design, placement, ron_um, flow.fout)
+
+    band_codes(flow, design, placed, points.tanks, folder)
+    check = band_check(placed, target.frequency, flow.request.ratio)
+    return Choice(design, {**placement.as_dict(),
+                           "residues": {key: round(value, 5) for key, value in check.residues.items()},
+                           "largest_step": {key: round(value, 5) for key, value in check.steps.items()}})
+
+
+def band_rounds(flow, design, tank, points, target):
+    """Up to ROUNDS band designs on the placed points, until none misses."""
+    ron_um = switch_resistance(flow.named["slow_cold"], flow.folder / "switch")
     # the starting band's switches follow the same rule as the band's, so that the first
     # round's efficiency is near the last's
-    ron_um = switch_resistance(slow, folder / "switch")
     start = mim_capacitance(design.core.band_select[0].cap.w_um)
-    design = replace(design, core=replace(design.core, band_select=switches(start, ron_um, fout)))
-    placed = [case for case in cases if not case.forced]
+    design = with_core(design, band_select=switches(start, ron_um, flow.fout))
     rounds = []
     for round_index in range(ROUNDS):
-        base = folder / f"band{round_index}"
-        wide = mim_side(1.3 * mim_capacitance(design.core.tank_cap.w_um))
-        wider = replace(design, core=replace(design.core, tank_cap=Plate(wide, wide)))
-        fixed = (mim_capacitance(design.core.tank_cap.w_um), mim_capacitance(wider.core.tank_cap.w_um))
-        work = [job(str(base / f"fit_{case.label}_{index}"), trial, tank, case.corner, case.vb, 0, request.fin, 0.0)
-                for case in placed for index, trial in enumerate((design, wider))]
-        work.append(job(str(base / "fit_all_on"), design, tank, typical, tt.vb, 2 ** _bits(design) - 1,
-                        request.fin, 0.0))
-        results = runner.map(_free, work)
-        fits = {case.corner.name: bands.fit([(fixed[0], results[2 * i].frequency), (fixed[1], results[2 * i + 1].frequency)])
-                for i, case in enumerate(placed)}
-        efficiency = (fits["tt"].capacitance(results[-1].frequency) - fixed[0]) / band_total(design)
-        placement = bands.place(fits, target.frequency / request.ratio, efficiency, band_total(design),
-                                mim_capacitance(CMIM_LEAST_UM))
-        design = design_band(design, placement, ron_um, fout)
-
-        codes = 2 ** _bits(design)
-        work = [job(str(base / f"code_{case.label}_{code}"), design, tank, case.corner, case.vb, code, request.fin, 0.0)
-                for case in placed for code in range(codes)]
-        results = runner.map(_free, work)
-        for index, case in enumerate(placed):
-            case.codes = results[codes * index:codes * (index + 1)]
-        residues, steps, _ = band_check(placed, target.frequency, request.ratio)
-        rounds.append({**placement.as_dict(), "residues": {key: round(value, 5) for key, value in residues.items()},
-                       "largest_step": {key: round(value, 5) for key, value in steps.items()}})
-        if not band_misses(placed, target.frequency, request.ratio, len(rounds)):
+        band = band_round(flow, design, tank, points, target, ron_um, flow.folder / f"band{round_index}")
+        design = band.design
+        rounds.append(band.note)
+        if not band_misses(points.placed, target.frequency, flow.request.ratio, len(rounds)):
             break
-    notes["band"] = {"rounds": rounds, "switch_ohm_um": ron_um, "target_hz": target.frequency}
+    return Choice(design, {"rounds": rounds, "switch_ohm_um": ron_um, "target_hz": target.frequency})
 
-    others = [case for case in cases if case.forced] + list(twins.values())
-    work = [job(str(folder / f"code_{case.label}_{code}"), design, tanks.get(case.label, tank),
-                case.corner, case.vb, code, request.fin, 0.0) for case in others for code in range(codes)]
-    results = runner.map(_free, work)
-    for index, case in enumerate(others):
-        case.codes = results[codes * index:codes * (index + 1)]
 
-    # LOCK STUDY
-    for case in cases + list(twins.values()):
-        case.code = bands.nearest(case.frequencies(request.ratio), target.frequency)
-    work = [job(str(folder / f"lock_{case.label}_{fin / 1e6:.0f}"), design, tanks[case.label], case.corner,
-                case.vb, case.code, fin, amplitude) for case in cases for fin in fins]
-    results = runner.map(_lock, work)
-    for index, case in enumerate(cases):
-        case.locks = dict(zip(fins, results[3 * index:3 * index + 3]))
-    work = [(job(str(folder / f"edge_{case.label}_{side}"), design, tanks[case.label], case.corner, case.vb,
-                 case.code, request.fin, amplitude), request.ratio * case.free.frequency, side)
-            for case in cases for side in (-1, 1)]
-    results = runner.map(lock.edge_job, work)
-    for index, case in enumerate(cases):
-        case.edges = tuple(results[2 * index:2 * index + 2])
+def lock_study(flow, design, points, target):
+    """Puts every case and twin on its code nearest the target, and fills the cases' locks at
+    each input tone and their lock edges."""
+    for case in points.cases + list(points.twins.values()):
+        case.code = bands.nearest(case.frequencies(flow.request.ratio), target.frequency)
 
-    # DRIFT: calibrated at one end of the temperature range, locked at the other
-    drifts = [Drift(name, twins[extreme], models[extreme], twins[extreme].code)
-              for name, extreme in (("slow", "slow_hot"), ("fast", "fast_cold"))]
-    work = [job(str(folder / f"drift_{drift.name}_{fin / 1e6:.0f}"), design, tank, drift.operation.corner,
-                drift.operation.vb, drift.code, fin, amplitude) for drift in drifts for fin in fins]
-    results = runner.map(_lock, work)
-    for index, drift in enumerate(drifts):
-        drift.locks = dict(zip(fins, results[3 * index:3 * index + 3]))
+    locks = flow.runner.map(_lock, {
+        (case.label, fin): flow.injected(flow.folder / f"lock_{case.label}_{fin / 1e6:.0f}", design,
+                                         points.tanks[case.label], case.corner, case.vb, case.code, fin)
+        for case in points.cases for fin in flow.fins})
+    for case in points.cases:
+        case.locks = {fin: locks[case.label, fin] for fin in flow.fins}
 
-    # PREDICTED EDGES
-    for case in placed:
-        case.vin = gate_amplitude(design, tank, case.corner, case.vb, request.fin, amplitude,
-                                  folder / f"gate_{case.corner.name}")
-        case.mixing = mixing(design, tank, case.corner, case.vb, folder / f"mixing_{case.corner.name}",
-                             span=1.25 * case.vin)
+    edges = flow.runner.map(lock.edge_job, {
+        (case.label, side): (flow.injected(flow.folder / f"edge_{case.label}_{side}", design,
+                                           points.tanks[case.label], case.corner, case.vb, case.code,
+                                           flow.request.fin),
+                             flow.request.ratio * case.free.frequency, side)
+        for case in points.cases for side in SIDES})
+    for case in points.cases:
+        case.edges = tuple(edges[case.label, side] for side in SIDES)
+
+
+def drift_study(flow, design, tank, points):
+    """Lock at each extreme on the code calibrated at the other end of the temperature range."""
+    drifts = [Drift(name, points.twins[extreme], points.models[extreme], points.twins[extreme].code)
+              for name, extreme in DRIFTS.items()]
+    locks = flow.runner.map(_lock, {
+        (drift.name, fin): flow.injected(flow.folder / f"drift_{drift.name}_{fin / 1e6:.0f}", design, tank,
+                                         drift.operation.corner, drift.operation.vb, drift.code, fin)
+        for drift in drifts for fin in flow.fins})
+    for drift in drifts:
+        drift.locks = {fin: locks[drift.name, fin] for fin in flow.fins}
+    return drifts
+
+
+def a2_fit(flow, design, tank, points):
+    """Fills each placed case's gate amplitude, a2 and predicted half range, and returns the
+    prediction over the transient edge at tt on each side."""
+    for case in points.placed:
+        name = case.corner.name
+        case.vin = gate_amplitude(design, tank, case.corner, case.vb, flow.request.fin, flow.amplitude,
+                                  flow.folder / f"gate_{name}")
+        case.mixing = mixing(design, tank, case.corner, case.vb, flow.folder / f"mixing_{name}", span=1.25 * case.vin)
         case.a2 = case.mixing.a2(case.vin, case.free.swing / 2)
         case.predicted = predicted(tank.l_diff, case.free.frequency, case.a2, case.vin)
-    agreement = [case_ratio(tt.predicted, edge.offset) for edge in tt.edges]
-    return Study(request, design, tank, cases, fins, target, notes, agreement, runner.count, drifts)
+    tt = points.models["tt"]
+    return [case_ratio(tt.predicted, edge.offset) for edge in tt.edges]
+
+
+def size(request, progress=None):
+    check_request(request)
+    flow = Flow.start(request, progress)
+
+    inductor = choose_inductor(request.inductance, flow.fout)
+    tank = inductor.tank
+    width = choose_minj(flow, tank, minj_bias(flow, tank))
+    points = bias_points(flow, width.design, tank)
+    coupling = choose_coupling(flow, width.design, tank, points.models["tt"])
+    load = choose_load(flow, coupling.design, tank, points.models)
+    calibration = calibration_target(flow, load.design, tank, points)
+
+    band = band_rounds(flow, load.design, tank, points, calibration.target)
+    band_codes(flow, band.design, points.others, points.tanks, flow.folder)
+    lock_study(flow, band.design, points, calibration.target)
+    drifts = drift_study(flow, band.design, tank, points)
+    agreement = a2_fit(flow, band.design, tank, points)
+
+    notes = {"inductor": inductor.note, "injection": width.note, "coupling": coupling.note, "load": load.note,
+             "target": calibration.note, "band": band.note}
+    return Study(request, band.design, tank, points.cases, flow.fins, calibration.target, notes, agreement,
+                 flow.runner.count, drifts)
+
+
+@dataclass(frozen=True)
+class BandCheck:
+    residues: dict              # point -> residue at its code
+    steps: dict                 # point -> largest step near its code
+    spare: int                  # codes above the least code that any point calibrates to
 
 
 def band_check(cases, target, ratio):
     """Each point's residue and largest step near its code, and the spare codes above the
     least code that any point calibrates to."""
-    residues = {case.corner.name: bands.residue(case.frequencies(ratio), target) for case in cases}
-    steps = {case.corner.name: bands.largest_step(case.frequencies(ratio), target) for case in cases}
-    spare = min(bands.nearest(case.frequencies(ratio), target) for case in cases)
-    return residues, steps, spare
+    return BandCheck({case.corner.name: bands.residue(case.frequencies(ratio), target) for case in cases},
+                     {case.corner.name: bands.largest_step(case.frequencies(ratio), target) for case in cases},
+                     min(bands.nearest(case.frequencies(ratio), target) for case in cases))
 
 
 def band_misses(cases, target, ratio, rounds):
     """What the band at the points leaves short, after rounds band designs."""
     if not cases:
         return []
-    residues, steps, spare = band_check(cases, target, ratio)
+    check = band_check(cases, target, ratio)
     found = [f"{name} has no code within {RESIDUE:.2%} of the calibration target (nearest {value:+.3%}) "
-             f"after {rounds} band designs" for name, value in bands.misses(residues).items()]
+             f"after {rounds} band designs" for name, value in bands.misses(check.residues).items()]
     found += [f"{name} steps {value:.3%} between codes near its own, over the {2 * RESIDUE:.2%} that keeps every "
               f"code within {RESIDUE:.2%}, after {rounds} band designs"
-              for name, value in bands.misses(steps, 2 * RESIDUE).items()]
-    if spare < bands.SPARE_CODES:
-        found.append(f"the band leaves {spare} spare codes above the top point, fewer than {bands.SPARE_CODES}, "
+              for name, value in bands.misses(check.steps, 2 * RESIDUE).items()]
+    if check.spare < bands.SPARE_CODES:
+        found.append(f"the band leaves {check.spare} spare codes above the top point, fewer than {bands.SPARE_CODES}, "
                      f"after {rounds} band designs")
     return found
 
@@ -706,10 +867,10 @@ class Study:
         return [case for case in self.cases if not case.forced]
 
     def residues(self):
-        return band_check(self.placed, self.target.frequency, self.request.ratio)[0]
+        return band_check(self.placed, self.target.frequency, self.request.ratio).residues
 
     def steps(self):
-        return band_check(self.placed, self.target.frequency, self.request.ratio)[1]
+        return band_check(self.placed, self.target.frequency, self.request.ratio).steps
 
     def problems(self):
         """What keeps the YAML from being written."""
