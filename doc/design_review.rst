@@ -189,9 +189,9 @@ what covers it here.
      - serious
      - The array's instances, dummies and the sense device included, are a budget of about
        150. ``darlock array`` counts them and chose 145 (S 20, M 10, k 16).
-       One 35 ns lock run of the core took 6.1 s alone, 55.8 s beside the array and 116.1 s
+       One 35 ns lock run of the core took 5.9 s alone, 47.2 s beside the array and 103.6 s
        beside the whole cell, whose other devices cost more than the array
-       (``python benchmarks/array_cost.py designs/bgr.yaml /tmp/docs33/array_cost``, run of
+       (``.venv/bin/python benchmarks/array_cost.py designs/bgr.yaml /tmp/s33/array_cost``, run of
        2026-12-23; *Bandgap sizing*, section Simulation cost).
      - Count and choice: tests/test_mismatch.py. Segments: pending row
        ``darlock:case:bgr_segment_cost``.

@@ -171,19 +171,19 @@ the other on one thread each: alone, with the cell of designs/bgr.yaml beside it
 the cell's npn13G2 instances beside it (*Measured mismatch*, section Simulation cost of the
 array, gives the decks). The run
 
-    python benchmarks/array_cost.py designs/bgr.yaml /tmp/docs33/array_cost
+    .venv/bin/python benchmarks/array_cost.py designs/bgr.yaml /tmp/s33/array_cost
 
-from the project root with its .venv, on 2026-12-23 on 8 cores, printed:
+from the project root, on 2026-12-23 on 8 cores with a load average of 0.87 before it and 1.04
+after it, printed:
 
 | case | npn13G2 instances | wall time, s | against the core alone | sideband, dBc |
 |---|---|---|---|---|
-| core alone | 0 | 6.1 | 1.00 | -74.5 |
-| core and bgr cell | 145 | 116.1 | 19.10 | -74.5 |
-| core and array | 145 | 55.8 | 9.18 | -74.5 |
+| core alone | 0 | 5.9 | 1.00 | -74.5 |
+| core and bgr cell | 145 | 103.6 | 17.61 | -74.5 |
+| core and array | 145 | 47.2 | 8.02 | -74.5 |
 
-The load average was 0.51 before the run and 7.59 after it, so other simulations shared the
-machine for at least the last case. Charged to its 145 npn13G2 instances, the whole cell costs
-0.76 s of run time an instance and the array alone 0.34 s. The rest of the cell costs 60 s. In
+Charged to its 145 npn13G2 instances, the whole cell costs 0.67 s of run time an instance and
+the array alone 0.29 s. The rest of the cell costs 56 s. In
 the schematic netlist a MOS of many fingers is one instance, so R26's counts by finger do not
 apply to this run. They apply after extraction. signoff/pending keeps the case
 `darlock:case:bgr_segment_cost`.
@@ -273,14 +273,15 @@ benchmarks/array_cost.py ran on the design before the repair on 2026-12-23, as
 `PYTHONPATH=. .venv/bin/python benchmarks/array_cost.py designs/bgr.yaml` from the project root,
 on an otherwise idle 8-core machine, one thread a run. In the table below the columns of this
 design are the run of 2026-12-23 in Simulation cost, and those before the repair are this run.
+That run fed the array case's single unit at half its current (the script took M for S
+instances, fixed since), so its array column is not the nominal case.
 
 | case | npn13G2, this design | wall time, s, this design | npn13G2, before the repair | wall time, s, before the repair |
 |---|---|---|---|---|
-| core alone | 0 | 6.1 | 0 | 7.3 |
-| core and bgr cell | 145 | 116.1 | 122 | 91.3 |
-| core and array | 145 | 55.8 | 122 | 53.4 |
+| core alone | 0 | 5.9 | 0 | 7.3 |
+| core and bgr cell | 145 | 103.6 | 122 | 91.3 |
+| core and array | 145 | 47.2 | 122 | 53.4 |
 
-The divider locked with a -74.5 dBc sideband in every run of both. The whole cell costs 0.76 s
-an instance against 0.69 s, and the array alone 0.34 s against 0.38 s, within the 15% that
-single runs of the script move by. The rest of the cell costs 60 s against 38 s, although it
+The divider locked with a -74.5 dBc sideband in every run of both. The whole cell costs 0.67 s
+an instance against 0.69 s. The rest of the cell costs 56 s against 38 s, although it
 has fewer rppd segments and MOS fingers. We have not found why.

@@ -190,33 +190,31 @@ one lock transient of the core three ways, each once and one after the other, on
   sense device's collector is tied to the single unit's node because its PMOS mirror is left
   out.
 
-The script feeds the single unit with the design's single-instance current times M
-(0.88 uA x 10), where the unit has S = 20 instances, so in the array case the two units run at
-8.8 and 0.55 uA, half their nominal 17.6 and 1.1 uA. The run below was made so and was not
-repeated at the nominal currents.
+The script feeds the single unit with the design's single-instance current times its S = 20
+instances (17.6 uA) and the eight units with a sixteenth of it (1.1 uA), the nominal currents.
 
 The transient is the tt lock run of designs/ilfd2.yaml at 24 GHz and 200 mVpp, with code 9 and
 the 0.6767 V gate bias of the design's tt calibration, over 35 ns at the 1 ps step, beside the
 bgr cell of designs/bgr.yaml (145 npn13G2: 100 active, 44 dummies and the sense device). The
 run
 
-    python benchmarks/array_cost.py designs/bgr.yaml /tmp/docs33/array_cost
+    .venv/bin/python benchmarks/array_cost.py designs/bgr.yaml /tmp/s33/array_cost
 
-from the project root with its .venv, on 2026-12-23 on 8 cores (nproc 8), gave:
+from the project root, on 2026-12-23 on 8 cores with a load average of 0.87 before it and 1.04
+after it, gave:
 
 | case | npn13G2 instances | wall time, s | against the core alone |
 |---|---|---|---|
-| core alone | 0 | 6.1 | 1.00 |
-| core and bgr cell | 145 | 116.1 | 19.10 |
-| core and array | 145 | 55.8 | 9.18 |
+| core alone | 0 | 5.9 | 1.00 |
+| core and bgr cell | 145 | 103.6 | 17.61 |
+| core and array | 145 | 47.2 | 8.02 |
 
 The divider locked in all three runs with the same -74.5 dBc sideband, so the added circuit
-changes the run time and not the result. The load average was 0.51 before the run and 7.59
-after it, so other simulations shared the machine for at least the last case.
+changes the run time and not the result.
 
-Charged to its 145 npn13G2 instances, the whole cell costs 0.76 s of run time per instance and
-the array alone 0.34 s. The rest of the cell (105 rppd segments, 26 MOS instances and 7 MIM
-capacitors) adds another 60 s. The design review's figures (7.5 s alone, 116 s with 144
+Charged to its 145 npn13G2 instances, the whole cell costs 0.67 s of run time per instance and
+the array alone 0.29 s. The rest of the cell (105 rppd segments, 26 MOS instances and 7 MIM
+capacitors) adds another 56 s. The design review's figures (7.5 s alone, 116 s with 144
 diode-connected npn13G2 and 200 s with 288) work out at 0.67 to 0.75 s an instance, close to
 the whole cell's figure. Their deck was not kept. Each case was run once, and two earlier runs
 of the script while other simulations shared the machine moved each time by up to 15%.
