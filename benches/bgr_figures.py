@@ -5,16 +5,15 @@ the run's folder in SIGNOFF_DIR; it prints "name = number" for signoff to judge.
     python3 benches/bgr_figures.py tc        tc.txt -> vref_tc_ppm
     python3 benches/bgr_figures.py startup   op.txt, startup.txt -> settle_error_pct
 
-Standard library only, darlock/conditions.py included: signoff calls the system python3.
+Standard library only, darlock/conditions.py and darlock/wrdata.py included: signoff calls the system python3.
 Anything missing, empty, short or unreadable exits non-zero with the reason and prints no figure.
 """
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from darlock import conditions  # noqa: E402
+from darlock import conditions, wrdata  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 
@@ -26,25 +25,10 @@ class FigureError(RuntimeError):
 def table(path, columns):
     """Rows of a wrdata file: scale, value pairs, COLUMNS values a row (ngspice writes each
     vector with its own scale)."""
-    path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise FigureError(f"{path}: can't be read ({error.strerror})") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(field) for field in line.split()]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(fields) != 2 * columns or not all(math.isfinite(field) for field in fields):
-            raise FigureError(f"{path}:{number}: {len(fields)} finite numbers where {2 * columns} were expected")
-        rows.append((fields[0], [fields[2 * index + 1] for index in range(columns)]))
+    rows = wrdata.rows(path, 2 * columns, FigureError)
     if not rows:
         raise FigureError(f"{path}: no rows")
-    return rows
+    return [(fields[0], [fields[2 * index + 1] for index in range(columns)]) for fields in rows]
 
 
 def box_ppm(temperature, vref):

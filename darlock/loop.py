@@ -5,10 +5,11 @@ a loop through one net, wherever the cut falls (R. D. Middlebrook, "Measurement 
 in feedback systems"); T follows from the two ratios.
 
 The cut: MOS drains and capacitors drive (NET_drive), MOS gates and resistors load (NET)."""
-import math
 from pathlib import Path
 
 import numpy as np
+
+from darlock import wrdata
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 CAPACITORS = ("cap_cmim", "cap_rfcmim")
@@ -142,22 +143,7 @@ def analysis(nets, instance="x1", sweep=SWEEP):
 
 def _complex_table(path, vectors):
     """wrdata of AC vectors: frequency, real, imaginary for each vector."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LoopError(f"{path}: can't be read ({error.strerror})") from None
-    rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(field) for field in line.split()]
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(fields) != 3 * vectors or not all(math.isfinite(field) for field in fields):
-            raise LoopError(f"{path}:{number}: {len(fields)} finite numbers where {3 * vectors} were expected")
-        rows.append(fields)
+    rows = wrdata.rows(path, 3 * vectors, LoopError)
     if len(rows) < 3:
         raise LoopError(f"{path}: {len(rows)} rows, too few for a loop gain")
     data = np.array(rows)

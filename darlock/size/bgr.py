@@ -1,5 +1,4 @@
 import math
-import shutil
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -82,7 +81,6 @@ def check_request(request):
     if request.runs < 2:
         raise SizeError(f"--runs {request.runs}: at least 2 are needed for a sigma")
     corner_set()
-    loop_points()
 
 
 # INPUTS
