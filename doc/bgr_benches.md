@@ -6,7 +6,10 @@ cell `bgr`. `bgr` has no layout yet, so signoff judges each row on the schematic
 `darlock schematic` writes (build/netlist/bgr.spice) as the item ROW/schematic, and fails the
 row itself as "no layout yet", which signoff/pending lists. The figures below come from the
 `signoff run signoff/ilfd2.toml` of 2026-12-23 on the design that `darlock size bgr` wrote for
-issue 32 (build/signoff/ilfd2/report.json and spec/values.csv), unless another run is named.
+issue 32, with the decks that read benches/bgr_conditions.inc (build/signoff/ilfd2/report.json
+and spec/values.csv), unless another run is named. Against the run before that include, the
+TC moved in its fifth digit (16.0279 to 16.0274 ppm/C at tt) and start-up errors below
+0.0002% moved at the level of numerical noise. The loop margins and the spread did not move.
 The sections on the start-up before Msb and on the cost name the earlier runs they come from.
 
 ## Benches
@@ -54,7 +57,7 @@ bench takes the fixture and the nets as arguments, so the bias cell's loop can r
 | row | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
 | vref_tc, ppm/C | 16.03 | 25.50 | 25.14 | 40 |
-| vref_startup, % | 0.000005 | 0.0103 | 0.00002 | 1 |
+| vref_startup, % | 0.000004 | 0.0103 | 0.00002 | 1 |
 | vref_spread, sigma/mean over 40 samples | 0.286% | | | 0.5% |
 | vref_startup_mismatch, % over 40 samples | | worst 0.126% (sample 15) | | 1 |
 
@@ -69,8 +72,8 @@ The own rows at the supply crossings, each corner's process and temperature at 1
 | vref_loop_margin, second loop (cg), deg | tt | 49.9 | 50.0 | 50.0 | 45 |
 | | slow_cold | 50.3 | 50.4 | 50.3 | |
 | | fast_hot | 51.1 | 51.2 | 51.2 | |
-| vref_startup_supply, % | tt | 0.0000001 | 0.000005 | 0.000001 | 1 |
-| | slow_cold | 0.0103 | 0.000006 | 0.000007 | |
+| vref_startup_supply, % | tt | 0.000003 | 0.000004 | 0.000001 | 1 |
+| | slow_cold | 0.0103 | 0.000004 | 0.000007 | |
 | | fast_hot | 0.0002 | 0.00004 | 0.00002 | |
 
 The tc bench's boxes equal those of `darlock size bgr` (16.0272, 25.5024 and 25.1399 ppm/C in
