@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -49,7 +51,15 @@ def load_pcells():
     for path in (tech / "python", tech / "python" / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The library writes each preprocessed module to a fixed name in the temp folder and removes
+    # it, so two builds at once (signoff's faults) race on /tmp; each import gets its own folder.
+    private, saved = tempfile.mkdtemp(prefix="sg13g2_pycell_"), tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     lib = db.Library.library_by_name("SG13_dev")
     if lib is None:
