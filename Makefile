@@ -21,6 +21,8 @@ setup: $(VENV)/.installed
 layout: setup
 	$(PY) -m darlock.cli layout $(DESIGN) -o $(BUILD)
 	$(PY) -m darlock.cli schematic designs/bgr.yaml -o $(BUILD)
+	$(PY) -m darlock.cli schematic designs/bias.yaml -o $(BUILD)
+	$(PY) -m darlock.cli top -o $(BUILD)
 
 shield:
 	$(PY) -m darlock.cli shield $(BUILD)/gds/ilfd2_core.gds

@@ -1,7 +1,8 @@
 * bgr bench conditions: read by signoff's decks, darlock size bgr and benches/bgr_figures.py
 * a 1 TOhm shunt on every node (1 pA at 1 V, 1e-4 of the smallest HBT current): temperature
-* sweeps at the slow corners lose their pivots without it
-.option rshunt=1e12 method=gear
+* sweeps at the slow corners lose their pivots without it. 1 fF on every node lets the transient
+* operating point finish where the DC one fails, as it did for one of 200 mismatch samples at tt
+.option rshunt=1e12 method=gear cshunt=1e-15
 * the bias cell holds IREF's drain at the divider's tail node at tt
 .param iref_v=0.4
 * VDDA's ramp from 0 V, and VREF read this long after the ramp's start

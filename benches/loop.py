@@ -5,7 +5,9 @@ from the project's root, once for each corner and sample:
     .venv/bin/python -m benches.loop benches/loop_bgr.sp pg cg
 
 The first argument is the fixture: a deck that feeds the cell, instance X1, with no control
-block. Each further argument is a net of the cell that carries one loop. The netlist of
+block. Each further argument is a net of the cell that carries one loop, or INSTANCE.PORT: a port of a
+cell placed inside it, cut with everything outside that cell on the load side (the bias cell's
+VB in the macro: `benches/loop_bias.sp xbias.VB`). The netlist of
 $SIGNOFF_NETLIST is cut at every net (each loop is injected with the others closed), put in one
 deck with $SIGNOFF_HEADER and the fixture, and run in $SIGNOFF_DIR. It prints for each net
 
@@ -55,15 +57,50 @@ def instance(fixture):
     raise BenchError("the fixture has no instance X1 of the cell")
 
 
+def inner(netlist, cell, name):
+    """The cell and the ports of instance name inside the subcircuit cell: {port: net outside}."""
+    lines, inside, call = loop._logical_lines(netlist), False, None
+    definitions = {}
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt" and len(tokens) > 1:
+            definitions[tokens[1]] = tokens[2:]
+            inside = tokens[1] == cell
+        elif tokens and tokens[0].lower() == ".ends":
+            inside = False
+        elif inside and tokens and tokens[0].lower() == name.lower():
+            call = [token for token in tokens[1:] if "=" not in token]
+    if call is None:
+        raise BenchError(f"the subcircuit {cell} has no instance {name}")
+    subcell, nets = call[-1], call[:-1]
+    if subcell not in definitions:
+        raise BenchError(f"{name} of {cell} is a {subcell}, which the netlist does not define")
+    if len(definitions[subcell]) != len(nets):
+        raise BenchError(f"{name} of {cell} has {len(nets)} nets where {subcell} has {len(definitions[subcell])} ports")
+    return subcell, dict(zip(definitions[subcell], nets))
+
+
 def deck(header, netlist, fixture, nets):
+    """nets are nets of the fixture's cell, or INSTANCE.PORT: a port of a cell inside it, cut with
+    whatever lies outside that cell on the load side."""
     cell, name = instance(fixture)
+    lines = []
     for net in nets:
-        netlist = loop.split(netlist, cell, net)
+        if "." in net:
+            child, port = net.split(".", 1)
+            subcell, ports = inner(netlist, cell, child)
+            if port not in ports:
+                raise BenchError(f"{subcell} has no port {port}")
+            netlist = loop.split(netlist, subcell, port, port=True)
+            lines.append(loop.analysis([port], f"{name}.{child}", outer={port: f"{name}.{ports[port]}"}))
+        else:
+            netlist = loop.split(netlist, cell, net)
+            lines.append(loop.analysis([net], name))
     # signoff fills in $ROOT only in the decks it runs itself
     body = [line.replace("$ROOT", str(ROOT)) for line in fixture.splitlines() if line.strip().lower() != ".end"]
     title, rest = body[0], body[1:]
     return (f"{title}\n.include {header}\n{netlist}\n" + "\n".join(rest)
-            + "\n.control\n" + loop.analysis(nets, name) + ".endc\n.end\n")
+            + "\n.control\n" + "".join(lines) + ".endc\n.end\n")
 
 
 def main(argv):
@@ -80,8 +117,8 @@ def main(argv):
         raise BenchError(str(error)) from None
     figures = []
     for net in nets:
-        frequency, gain = loop.loop_gain(folder, net)
-        figures.append((net, *loop.margin(frequency, gain)))
+        frequency, gain = loop.loop_gain(folder, net.split(".")[-1])
+        figures.append((net.split(".")[-1], *loop.margin(frequency, gain)))
     for net, margin, crossover in figures:
         print(f"{net}_margin_deg = {margin:.4g}")
         print(f"{net}_crossover_hz = {crossover:.4g}")

@@ -107,15 +107,21 @@ class Bandgap:
         return own if own is not None else self.unit
 
 
+def read_cell(path, cell):
+    """The mapping of a cell's design file, its kit and cell checked."""
+    data = read_yaml(path, DesignError, "design", "no such design file")
+    if "kit" not in data:
+        raise DesignError(f"{path}: 'kit' is missing")
+    require_kit(data["kit"])
+    if data.get("cell") != cell:
+        raise DesignError(f"{path}: 'cell' is {data.get('cell')!r}, not '{cell}'")
+    return data
+
+
 def load(path):
     path = Path(path)
-    data = read_yaml(path, DesignError, "design", "no such design file")
+    data = read_cell(path, CELL)
     where = str(path)
-    if "kit" not in data:
-        raise DesignError(f"{where}: 'kit' is missing")
-    require_kit(data["kit"])
-    if data.get("cell") != CELL:
-        raise DesignError(f"{where}: 'cell' is {data.get('cell')!r}, not '{CELL}'")
     supply = data.get("supply_v")
     if isinstance(supply, bool) or not isinstance(supply, (int, float)) or not supply > 0:
         raise DesignError(f"{where}.supply_v: {supply!r} is not a positive supply")

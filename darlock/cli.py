@@ -74,16 +74,40 @@ def layout(design, out):
 @click.option("-o", "--out", default="build", show_default=True, type=click.Path(file_okay=False),
               help="build folder; the schematic goes to OUT/xschem, its netlist to OUT/netlist")
 def draw(design, out):
-    """Draw the bandgap schematic of DESIGN, a bgr design, and netlist it with xschem."""
-    from darlock import bgr, schematic
+    """Draw the schematic of DESIGN, a bgr or bias design, and netlist it with xschem."""
+    from darlock import bgr, bias, schematic, tools
+
+    loaders = {bgr.CELL: bgr.load, bias.CELL: bias.load}
+    try:
+        cell = tools.read_yaml(design, DesignError, "design", "no such design file").get("cell")
+        if cell not in loaders:
+            raise DesignError(f"{design}: 'cell' is {cell!r}; darlock schematic draws {' and '.join(loaders)}")
+        netlist = schematic.write(loaders[cell](design), Path(out))
+    except (DesignError, KitError, schematic.SchematicError) as error:
+        raise click.ClickException(f"no schematic written: {error}") from None
+    click.echo(f"schematic {Path(out) / 'xschem' / f'{cell}.sch'}")
+    click.echo(f"netlist   {netlist}")
+
+
+@main.command("top")
+@click.option("--core", "core_path", default="designs/ilfd2.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the divider's design")
+@click.option("--bgr", "bgr_path", default="designs/bgr.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the bandgap's design")
+@click.option("--bias", "bias_path", default="designs/bias.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the bias cell's design")
+@click.option("-o", "--out", default="build", show_default=True, type=click.Path(file_okay=False),
+              help="build folder; the schematic and symbols go to OUT/xschem, the netlist to OUT/netlist")
+def top(core_path, bgr_path, bias_path, out):
+    """Draw the macro top ilfd2 from its three designs and netlist it with xschem."""
+    from darlock import schematic, top as macro
 
     try:
-        bandgap = bgr.load(design)
-        netlist = schematic.write(bandgap, Path(out))
+        netlist, include = macro.write(core_path, bgr_path, bias_path, Path(out))
     except (DesignError, KitError, schematic.SchematicError) as error:
-        raise click.ClickException(f"no bgr schematic written: {error}") from None
-    click.echo(f"schematic {Path(out) / 'xschem' / f'{bgr.CELL}.sch'}")
-    click.echo(f"netlist   {netlist}")
+        raise click.ClickException(f"no top written: {error}") from None
+    click.echo(f"netlist {netlist}")
+    click.echo(f"bench include {include}")
 
 
 @main.command()
@@ -419,13 +443,14 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
 @click.option("--pelgrom", "pelgrom_file", default="data/pelgrom.yaml", show_default=True,
               type=click.Path(dir_okay=False), help="the coefficients of `darlock pelgrom`")
 @click.option("--runs", default=40, show_default=True, type=int, help="mismatch samples of the spread and the start-up")
+@click.option("--iref", help="reference current at IREF for the bias cell, A; default: one branch A's worth")
 @click.option("--kit", default="ihp-sg13g2", show_default=True, help="the process kit under PDK_ROOT")
 @click.option("--seed", default=7, show_default=True, type=int, help="seed of the first sample; each next adds 1")
 @click.option("--jobs", type=click.IntRange(1), help="ngspice runs at once (default: the cores)")
 @click.option("--work", default="build/size/bgr", show_default=True, type=click.Path(file_okay=False), help="run folders")
 @click.option("-o", "--out", default="build/bgr.yaml", show_default=True, type=click.Path(dir_okay=False),
               help="the sized bandgap, with this command line and the study's figures")
-def size_bgr(vdd, ratio, temps, array_file, pelgrom_file, runs, kit, seed, jobs, work, out):
+def size_bgr(vdd, ratio, temps, array_file, pelgrom_file, runs, iref, kit, seed, jobs, work, out):
     """Size the bandgap from the array study and the measured coefficients, and run its study."""
     from darlock.size import SizeError
     from darlock.size import bgr as sizing
@@ -441,7 +466,7 @@ def size_bgr(vdd, ratio, temps, array_file, pelgrom_file, runs, kit, seed, jobs,
             raise click.BadParameter(f"{temps!r}: give two temperatures, COLD,HOT", param_hint="--temp") from None
         request = sizing.Request(vdd=_si(vdd, "--vdd"), ratio=ratio, cold=cold, hot=hot, folder=Path(work),
                                  command=command, array=Path(array_file), pelgrom=Path(pelgrom_file), jobs=jobs,
-                                 seed=seed, runs=runs)
+                                 seed=seed, runs=runs, iref=None if iref is None else _si(iref, "--iref"))
         sizing.check_request(request)
         with _bar(0, "size bgr") as bar:
             def progress(count=1):

@@ -4,6 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BGR = ROOT / "benches" / "bgr_conditions.inc"
+BIAS = ROOT / "benches" / "bias_conditions.inc"
 LINE = re.compile(r"\.(?:cs)?param\s+(.*)", re.IGNORECASE)
 PAIR = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\S+)")
 

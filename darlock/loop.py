@@ -84,10 +84,11 @@ def _side(tokens, net):
     raise LoopError(f"{name} ({model}) on {net} can't be put on either side of the break")
 
 
-def split(netlist, cell, net):
+def split(netlist, cell, net, port=False):
     """The netlist with cell's net cut in two. MOS drains and capacitors go to NET_drive, MOS gates
     and resistors stay on NET, and a 0 V source Vloop_NET from NET to NET_drive and a current
-    source Iloop_NET into NET stand in the cut for the two injections."""
+    source Iloop_NET into NET stand in the cut for the two injections. With port, net may be a
+    port of cell, and whatever the cell drives through it stays on the load side."""
     lines = _logical_lines(netlist)
     inside, found, sides, out = False, False, [], []
     for line in lines:
@@ -95,12 +96,12 @@ def split(netlist, cell, net):
         head = tokens[0].lower() if tokens else ""
         if head == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
             inside, found = True, True
-            if net in tokens[2:]:
+            if net in tokens[2:] and not port:
                 raise LoopError(f"{net} is a port of {cell}; break an inner net")
         elif inside and head == ".ends":
             if not sides:
                 raise LoopError(f"{cell} has no net {net}")
-            if "drive" not in sides or "load" not in sides:
+            if "drive" not in sides or ("load" not in sides and not port):
                 raise LoopError(f"{net} of {cell} has no {'drain or capacitor' if 'drive' not in sides else 'gate or resistor'}: "
                                 "nothing to break")
             out.append(f"Vloop_{net} {net} {net}_drive dc 0 ac 0")
@@ -125,15 +126,18 @@ def split(netlist, cell, net):
 
 # DECK
 
-def analysis(nets, instance="x1", sweep=SWEEP):
+def analysis(nets, instance="x1", sweep=SWEEP, outer=None):
     """The lines of a control block for each net of split(): a voltage injection and then a current
     injection, each with every other cut closed, and their tables loop_NET_v.txt and
-    loop_NET_i.txt."""
+    loop_NET_i.txt. outer names the node of a net cut at a port, {net: node}, since ngspice
+    knows a port by its net outside the cell."""
+    outer = outer or {}
     lines = []
     for net in nets:
         source, current = f"v.{instance}.vloop_{net}", f"i.{instance}.iloop_{net}"
+        load = outer.get(net, f"{instance}.{net}")
         lines += [f"alter {source} acmag=1", f"ac {sweep}",
-                  f"wrdata loop_{net}_v.txt v({instance}.{net}) v({instance}.{net}_drive)",
+                  f"wrdata loop_{net}_v.txt v({load}) v({instance}.{net}_drive)",
                   f"alter {source} acmag=0", f"alter {current} acmag=1", f"ac {sweep}",
                   f"wrdata loop_{net}_i.txt i({source})", f"alter {current} acmag=0"]
     return "\n".join(lines) + "\n"

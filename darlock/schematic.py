@@ -6,7 +6,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from darlock import bgr, tools
+from darlock import bgr, bias, tools
 from darlock.design import BITS, Design
 from darlock.kit import xschem_rc
 
@@ -61,6 +61,18 @@ def _bandgap(design):
                 finger=design.finger, fingers=design.fingers, copy=design.copy, devices=design.devices,
                 compensation=design.compensation, compensation_instances=design.compensation_instances,
                 miller=design.miller)
+
+
+def _bias(design):
+    placed = []
+    for index, (name, drain, gate, source, body, model, key) in enumerate(bias.FIXED):
+        kind = "pmos" if model == bias.PMOS else "nmos"
+        column, row = index % 6, index // 6
+        placed.append((name, drain, gate, source, body, kind, key, -300 + 220 * column, -750 + 180 * row))
+    split = next(index for index, entry in enumerate(placed) if entry[0].startswith("XMh"))
+    hold = [(*entry[:7], entry[7], entry[8] + 500) for entry in placed[split:]]
+    return dict(reference=design.reference, instances=design.instances, amplifier=placed[:split], hold=hold,
+                devices=design.devices, resistors=design.resistors, capacitors=design.capacitors)
 
 
 def cell_of(design):
@@ -205,7 +217,8 @@ def _bandgap_expected(design):
 
 
 CELLS = (Cell(CELL, PORTS, Design, expected, _divider),
-         Cell(bgr.CELL, bgr.PORTS, bgr.Bandgap, _bandgap_expected, _bandgap))
+         Cell(bgr.CELL, bgr.PORTS, bgr.Bandgap, _bandgap_expected, _bandgap),
+         Cell(bias.CELL, bias.PORTS, bias.Bias, bias.instances, _bias))
 
 
 def check(text, design):

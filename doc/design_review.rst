@@ -59,10 +59,10 @@ what covers it here.
      - The R3 and reference-current branches copy at the core node's Vsd through a cascode
        driven by a second amplifier, whose PMOS output stage reaches the low gate that 125 C
        needs. ``darlock size bgr`` runs the copy error at -40, 27 and 125 C: the R3 branch
-       copies MPB within 0.0003%, and IREF reads 0.84 to 0.97% low over a drain of 0.15 to
-       0.75 V (``darlock size bgr`` of designs/bgr.yaml, *Bandgap sizing*, section Figures).
+       copies MPB within 0.0003%, and IREF, now 56 fingers for the bias cell, reads 1.47 to
+       2.07% low over a drain of 0.15 to 0.75 V (``darlock size bgr`` of designs/bgr.yaml, *Bandgap sizing*, section Figures).
      - Copy-error runs: ``darlock size bgr`` (tests/test_size_bgr.py). The tc bench in the
-       signoff run, on the schematic: 25.50 ppm/C at slow_cold (doc/bgr_benches.md). After
+       signoff run, on the schematic: 25.40 ppm/C at slow_cold (doc/bgr_benches.md). After
        extraction: pending row ``ilfd2:spec:vref_tc``.
    * - R6
      - A design at exactly 0.5% spread fails the fixed-seed 40-sample row about half the
@@ -109,12 +109,12 @@ what covers it here.
        start device off through a PMOS mirror. The signoff bench showed VREF coming up only 11
        to 14 us after the ramp at slow_cold, and ringing, so a second start device on the same
        sense (Msb) lifts the amplifiers' bias until the HBTs conduct. After a 10 us ramp the 40
-       samples at slow_cold are all within 1% at 50 us (worst +0.126%), and a forced 1 mV on the
-       first amplifier's input of either sign settles within 0.0104% (``darlock size bgr`` of
+       samples at slow_cold are all within 1% at 50 us (worst +0.031%), and a forced 1 mV on the
+       first amplifier's input of either sign settles within 0.0001% (``darlock size bgr`` of
        designs/bgr.yaml, *Bandgap sizing*, section Figures).
      - Start-up runs: ``darlock size bgr`` (tests/test_size_bgr.py). In the signoff run, on the
-       schematic: the startup bench at the three corners (worst 0.0103%, slow_cold) and the own
-       row vref_startup_mismatch over 40 samples at slow_cold (worst 0.126%, sample 15); the
+       schematic: the startup bench at the three corners (worst 0.00003%, fast_hot) and the own
+       row vref_startup_mismatch over 40 samples at slow_cold (worst 0.00002%, sample 7); the
        bench refuses an operating point with the HBTs off
        (tests/test_bgr_figures.py, doc/bgr_benches.md). After extraction: pending rows
        ``ilfd2:spec:vref_startup`` and ``ilfd2:spec:vref_startup_mismatch``.
@@ -124,12 +124,26 @@ what covers it here.
        PMOS cascode between them get no voltage, and the reference device copies at a
        lower Vds than Minj, so the tail current comes out high.
      - serious
-     - The reference branch has no NMOS cascode. An amplifier holds the reference device's
-       drain at the filtered tail node by driving the common gate of the reference device
-       and Minj. The case's premise was run here: doc/runs/tail_node.sp (the pair at 2 mA,
-       hbt bcs, 1.32 V, 125 C) puts the tail node at 0.603 V.
-     - Not built. Pending rows ``darlock:cell:bias``, ``darlock:case:tail_ref_headroom`` and
-       ``ilfd2:spec:tail_current``.
+     - The reference branch has no NMOS cascode. The amplifier of the bias cell holds the
+       reference device's drain at the filtered tail node by driving the common gate VB of
+       the reference device and Minj. The case's premise was run here: doc/runs/tail_node.sp
+       (the pair at 2 mA, hbt bcs, 1.32 V, 125 C) puts the tail node at 0.603 V, and the bias
+       bench puts it at 0.596 V with the reference drain held within 7 mV of it.
+     - The bias bench on the schematic of ``ilfd2``: tail error +0.30% at fast_hot, +0.02% at
+       tt and -0.67% at slow_cold (doc/bias.md, tests/test_bias_figures.py). The divide bench:
+       pending rows ``ilfd2:spec:tail_current`` and ``darlock:case:tail_ref_headroom``.
+   * - R11
+     - Above about 7 MHz the coupling capacitors behind rhigh no longer load the common gate,
+       and with 20 kOhm the bias loop had 33 degrees at slow_cold and -4 at fast_hot.
+     - serious
+     - The compensation capacitor (cap_cmim, 60 x 60 um) sits on VB ahead of the core's rhigh.
+       The loop bench cuts the bias cell's port VB with the core, its rhigh, the coupling
+       capacitors and the 50 ohm injection ports on the load side, so the loop through the core
+       is in the figure too.
+     - Own row ``bias_loop_margin`` in the signoff run, on the schematic of ``ilfd2``: 73.4
+       to 91.2 degrees at every corner at 1.08, 1.2 and 1.32 V, and 81.6 and 81.9 degrees at
+       tt with res wcs and bcs (doc/runs/bias_study.py, doc/bias.md). Cut at a port:
+       tests/test_loop.py. After layout: pending row ``ilfd2:spec:bias_loop_margin``.
    * - R12
      - Each HBT instance carries 0.1 to 1 uA, so the core node falls to about 0.45 V at
        125 C, below a VREF of 0.6 V and the tail node, and the cascodes can't hold the copies'
@@ -139,8 +153,43 @@ what covers it here.
        so na sits at 0.545 V at fast_hot, and VREF at 0.30 V leaves the R3 cascode 0.25 V. The
        copy error is run at -40, 27 and 125 C (R5).
      - ``darlock size bgr`` (doc/bgr_sizing.md, tests/test_size_bgr.py). The tc bench in the
-       signoff run, on the schematic: 25.14 ppm/C at fast_hot (doc/bgr_benches.md). After
+       signoff run, on the schematic: 27.51 ppm/C at fast_hot (doc/bgr_benches.md). After
        extraction: pending row ``ilfd2:spec:vref_tc``.
+   * - R13
+     - sg13_lv_nmos at 0.13 um gives the tail mirror's reference device a mismatch that
+       exceeds the 5% tail row at three sigma, and the specification's row is judged at the
+       corners only.
+     - serious
+     - The reference device is a finger of Minj (5.5/0.13 um), repeated where the budget
+       allows, at Minj's current density with its drain at Minj's Vds. At the 250 uA that the
+       bias budget of 0.5 mA on VDDA allows, one finger gives 3.78% sigma alone and Minj's own
+       instance 1.94%, 4.34% together. Even a reference as large as Minj leaves 2.19%, because
+       Minj is one instance of 8 fingers (doc/runs/tail_mirror_mc.py). The aim is out of reach
+       on this core, and the own row records its figure.
+     - Own row ``tail_current_mismatch`` in the signoff run, on the schematic of ``ilfd2``:
+       9 of 40 samples over 5%, worst 9.88%, sigma 3.98% (doc/bias.md,
+       tests/test_bias_figures.py). Pending row ``ilfd2:spec:tail_current_mismatch*``.
+   * - R14
+     - The 2fo ripple lies above VCC - Vbe, so the tail node reaches 0.70 V at fast_hot with
+       full swing, above the amplifier's planned range.
+     - moderate
+     - The amplifier has a PMOS input pair, and the tail node is RC-filtered (rhigh 0.5/20 um,
+       cap_cmim 20 x 20 um) before it. Swept from 0.15 to 0.70 V, the reference drain stays
+       within 1.3 mV of the tail input at tt, 5.6 mV at slow_cold and 7.1 mV at fast_hot.
+     - doc/runs/bias_study.py (doc/bias.md). No bench runs the locked divider's ripple
+       against the filter yet: pending row ``ilfd2:spec:tail_current``.
+   * - R15
+     - With VDDA up and VCC off the amplifier sees the tail node at 0 V and drives the common
+       gate to VDDA, and the pair takes 15 to 39 mA when VCC arrives.
+     - moderate
+     - While VCC is low a transmission gate joins VB to the reference drain, so the reference
+       device is a diode carrying IREF and VB is parked at the gate voltage of that corner.
+       VCC is sensed on gates only. The gate opens some 0.3 us after VCC crosses the first
+       inverter's threshold.
+     - Own row ``bias_vcc_late`` in the signoff run, on the schematic of ``ilfd2``: VCC
+       stepped 50 us after VDDA's ramp peaks at 1.98, 1.73 and 2.24 mA at tt, slow_cold and
+       fast_hot (doc/bias.md, tests/test_bias_figures.py). A slow VCC ramp is not run. After
+       layout: pending row ``ilfd2:spec:bias_vcc_late``.
    * - R16
      - Minj of 480/0.5 um with 1.5 of the 2.0 mA tail locks over 0.71% on a 0.5 nH tank and
        1.17 to 1.25% on a 1.0 nH one, against 2.85% needed. Its 1.15 pF gate shunts the drive.
@@ -232,6 +281,16 @@ what covers it here.
      - ``darlock size ilfd`` and ``darlock lockscan --corners slow_hot,fast_cold``
        (doc/ilfd_sizing.md, doc/lockscan.md, tests/test_band.py, tests/test_scan.py). The
        other crossings: pending row ``darlock:crossings``.
+   * - R23
+     - A fixed clamp at 1.3 times the highest normal gate voltage still lets 9.5 to 27 mA
+       through when VCC arrives, because the corners need very different gate voltages.
+     - moderate
+     - No clamp: VB is parked on the reference device's own gate voltage (R15), which follows
+       the corner. Before VCC steps, VB sits at 0.660 V at tt, 0.720 V at slow_cold and
+       0.576 V at fast_hot against 0.675, 0.753 and 0.572 V in operation. With VCC stepped
+       10 us after VDDA's ramp the peaks are 1.98, 0.62 and 2.10 mA (doc/runs/bias_study.py).
+     - The vcc_late bench at the three corners in the signoff run (doc/bias.md). Pending row
+       ``ilfd2:spec:bias_vcc_late``.
    * - R24
      - The kit's emission coefficient puts the array's dVbe 1.2 to 4.1% above VT ln 8k at every
        current, so a check against the ideal formula fails every array.
@@ -249,10 +308,10 @@ what covers it here.
      - serious
      - The first pair's tail fell from four fingers' current to one, pg gained 46.7 pF of
        cap_cmim (six 72 x 72 um instances), and the pair, 0.3 in W/L and 380 um2, keeps the
-       crossover at 71 to 153 kHz, well below nb's pole. ``darlock size bgr`` gives the first
-       loop 63.5 to 81.9 degrees and the second 50.0 to 51.2 at the three corners and the
-       supply crossings, and over 40 samples at each loop's worst point 62.5 and
-       48.1 degrees; it refuses a design under 45 degrees at any of them (doc/bgr_sizing.md).
+       crossover at 66 to 144 kHz, well below nb's pole. ``darlock size bgr`` gives the first
+       loop 64.8 to 83.4 degrees and the second 49.7 to 51.0 at the three corners and the
+       supply crossings, and over 40 samples at each loop's worst point 63.8 and
+       47.8 degrees; it refuses a design under 45 degrees at any of them (doc/bgr_sizing.md).
      - Loop gain and margin reader: tests/test_loop.py; refusal: tests/test_size_bgr.py. The
        loop bench with the own row ``vref_loop_margin`` and the startup bench with
        ``vref_startup_supply`` at every corner at 1.08, 1.2 and 1.32 V in the signoff run, on
@@ -265,15 +324,16 @@ Sources and status
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the inductor
 model and R16 with the divider's sizing. R18, R20, R21 and R22 came with the band repair of
 ``darlock size ilfd``, R12, R19 and R24 with ``darlock size bgr``, and R25 with its repair
-(issue 32). R11, R13 to R15 and R23 are entered with the parts they change. No limit of the
+(issue 32), and R11, R13 to R15 and R23 with the bias cell (issue 24). No limit of the
 specification was changed.
 
 Built so far are the layout and schematic of ``ilfd2_core``, the shield check (``darlock
 shield``), the drc, lvs and pex of that cell in ``signoff run signoff/ilfd2.toml``, the model of
 the tank's ``inductor3`` (doc/inductor.md), the measured mismatch (doc/mismatch.md), the
 divider's sizing (doc/ilfd_sizing.md), the bandgap's schematic and sizing (doc/bgr_sizing.md),
-and the bandgap's tc, vref and startup benches, which signoff runs on its schematic
-(doc/bgr_benches.md). The simulations in this project are the operating point of
+the bandgap's tc, vref and startup benches, which signoff runs on its schematic
+(doc/bgr_benches.md), and the bias cell and the macro top as schematics with their bias, loop
+and VCC-step benches (doc/bias.md). The simulations in this project are the operating point of
 doc/runs/tail_node.sp, made for R10, the AC check of the inductor model, the Monte Carlo runs
 of MOS pairs and of the HBT array, the DC, AC and transient runs of ``darlock size ilfd`` and
 ``darlock size bgr`` at schematic level, the bandgap's benches in ``signoff run

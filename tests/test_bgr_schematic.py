@@ -238,14 +238,14 @@ def test_command_writes_both(tmp_path):
 
 @pytest.mark.parametrize("path, pattern", [
     (CASES / "bgr_garbled.yaml", r"bgr_garbled\.yaml: not YAML"),
-    (DIVIDER, r"ilfd2\.yaml: 'cell' is None, not 'bgr'"),
+    (DIVIDER, r"ilfd2\.yaml: 'cell' is None; darlock schematic draws bgr and bias"),
     (CASES / "bgr_absent.yaml", r"bgr_absent\.yaml: no such design file"),
 ], ids=["garbled", "divider", "absent"])
 def test_command_refuses(path, pattern, tmp_path):
     out = tmp_path / "out"
     result = CliRunner().invoke(main, ["schematic", str(path), "-o", str(out)])
     assert result.exit_code != 0
-    assert re.search(r"no bgr schematic written: .*" + pattern, result.output), result.output
+    assert re.search(r"no schematic written: .*" + pattern, result.output), result.output
     assert not out.exists()
 
 

@@ -251,3 +251,52 @@ def test_bench_with_missing_netlist_fails(tmp_path):
     result = bench(tmp_path, {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
                               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")})
     assert result.returncode == 1 and "can't be read" in result.stderr and "margin_deg" not in result.stdout
+
+
+# A PORT OF A CELL INSIDE
+def test_split_at_a_port_keeps_the_outside_on_the_load_side():
+    text = (CASES / "known_port.cir").read_text()
+    with pytest.raises(loop.LoopError, match="is a port"):
+        loop.split(text, "drv", "b")
+    lines = loop.split(text, "drv", "b", port=True).splitlines()
+    assert "G1 b_drive vss a vss 1m" in lines and "Cb b_drive vss 20p" in lines
+    assert lines.index("Vloop_b b b_drive dc 0 ac 0") < lines.index(".ends drv")
+    assert "RL b vss 100k" in lines and "xd b a vss drv" in lines
+
+
+def test_analysis_reads_a_port_by_its_outer_net():
+    text = loop.analysis(["b"], "x1.xd", outer={"b": "x1.b"})
+    assert "wrdata loop_b_v.txt v(x1.b) v(x1.xd.b_drive)" in text
+    assert "alter v.x1.xd.vloop_b acmag=1" in text and "i(v.x1.xd.vloop_b)" in text
+
+
+def test_port_cut_against_the_circuit_of_known_loop_gain(tmp_path):
+    text = (CASES / "known_port.cir").read_text()
+    cut = loop.split(text, "drv", "b", port=True)
+    deck = (cut.replace(".end\n", "") + ".control\n" + loop.analysis(["b"], "x1.xd", "dec 20 10 1g", {"b": "x1.b"})
+            + ".endc\n.end\n")
+    spice.batch(deck, tmp_path, "known")
+    frequency, gain = loop.loop_gain(tmp_path, "b")
+    assert np.allclose(gain, known(frequency), rtol=1e-4, atol=1e-9)
+
+
+def test_bench_deck_cuts_a_port_of_a_cell_inside():
+    sys.path.insert(0, str(ROOT))
+    from benches import loop as bench_loop
+    fixture = "* fixture\nVCC VCC 0 {vdd}\nX1 VCC 0 top\n.end\n"
+    netlist = (".subckt bias VDD IREF VB VSS\nXMref IREF VB VSS VSS sg13_lv_nmos w=1u l=1u\n"
+               "XMn3 VB n1 VSS VSS sg13_lv_nmos w=1u l=1u\nXCc VB VSS cap_cmim w=10u l=10u\n.ends bias\n"
+               ".subckt top VCC VSS\nxbias VCC IREF gate VSS bias\nXR gate g2 VSS rhigh w=1u l=10u b=0\n.ends top\n")
+    deck = bench_loop.deck("/run/header.spice", netlist, fixture, ["xbias.VB"])
+    lines = deck.splitlines()
+    assert "XMn3 VB_drive n1 VSS VSS sg13_lv_nmos w=1u l=1u" in lines and "XCc VB_drive VSS cap_cmim w=10u l=10u" in lines
+    assert "XMref IREF VB VSS VSS sg13_lv_nmos w=1u l=1u" in lines
+    assert "wrdata loop_VB_v.txt v(x1.gate) v(x1.xbias.VB_drive)" in lines
+    for nets, words in ((["xnone.VB"], "no instance xnone"), (["xbias.VX"], "no port VX")):
+        with pytest.raises(bench_loop.BenchError, match=words):
+            bench_loop.deck("/run/header.spice", netlist, fixture, nets)
+    with pytest.raises(bench_loop.BenchError, match="does not define"):
+        bench_loop.deck("/run/header.spice", netlist.replace(".subckt bias", ".subckt other"), fixture, ["xbias.VB"])
+    with pytest.raises(bench_loop.BenchError, match="3 nets where bias has 4"):
+        bench_loop.deck("/run/header.spice", netlist.replace("xbias VCC IREF gate VSS", "xbias VCC gate VSS"),
+                        fixture, ["xbias.VB"])

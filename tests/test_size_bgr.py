@@ -206,13 +206,37 @@ def test_supply_refused(vdd):
     (["--temp", "hot"], "two temperatures"),
     (["--array", str(CASES / "garbled.yaml")], "not YAML"),
     (["--pelgrom", str(CASES / "missing.yaml")], "no such file"),
-], ids=["zero", "negative", "word", "ratio", "kit", "order", "temp", "array", "pelgrom"])
+    (["--iref", "0"], "above zero"),
+    (["--iref", "-250u"], "above zero"),
+    (["--iref", "lots"], "not a number"),
+], ids=["zero", "negative", "word", "ratio", "kit", "order", "temp", "array", "pelgrom", "iref_zero", "iref_negative",
+        "iref_word"])
 def test_command_refused_and_writes_nothing(tmp_path, arguments, words):
     out = tmp_path / "bgr.yaml"
     result = CliRunner().invoke(main, ["size", "bgr", *arguments, "-o", str(out), "--work", str(tmp_path / "work")])
     assert result.exit_code != 0
     assert words in result.output
     assert not out.exists()
+
+
+# IREF'S FINGERS
+# the committed run's tt operating point: 4.45708 uA a finger, so 250 uA is 56.09 fingers
+@pytest.mark.parametrize("current,count", [(250e-6, 56), (4.45708e-6 * 56.49, 56), (4.45708e-6 * 56.51, 57),
+                                           (1e-9, 1)], ids=["committed", "just_under_half", "just_over_half", "tiny"])
+def test_iref_fingers(current, count):
+    assert sizing.fingers_for(current, 4.45708e-6) == count
+
+
+def test_iref_fingers_refuse_a_dead_bandgap():
+    with pytest.raises(SizeError, match="not running"):
+        sizing.fingers_for(250e-6, 0.0)
+
+
+def test_committed_design_carries_the_bias_cells_current():
+    data = yaml.safe_load(DESIGN.read_text())
+    assert "--iref 250u" in data["command"]
+    assert data["mirror"]["iref_fingers"] == data["sizing"]["iref_fingers"] == 56
+    assert data["sizing"]["iref_finger_ua"] * 56 == pytest.approx(250, rel=0.01)
 
 
 # THE COMMITTED DESIGN

@@ -48,7 +48,7 @@ DEVICES = {
     "sense_mirror": (4.0, 1.0, 1),
     "release_pull": (0.15, 20.0, 1),
     "start": (1.0, 0.5, 1),
-    "start_bias": (0.15, 5.0, 1),   # lifts the amplifiers' bias with Mst; without it pg slewed at 30 mV/us at slow_cold
+    "start_bias": (1.0, 2.0, 1),    # lifts the amplifiers' bias with Mst; at 0.15/5 um VREF came 47 us after the ramp began in a slow_cold sample
 }
 FINGERS = {"bias_fingers": 1}
 # pg's compensation: cap_cmim, whose kit cell holds at most 8 pF, so it is repeated; a PMOS
@@ -71,6 +71,7 @@ class Request:
     jobs: int | None = None
     seed: int = 7
     runs: int = 40
+    iref: float | None = None       # A at IREF; None: as many fingers as branch A
 
 
 def check_request(request):
@@ -80,6 +81,8 @@ def check_request(request):
         raise SizeError(f"--temp {request.cold:g},{request.hot:g}: give the cold end first, then the hot end")
     if request.runs < 2:
         raise SizeError(f"--runs {request.runs}: at least 2 are needed for a sigma")
+    if request.iref is not None and not (math.isfinite(request.iref) and request.iref > 0):
+        raise SizeError(f"--iref {request.iref!r}: the reference current must be above zero")
     corner_set()
 
 
@@ -163,6 +166,13 @@ def build(array, finger, copy, pair, r1_l_um, r2_l_um, r1_segments, r3_segments,
 
 # SIZING
 
+def fingers_for(current, per_finger):
+    """The mirror fingers nearest to current, one at least."""
+    if not per_finger > 0:
+        raise SizeError(f"IREF carries {per_finger * 1e6:.3f} uA a finger at tt; the bandgap is not running")
+    return max(1, round(current / per_finger))
+
+
 def _segment_l(resistance, per_um, ends):
     length = (resistance - ends) / per_um
     if length < 1.0:
@@ -235,6 +245,14 @@ def size(request, progress=None):
     r3_ohm *= bgr.VREF_TARGET / vref_mid
     design = design_at(r1_ohm, r3_ohm)
     log.update(r1_ohm=r1_ohm, r3_ohm=r3_ohm, r2_unit_ohm=unit_ohm)
+
+    # IREF'S FINGERS
+    if request.iref is not None:
+        per_finger = operating(design, tt, folder / "iref")["i(viref)"] / design.fingers["iref_fingers"]
+        tick()
+        count = fingers_for(request.iref, per_finger)
+        design = replace(design, fingers={**design.fingers, "iref_fingers": count})
+        log.update(iref_finger_ua=per_finger * 1e6, iref_fingers=count)
     return design, array, log
 
 

@@ -1,0 +1,27 @@
+# bias: the tail bias of ilfd2 (doc/bias.md)
+kit: ihp-sg13g2
+cell: bias
+reference:              # a finger of Minj, repeated; IREF's current into its drain
+  w_um: 5.5
+  l_um: 0.13
+  ng: 1
+  instances: 1
+devices:
+  pair: {w_um: 4.0, l_um: 1.0}
+  load: {w_um: 2.0, l_um: 2.0}
+  mirror: {w_um: 2.0, l_um: 2.0}
+  tail: {w_um: 4.0, l_um: 2.0}
+  sense_p: {w_um: 1.0, l_um: 0.13}
+  sense_n: {w_um: 0.3, l_um: 1.0}
+  logic_p: {w_um: 1.0, l_um: 0.13}
+  logic_n: {w_um: 0.5, l_um: 0.13}
+  switch_p: {w_um: 2.0, l_um: 0.13}
+  switch_n: {w_um: 2.0, l_um: 0.13}
+resistors:              # rhigh
+  filter: {w_um: 0.5, l_um: 20.0}
+  bias: {w_um: 0.5, l_um: 100.0}
+  delay: {w_um: 0.5, l_um: 100.0}
+capacitors:             # cap_cmim
+  filter: {w_um: 20.0, l_um: 20.0}
+  compensation: {w_um: 60.0, l_um: 60.0}
+  delay: {w_um: 20.0, l_um: 20.0}

@@ -13,20 +13,22 @@ On a fresh machine of the project's kind, from the repository root:
     make run     # sets up .venv, builds every layout and netlist from designs/, runs signoff
     make test    # sets up .venv and runs the tests
 
-`make run` writes the GDS to build/gds, the xschem schematics to build/xschem and their
-netlists to build/netlist and the tank's inductor3 model to build/spice, then runs `signoff run
-signoff/ilfd2.toml`. That command is the
+`make run` writes the GDS to build/gds, the xschem schematics and symbols to build/xschem and
+their netlists to build/netlist, and the tank's inductor3 model and the benches' mirror ratio
+to build/spice, then runs `signoff run signoff/ilfd2.toml`. That command is the
 sign-off step, and darlock has no sign-off command of its own. The command line alone is
 
     darlock size ilfd --fin 24e9 --ratio 2 --vinj 0.2 --itail 2m -o designs/ilfd2.yaml
     darlock lockscan designs/ilfd2.yaml --corners tt,ff,ss,slow_hot,fast_cold --fin 23e9:25e9:50e6
     darlock layout designs/ilfd2.yaml -o build
     darlock schematic designs/bgr.yaml -o build
+    darlock schematic designs/bias.yaml -o build
+    darlock top -o build
     darlock shield build/gds/ilfd2_core.gds
     darlock inductor designs/ilfd2.yaml --ac
     darlock pelgrom -o data/pelgrom.yaml
     darlock array -o data/array.yaml
-    darlock size bgr --vdd 1.2 --ratio 8 --temp -40,125 -o designs/bgr.yaml
+    darlock size bgr --vdd 1.2 --ratio 8 --temp -40,125 --iref 250u -o designs/bgr.yaml
     darlock mc designs/bgr.yaml --runs 40 --seed 7
 
 `darlock size ilfd` sizes the divider core from simulations of the kit's models at schematic
@@ -83,14 +85,26 @@ build/lockscan). A run that fails stops the command with its corner and frequenc
 benchmarks/lockscan_speed.py measures the process pool's speed-up. doc/lockscan.md gives the
 scan of the committed design.
 
-`darlock schematic` draws the bandgap `bgr` from a bgr design as an xschem schematic
-(build/xschem/bgr.sch) and netlists it with xschem (build/netlist/bgr.spice). The netlist is
-checked against the instance list of darlock/bgr.py, which is the one description of the
-circuit. Every instance must be present with its nets in order, its model and each parameter
-within 1e-9 relative, with m=1 only, no instance beside them and the ports VDDA VREF IREF VSS
-in that order. A failed check removes the netlist of an earlier run, as `darlock layout` does for
-`ilfd2_core`. The command refuses a design of another cell and a file that is not YAML, and then
-writes nothing. `make layout` runs it on designs/bgr.yaml after the divider.
+`darlock schematic` draws the bandgap `bgr` or the bias cell `bias` from its design (the
+YAML's `cell` says which) as an xschem schematic (build/xschem/CELL.sch) and netlists it with
+xschem (build/netlist/CELL.spice). The netlist is checked against the instance list of
+darlock/bgr.py or darlock/bias.py, which is the one description of the circuit. Every instance
+must be present with its nets in order, its model and each parameter within 1e-9 relative, with
+m=1 only, no instance beside them and the cell's ports in order (VDDA VREF IREF VSS, and VDDA
+VCC IREF TAIL VB VSS). A failed check removes the netlist of an earlier run, as `darlock layout`
+does for `ilfd2_core`. The command refuses a design of another cell and a file that is not
+YAML, and then writes nothing. `make layout` runs it on designs/bgr.yaml and designs/bias.yaml
+after the divider.
+
+`darlock top` draws the macro top `ilfd2` from designs/ilfd2.yaml, designs/bgr.yaml and
+designs/bias.yaml (`--core`, `--bgr`, `--bias`): a symbol for each of the three cells, the
+kit's inductor3 with the design's geometry between OUT_P, OUT_N and the centre tap on VCC, and
+the ports VCC VDDA VSS INJ_P INJ_N OUT_P OUT_N CAL0 to CAL3 VREF. It netlists the top with
+xschem and checks it as above, and writes the mirror ratio, Minj's fingers over the bias cell's
+reference instances, to build/spice/ilfd2_bench.inc for the benches. It refuses, and writes
+nothing, a design that does not load, a core with Mtail or without four band bits, and a bias
+cell whose reference device is not a finger of Minj. doc/bias.md gives the bias cell and its
+figures.
 
 `darlock shield` is our own layout check. It follows the net of each injection port through its
 coupling capacitor to the gate and fails on any stretch of that wire over 1 um long that lacks
@@ -121,7 +135,9 @@ budget and the floor, or when a single unit can't be placed symmetric about both
 `darlock size bgr` sizes the bandgap on that array: the R1 branch's PMOS and its copy in the R3
 branch from the measured PMOS coefficient and the mirror's gm/Id, the first amplifier's input
 pair from the measured NMOS coefficient, the rppd segments from the ideal core of the array
-study, and R1 tuned on the whole circuit for equal VREF at both ends of `--temp` at tt. It then
+study, and R1 tuned on the whole circuit for equal VREF at both ends of `--temp` at tt. With `--iref`
+it gives IREF's copy as many mirror fingers as carry that current at tt (56 for the bias
+cell's 250 uA), from an operating point of the tuned circuit. It then
 runs the study: the box TC at the three corners and four crossings, the spread over `--runs`
 mismatch samples with each group's share, the start-up after a 10 us ramp (at each corner, over
 the samples at slow_cold and with a forced amplifier offset of each sign), the mirror's copy
@@ -151,11 +167,24 @@ The project's own row `vref_startup_mismatch` in signoff/ilfd2.toml runs the sta
 benches/loop_bgr.sp, on darlock/loop.py) cuts the netlist of `bgr` at the mirror gate pg and at
 the cascode gate cg, keeps both DC paths, and prints each loop's phase margin by Middlebrook's
 double injection; the own row `vref_loop_margin` holds both at 45 degrees or more at every
-corner at 1.08, 1.2 and 1.32 V. The bench takes the fixture and the nets as arguments, so the
-bias cell's loop can run on it at the same points. The planted fault `array_emitters` gives the single unit's
+corner at 1.08, 1.2 and 1.32 V. The bench takes the fixture and the nets as arguments. A net
+INSTANCE.PORT cuts a port of a cell inside the fixture's, with everything outside that cell on
+the load side: the bench `bias_loop` (fixture benches/loop_bias.sp) cuts the bias cell's VB in
+the macro that way, and the own row `bias_loop_margin` holds it at 45 degrees or more at the
+same points. The planted fault `array_emitters` gives the single unit's
 instances two emitters each and must fail vref_tc. doc/bgr_benches.md gives the benches'
 figures, the fault and a probe of the same change on one of the eight units
 (doc/runs/emitters_probe.sh, outside CI).
+
+signoff holds the bias rows on the schematic of `ilfd2` through two more decks.
+`bias` (benches/bias.sp) takes the macro's operating point with the injection at zero and
+prints the tail error against the mirror ratio times IREF, read from a second `bgr` beside the
+macro with its IREF held at the tail node's voltage; the own row `tail_current_mismatch` holds
+it within 5% over 40 mismatch samples (review R13). `vcc_late` (benches/vcc_late.sp) steps VCC
+up 50 us after VDDA's ramp, and the own row `bias_vcc_late` holds the peak current into VCC
+within 3 mA (R15, R23). benches/bias_figures.py is the post script of both and fails with no
+figure on a missing or garbled table, a run that stops early, a bandgap with its HBTs off or a
+reference drain that the loop does not hold.
 
 Developers keep the locked specification in step with `make lock`, which copies it from the
 shared lock. The pending list signoff/pending is the project's own narrowed copy and is not
@@ -215,5 +244,8 @@ designs/ilfd2.yaml are written by `darlock size ilfd`, whose lock study is at sc
 sized by `darlock size bgr` and exists as a schematic (doc/bgr_sizing.md). It has no layout yet,
 so signoff holds its tc, vref and startup rows and the own loop and supply rows on the
 schematic, where they are met, and the
-fault `array_emitters` is caught there (doc/bgr_benches.md). The macro top with its inductor,
-the bias cell and the divider's benches are not built yet. Each is a row of signoff/pending.
+fault `array_emitters` is caught there (doc/bgr_benches.md). The bias cell and the macro top
+`ilfd2` exist as schematics (doc/bias.md), and signoff holds the bias loop and the VCC step on
+them, where they are met. The tail error over mismatch is not met: one finger of Minj as the
+reference device leaves a sigma near 4%. The layouts of bias and top and the divider's benches
+are not built yet. Each is a row of signoff/pending.

@@ -6,11 +6,10 @@ cell `bgr`. `bgr` has no layout yet, so signoff judges each row on the schematic
 `darlock schematic` writes (build/netlist/bgr.spice) as the item ROW/schematic, and fails the
 row itself as "no layout yet", which signoff/pending lists. The figures below come from the
 `signoff run signoff/ilfd2.toml` of 2026-12-23 on the design that `darlock size bgr` wrote for
-issue 32, with the decks that read benches/bgr_conditions.inc (build/signoff/ilfd2/report.json
-and spec/values.csv), unless another run is named. Against the run before that include, the
-TC moved in its fifth digit (16.0279 to 16.0274 ppm/C at tt) and start-up errors below
-0.0002% moved at the level of numerical noise. The loop margins and the spread did not move.
-The sections on the start-up before Msb and on the cost name the earlier runs they come from.
+issue 24 (IREF of 56 fingers for the bias cell, Msb at 1/2 um, 1 fF on every node), with the
+decks that read benches/bgr_conditions.inc (build/signoff/ilfd2/report.json and
+spec/values.csv), unless another run is named. The sections on the emitter-count fault and on
+the cost name the earlier runs they come from.
 
 ## Benches
 
@@ -56,29 +55,29 @@ bench takes the fixture and the nets as arguments, so the bias cell's loop can r
 
 | row | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|
-| vref_tc, ppm/C | 16.03 | 25.50 | 25.14 | 40 |
-| vref_startup, % | 0.000004 | 0.0103 | 0.00002 | 1 |
+| vref_tc, ppm/C | 16.79 | 25.40 | 27.51 | 40 |
+| vref_startup, % | 0.00002 | 0.000005 | 0.00003 | 1 |
 | vref_spread, sigma/mean over 40 samples | 0.286% | | | 0.5% |
-| vref_startup_mismatch, % over 40 samples | | worst 0.126% (sample 15) | | 1 |
+| vref_startup_mismatch, % over 40 samples | | worst 0.00002% (sample 7) | | 1 |
 
 The own rows at the supply crossings, each corner's process and temperature at 1.08, 1.2 and
 1.32 V:
 
 | row | corner | 1.08 V | 1.2 V | 1.32 V | limit |
 |---|---|---|---|---|---|
-| vref_loop_margin, first loop (pg), deg | tt | 70.2 | 68.9 | 68.7 | 45 |
-| | slow_cold | 81.9 | 63.9 | 63.5 | |
-| | fast_hot | 74.4 | 74.2 | 74.0 | |
-| vref_loop_margin, second loop (cg), deg | tt | 49.9 | 50.0 | 50.0 | 45 |
-| | slow_cold | 50.3 | 50.4 | 50.3 | |
-| | fast_hot | 51.1 | 51.2 | 51.2 | |
-| vref_startup_supply, % | tt | 0.000003 | 0.000004 | 0.000001 | 1 |
-| | slow_cold | 0.0103 | 0.000004 | 0.000007 | |
-| | fast_hot | 0.0002 | 0.00004 | 0.00002 | |
+| vref_loop_margin, first loop (pg), deg | tt | 71.7 | 70.1 | 69.8 | 45 |
+| | slow_cold | 83.4 | 65.2 | 64.8 | |
+| | fast_hot | 75.5 | 75.2 | 75.1 | |
+| vref_loop_margin, second loop (cg), deg | tt | 49.6 | 49.7 | 49.8 | 45 |
+| | slow_cold | 49.8 | 50.1 | 50.1 | |
+| | fast_hot | 50.9 | 50.9 | 51.0 | |
+| vref_startup_supply, % | tt | 0.00001 | 0.00002 | 0.00002 | 1 |
+| | slow_cold | 0.000005 | 0.00001 | 0.00001 | |
+| | fast_hot | 0.00002 | 0.00003 | 0.00003 | |
 
-The tc bench's boxes equal those of `darlock size bgr` (16.0272, 25.5024 and 25.1399 ppm/C in
-designs/bgr.yaml) to the fourth digit, and the loop bench's margins those of its study (68.90,
-63.85 and 63.54 degrees of the first loop at tt, and at slow_cold's process at 1.2 and 1.32 V):
+The tc bench's boxes equal those of `darlock size bgr` (16.7905, 25.3995 and 27.5129 ppm/C in
+designs/bgr.yaml) to the fourth digit, and the loop bench's margins those of its study (70.1,
+65.2 and 64.8 degrees of the first loop at tt, and at slow_cold's process at 1.2 and 1.32 V):
 the same decks and the same method, run by signoff and by the sizing.
 
 VREF over the 40 samples at tt (seeds 1 to 40) has a mean of 0.30005 V and runs from 0.29848 to
@@ -86,7 +85,7 @@ VREF over the 40 samples at tt (seeds 1 to 40) has a mean of 0.30005 V and runs 
 seeds gave 0.483%. doc/bgr_sizing.md gives the 200-sample figure and the shares.
 
 The row vref_startup_supply repeats, at each corner's own supply, the runs of vref_startup;
-the two agree (0.0103% at slow_cold and 1.08 V in both). With the design before the repair,
+the two agree (0.000005% at slow_cold and 1.08 V in both). With the design before the repair,
 `signoff sim signoff/ilfd2.toml startup --corner slow_cold --schematic --at vdd=1.2` gave a
 settle error of 17.78%, and 2 of its 40 mismatch samples stopped near 11 us with a time step
 too small (issue 32).
@@ -99,14 +98,18 @@ because the first amplifier's tail ran only on the standing current and slewed p
 capacitor at about 30 mV/us. Msb (0.15/5 um) drives current into nbias until current flows in
 the HBTs. With the repair of issue 32 each tail is a 1:1 copy of nbias, so Msb's current
 reaches the first tail whole and slews the 46.7 pF on pg; a trial with the tails at a quarter of
-nbias left VREF at 0 V after 50 us at every corner (doc/bgr_sizing.md). The largest error at
-50 us over the 52 startup runs of this signoff run is 0.126% (slow_cold, sample 15).
+nbias left VREF at 0 V after 50 us at every corner (doc/bgr_sizing.md). At 0.15/5 um Msb still
+left VREF arriving 43 to 47 us after the ramp's start at slow_cold (the runs of issue 24,
+*Tail bias and the macro top*), so it is now 1/2 um: VREF settles within 1% by 14.2 us in every
+startup run at slow_cold of this signoff run, and the largest error at 50 us over its 52
+startup runs is 0.00003%.
 
 ## The emitter-count fault
 
 The fault `array_emitters` (tests/faults/array_emitters.patch) gives every instance of the
 single unit two emitters in designs/bgr.yaml. `make layout` draws it into the bgr netlist, and
-signoff runs the tc bench on it. The run caught it on vref_tc/schematic at all three corners:
+signoff runs the tc bench on it. The signoff run of issue 32, on the design before IREF's change,
+caught it on vref_tc/schematic at all three corners:
 
 | case | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -158,9 +161,8 @@ divider benches, which will carry the cell beside the core, are counted in
 ## What was not done
 
 - No run after extraction: `bgr` has no layout.
-- IREF's drain is held at 0.4 V at every corner. The bias cell will hold it at the tail node,
-  0.18 to 0.60 V over the corners. `darlock size bgr` ran the mirror's copy error over 0.15 to
-  0.75 V, but no bench runs VREF with IREF's drain at the corner's tail node.
+- IREF's drain is held at 0.4 V at every corner in these benches. In the macro the bias cell
+  holds it at the tail node (doc/bias.md), but no bench reads VREF there.
 - The loop row runs every corner at all three supplies but not over mismatch samples; the 40
   samples at each loop's worst point are run by `darlock size bgr` (doc/bgr_sizing.md), not in CI.
 - The probe on one of the eight units ran on the first unit only.

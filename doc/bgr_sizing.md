@@ -5,11 +5,14 @@
 and VSS. Its circuit is the instance list of darlock/bgr.py, which `darlock schematic` draws as
 an xschem schematic. Its sizes are designs/bgr.yaml, written by
 
-    darlock size bgr --vdd 1.2 --ratio 8 --temp -40,125 -o designs/bgr.yaml
+    darlock size bgr --vdd 1.2 --ratio 8 --temp -40,125 --iref 250u -o designs/bgr.yaml
 
 on 2026-12-23 with `--jobs 7` (8 cores, one thread an ngspice run, work folder
-/tmp/s32/size_real3). Every figure below comes from that run and stands in the file, unless
-another run is named. All are at schematic level on the kit's models. There is no layout of
+/tmp/s34/size_bgr2, 1 min 58 s). Every figure below comes from that run and stands in the file,
+unless another run is named. Against the design of issue 32 it has three changes, all made for
+the bias cell (*Tail bias and the macro top*): `--iref` gives IREF 56 mirror fingers in place of
+16, the start device Msb is 1/2 um in place of 0.15/5 um, and the benches' conditions put 1 fF
+on every node. All are at schematic level on the kit's models. There is no layout of
 the cell yet. The signoff benches of the cell and their figures are in *Bandgap benches in
 sign-off*.
 
@@ -23,9 +26,9 @@ sign-off*.
 | first amplifier | NMOS pair on na and nb, PMOS loads, tail from nbias | pair 10.68/35.6 um, loads 12/13 um, tail 2/2 um | drives pg, holds na and nb equal |
 | bias | MPT (one finger on pg) into the diode XMnb (nbias), standing PMOS XMps | XMnb 2/2 um, XMps 0.15/40 um | every tail is a 1:1 copy of nbias |
 | R3 branch | MP3 (copy of MPB), cascode Mc3, R3 (VREF to VSS) | MP3 as MPB, Mc3 100/0.3 um in 10 fingers, R3 18 segments of 39.486 um | VREF near 0.3 V |
-| reference current | MPR (copy of MPA), cascode McR, port IREF | MPR 16 fingers, McR as Mc3 | 71 uA at tt |
+| reference current | MPR (copy of MPA), cascode McR, port IREF | MPR 56 fingers, McR as Mc3 | 248 uA at tt |
 | second amplifier | NMOS pair on d3 and na, PMOS loads, tail, PMOS output stage XM6 with its NMOS sink XM7, Miller capacitor XCc2 | pair 4/4 um, loads 10/1 um, tail and sink 2/2 um, XM6 20/1 um in 2 fingers, XCc2 cap_cmim 20 x 20 um | drives the cascodes' gate cg so that d3 equals na |
-| start-up | QS, PMOS mirror XMpd and XMpd2 into node s, pull-down XMpdn, Mst into na, Msb into nbias | mirror 4/1 um, pull-down 0.15/20 um, Mst 1/0.5 um, Msb 0.15/5 um | injects into na and lifts the amplifiers' bias until current flows in the HBTs |
+| start-up | QS, PMOS mirror XMpd and XMpd2 into node s, pull-down XMpdn, Mst into na, Msb into nbias | mirror 4/1 um, pull-down 0.15/20 um, Mst 1/0.5 um, Msb 1/2 um | injects into na and lifts the amplifiers' bias until current flows in the HBTs |
 | compensation | six cap_cmim from pg to VDDA | 72 x 72 um each, 46.7 pF in all | dominant pole of the first loop |
 
 The cell holds 283 instances: 145 npn13G2, 105 rppd segments, 26 MOS instances of 75 fingers
@@ -90,32 +93,34 @@ Box TC of VREF from -40 to 125 C, at each corner's process and supply and at fou
 
 | corner | VREF at -40 C | 27 C | 125 C | box ppm/C |
 |---|---|---|---|---|
-| tt | 0.29925 | 0.30000 | 0.29922 | 16.0 |
-| slow_cold | 0.30036 | 0.30128 | 0.30140 | 25.5 |
-| fast_hot | 0.29841 | 0.29890 | 0.29767 | 25.1 |
-| slow at 1.32 V | 0.30113 | 0.30220 | 0.30193 | 23.8 |
-| fast at 1.08 V | 0.29896 | 0.29848 | 0.29723 | 35.2 |
-| ss and hbt wcs, res and cap bcs, 1.2 V | 0.30104 | 0.30239 | 0.30251 | 33.6 |
-| ff and hbt bcs, res and cap wcs, 1.2 V | 0.29801 | 0.29826 | 0.29668 | 33.4 |
+| tt | 0.29922 | 0.29995 | 0.29913 | 16.8 |
+| slow_cold | 0.30032 | 0.30125 | 0.30136 | 25.4 |
+| fast_hot | 0.29836 | 0.29879 | 0.29745 | 27.5 |
+| slow at 1.32 V | 0.30111 | 0.30218 | 0.30190 | 23.6 |
+| fast at 1.08 V | 0.29887 | 0.29834 | 0.29699 | 38.3 |
+| ss and hbt wcs, res and cap bcs, 1.2 V | 0.30102 | 0.30237 | 0.30246 | 33.2 |
+| ff and hbt bcs, res and cap wcs, 1.2 V | 0.29795 | 0.29815 | 0.29647 | 35.8 |
 
 All are within the 40 ppm/C of vref_tc. The fast corner at 1.08 V is the worst, because its
--40 C end sits where the first amplifier's headroom ends.
+-40 C end sits where the first amplifier's headroom ends. The larger IREF lowered VREF at
+125 C in the fast corners, by 0.22 mV at fast_hot, and raised their box by 2.4 to 3.1 ppm/C
+against the run of issue 32 (25.1 to 27.5 at fast_hot and 35.2 to 38.3 at 1.08 V).
 
 Phase margin of each loop by double injection (darlock/loop.py, the loop bench's method), and
 its unity-gain frequency:
 
 | point | first loop (pg) | crossover | loop gain at 10 Hz | second loop (cg) | crossover |
 |---|---|---|---|---|---|
-| tt | 68.9 deg | 110 kHz | 108 | 50.0 deg | 8.42 MHz |
-| slow_cold (1.08 V) | 81.9 deg | 73 kHz | 4.1 | 50.3 deg | 9.03 MHz |
-| fast_hot (1.32 V) | 74.0 deg | 73 kHz | 88 | 51.2 deg | 7.21 MHz |
-| slow_cold's process and temperature, 1.2 V | 63.9 deg | 149 kHz | 118 | 50.3 deg | 9.16 MHz |
-| the same, 1.32 V | 63.5 deg | 153 kHz | 155 | 50.3 deg | 9.28 MHz |
-| fast_hot's, 1.08 V | 74.4 deg | 71 kHz | 67 | 51.1 deg | 7.10 MHz |
+| tt | 70.1 deg | 104 kHz | 106 | 49.7 deg | 8.41 MHz |
+| slow_cold (1.08 V) | 83.4 deg | 68 kHz | 4.1 | 49.8 deg | 9.00 MHz |
+| fast_hot (1.32 V) | 75.1 deg | 68 kHz | 82 | 51.0 deg | 7.20 MHz |
+| slow_cold's process and temperature, 1.2 V | 65.2 deg | 141 kHz | 118 | 50.1 deg | 9.16 MHz |
+| the same, 1.32 V | 64.8 deg | 144 kHz | 154 | 50.1 deg | 9.28 MHz |
+| fast_hot's, 1.08 V | 75.5 deg | 66 kHz | 63 | 50.9 deg | 7.09 MHz |
 
 Over 40 mismatch samples (seeds 7 to 46) at each loop's worst point, the first loop's least
-margin is 62.5 degrees at 159 kHz (slow_cold's process at 1.32 V, seed 28) and the second's
-48.1 degrees at 8.75 MHz (tt, seed 36). Every sample holds 45 degrees. The loop gains at 10 Hz
+margin is 63.8 degrees at 151 kHz (slow_cold's process at 1.32 V, seed 28) and the second's
+47.8 degrees at 8.74 MHz (tt, seed 36). Every sample holds 45 degrees. The loop gains at 10 Hz
 come from the same runs' tables. The first loop's gain at slow_cold is only 4.1, because the
 pair has about 0.1 V across it there. It holds the TC at that corner, but an offset there is
 corrected only by a factor of five.
@@ -130,7 +135,7 @@ together:
 | mirror (MPA, MPB, MP3, MPR) | 0.118% | 0.15% |
 | resistors | 0.050% | 0.10% |
 | the rest (bias, start-up, capacitors) | 0.033% | |
-| all groups | 0.323% | 0.40% |
+| all groups | 0.322% | 0.40% |
 
 Over 200 samples with seed 555 (`darlock mc designs/bgr.yaml --runs 200 --seed 555 --jobs 7`,
 *Measured mismatch*, section darlock mc), the spread is a sigma/mean of 0.350% (90% interval
@@ -141,12 +146,19 @@ Start-up after a ramp of VDDA from 0 V over 10 us, VREF at 50 us against the ope
 
 | case | error |
 |---|---|
-| tt | -0.0000% |
-| slow_cold | -0.0103% |
+| tt | +0.0000% |
+| slow_cold | +0.0000% |
 | fast_hot | -0.0000% |
-| slow_cold, +1 mV on the first amplifier's input | -0.0104% |
-| slow_cold, -1 mV | -0.0102% |
-| slow_cold, 40 mismatch samples (seeds 7 to 46) | all within 1%, worst +0.126% |
+| slow_cold, +1 mV on the first amplifier's input | +0.0000% |
+| slow_cold, -1 mV | +0.0000% |
+| slow_cold, 40 mismatch samples (seeds 7 to 46) | all within 1%, worst +0.0314% |
+
+With Msb at 0.15/5 um VREF arrived only 38 to 48 us after the ramp's start at slow_cold, so
+the rows that read it at 50 us passed by a few microseconds, and the worst sample read +0.880%
+once IREF was raised (run in /tmp/s34/size_bgr, not kept). Msb lifts the amplifiers' bias only
+while no current flows in the HBTs. At 1/2 um, signoff's sample 15 at slow_cold, the slowest,
+reached VREF within 1% 14 us after the ramp's start, against 47 us (trial runs of the startup
+deck with only Msb changed, not kept).
 
 signoff's own rows run the startup bench at every corner at 1.08, 1.2 and 1.32 V (*Bandgap
 benches in sign-off*).
@@ -155,12 +167,12 @@ Copy error of the mirror at tt and 1.2 V:
 
 | temperature | R3 branch (MP3 against MPB) | IREF (MPR against MPA a finger), worst over IREF's drain at 0.15 to 0.75 V |
 |---|---|---|
-| -40 C | -0.0000% | -0.93% |
-| 27 C | -0.0001% | -0.84% |
-| 125 C | -0.0003% | -0.97% |
+| -40 C | -0.0001% | -2.07% |
+| 27 C | -0.0002% | -1.70% |
+| 125 C | -0.0003% | -1.47% |
 
-The R3 branch copies at the core node's Vsd, as R5 asks. IREF reads about 1% low because McR
-carries 16 times Mc3's current on the same gate, so MPR's drain sits above na. The tail row
+The R3 branch copies at the core node's Vsd, as R5 asks. IREF reads 1.5 to 2.1% low because
+McR carries 56 times Mc3's current on the same gate, so MPR's drain sits above na. The tail row
 is judged against IREF itself, so this offset does not enter it.
 
 ## Simulation cost
@@ -174,7 +186,8 @@ array, gives the decks). The run
     .venv/bin/python benchmarks/array_cost.py designs/bgr.yaml /tmp/s33/array_cost
 
 from the project root, on 2026-12-23 on 8 cores with a load average of 0.87 before it and 1.04
-after it, printed:
+after it, on the design before IREF's change (16 fingers in MPR, one instance in the netlist as
+now), printed:
 
 | case | npn13G2 instances | wall time, s | against the core alone | sideband, dBc |
 |---|---|---|---|---|
@@ -192,9 +205,9 @@ apply to this run. They apply after extraction. signoff/pending keeps the case
 
 - The first loop's gain at slow_cold (4.1 at -40 C and 1.08 V) is low. No topology change (a
   folded stage or a lower input common mode) was tried. signoff/pending holds the case.
-- The supply current is 171 uA at tt (160 uA at slow_cold, 180 uA at fast_hot), with IREF into
-  0.4 V (operating points of the committed design, run after the sizing). IREF is 71 uA at tt.
-  Its final value waits for the bias cell.
+- The supply current of the cell alone was not run again after IREF's change. With the bias
+  cell, the macro draws 0.354 mA from VDDA at tt, 0.315 mA at slow_cold and 0.380 mA at
+  fast_hot (doc/runs/bias_study.py).
 - The rise of the cell's run time beside the divider since the repair (History) is not
   explained.
 

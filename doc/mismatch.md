@@ -158,7 +158,10 @@ at 0.6 s an instance). signoff/pending lists the miss of the check.
 `darlock mc designs/bgr.yaml --runs 200 --seed 555 --jobs 7 -o /tmp/s32/mc200b` runs the
 bandgap's schematic at tt with the kit's mismatch models, once with every group's mismatch and
 once with each group's alone, switching the others off with the models' mm_ok. On the design
-of issue 32 it gave, on 2026-12-23:
+of issue 32 it gave, on 2026-12-23, the figures below. The same command on the design of issue
+24 (IREF of 56 fingers, output /tmp/s34/mc200, with 1 fF on every node) gave the same figures to
+the digits shown; before the 1 fF was added one of its operating points (seed 567) did not
+converge:
 
 | set | sigma/mean of VREF | budget |
 |---|---|---|
