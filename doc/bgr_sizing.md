@@ -259,7 +259,7 @@ at 125 C at tt. It was not repeated for the 714 um2 device.
   place of two mirror fingers each.
 - The standing current. With the tails 1:1 on nbias, the 0.15/20 um standing PMOS put its
   whole current into the first tail, and the fast corner at 1.08 V read 60.3 ppm/C (lifted
-  VREF at -40 C, trial run of this command). At 0.15/40 um it reads 35.2.
+  VREF at -40 C, trial run of this command). At 0.15/40 um it read 35.2 on the design of issue 32.
 - The pair's sizing rule. dVREF/dVos was taken as R3/R1 of the ideal core (0.673). An offset
   moves nb against na, so branch B's current by Vos (1/R1 + 1/R2b), and VREF by R3 times that,
   1.281 for this array. The study's forced offsets of +/-1 mV at slow_cold move VREF by
