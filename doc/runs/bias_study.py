@@ -20,9 +20,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from benches import bias_figures, loop as loop_bench  # noqa: E402
-from darlock import conditions, loop, spice, wrdata  # noqa: E402
+from darlock import conditions, kit, loop, spice, wrdata  # noqa: E402
 
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
 CORNERS = {      # process, res, cap, hbt, temp C, V
     "tt": ("tt", "typ", "typ", "typ", 27, 1.2),
     "slow_cold": ("ss", "wcs", "wcs", "wcs", -40, 1.08),

@@ -17,12 +17,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from darlock import spice  # noqa: E402
+from darlock import kit, spice  # noqa: E402
 
 SAMPLES = 200
 FINGER_A = 250e-6
 DRAIN_V = 0.38
-MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+MODELS = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
 CASES = [(1, "all"), (2, "all"), (4, "all"), (8, "all"), (1, "reference"), (1, "minj")]
 
 
