@@ -11,7 +11,7 @@ from darlock.design import BITS, Design
 from darlock.kit import xschem_rc
 
 CELL = "ilfd2_core"
-PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", *(f"CAL{bit}" for bit in range(BITS)), "VSS")
+PORTS = ("OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "SENSE", "VB", *(f"CAL{bit}" for bit in range(BITS)), "VSS")
 XSCHEM_TIMEOUT_S = 120
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -192,7 +192,7 @@ def expected(design):
     instances = {
         "XQ1": (("OUT_P", "OUT_N", "TAIL", "VSS"), "npn13G2", pair),
         "XQ2": (("OUT_N", "OUT_P", "TAIL", "VSS"), "npn13G2", pair),
-        "XMinj": (("TAIL", "GINJ", "VSS", "VSS"), "sg13_lv_nmos", mos(core.injection)),
+        "XMinj": (("TAIL", "GINJ", "SENSE", "VSS"), "sg13_lv_nmos", mos(core.injection)),
         "XMdummy": (("VSS", "GDUM", "VSS", "VSS"), "sg13_lv_nmos", mos(core.injection)),
         "XCinjp": (("INJ_P", "GINJ"), "cap_cmim", coupling),
         "XCinjn": (("INJ_N", "GDUM"), "cap_cmim", coupling),

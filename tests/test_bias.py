@@ -120,7 +120,8 @@ def test_top_netlists_the_macro(tmp_path):
     ports, instances = schematic.parse(netlist.read_text(), top.CELL)
     assert ports == top.PORTS
     assert instances["xbias"].nets == bias.PORTS and instances["xbias"].model == "bias"
-    assert instances["xcore"].nets[4:6] == ("TAIL", "VB")
+    core = dict(zip(schematic.PORTS, instances["xcore"].nets))
+    assert (core["TAIL"], core["VB"]) == ("TAIL", "VB")
     assert instances["XL1"].nets == ("OUT_P", "VCC", "OUT_N", "VSS") and instances["XL1"].model == "inductor3"
     assert re.search(r"^\.param mirror_ratio=46$", include.read_text(), re.MULTILINE)
     for cell in ("ilfd2_core", "bgr", "bias"):

@@ -192,6 +192,55 @@ def test_small_plate_refused(where):
         core.draw(sized)
 
 
+# SENSE
+def metal_nets(path):
+    """The flattened layout's nets on metal and vias, and the label places."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    nets = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: nets.make_layer(layout.layer(*kit.LAYERS[name]), name) for name in kit.METALS + kit.VIAS}
+    for metal in kit.METALS:
+        nets.connect(layers[metal])
+    for below, via, above in zip(kit.METALS, kit.VIAS, kit.METALS[1:]):
+        nets.connect(layers[below], layers[via])
+        nets.connect(layers[via], layers[above])
+    nets.extract_netlist()
+
+    def probe(metal, point):
+        return nets.probe_net(layers[metal], point).cluster_id
+
+    labels = {}
+    for metal, (number, datatype) in kit.LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            for text in top.shapes(index).each(db.Shapes.STexts):
+                labels[text.text.string] = (metal, text.text.bbox().center().to_dtype(layout.dbu))
+    return layout, top, probe, labels
+
+
+def test_minj_source_on_sense(built):
+    # Minj's sources reach the SENSE pin at the lower edge on a net of their own; Mdummy's stay on VSS
+    layout, top, probe, labels = metal_nets(built)
+    net = {name: probe(metal, point) for name, (metal, point) in labels.items()}
+    assert labels["SENSE"][1].y < core.RING
+    assert len(set(net.values())) == len(net)
+
+    transistors = [instance for instance in top.each_inst() if instance.cell.name.startswith("sg13_lv_nmos_")]
+    row = sorted(transistors, key=lambda instance: instance.dbbox().bottom)[:2]
+    minj, mdummy = sorted(row, key=lambda instance: instance.dbbox().left)
+    assert mdummy.cell.name == minj.cell.name
+    metal1 = layout.layer(*kit.LAYERS["Metal1"])
+    for instance, source, drain in ((minj, net["SENSE"], net["TAIL"]), (mdummy, net["VSS"], net["VSS"])):
+        shapes = db.Region(instance.cell.begin_shapes_rec(metal1)).transformed(instance.trans)
+        strips = sorted((box for box in (polygon.bbox() for polygon in shapes.each()) if box.height() > box.width()),
+                        key=lambda box: box.left)
+        # Magic's first strip is a drain
+        on = [probe("Metal1", strip.center().to_dtype(layout.dbu)) for strip in strips]
+        assert on[1::2] == [source] * (len(strips) // 2)
+        assert on[0::2] == [drain] * ((len(strips) + 1) // 2)
+
+
 # SHIELD
 def test_shield_passes(built):
     report = shield.check(built)

@@ -46,7 +46,7 @@ def test_netlist_of_shipped_design(shipped, tmp_path):
     instances = check(text, shipped)
     assert set(instances) == set(schematic.expected(shipped))
     subckt = next(line for line in text.splitlines() if line.lower().startswith(".subckt"))
-    assert subckt.split()[1:] == ["ilfd2_core", "OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB",
+    assert subckt.split()[1:] == ["ilfd2_core", "OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "SENSE", "VB",
                                   "CAL0", "CAL1", "CAL2", "CAL3", "VSS"]
 
 
@@ -84,7 +84,8 @@ def test_good(design):
 
 FAULTS = {
     "xq2_not_cross_coupled": r"XQ2 connects OUT_P OUT_N TAIL VSS, not OUT_N OUT_P TAIL VSS",
-    "minj_gate_on_vb": r"XMinj connects TAIL VB VSS VSS, not TAIL GINJ VSS VSS",
+    "minj_gate_on_vb": r"XMinj connects TAIL VB SENSE VSS, not TAIL GINJ SENSE VSS",
+    "minj_source_on_vss": r"XMinj connects TAIL GINJ VSS VSS, not TAIL GINJ SENSE VSS",
     "missing_ctn": r"instance XCtn is missing",
     "ideal_capacitor": r"instance C1 is an ideal element",
     "ideal_resistor": r"instance R1 is an ideal element",
@@ -98,10 +99,10 @@ FAULTS = {
     "missing_rload": r"instance XRload is missing",
     "rload_rhigh": r"XRload is a rhigh, not a rppd",
     "mtail_left_in": r"instance XMtail is not in the design",
-    "ports_reordered": r"ports are OUT_P OUT_N INJ_N INJ_P TAIL VB CAL0 CAL1 CAL2 CAL3 VSS, not "
-                       r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 VSS",
-    "no_cal_ports": r"ports are OUT_P OUT_N INJ_P INJ_N TAIL VB VSS, not "
-                    r"OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 VSS",
+    "ports_reordered": r"ports are OUT_P OUT_N INJ_N INJ_P TAIL SENSE VB CAL0 CAL1 CAL2 CAL3 VSS, not "
+                       r"OUT_P OUT_N INJ_P INJ_N TAIL SENSE VB CAL0 CAL1 CAL2 CAL3 VSS",
+    "no_cal_ports": r"ports are OUT_P OUT_N INJ_P INJ_N TAIL SENSE VB VSS, not "
+                    r"OUT_P OUT_N INJ_P INJ_N TAIL SENSE VB CAL0 CAL1 CAL2 CAL3 VSS",
     "no_subckt": r"the netlist has no \.subckt ilfd2_core",
     "no_ends": r"the \.subckt ilfd2_core has no \.ends",
 }

@@ -5,11 +5,12 @@ from darlock.layout import devices, magic
 from darlock.layout.draw import Canvas, Rect, snap
 
 NAME = "ilfd2_core"
-PORTS = ["OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "VB", *(f"CAL{bit}" for bit in range(BITS)), "VSS"]
+PORTS = ["OUT_P", "OUT_N", "INJ_P", "INJ_N", "TAIL", "SENSE", "VB", *(f"CAL{bit}" for bit in range(BITS)), "VSS"]
 
 RING = 0.62             # width of the substrate rings
-TAIL_GAP = 2.4          # between Minj and Mdummy, where the tail rises
 RISER = 1.2             # tail riser on Metal2
+SENSE = 2.2             # Minj's source route, for the whole tail at the kit's 1 mA/um on Metal1
+SENSE_SPACE = 0.3       # SENSE to Minj, the tail and VB
 RESISTOR_ROOM = 5.2     # row width beyond both bias resistors: gate offsets and VB's drop
 ROW_RING_GAP = 1.2      # devices to their substrate ring
 CAP_GAP = 5.0           # between the coupling capacitors, where VB runs down
@@ -63,8 +64,9 @@ def draw(core):
     resistor = core.bias_resistor
     extent = canvas.extent("rhigh", devices.resistor_parameters(resistor), rotation=90)
     # the bias resistors lie under the row, one from each outer gate towards the middle, with
-    # VB's drop between them: short devices get a wider gap to make room
-    gap = max(TAIL_GAP, 2 * snap((2 * extent.width + RESISTOR_ROOM - 2 * inj_width) / 2))
+    # VB's drop between them: short devices get a wider gap to make room. SENSE drops from
+    # Minj's side of the gap into the capacitors' gap, so the row's gap is never narrower.
+    gap = max(CAP_GAP + 2 * SENSE_SPACE, 2 * snap((2 * extent.width + RESISTOR_ROOM - 2 * inj_width) / 2))
     row_width = 2 * inj_width + gap
     nx = core.nx
     extent_q = canvas.extent("npn13G2", {"Nx": nx})
@@ -85,9 +87,8 @@ def draw(core):
     mdummy = devices.mos(canvas, x_dummy, row_bottom, core.injection, row_top)
     x_routes = (minj.gate_poly.x0 + 0.3, mdummy.gate_poly.x1 - 0.3)
 
-    # tail and ground buses of the row
+    # tail bus, and Mdummy's drain on its source
     canvas.rect("Metal2", minj.drain.x1 - 0.01, minj.drain.y0, centre + RISER / 2, minj.drain.y1)
-    canvas.rect("Metal1", minj.source.x1 - 0.01, minj.source.y0, mdummy.source.x0 + 0.01, minj.source.y1)
     for end in (mdummy.drain.x0, mdummy.drain.x1 - 0.4):
         tie = Rect(end, mdummy.source.y0, end + 0.4, mdummy.drain.y1)
         canvas.rect("Metal1", tie)
@@ -118,13 +119,24 @@ def draw(core):
         canvas.cuts("Via1", pad.grown(-0.05))
     vb_down = canvas.rect("Metal2", centre - 0.3, 0.0, centre + 0.3, vb_line.y1)
 
+    # SENSE
+    # Minj's source bus is strapped on Metal1 and drops to Metal2 beside the device. The
+    # capacitors' gap leaves under 2 um beside VB, so SENSE runs down it as a Metal2 to Metal4
+    # stack, with Metal3 and Metal4 alone over the VB line.
+    column = Rect(centre - CAP_GAP / 2, 0.0, vb_down.x0 - SENSE_SPACE, minj.drain.y0 - SENSE_SPACE)
+    run = Rect(max(minj.drain.x1, minj.active.x1) + SENSE_SPACE, column.y1 - SENSE, column.x1, column.y1)
+    canvas.rect("Metal1", minj.source.x0, minj.source.y0, min(run.x0 + SENSE, run.x1), minj.source.y0 + SENSE)
+    canvas.via("Metal1", "Metal2", run)
+    canvas.via("Metal2", "Metal4", Rect(column.x0, vb_line.y1 + SENSE_SPACE, column.x1, column.y1))
+    canvas.via("Metal3", "Metal4", Rect(column.x0, vb_line.y0 - SENSE_SPACE, column.x1, vb_line.y1 + SENSE_SPACE))
+    sense = canvas.via("Metal2", "Metal4", Rect(column.x0, 0.0, column.x1, vb_line.y0 - SENSE_SPACE))
+
     # TAIL ROW RING
     row_ring = Rect(min(minj.gate_poly.x0, rb_inj.body.x0) - ROW_RING_GAP - RING,
                     rb_inj.body.y0 - ROW_RING_GAP - RING,
                     max(mdummy.gate_poly.x1, rb_dum.body.x1) + ROW_RING_GAP + RING,
                     mdummy.drain.y1 + ROW_RING_GAP + RING)
     devices.ptap_ring(canvas, row_ring, RING)
-    canvas.rect("Metal1", minj.source.x0 + 0.01, minj.source.y0, row_ring.x0 + RING, minj.source.y1)
     canvas.rect("Metal1", mdummy.source.x1 - 0.01, mdummy.source.y0, row_ring.x1 - RING, mdummy.source.y1)
 
     # INJECTION GATE ROUTES
@@ -213,7 +225,7 @@ def draw(core):
     outline = Rect(0.0, 0.0, width, height)
     devices.ptap_ring(canvas, outline, RING)
     # join the inner rings to the cell's with metal; through the substrate alone, the sources
-    # of Minj, Mdummy and the switches would hang on the substrate resistance
+    # of Mdummy and the switches would hang on the substrate resistance
     for x0, x1 in ((RING - 0.01, row_ring.x0 + 0.01), (row_ring.x1 - 0.01, width - RING + 0.01)):
         canvas.rect("Metal1", x0, row_ring.cy - 1.0, x1, row_ring.cy + 1.0)
     canvas.rect("Metal1", centre - 1.0, band_ring.y1 - 0.01, centre + 1.0, height - RING + 0.01)
@@ -252,6 +264,7 @@ def draw(core):
 
     # LABELS
     canvas.label("Metal2", "VB", vb_down.cx, 0.3)
+    canvas.label("Metal2", "SENSE", sense.cx, 0.3)
     canvas.label("Metal2", "TAIL", tail.cx, tail.cy)
     canvas.label("Metal1", "VSS", RING / 2, height / 2)
     return canvas

@@ -27,7 +27,7 @@ N -620 0 -560 0 {lab=GINJ}
 N -560 0 -440 0 {lab=GINJ}
 N -440 0 -280 0 {lab=GINJ}
 N -240 -80 -240 -30 {lab=TAIL}
-N -240 30 -240 80 {lab=VSS}
+N -240 30 -240 80 {lab=SENSE}
 N -240 0 -190 0 {lab=VSS}
 N 240 -80 240 -30 {lab=VSS}
 N 240 30 240 80 {lab=VSS}
@@ -43,11 +43,12 @@ C {devices/iopin.sym} -780 -390 0 0 {name=p2 lab=OUT_N}
 C {devices/ipin.sym} -760 -360 0 0 {name=p3 lab=INJ_P}
 C {devices/ipin.sym} -760 -330 0 0 {name=p4 lab=INJ_N}
 C {devices/iopin.sym} -780 -300 0 0 {name=p5 lab=TAIL}
-C {devices/ipin.sym} -760 -270 0 0 {name=p6 lab=VB}
+C {devices/iopin.sym} -780 -270 0 0 {name=p6 lab=SENSE}
+C {devices/ipin.sym} -760 -240 0 0 {name=p7 lab=VB}
 {%- for bit in band_select %}
-C {devices/ipin.sym} -760 {{ -240 + 30 * loop.index0 }} 0 0 {name=p{{ 7 + loop.index0 }} lab=CAL{{ loop.index0 }}}
+C {devices/ipin.sym} -760 {{ -210 + 30 * loop.index0 }} 0 0 {name=p{{ 8 + loop.index0 }} lab=CAL{{ loop.index0 }}}
 {%- endfor %}
-C {devices/iopin.sym} -780 {{ -240 + 30 * band_select | length }} 0 0 {name=p{{ 7 + band_select | length }} lab=VSS}
+C {devices/iopin.sym} -780 {{ -210 + 30 * band_select | length }} 0 0 {name=p{{ 8 + band_select | length }} lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -400 -300 0 0 {name=Ctp
 model=cap_cmim
 w={{ tank_cap.w_um | si }}
@@ -118,7 +119,7 @@ C {devices/lab_pin.sym} -560 -100 0 0 {name=l13 sig_type=std_logic lab=INJ_P}
 C {devices/lab_pin.sym} -440 -100 0 0 {name=l14 sig_type=std_logic lab=VB}
 C {devices/lab_pin.sym} -620 0 0 0 {name=l15 sig_type=std_logic lab=GINJ}
 C {devices/lab_pin.sym} -240 -80 0 0 {name=l16 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -240 80 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -240 80 0 0 {name=l17 sig_type=std_logic lab=SENSE}
 C {devices/lab_pin.sym} -190 0 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 -80 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 80 0 1 {name=l24 sig_type=std_logic lab=VSS}

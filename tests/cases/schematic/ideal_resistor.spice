@@ -1,6 +1,6 @@
 * good.spice with an ideal resistor R1 added
-.subckt ilfd2_core OUT_P OUT_N INJ_P INJ_N TAIL VB CAL0 CAL1 CAL2 CAL3 VSS
-*.PININFO OUT_P:B OUT_N:B INJ_P:I INJ_N:I TAIL:B VB:I CAL0:I CAL1:I CAL2:I CAL3:I VSS:B
+.subckt ilfd2_core OUT_P OUT_N INJ_P INJ_N TAIL SENSE VB CAL0 CAL1 CAL2 CAL3 VSS
+*.PININFO OUT_P:B OUT_N:B INJ_P:I INJ_N:I TAIL:B SENSE:B VB:I CAL0:I CAL1:I CAL2:I CAL3:I VSS:B
 XCtp OUT_P VSS cap_cmim w=8e-6 l=8e-6 m=1
 XQ1 OUT_P OUT_N TAIL VSS npn13G2 Nx=4
 XQ2 OUT_N OUT_P TAIL VSS npn13G2 Nx=4
@@ -8,7 +8,7 @@ XCtn OUT_N VSS cap_cmim w=8e-6 l=8e-6 m=1
 R1 GINJ VSS 10k
 XCinjp INJ_P GINJ cap_cmim w=26e-6 l=26e-6 m=1
 XRbinj VB GINJ VSS rhigh w=0.5e-6 l=10e-6 m=1 b=0
-XMinj TAIL GINJ VSS VSS sg13_lv_nmos w=253e-6 l=0.13e-6 ng=46 m=1
+XMinj TAIL GINJ SENSE VSS sg13_lv_nmos w=253e-6 l=0.13e-6 ng=46 m=1
 XMdummy VSS GDUM VSS VSS sg13_lv_nmos w=253e-6 l=0.13e-6 ng=46 m=1
 XRbdum VB GDUM VSS rhigh w=0.5e-6 l=10e-6 m=1 b=0
 XCinjn INJ_N GDUM cap_cmim w=26e-6 l=26e-6 m=1

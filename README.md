@@ -223,7 +223,9 @@ Each output's band-select capacitors stand on its tank capacitor, and a TopMetal
 their inner edges joins the top plates, the collector and the load resistor and leaves the cell
 at the top. The switches sit between the two columns with CAL0 to CAL3 running across, and the
 load resistor lies above them on the centre line, so the two outputs are mirror images above the
-pair.
+pair. Minj's source leaves the cell on its own pin SENSE at the lower edge, left of VB. It
+carries the whole tail, so it is strapped on Metal1 over the source bus and runs down the coupling
+capacitors' gap as a Metal2 to Metal4 stack 1.9 um wide. Mdummy's source and drain stay on VSS.
 
 `darlock layout` runs Magic in batch once for each distinct device, reads the GDS it writes
 into klayout.db and drops Magic's terminal labels, which would join nets once the cell is
@@ -237,15 +239,18 @@ Magic 8.3.629), so the pair keeps the PCell.
 `ilfd2_core` (the pair, Minj and Mdummy, the coupling and tank MIM capacitors, the gate-bias
 resistors, the load resistor and the four-bit band select on each output) is drawn, and passes
 drc, lvs and pex in signoff. Minj carries the whole tail and the core has no Mtail, so `darlock
-layout` refuses a design with a tail section. The model of the tank's inductor3 is written for
-the design's geometry, and the mismatch that the bandgap is sized from is measured. The sizes in
-designs/ilfd2.yaml are written by `darlock size ilfd`, whose lock study is at schematic level
-(doc/ilfd_sizing.md), and `darlock lockscan` scans it (doc/lockscan.md). The bandgap `bgr` is
-sized by `darlock size bgr` and exists as a schematic (doc/bgr_sizing.md). It has no layout yet,
-so signoff holds its tc, vref and startup rows and the own loop and supply rows on the
-schematic, where they are met, and the
-fault `array_emitters` is caught there (doc/bgr_benches.md). The bias cell and the macro top
-`ilfd2` exist as schematics (doc/bias.md), and signoff holds the bias loop and the VCC step on
-them, where they are met. The tail error over mismatch is not met: one finger of Minj as the
-reference device leaves a sigma near 4%. The layouts of bias and top and the divider's benches
-are not built yet. Each is a row of signoff/pending.
+layout` refuses a design with a tail section. Minj's source is the core's port SENSE, for the
+sense resistor of the tail regulation, and the sizing's benches tie it to ground. The model of
+the tank's inductor3 is written for the design's geometry, and the mismatch that the bandgap is
+sized from is measured. The sizes in designs/ilfd2.yaml are written by `darlock size ilfd`,
+whose lock study is at schematic level (doc/ilfd_sizing.md), and `darlock lockscan` scans it
+(doc/lockscan.md). The bandgap `bgr` is sized by `darlock size bgr` and exists as a schematic
+(doc/bgr_sizing.md). It has no layout yet, so signoff holds its tc, vref and startup rows and
+the own loop and supply rows on the schematic, where they are met, and the fault
+`array_emitters` is caught there (doc/bgr_benches.md). The bias cell and the macro top `ilfd2`
+exist as schematics (doc/bias.md), and with Minj's source on VSS signoff met the bias loop and
+the VCC step on them. The top leaves the core's SENSE open until the sense cell is drawn, so
+Minj carries no current there: the VCC step reads 0.01 mA, the bias bench gives no value and the
+bias loop runs without the core. The tail error over mismatch is not met: one finger of Minj as
+the reference device leaves a sigma near 4%. The layouts of bias and top and the divider's
+benches are not built yet. Each is a row of signoff/pending.
