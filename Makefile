@@ -22,6 +22,7 @@ layout: setup
 	$(PY) -m darlock.cli layout $(DESIGN) -o $(BUILD)
 	$(PY) -m darlock.cli schematic designs/bgr.yaml -o $(BUILD)
 	$(PY) -m darlock.cli schematic designs/bias.yaml -o $(BUILD)
+	$(PY) -m darlock.cli schematic designs/sense.yaml -o $(BUILD)
 	$(PY) -m darlock.cli top -o $(BUILD)
 
 shield:

@@ -3,8 +3,8 @@
 * sweeps at the slow corners lose their pivots without it. 1 fF on every node lets the transient
 * operating point finish where the DC one fails, as it did for one of 200 mismatch samples at tt
 .option rshunt=1e12 method=gear cshunt=1e-15
-* the bias cell holds IREF's drain at the divider's tail node at tt
-.param iref_v=0.4
+* IREF's drain in the macro: Rref's 25 mV and the drop of the bias cell's run switch, at tt
+.param iref_v=0.067
 * VDDA's ramp from 0 V, and VREF read this long after the ramp's start
 .param ramp_s=10e-6
 .csparam observe_s=50e-6

@@ -1,9 +1,9 @@
 * ilfd2 bias: the macro's operating point with the injection at zero amplitude
 * The tail current is VCC's, since nothing else draws from VCC. A second bgr beside the macro
 * gives IREF as the bandgap delivers it at this corner: its drain is swept from the operating
-* point up and down, and benches/bias_figures.py reads it at the macro's tail node voltage and
-* compares the tail with mirror_ratio times it. The sweeps start from the operating point's
-* 0.4 V (iref_v), because a second operating point at another voltage is a fresh solve.
+* point up and down, and benches/bias_figures.py reads it at the voltage of the macro's own IREF
+* node and compares the tail with mirror_ratio (Rref over Rs) times it. The sweeps start from
+* the operating point's iref_v, because a second operating point at another voltage is a fresh solve.
 * signoff supplies the models, the cells ilfd2 and bgr and {vdd}.
 .include $ROOT/benches/bgr_conditions.inc
 .include $ROOT/build/spice/ilfd2_bench.inc
@@ -21,12 +21,13 @@ VCAL3 CAL3 0 0
 X1 VCC VDDA 0 INJ_P INJ_N OUT_P OUT_N CAL0 CAL1 CAL2 CAL3 VREF ilfd2
 VIREF IREF 0 {iref_v}
 X2 VDDA VREF2 IREF 0 bgr
+.csparam iref_start={iref_v}
 .control
 op
-wrdata bias.txt i(vcc) i(viref) v(x1.tail) v(x1.iref) v(x1.xbgr.nb) v(x1.xbgr.nb1) v(x2.nb) v(x2.nb1)
-dc viref 0.4 0.8 0.025
+wrdata bias.txt i(vcc) i(viref) v(x1.iref) v(x1.sense) v(x1.ref) v(x1.xbgr.nb) v(x1.xbgr.nb1) v(x2.nb) v(x2.nb1)
+dc viref $&iref_start 0.3 0.005
 wrdata iref_up.txt i(viref)
-dc viref 0.4 0.1 -0.025
+dc viref $&iref_start 0 -0.005
 wrdata iref_down.txt i(viref)
 .endc
 .end

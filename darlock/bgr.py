@@ -107,6 +107,17 @@ class Bandgap:
         return own if own is not None else self.unit
 
 
+def spice_subcircuit(cell, ports, table):
+    """A cell's SPICE subcircuit from its instance list, name -> (nets, model, parameters), for
+    the benches of the sizing and the study."""
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for name, (nets, model, params) in table.items():
+        values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+        lines.append(f"{name} {' '.join(nets)} {model} {values}")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
 def read_cell(path, cell):
     """The mapping of a cell's design file, its kit and cell checked."""
     data = read_yaml(path, DesignError, "design", "no such design file")

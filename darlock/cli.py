@@ -74,14 +74,14 @@ def layout(design, out):
 @click.option("-o", "--out", default="build", show_default=True, type=click.Path(file_okay=False),
               help="build folder; the schematic goes to OUT/xschem, its netlist to OUT/netlist")
 def draw(design, out):
-    """Draw the schematic of DESIGN, a bgr or bias design, and netlist it with xschem."""
-    from darlock import bgr, bias, schematic, tools
+    """Draw the schematic of DESIGN, a bgr, bias or sense design, and netlist it with xschem."""
+    from darlock import bgr, bias, schematic, sense, tools
 
-    loaders = {bgr.CELL: bgr.load, bias.CELL: bias.load}
+    loaders = {bgr.CELL: bgr.load, bias.CELL: bias.load, sense.CELL: sense.load}
     try:
         cell = tools.read_yaml(design, DesignError, "design", "no such design file").get("cell")
         if cell not in loaders:
-            raise DesignError(f"{design}: 'cell' is {cell!r}; darlock schematic draws {' and '.join(loaders)}")
+            raise DesignError(f"{design}: 'cell' is {cell!r}; darlock schematic draws {', '.join(loaders)}")
         netlist = schematic.write(loaders[cell](design), Path(out))
     except (DesignError, KitError, schematic.SchematicError) as error:
         raise click.ClickException(f"no schematic written: {error}") from None
@@ -99,7 +99,7 @@ def draw(design, out):
 @click.option("-o", "--out", default="build", show_default=True, type=click.Path(file_okay=False),
               help="build folder; the schematic and symbols go to OUT/xschem, the netlist to OUT/netlist")
 def top(core_path, bgr_path, bias_path, out):
-    """Draw the macro top ilfd2 from its three designs and netlist it with xschem."""
+    """Draw the macro top ilfd2 from its designs (the core's names its sense cell) and netlist it with xschem."""
     from darlock import schematic, top as macro
 
     try:
@@ -398,10 +398,14 @@ def _si(text, name):
 @click.option("--k", "ks", default="0.5,0.75", show_default=True,
               help="couplings of the tank's halves forced besides the model's at tt, slow_cold and fast_hot, "
                    "comma-separated")
+@click.option("--sense", "sense_path", default="designs/sense.yaml", show_default=True,
+              type=click.Path(dir_okay=False), help="the sense cell in Minj's source; the YAML names it")
+@click.option("--bias", "bias_path", default="designs/bias.yaml", show_default=True, type=click.Path(dir_okay=False),
+              help="the bias cell, whose amplifier's ceiling bounds Minj's gate")
 @_runs("build/size/ilfd")
 @click.option("-o", "--out", default="build/ilfd.yaml", show_default=True, type=click.Path(dir_okay=False),
               help="the sized design, with this command line and the study's figures")
-def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs, work, out):
+def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, sense_path, bias_path, kit, seed, jobs, work, out):
     """Size the divider core, its tank and band select, and run the lock study."""
     from darlock.size import SizeError, benches, ilfd
     from darlock.spice import SpiceError
@@ -415,7 +419,7 @@ def size_ilfd(fin, ratio, vinj, itail, inductance, corners, ks, kit, seed, jobs,
     request = ilfd.Request(fin=_si(fin, "--fin"), ratio=ratio, vinj=_si(vinj, "--vinj"), itail=_si(itail, "--itail"),
                            corners=tuple(part.strip() for part in corners.split(",") if part.strip()),
                            ks=couplings, inductance=_si(inductance, "--inductance"), folder=Path(work), jobs=jobs,
-                           seed=seed, command=command)
+                           seed=seed, command=command, sense=Path(sense_path), bias=Path(bias_path))
     try:
         require_kit(kit)
         benches.corners(request.corners)

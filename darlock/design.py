@@ -55,6 +55,7 @@ class Design:
     origin: str
     core: Core
     inductor: Geometry
+    sense: object = None    # sense.Sense: Rs in Minj's source and Rref, from the file the YAML names
 
 
 def _section(data, key, where):
@@ -127,6 +128,14 @@ def load(path):
     if nx > 10:
         raise DesignError(f"core.pair.nx: {nx} is above the PCell's 10 emitters")
     tank = _section(data, "tank_inductor", "design")
+    sense_file = data.get("sense")
+    if not isinstance(sense_file, str) or not sense_file:
+        raise DesignError(f"{path}: 'sense' must name the sense cell's design file, relative to this one")
+    # the sense cell's loader builds on this module's helpers, so it is imported here
+    from darlock import sense as senses
+    sense = senses.load(path.parent / sense_file)
+    if sense.kit != data["kit"]:
+        raise DesignError(f"{sense.path}: kit {sense.kit}, not {data['kit']} as {path}")
     inductor = Geometry(_number(tank, "w_um", "tank_inductor", 0.0), _number(tank, "s_um", "tank_inductor", 0.0),
                         _number(tank, "d_um", "tank_inductor", 0.0), _number(tank, "turns", "tank_inductor", 1, int))
     return Design(
@@ -144,4 +153,5 @@ def load(path):
             band_select=_band_select(core),
         ),
         inductor=inductor,
+        sense=sense,
     )

@@ -168,9 +168,10 @@ def scan(sized, corner_list, fins, vinj, folder, runner, seed=1):
     folder = Path(folder)
     amplitude = lock.pin_peak(vinj)
     done = []
+    sense = ilfd.sense_voltage(sized.design.sense, sized.itail, folder / "sense")
     for corner in corner_list:
         entry = Corner(corner)
-        entry.vb, _ = ilfd.bias(sized.design, sized.tank, corner, sized.itail, folder / f"bias_{corner.name}")
+        entry.vb, _, _ = ilfd.bias(sized.design, sized.tank, corner, sense, folder / f"bias_{corner.name}")
         done.append(entry)
 
     def job(entry, name, code, fin, amplitude_now):

@@ -6,7 +6,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from darlock import bgr, bias, tools
+from darlock import bgr, bias, sense, tools
 from darlock.design import BITS, Design
 from darlock.kit import xschem_rc
 
@@ -71,8 +71,12 @@ def _bias(design):
         placed.append((name, drain, gate, source, body, kind, key, -300 + 220 * column, -750 + 180 * row))
     split = next(index for index, entry in enumerate(placed) if entry[0].startswith("XMh"))
     hold = [(*entry[:7], entry[7], entry[8] + 500) for entry in placed[split:]]
-    return dict(reference=design.reference, instances=design.instances, amplifier=placed[:split], hold=hold,
+    return dict(replica=design.replica, instances=design.instances, amplifier=placed[:split], hold=hold,
                 devices=design.devices, resistors=design.resistors, capacitors=design.capacitors)
+
+
+def _sense(design):
+    return dict(unit=design.unit, rs_units=design.rs_units, rref_units=design.rref_units)
 
 
 def cell_of(design):
@@ -218,7 +222,8 @@ def _bandgap_expected(design):
 
 CELLS = (Cell(CELL, PORTS, Design, expected, _divider),
          Cell(bgr.CELL, bgr.PORTS, bgr.Bandgap, _bandgap_expected, _bandgap),
-         Cell(bias.CELL, bias.PORTS, bias.Bias, bias.instances, _bias))
+         Cell(bias.CELL, bias.PORTS, bias.Bias, bias.instances, _bias),
+         Cell(sense.CELL, sense.PORTS, sense.Sense, sense.instances, _sense))
 
 
 def check(text, design):
@@ -277,6 +282,11 @@ def write(design, out):
     schematic = out / "xschem" / f"{cell.name}.sch"
     target = out / "netlist" / f"{cell.name}.spice"
     _replace(schematic, render(design))
+    # xschem takes a subcircuit's port order from a symbol beside the schematic, so an old
+    # symbol of the cell is written again first
+    symbol = out / "xschem" / f"{cell.name}.sym"
+    if symbol.exists():
+        _replace(symbol, tools.templates().get_template("cell.sym.j2").render(cell=cell.name, ports=cell.ports))
 
     # Drop the netlist of an earlier run on failure: it no longer matches the schematic.
     try:
@@ -291,11 +301,17 @@ def write(design, out):
 
 # STUDY NETLIST
 
-def subcircuit(design):
+def subcircuit(design, shift=None):
     """The circuit of DESIGN as a SPICE subcircuit, from the same instance list that the
-    xschem netlist is checked against, for the sizing's benches."""
+    xschem netlist is checked against, for the sizing's benches. shift, (um, V), lengthens Minj
+    and raises its threshold through a source in series with its gate."""
     lines = [f".subckt {CELL} {' '.join(PORTS)}"]
     for name, (nets, model, params) in expected(design).items():
+        if shift is not None and name == "XMinj":
+            length_um, threshold_v = shift
+            params = {**params, "l": params["l"] + length_um * 1e-6}
+            nets = (nets[0], "GINJ_SHIFTED") + nets[2:]
+            lines.append(f"VSHIFT GINJ_SHIFTED GINJ {-threshold_v:.6g}")
         values = " ".join(f"{key}={value:.6g}" for key, value in params.items())
         lines.append(f"{name} {' '.join(nets)} {model} {values}")
     lines.append(f".ends {CELL}")

@@ -1,13 +1,14 @@
 import re
 from pathlib import Path
 
-from darlock import bgr, bias, design, schematic, tools
+from darlock import bgr, bias, design, schematic, sense, tools
 from darlock.design import BITS, DesignError
 
 CELL = "ilfd2"
 PORTS = ("VCC", "VDDA", "VSS", "INJ_P", "INJ_N", "OUT_P", "OUT_N", *(f"CAL{bit}" for bit in range(BITS)), "VREF")
 KINDS = {"VCC": "iopin", "VDDA": "iopin", "VSS": "iopin", "OUT_P": "opin", "OUT_N": "opin", "VREF": "opin"}
 BENCH_INCLUDE = "ilfd2_bench.inc"
+RATIO_TOLERANCE = 0.02          # the sense cell's Rref/Rs against the core's tail over the bandgap's IREF
 
 
 def cells():
@@ -15,7 +16,8 @@ def cells():
     core = dict(zip(schematic.PORTS, schematic.PORTS))
     return (("xcore", schematic.CELL, schematic.PORTS, tuple(core[port] for port in schematic.PORTS)),
             ("xbgr", bgr.CELL, bgr.PORTS, bgr.PORTS),
-            ("xbias", bias.CELL, bias.PORTS, bias.PORTS))
+            ("xbias", bias.CELL, bias.PORTS, bias.PORTS),
+            ("xsense", sense.CELL, sense.PORTS, sense.PORTS))
 
 
 def expected(core):
@@ -27,8 +29,28 @@ def expected(core):
     return table
 
 
+def tail_ratio(core_path, bgr_path, sense_design):
+    """Rref over Rs of the sense cell, which must be the tail current that the core was sized at
+    over the IREF that the bandgap was sized to deliver, within RATIO_TOLERANCE."""
+    sizing = tools.read_yaml(core_path, DesignError, "design", "no such design file").get("sizing")
+    bandgap = tools.read_yaml(bgr_path, DesignError, "design", "no such design file").get("sizing")
+    try:
+        itail = float(sizing["itail_a"])
+        iref = float(bandgap["iref_finger_ua"]) * 1e-6 * int(bandgap["iref_fingers"])
+    except (KeyError, TypeError, ValueError):
+        raise DesignError(f"{core_path} needs sizing.itail_a and {bgr_path} sizing.iref_finger_ua and iref_fingers: "
+                          "write them with darlock size ilfd and darlock size bgr --iref") from None
+    if not (itail > 0 and iref > 0):
+        raise DesignError(f"the tail ({itail:g} A) and IREF ({iref:g} A) of the designs must be above zero")
+    wanted = itail / iref
+    if abs(sense_design.ratio / wanted - 1) > RATIO_TOLERANCE:
+        raise DesignError(f"{sense_design.path}: Rref is {sense_design.ratio} times Rs, but the core's "
+                          f"{itail * 1e3:g} mA over the bandgap's {iref * 1e6:.1f} uA of IREF is {wanted:.3f}")
+    return sense_design.ratio
+
+
 def load(core_path, bgr_path, bias_path):
-    """The three designs of the macro, checked against one another."""
+    """The designs of the macro, checked against one another."""
     core = design.load(core_path)
     bandgap = bgr.load(bgr_path)
     bias_design = bias.load(bias_path)
@@ -39,7 +61,8 @@ def load(core_path, bgr_path, bias_path):
         raise DesignError(f"{core_path}: the bias cell sets Minj alone; a design with Mtail has no top")
     if len(core.core.band_select) != BITS:
         raise DesignError(f"{core_path}: {len(core.core.band_select)} band bits, not the top's {BITS}")
-    ratio = bias.mirror_ratio(core.core, bias_design)
+    bias.parked_ratio(core.core, bias_design)
+    ratio = tail_ratio(core_path, bgr_path, core.sense)
     return core, bandgap, bias_design, ratio
 
 
@@ -80,5 +103,6 @@ def write(core_path, bgr_path, bias_path, out):
     schematic._replace(target, text)
     include = out / "spice" / BENCH_INCLUDE
     schematic._replace(include, "* ilfd2 bench constants, written by darlock top from the designs; do not edit\n"
-                                f"* Minj's fingers over the bias cell's reference instances\n.param mirror_ratio={ratio:g}\n")
+                                "* Rref over Rs of the sense cell: the tail's programmed value over IREF\n"
+                                f".param mirror_ratio={ratio:g}\n")
     return target, include

@@ -21,8 +21,8 @@ what covers it here.
      - Four band-select bits leave a residue of at most 0.5% (R22). After R16 a 0.13 um Minj
        carries the whole 2.0 mA tail on a tank near 1.5 nH. The sizing confirms the
        half-range with transient lock runs before any layout.
-     - ``darlock size ilfd``: at the model's k the half-range is 6.07% or more below 2f_free
-       and 4.62% or more above it at the three corners and the range's two extremes, and
+     - ``darlock size ilfd``: at the model's k the half-range is 5.65% or more below 2f_free
+       and 4.34% or more above it at the three corners and the range's two extremes, and
        23.5, 24 and 24.5 GHz lock at each (doc/ilfd_sizing.md, tests/test_size.py). Lock
        bench: pending row ``ilfd2:spec:lock_range``.
    * - R2
@@ -41,8 +41,8 @@ what covers it here.
      - Vin is the amplitude at Minj's gate and a2 is fitted on the real tail devices. The
        predicted edge must agree with one transient edge within a factor of 2.
      - ``darlock size ilfd`` fits a2 from a DC sweep of the sized core and writes nothing
-       unless the prediction is within a factor of 2 of its edge search at tt. It gave 6.14%
-       against 7.48% and 5.32% (doc/ilfd_sizing.md, tests/test_size.py). Edges bench: pending
+       unless the prediction is within a factor of 2 of its edge search at tt. It gave 5.32%
+       against 6.73% and 4.76% (doc/ilfd_sizing.md, tests/test_size.py). Edges bench: pending
        row ``darlock:spec:edge_prediction``.
    * - R4
      - 45 mV at 2fo on Minj's gate raises its mean current by 10 to 21%, more than the 5% tail
@@ -124,14 +124,14 @@ what covers it here.
        PMOS cascode between them get no voltage, and the reference device copies at a
        lower Vds than Minj, so the tail current comes out high.
      - serious
-     - The reference branch has no NMOS cascode. The amplifier of the bias cell holds the
-       reference device's drain at the filtered tail node by driving the common gate VB of
-       the reference device and Minj. The case's premise was run here: doc/runs/tail_node.sp
-       (the pair at 2 mA, hbt bcs, 1.32 V, 125 C) puts the tail node at 0.603 V, and the bias
-       bench puts it at 0.596 V with the reference drain held within 7 mV of it.
-     - The bias bench on the schematic of ``ilfd2``: tail error +0.30% at fast_hot, +0.02% at
-       tt and -0.67% at slow_cold (doc/bias.md, tests/test_bias_figures.py). The divide bench:
-       pending rows ``ilfd2:spec:tail_current`` and ``darlock:case:tail_ref_headroom``.
+     - No mirror is left to copy at the tail node (R32): the tail is regulated on Rs in
+       Minj's source, and IREF's drain sits on Rref near 0.067 V, so neither needs the tail
+       node's headroom. The case's premise was run here: doc/runs/tail_node.sp (the pair at
+       2 mA, hbt bcs, 1.32 V, 125 C) puts the tail node at 0.603 V, and the sizing at fast_hot
+       at 0.594 V.
+     - The bias bench on the schematic of ``ilfd2``: tail error +1.05% at fast_hot, +0.11% at
+       tt and -0.49% at slow_cold (doc/bias.md, tests/test_bias_figures.py). The divide bench:
+       pending row ``ilfd2:spec:tail_current``.
    * - R11
      - Above about 7 MHz the coupling capacitors behind rhigh no longer load the common gate,
        and with 20 kOhm the bias loop had 33 degrees at slow_cold and -4 at fast_hot.
@@ -140,9 +140,10 @@ what covers it here.
        The loop bench cuts the bias cell's port VB with the core, its rhigh, the coupling
        capacitors and the 50 ohm injection ports on the load side, so the loop through the core
        is in the figure too.
-     - Own row ``bias_loop_margin`` in the signoff run, on the schematic of ``ilfd2``: 73.4
-       to 91.2 degrees at every corner at 1.08, 1.2 and 1.32 V, and 81.6 and 81.9 degrees at
-       tt with res wcs and bcs (doc/runs/bias_study.py, doc/bias.md). Cut at a port:
+     - Own row ``bias_loop_margin`` in the signoff run, on the schematic of ``ilfd2`` with the
+       regulated tail: 60.1 to 68.9 degrees at every corner at 1.08, 1.2 and 1.32 V, and 60.5
+       to 70.1 degrees at the other rhigh corner of each at the same supplies
+       (doc/runs/bias_study.py, doc/bias.md). Cut at a port:
        tests/test_loop.py. After layout: pending row ``ilfd2:spec:bias_loop_margin``.
    * - R12
      - Each HBT instance carries 0.1 to 1 uA, so the core node falls to about 0.45 V at
@@ -164,40 +165,41 @@ what covers it here.
        allows, at Minj's current density with its drain at Minj's Vds. At the 250 uA that the
        bias budget of 0.5 mA on VDDA allows, one finger gives 3.78% sigma alone and Minj's own
        instance 1.94%, 4.34% together. Even a reference as large as Minj leaves 2.19%, because
-       Minj is one instance of 8 fingers (doc/runs/tail_mirror_mc.py). The aim is out of reach
-       on this core, and the own row records its figure.
+       Minj is one instance of 8 fingers (doc/runs/tail_mirror_mc.py). The mirror was
+       replaced by the regulation of R32.
      - Own row ``tail_current_mismatch`` in the signoff run, on the schematic of ``ilfd2``:
-       9 of 40 samples over 5%, worst 9.88%, sigma 3.98% (doc/bias.md,
-       tests/test_bias_figures.py). Pending row ``ilfd2:spec:tail_current_mismatch*``.
+       with the mirror 9 of 40 samples over 5%, worst 9.88%, sigma 3.98%; with the regulated
+       tail none, worst 1.17%, sigma 0.64% (doc/bias.md, tests/test_bias_figures.py). After
+       layout: pending row ``ilfd2:spec:tail_current_mismatch``.
    * - R14
      - The 2fo ripple lies above VCC - Vbe, so the tail node reaches 0.70 V at fast_hot with
        full swing, above the amplifier's planned range.
      - moderate
-     - The amplifier has a PMOS input pair, and the tail node is RC-filtered (rhigh 0.5/20 um,
-       cap_cmim 20 x 20 um) before it. Swept from 0.15 to 0.70 V, the reference drain stays
-       within 1.3 mV of the tail input at tt, 5.6 mV at slow_cold and 7.1 mV at fast_hot.
-     - doc/runs/bias_study.py (doc/bias.md). No bench runs the locked divider's ripple
-       against the filter yet: pending row ``ilfd2:spec:tail_current``.
+     - With the regulation of R32 the amplifier no longer reads the tail node. Its inputs sit
+       at 20 to 30 mV on a PMOS pair, and Rs's voltage is RC-filtered (rhigh 0.5/2 um,
+       cap_cmim 10 x 10 um) before it. The ripple on Rs was not run.
+     - No bench runs the locked divider's ripple against the filter yet: pending row
+       ``ilfd2:spec:tail_current``.
    * - R15
      - With VDDA up and VCC off the amplifier sees the tail node at 0 V and drives the common
        gate to VDDA, and the pair takes 15 to 39 mA when VCC arrives.
      - moderate
-     - While VCC is low a transmission gate joins VB to the reference drain, so the reference
-       device is a diode carrying IREF and VB is parked at the gate voltage of that corner.
-       VCC is sensed on gates only. The gate opens some 0.3 us after VCC crosses the first
-       inverter's threshold.
-     - Own row ``bias_vcc_late`` in the signoff run, on the schematic of ``ilfd2``: VCC
-       stepped 50 us after VDDA's ramp peaks at 1.98, 1.73 and 2.24 mA at tt, slow_cold and
-       fast_hot (doc/bias.md, tests/test_bias_figures.py). A slow VCC ramp is not run. After
+     - While VCC is low transmission gates join VB to IREF and to the drain of a replica, a
+       finger of Minj, so the replica is a diode carrying IREF and VB is parked at the gate
+       voltage of that corner. VCC is sensed on gates only. The gates open some 0.3 us after
+       VCC crosses the first inverter's threshold.
+     - Own row ``bias_vcc_late`` in the signoff run, on the schematic of ``ilfd2`` with the
+       regulated tail: VCC stepped 50 us after VDDA's ramp peaks at 2.06, 1.77 and 2.47 mA at
+       tt, slow_cold and fast_hot (doc/bias.md, tests/test_bias_figures.py). A slow VCC ramp is not run. After
        layout: pending row ``ilfd2:spec:bias_vcc_late``.
    * - R16
      - Minj of 480/0.5 um with 1.5 of the 2.0 mA tail locks over 0.71% on a 0.5 nH tank and
        1.17 to 1.25% on a 1.0 nH one, against 2.85% needed. Its 1.15 pF gate shunts the drive.
      - serious
      - Minj at 0.13 um carries the whole tail on a tank near 1.5 nH. The sizing now chooses
-       44/0.13 um (8 fingers, R20) and a two-turn inductor3 of 1.50 nH. An rppd load across the
-       tank sets the free-running swing to 350 mVpp at slow_hot, the point of least swing, and
-       the loaded Q with it. The gate sees 39 to 40 mV of the 50 mV drive.
+       60.5/0.13 um (11 fingers, R20, R33) and a two-turn inductor3 of 1.50 nH. An rppd load
+       across the tank sets the free-running swing to 350 mVpp at slow_hot, the point of least
+       swing, and the loaded Q with it. The gate sees 35 to 36 mV of the 50 mV drive.
      - ``darlock size ilfd`` and its lock runs at five points (doc/ilfd_sizing.md,
        tests/test_size.py), and ``darlock lockscan`` (doc/lockscan.md, tests/test_scan.py).
        Lock bench: pending row ``ilfd2:spec:lock_range``.
@@ -214,8 +216,8 @@ what covers it here.
        are refused. The sized geometry's k is 0.593 against 0.580 from Neumann's integral. The
        lock runs of the sizing are repeated with k forced to 0.5 and 0.75 at the
        specification's three corners. With the 165 um Minj, k = 0.5 left 2.60 to 2.84% on each
-       side and lost 23.5 GHz at all three. With the 44 um Minj of the band repair the
-       narrowest window at k = 0.5 is 4.76% below and 3.96% above 2f_free (slow_cold), and all
+       side and lost 23.5 GHz at all three. With the 60.5 um Minj of the sense repair the
+       narrowest window at k = 0.5 is 4.29% below and 3.49% above 2f_free (slow_cold), and all
        three inputs lock at every corner and k.
      - Model and its second calculations: tests/test_inductor.py. Lock runs over k:
        ``darlock size ilfd`` (doc/ilfd_sizing.md). Lock bench: pending row
@@ -228,7 +230,7 @@ what covers it here.
        spare codes at the top, and the fixed capacitor is set again from the extracted tank.
        ``darlock size ilfd`` sizes four bits on five points. slow_hot sets the top at code 2,
        leaving codes 0 and 1 spare (about 1.8% of 2fo), fast_cold sets the bottom at code 15,
-       and every point lies within 0.30% of the 24.320 GHz target.
+       and every point lies within 0.30% of the 24.288 GHz target.
      - Band and residues: ``darlock size ilfd`` (doc/ilfd_sizing.md, tests/test_band.py,
        tests/test_size.py). The fixed capacitor on the extracted tank: pending rows
        ``darlock:case:band_after_extraction`` and ``darlock:cell:ilfd2``.
@@ -248,11 +250,11 @@ what covers it here.
      - Minj is the whole tail, so a narrowed Minj locks over a wider range and the
        narrowed-injection fault can't fail lock_range.
      - serious
-     - None in the circuit. The sizing now searches Minj from 4 to 30 fingers and takes the
-       widest window at tt of the widths whose gate at slow_cold stays 0.3 V below VDDA, with
-       the drain at the core's own tail node (R10). The window peaks at 8 fingers (11.44%) and
-       narrows below it (10.12% at 4 fingers, whose gate needs 0.888 V). The fault stays to be
-       planted as written on lock_range with the lock bench.
+     - None in the circuit. The sizing searches Minj from 4 to 30 fingers and takes the
+       widest window at tt of the widths with headroom under the bias amplifier's ceiling
+       (R33). With Rs in its source the window peaks at 6 and 8 fingers (9.75% on the starting
+       band) and narrows below (8.81% at 4); 11 fingers is the narrowest with headroom (9.38%).
+       The fault stays to be planted as written on lock_range with the lock bench.
      - Width search: ``darlock size ilfd`` (doc/ilfd_sizing.md, tests/test_size.py). Fault:
        pending row ``darlock:fault:narrowed_injection``.
    * - R21
@@ -262,9 +264,9 @@ what covers it here.
      - The calibration target is set so that the window holds 23.5 to 24.5 GHz with the
        residue at its worst and the whole drift in either direction. The sizing runs a
        calibration at -40 C with lock at 125 C at the slow extreme, and the reverse at the fast
-       extreme. Both lock at the three inputs (2fo moved -1.37% and +0.90%). With the narrowest
-       window of the five points and a 0.5% residue, lock holds after 388 C of warming or
-       280 C of cooling, so over the whole 165 C range.
+       extreme. Both lock at the three inputs (2fo moved -1.30% and +0.96%). With the narrowest
+       window of the five points and a 0.5% residue, lock holds after 361 C of warming or
+       256 C of cooling, so over the whole 165 C range.
      - Target, drift runs and the allowance: ``darlock size ilfd`` (doc/ilfd_sizing.md,
        tests/test_band.py, tests/test_size.py). The same on the extracted tank: pending row
        ``darlock:case:band_after_extraction``.
@@ -274,7 +276,7 @@ what covers it here.
      - major
      - Four bits, with the extremes slow_hot (ss, cap and hbt wcs, res bcs, 125 C, 1.08 V) and
        fast_cold (ff, cap and hbt bcs, res wcs, -40 C, 1.32 V) among the sized points. On the
-       sized core they lie 10.2 to 10.7% apart at one code. The step is 0.70 to 0.92% near each
+       sized core they lie 10.3 to 10.9% apart at one code. The step is 0.69 to 0.92% near each
        point's code, the residue at most 0.5%. Every switch has an even finger count, because
        a one-finger least bit stepped 12% short and left 1.1% steps (run on the tree of
        commit e28dde6).
@@ -285,10 +287,11 @@ what covers it here.
      - A fixed clamp at 1.3 times the highest normal gate voltage still lets 9.5 to 27 mA
        through when VCC arrives, because the corners need very different gate voltages.
      - moderate
-     - No clamp: VB is parked on the reference device's own gate voltage (R15), which follows
-       the corner. Before VCC steps, VB sits at 0.660 V at tt, 0.720 V at slow_cold and
-       0.576 V at fast_hot against 0.675, 0.753 and 0.572 V in operation. With VCC stepped
-       10 us after VDDA's ramp the peaks are 1.98, 0.62 and 2.10 mA (doc/runs/bias_study.py).
+     - No clamp: VB is parked on the gate voltage of a replica of one of Minj's fingers at
+       IREF (R15), which follows the corner. Before VCC steps, VB sits at 0.653 V at tt,
+       0.690 V at slow_cold and 0.587 V at fast_hot against 0.667, 0.748 and 0.558 V in
+       operation. With VCC stepped 10 us after VDDA's ramp the peaks are 2.06, 1.77 and
+       2.45 mA (doc/runs/bias_study.py).
      - The vcc_late bench at the three corners in the signoff run (doc/bias.md). Pending row
        ``ilfd2:spec:bias_vcc_late``.
    * - R24
@@ -318,13 +321,77 @@ what covers it here.
        the schematic (doc/bgr_benches.md). Pending rows ``ilfd2:spec:vref_loop_margin``,
        ``ilfd2:spec:vref_startup_supply`` and ``darlock:case:bgr_gain_slow_cold``.
 
+   * - R32
+     - The tail mirrored from one 5.5/0.13 um finger at 248 uA gave a sigma of 3.98% over 40
+       samples at tt, 9 of them over 5%, because the kit draws each instance's length and
+       threshold error once whatever its width.
+     - not given
+     - The tail is regulated on Rs in Minj's source, eight 10/3.6 um rppd units in the cell
+       ``sense`` (12.57 ohm, 25.1 mV at 2 mA), against IREF on Rref, a ninth unit, in the same
+       cell. Minj's source is the core's port SENSE. ``darlock top`` checks Rref over Rs
+       against the sized tail over IREF (8) and refuses 7 and 9. Over 40 samples at tt the
+       tail error has a sigma of 0.64% and a worst of 1.17%; at the corners +0.11%, -0.49% and
+       +1.05% (doc/bias.md).
+     - Own row ``tail_current_mismatch`` in the signoff run, on the schematic of ``ilfd2``
+       (tests/test_bias.py, tests/test_bias_figures.py). After layout: pending rows
+       ``ilfd2:spec:tail_current_mismatch``, ``ilfd2:spec:tail_current`` and
+       ``darlock:cell:sense``.
+   * - R33
+     - At ss, hbt wcs, res bcs, -40 C and 1.08 V IREF is 10% up and Rs 10% down, and Minj's
+       gate with a three-sigma short length needed 0.789 V against the 0.78 V ceiling of the
+       amplifier of that time.
+     - not given
+     - ``darlock size ilfd`` runs its headroom check at the five points and that crossing,
+       with three sigma of Minj's threshold and length, and keeps 30 mV under the ceiling.
+       The ceiling is the highest VB at which the bias amplifier holds SENSE within 1% of
+       REF: a first run with the amplifier's highest output as the ceiling chose 6 fingers,
+       and the crossings run then gave -2.96% at slow_hot (worst -4.10% of 40), where the
+       amplifier's gain at that VB had fallen to 90. With the output mirror at 32/8 um and the
+       ceiling so defined, slow_hot binds (0.741 V), and 11 fingers keep 1.3 mV inside the
+       rule. The lock window at tt is 6.73% below and 4.76% above 2f_free. Over 40 samples at
+       the crossing the tail error is -0.54% mean, 1.16% sigma, worst -2.74%.
+     - Headroom table: ``darlock size ilfd`` (doc/ilfd_sizing.md, tests/test_size.py). The
+       crossing's tail: doc/runs/tail_crossings.py (doc/bias.md), outside CI, and pending row
+       ``darlock:crossings``.
+   * - R34
+     - A PMOS pair at 25 mV into diode NMOS loads of 200 um2 gave 0.84 to 0.90 mV of offset
+       sigma, 2.7% of tail at 20 mV.
+     - not given
+     - The pair (300/3.3 um) folds into NMOS sinks of 240/16 um with NMOS cascodes and a PMOS
+       output mirror onto VB, the folding nodes at 0.17 to 0.22 V. Over 200 samples the
+       offset sigma is 0.169 mV at tt and 0.167 mV at slow_cold (0.84% of a 20 mV sense,
+       0.56% of 30 mV), and the gain at the macro's VB is about 1340 and 1390
+       (doc/runs/bias_offset_mc.py, doc/bias.md).
+     - The offset run outside CI, and the own row ``tail_current_mismatch``. After layout:
+       pending row ``darlock:cell:bias``.
+   * - R35
+     - Every 0.1 ohm inside the sense loop costs 0.8 to 1% of tail, and Metal1 buses moved the
+       tail by -3.8% to +0.8% in a probe; signoff's default parasitics put no resistance in
+       wires.
+     - not given
+     - Not built: the sense cell exists as a schematic only. Its layout with identical feed
+       and return trees, the tap at the roots of Rs's trees and parasitics = "rc" is still to
+       be drawn.
+     - Pending row ``darlock:cell:sense``.
+   * - R36
+     - A divider run of 20 to 35 ns keeps VB at its operating-point value while the
+       oscillation lifts the tail node by 10 to 42 mV, which raised Minj's current by up to
+       4.5% at ss -40 C.
+     - not given
+     - The divide bench settles the loop first and confirms SENSE against REF within 0.5%
+       before it prints the tail error. The divide bench is not built.
+     - Pending row ``ilfd2:spec:tail_current``.
+
 Sources and status
 ------------------
 
 R1 to R8 come from the first review and R9 and R10 from the second. R17 came with the inductor
 model and R16 with the divider's sizing. R18, R20, R21 and R22 came with the band repair of
 ``darlock size ilfd``, R12, R19 and R24 with ``darlock size bgr``, and R25 with its repair
-(issue 32), and R11, R13 to R15 and R23 with the bias cell (issue 24). No limit of the
+(issue 32), R11, R13 to R15 and R23 with the bias cell (issue 24), and R32 to R36 with the
+tail regulation (issue 43). R26 to R31 and R37 to R39 of the review are not in this table yet:
+they belong to parts not built here (views, the Verilog-A model, the phase-noise study, the
+joined extraction and the bandgap's repair). No limit of the
 specification was changed.
 
 Built so far are the layout and schematic of ``ilfd2_core``, the shield check (``darlock
@@ -332,12 +399,14 @@ shield``), the drc, lvs and pex of that cell in ``signoff run signoff/ilfd2.toml
 the tank's ``inductor3`` (doc/inductor.md), the measured mismatch (doc/mismatch.md), the
 divider's sizing (doc/ilfd_sizing.md), the bandgap's schematic and sizing (doc/bgr_sizing.md),
 the bandgap's tc, vref and startup benches, which signoff runs on its schematic
-(doc/bgr_benches.md), and the bias cell and the macro top as schematics with their bias, loop
-and VCC-step benches (doc/bias.md). The simulations in this project are the operating point of
+(doc/bgr_benches.md), and the bias cell, the sense cell and the macro top as schematics with
+their bias, loop and VCC-step benches (doc/bias.md). The simulations in this project are the operating point of
 doc/runs/tail_node.sp, made for R10, the AC check of the inductor model, the Monte Carlo runs
 of MOS pairs and of the HBT array, the DC, AC and transient runs of ``darlock size ilfd`` and
-``darlock size bgr`` at schematic level, the bandgap's benches in ``signoff run
-signoff/ilfd2.toml`` and the timing runs of benchmarks/array_cost.py.
+``darlock size bgr`` at schematic level, the bandgap's and the bias cell's benches in
+``signoff run signoff/ilfd2.toml``, the bias amplifier's offset run, the tail's crossings run
+and the bias study under doc/runs, and the timing runs of benchmarks/array_cost.py. The review
+gives no severity for R32 to R36.
 
 Where a cover is not built yet, the row points at its key in signoff/pending, which CI prints
 on every run. tests/test_review.py fails when a row names a pending key or a test file that

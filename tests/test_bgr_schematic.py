@@ -238,7 +238,7 @@ def test_command_writes_both(tmp_path):
 
 @pytest.mark.parametrize("path, pattern", [
     (CASES / "bgr_garbled.yaml", r"bgr_garbled\.yaml: not YAML"),
-    (DIVIDER, r"ilfd2\.yaml: 'cell' is None; darlock schematic draws bgr and bias"),
+    (DIVIDER, r"ilfd2\.yaml: 'cell' is None; darlock schematic draws bgr, bias, sense"),
     (CASES / "bgr_absent.yaml", r"bgr_absent\.yaml: no such design file"),
 ], ids=["garbled", "divider", "absent"])
 def test_command_refuses(path, pattern, tmp_path):

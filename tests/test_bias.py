@@ -1,4 +1,4 @@
-"""The bias cell's design, its xschem schematic and the macro top ilfd2 that places it."""
+"""The bias and sense cells' designs, their xschem schematics and the macro top ilfd2 that places them."""
 import re
 from pathlib import Path
 
@@ -6,7 +6,7 @@ import pytest
 import yaml
 from click.testing import CliRunner
 
-from darlock import bias, design, schematic, top
+from darlock import bias, design, schematic, sense, top
 from darlock.cli import main
 from darlock.design import DesignError
 
@@ -14,22 +14,34 @@ CASES = Path(__file__).parent / "cases"
 BIAS = CASES / "design" / "bias.yaml"
 CORE = CASES / "design" / "ilfd2.yaml"
 BGR = CASES / "design" / "bgr.yaml"
+SENSE = CASES / "design" / "sense.yaml"
 
 
-def variant(tmp_path, change):
-    data = yaml.safe_load(BIAS.read_text())
+def variant(tmp_path, change, source=BIAS):
+    data = yaml.safe_load(source.read_text())
     change(data)
-    path = tmp_path / "bias.yaml"
+    path = tmp_path / source.name
     path.write_text(yaml.safe_dump(data))
     return path
+
+
+def core_with_sense(tmp_path, change):
+    """The test core beside a changed copy of its sense cell."""
+    variant(tmp_path, change, SENSE)
+    (tmp_path / "ilfd2.yaml").write_text(CORE.read_text())
+    return tmp_path / "ilfd2.yaml"
 
 
 # DESIGN
 def test_load_and_instances():
     cell = bias.load(BIAS)
     table = bias.instances(cell)
-    assert table["XMref0"] == (("IREF", "VB", "VSS", "VSS"), "sg13_lv_nmos", {"w": 5.5e-6, "l": 0.13e-6, "ng": 1})
-    assert table["XMp1"][0] == ("n1", "IREF", "ps", "VDDA") and table["XMp2"][0] == ("n2", "TAILF", "ps", "VDDA")
+    assert table["XMrep0"] == (("rd", "VB", "VSS", "VSS"), "sg13_lv_nmos", {"w": 5.5e-6, "l": 0.13e-6, "ng": 1})
+    assert table["XMp1"][0] == ("f1", "REF", "ps", "VDDA") and table["XMp2"][0] == ("f2", "SENSEF", "ps", "VDDA")
+    assert table["XRf"][0] == ("SENSE", "SENSEF", "VSS") and table["XCf"][0] == ("SENSEF", "VSS")
+    # while held, IREF and the replica's drain join VB; while running, IREF goes to Rref at REF
+    assert table["XMswp"][0][::2] == ("VB", "IREF") and table["XMrp"][0][::2] == ("VB", "rd")
+    assert table["XMrun"][0] == ("REF", "sw", "IREF", "VSS")
     assert table["XCc"][:2] == (("VB", "VSS"), "cap_cmim")
     assert table["XCc"][2] == {"w": pytest.approx(60e-6), "l": pytest.approx(60e-6)}
     # VCC reaches gates only: the divider's supply feeds nothing but the tank
@@ -37,37 +49,41 @@ def test_load_and_instances():
         assert "VCC" not in nets or nets.index("VCC") == 1
 
 
-def test_reference_repeated(tmp_path):
-    cell = bias.load(variant(tmp_path, lambda data: data["reference"].update(instances=3)))
-    names = [name for name in bias.instances(cell) if name.startswith("XMref")]
-    assert names == ["XMref0", "XMref1", "XMref2"]
+def test_replica_repeated(tmp_path):
+    cell = bias.load(variant(tmp_path, lambda data: data["replica"].update(instances=3)))
+    names = [name for name in bias.instances(cell) if name.startswith("XMrep")]
+    assert names == ["XMrep0", "XMrep1", "XMrep2"]
     core = design.load(CORE).core
-    assert bias.mirror_ratio(core, cell) == pytest.approx(46 / 3)
+    assert bias.parked_ratio(core, cell) == pytest.approx(46 / 3)
 
 
-def test_mirror_ratio_of_the_case_pair():
+def test_parked_ratio_of_the_case_pair():
     # the test design's Minj: 253/0.13 um in 46 fingers of 5.5 um
-    assert bias.mirror_ratio(design.load(CORE).core, bias.load(BIAS)) == 46
+    assert bias.parked_ratio(design.load(CORE).core, bias.load(BIAS)) == 46
 
 
 @pytest.mark.parametrize("change,words", [
-    (lambda data: data["reference"].update(w_um=5.0), "not a finger of Minj"),
-    (lambda data: data["reference"].update(l_um=0.15), "not a finger of Minj"),
+    (lambda data: data["replica"].update(w_um=5.0), "not a finger of Minj"),
+    (lambda data: data["replica"].update(l_um=0.15), "not a finger of Minj"),
 ], ids=["width", "length"])
-def test_mirror_ratio_refuses_another_finger(change, words, tmp_path):
+def test_parked_ratio_refuses_another_finger(change, words, tmp_path):
     with pytest.raises(DesignError, match=words):
-        bias.mirror_ratio(design.load(CORE).core, bias.load(variant(tmp_path, change)))
+        bias.parked_ratio(design.load(CORE).core, bias.load(variant(tmp_path, change)))
 
 
 @pytest.mark.parametrize("change,words", [
     (lambda data: data.update(cell="bgr"), "'cell' is 'bgr', not 'bias'"),
     (lambda data: data.update(kit="nokit"), "nokit"),
-    (lambda data: data["reference"].update(ng=2), "one finger an instance"),
-    (lambda data: data["reference"].update(instances=0), "below the least allowed 1"),
+    (lambda data: data["replica"].update(ng=2), "one finger an instance"),
+    (lambda data: data["replica"].update(instances=0), "below the least allowed 1"),
     (lambda data: data["devices"].pop("pair"), "'pair' is missing"),
     (lambda data: data["capacitors"].update(compensation={"w_um": "wide", "l_um": 60}), "not a number"),
     (lambda data: data.pop("resistors"), "'resistors' is missing"),
-], ids=["cell", "kit", "fingers", "no_instances", "no_pair", "garbled_cap", "no_resistors"])
+    # a tail of 6 um fingers against the bias diode's 4 um one
+    (lambda data: data["devices"]["tail"].update(ng=4), "bias_p and tail copy one another's current"),
+    (lambda data: data["devices"]["sink"].update(l_um=12.0), "sink_bias and sink copy one another's current"),
+], ids=["cell", "kit", "fingers", "no_instances", "no_pair", "garbled_cap", "no_resistors", "tail_finger",
+        "sink_length"])
 def test_load_refused(change, words, tmp_path):
     with pytest.raises(Exception, match=words):
         bias.load(variant(tmp_path, change))
@@ -93,10 +109,10 @@ def test_schematic_netlists_to_the_instance_list(tmp_path):
 def test_schematic_check_catches_a_changed_device(tmp_path):
     cell = bias.load(BIAS)
     text = schematic.write(cell, tmp_path).read_text()
-    for old, new, words in (("XMref0 IREF VB", "XMref0 IREF n1", "XMref0 connects"),
+    for old, new, words in (("XMrep0 rd VB", "XMrep0 rd f1", "XMrep0 connects"),
                             ("w=60e-6 l=60e-6", "w=30e-6 l=60e-6", "XCc has w="),
-                            ("XMp1 n1 IREF ps VDDA sg13_lv_pmos w=4e-6 l=1e-6 ng=1 m=1",
-                             "XMp1 n1 IREF ps VDDA sg13_lv_pmos w=4e-6 l=1e-6 ng=1 m=2", "only m=1")):
+                            ("XMp1 f1 REF ps VDDA sg13_lv_pmos w=300e-6 l=3.3e-6 ng=30 m=1",
+                             "XMp1 f1 REF ps VDDA sg13_lv_pmos w=300e-6 l=3.3e-6 ng=30 m=2", "only m=1")):
         assert old in text
         with pytest.raises(schematic.SchematicError, match=words):
             schematic.check(text.replace(old, new), cell)
@@ -104,7 +120,7 @@ def test_schematic_check_catches_a_changed_device(tmp_path):
 
 @pytest.mark.parametrize("text,words", [
     ("cell: bias\n  kit: [\n", "not YAML"),
-    ("cell: other\nkit: ihp-sg13g2\n", "'cell' is 'other'; darlock schematic draws bgr and bias"),
+    ("cell: other\nkit: ihp-sg13g2\n", "'cell' is 'other'; darlock schematic draws bgr, bias, sense"),
 ], ids=["garbled", "other_cell"])
 def test_schematic_command_refuses_and_writes_nothing(text, words, tmp_path):
     path = tmp_path / "bias.yaml"
@@ -114,17 +130,68 @@ def test_schematic_command_refuses_and_writes_nothing(text, words, tmp_path):
     assert result.exit_code == 1 and words in result.output and not out.exists()
 
 
+# SENSE CELL
+def test_sense_units_and_ratio(tmp_path):
+    cell = sense.load(SENSE)
+    table = sense.instances(cell)
+    assert cell.ratio == 8
+    assert [name for name in table if name.startswith("XRs")] == [f"XRs{index}" for index in range(8)]
+    assert {table[f"XRs{index}"][0] for index in range(8)} == {("SENSE", "VSS", "VSS")}
+    assert table["XRref0"][:2] == (("REF", "VSS", "VSS"), "rppd")
+    assert table["XRref0"][2] == {"w": pytest.approx(10e-6), "l": pytest.approx(3.6e-6), "b": 0}
+    chained = sense.load(variant(tmp_path, lambda data: data.update(rs_units=4, rref_units=2), SENSE))
+    table = sense.instances(chained)
+    assert chained.ratio == 8
+    assert table["XRref0"][0] == ("REF", "ref_1", "VSS") and table["XRref1"][0] == ("ref_1", "VSS", "VSS")
+
+
+@pytest.mark.parametrize("change,words", [
+    (lambda data: data.update(cell="bias"), "'cell' is 'bias', not 'sense'"),
+    (lambda data: data.update(rs_units=1, rref_units=1), "the reference must be the larger"),
+    (lambda data: data.update(rs_units=0), "below the least allowed 1"),
+    (lambda data: data["unit"].update(l_um="long"), "not a number"),
+    (lambda data: data.pop("unit"), "'unit' is missing"),
+], ids=["cell", "equal", "no_units", "garbled", "no_unit"])
+def test_sense_refused(change, words, tmp_path):
+    with pytest.raises(DesignError, match=words):
+        sense.load(variant(tmp_path, change, SENSE))
+
+
+def test_sense_schematic_netlists_to_the_instance_list(tmp_path):
+    cell = sense.load(SENSE)
+    netlist = schematic.write(cell, tmp_path)
+    assert len(schematic.check(netlist.read_text(), cell)) == 9
+    text = netlist.read_text()
+    with pytest.raises(schematic.SchematicError, match="XRref0 has l="):
+        schematic.check(text.replace("XRref0 REF VSS VSS rppd w=10e-6 l=3.6e-6", "XRref0 REF VSS VSS rppd w=10e-6 l=3.7e-6"),
+                        cell)
+
+
+def test_core_names_its_sense_cell(tmp_path):
+    assert design.load(CORE).sense == sense.load(SENSE)
+    data = yaml.safe_load(CORE.read_text())
+    data.pop("sense")
+    (tmp_path / "ilfd2.yaml").write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match="'sense' must name"):
+        design.load(tmp_path / "ilfd2.yaml")
+    alone = tmp_path / "alone"
+    alone.mkdir()
+    (alone / "ilfd2.yaml").write_text(CORE.read_text())
+    with pytest.raises(DesignError, match="no such design file"):
+        design.load(alone / "ilfd2.yaml")
+
+
 # TOP
 def test_top_netlists_the_macro(tmp_path):
     netlist, include = top.write(CORE, BGR, BIAS, tmp_path)
     ports, instances = schematic.parse(netlist.read_text(), top.CELL)
     assert ports == top.PORTS
     assert instances["xbias"].nets == bias.PORTS and instances["xbias"].model == "bias"
-    core = dict(zip(schematic.PORTS, instances["xcore"].nets))
-    assert (core["TAIL"], core["VB"]) == ("TAIL", "VB")
+    assert instances["xcore"].nets[4:7] == ("TAIL", "SENSE", "VB")
+    assert instances["xsense"].nets == sense.PORTS and instances["xsense"].model == "sense"
     assert instances["XL1"].nets == ("OUT_P", "VCC", "OUT_N", "VSS") and instances["XL1"].model == "inductor3"
-    assert re.search(r"^\.param mirror_ratio=46$", include.read_text(), re.MULTILINE)
-    for cell in ("ilfd2_core", "bgr", "bias"):
+    assert re.search(r"^\.param mirror_ratio=8$", include.read_text(), re.MULTILINE)
+    for cell in ("ilfd2_core", "bgr", "bias", "sense"):
         assert (tmp_path / "xschem" / f"{cell}.sym").is_file()
 
 
@@ -135,7 +202,7 @@ def test_top_check_catches_a_wrong_inductor(tmp_path):
     with pytest.raises(schematic.SchematicError, match="XL1 has d="):
         schematic.compare(text.replace("d=160e-6", "d=150e-6"), top.CELL, top.PORTS, top.expected(core))
     with pytest.raises(schematic.SchematicError, match="xbias connects"):
-        schematic.compare(text.replace("xbias VDDA VCC IREF TAIL VB VSS", "xbias VDDA VCC IREF VB TAIL VSS"),
+        schematic.compare(text.replace("xbias VDDA VCC IREF REF SENSE VB VSS", "xbias VDDA VCC REF IREF SENSE VB VSS"),
                           top.CELL, top.PORTS, top.expected(core))
 
 
@@ -147,7 +214,27 @@ def test_top_refuses_and_writes_nothing(tmp_path):
                                        "-o", str(out)])
     assert result.exit_code == 1 and "no top written" in result.output and "not YAML" in result.output
     assert not out.exists()
-    other = variant(tmp_path, lambda data: data["reference"].update(w_um=4.0))
+    other = variant(tmp_path, lambda data: data["replica"].update(w_um=4.0))
     result = CliRunner().invoke(main, ["top", "--core", str(CORE), "--bgr", str(BGR), "--bias", str(other),
                                        "-o", str(out)])
     assert result.exit_code == 1 and "not a finger of Minj" in result.output and not out.exists()
+
+
+# WORKED FROM THE DESIGNS: the test core is sized at 2 mA and the test bandgap delivers 32 x 7.8125 uA
+# = 250 uA, so Rref over Rs must be 8 within 2%. Seven or nine units of Rs are refused.
+@pytest.mark.parametrize("units,refused", [(7, True), (8, False), (9, True)])
+def test_top_checks_the_tail_ratio(units, refused, tmp_path):
+    core = core_with_sense(tmp_path, lambda data: data.update(rs_units=units))
+    if refused:
+        with pytest.raises(DesignError, match=f"Rref is {units} times Rs.*is 8.000"):
+            top.load(core, BGR, BIAS)
+    else:
+        assert top.load(core, BGR, BIAS)[3] == 8
+
+
+def test_tail_ratio_needs_the_sized_currents(tmp_path):
+    data = yaml.safe_load(BGR.read_text())
+    data.pop("sizing")
+    (tmp_path / "bgr.yaml").write_text(yaml.safe_dump(data))
+    with pytest.raises(DesignError, match="sizing.iref_finger_ua and iref_fingers"):
+        top.load(CORE, tmp_path / "bgr.yaml", BIAS)

@@ -26,16 +26,17 @@ def wrdata(path, rows):
     return path
 
 
-# an operating point as the bias bench writes it: i(vcc), i(viref), tail, reference drain, and
-# nb, nb1 of each bandgap (120 mV across R1 when the HBTs conduct)
-def point(tail_a=1.9811e-3, iref_a=247.58e-6, tail_v=0.3767, drain_v=0.3763, r1_drop=0.12, copy_drop=0.12):
-    return [(0.0, [-tail_a, iref_a, tail_v, drain_v, 0.7, 0.7 - r1_drop, 0.7, 0.7 - copy_drop])]
+# an operating point as the bias bench writes it: i(vcc), i(viref), the macro's IREF node, SENSE
+# and REF, and nb, nb1 of each bandgap (120 mV across R1 when the HBTs conduct)
+def point(tail_a=1.9811e-3, iref_a=247.58e-6, iref_v=0.0668, sense_v=0.02481, ref_v=0.02489, r1_drop=0.12,
+          copy_drop=0.12):
+    return [(0.0, [-tail_a, iref_a, iref_v, sense_v, ref_v, 0.7, 0.7 - r1_drop, 0.7, 0.7 - copy_drop])]
 
 
 def sweeps(folder, iref_a=247.58e-6, slope=0.0):
-    """IREF against its drain as the bench's two sweeps write it, from 0.4 V up and down."""
-    up = [(0.4 + 0.025 * step, [iref_a + slope * (0.025 * step + 0.4 - 0.3767)]) for step in range(17)]
-    down = [(0.4 - 0.025 * step, [iref_a + slope * (0.4 - 0.025 * step - 0.3767)]) for step in range(13)]
+    """IREF against its drain as the bench's two sweeps write it, from 0.067 V up and down."""
+    up = [(0.067 + 0.005 * step, [iref_a + slope * (0.005 * step + 0.067 - 0.0668)]) for step in range(47)]
+    down = [(0.067 - 0.005 * step, [iref_a + slope * (0.067 - 0.005 * step - 0.0668)]) for step in range(14)]
     wrdata(Path(folder) / "iref_up.txt", up)
     wrdata(Path(folder) / "iref_down.txt", down)
 
@@ -50,6 +51,7 @@ def test_tail_error_against_the_formula(tmp_path):
     found = figures.bias(tmp_path, 27.0, INCLUDE)
     assert found["tail_error_pct"] == pytest.approx(0.02322, abs=2e-5)
     assert found["tail_current_ma"] == pytest.approx(1.9811) and found["iref_ua"] == pytest.approx(247.58)
+    assert found["sense_mv"] == pytest.approx(24.81) and found["ref_mv"] == pytest.approx(24.89)
 
 
 @pytest.mark.parametrize("share", [0.049, 0.051, -0.049, -0.051], ids=["4.9_high", "5.1_high", "4.9_low", "5.1_low"])
@@ -60,8 +62,10 @@ def test_tail_error_either_side_of_5_in_both_signs(share, tmp_path):
     found = figures.bias(tmp_path, 27.0, INCLUDE)
     assert found["tail_error_pct"] == pytest.approx(abs(share) * 100, rel=1e-9)
     assert found["tail_error_signed_pct"] == pytest.approx(share * 100, rel=1e-9)
-    # a swapped ratio or a factor of 2 lands far from the case
+    # a factor of 2 in the ratio lands far from the case, and Rs and Rref swapped is refused
     assert figures.tail_error(8 * iref * (1 + share), iref, 4) > 0.8
+    with pytest.raises(figures.FigureError, match="Rref over Rs"):
+        figures.tail_error(8 * iref * (1 + share), iref, 1 / 8)
 
 
 @pytest.mark.parametrize("rows,words", [
@@ -69,9 +73,12 @@ def test_tail_error_either_side_of_5_in_both_signs(share, tmp_path):
     (point(tail_a=0.0), "the divider is off"),
     (point(r1_drop=1e-6), "the macro's bandgap is not in its working state"),
     (point(copy_drop=1e-6), "the second bandgap is not in its working state"),
-    (point(drain_v=0.2), "does not hold it"),
+    (point(sense_v=0.02489 * 0.899), "does not hold it"),
+    (point(sense_v=0.02489 * 1.101), "does not hold it"),
+    (point(ref_v=0.0), "no reference current reaches Rref"),
     (point() * 2, "2 rows"),
-], ids=["no_iref", "no_tail", "macro_bandgap_off", "second_bandgap_off", "drain_not_held", "two_points"])
+], ids=["no_iref", "no_tail", "macro_bandgap_off", "second_bandgap_off", "sense_low", "sense_high", "no_ref",
+        "two_points"])
 def test_bias_refused(rows, words, tmp_path):
     wrdata(tmp_path / "bias.txt", rows)
     sweeps(tmp_path, rows[0][1][1])
@@ -83,7 +90,7 @@ def test_bias_refuses_missing_and_garbled_input(tmp_path):
     with pytest.raises(figures.FigureError, match="can't be read"):
         figures.bias(tmp_path, 27.0, INCLUDE)
     (tmp_path / "bias.txt").write_text(" 0 -1e-3 0 2e-4 0 0.4\n")
-    with pytest.raises(figures.FigureError, match="where 16 were expected"):
+    with pytest.raises(figures.FigureError, match="where 18 were expected"):
         figures.bias(tmp_path, 27.0, INCLUDE)
     wrdata(tmp_path / "bias.txt", point())
     with pytest.raises(figures.FigureError, match="iref_up.txt: can't be read"):
@@ -92,25 +99,39 @@ def test_bias_refuses_missing_and_garbled_input(tmp_path):
     (tmp_path / "other.inc").write_text(".param ratio=8\n")
     with pytest.raises(figures.FigureError, match="no mirror_ratio"):
         figures.bias(tmp_path, 27.0, tmp_path / "other.inc")
-    with pytest.raises(figures.FigureError, match="not positive"):
+    with pytest.raises(figures.FigureError, match="must be the larger"):
         figures.tail_error(2e-3, 250e-6, 0)
 
 
 # IREF AT THE TAIL NODE
-# WORKED FROM THE FORMULA: 10 uA/V of slope, the tail at 0.3767 V between the points 0.375 and
-# 0.4 V: IREF = 247.58 uA + 10e-6 x (0.3767 - 0.3767) = 247.58 uA; at 0.55 V, 249.313 uA.
-def test_iref_interpolated_at_the_tail(tmp_path):
+# WORKED FROM THE FORMULA: 10 uA/V of slope about 0.0668 V: IREF = 247.58 uA at 0.0668 V; at
+# 0.25 V, 247.58 + 10 x 0.1832 = 249.412 uA; at 0.012 V, 247.58 - 10 x 0.0548 = 247.032 uA.
+def test_iref_interpolated_at_the_iref_node(tmp_path):
     sweeps(tmp_path, slope=10e-6)
     up = figures.table(tmp_path / "iref_up.txt", 1)
     down = figures.table(tmp_path / "iref_down.txt", 1)
     as_read = [[(volts, values[0]) for volts, values in part] for part in (up, down)]
-    assert figures.iref_at(as_read, 0.3767) == pytest.approx(247.58e-6, rel=1e-9)
-    assert figures.iref_at(as_read, 0.55) == pytest.approx(249.313e-6, rel=1e-9)
+    assert figures.iref_at(as_read, 0.0668) == pytest.approx(247.58e-6, rel=1e-9)
+    assert figures.iref_at(as_read, 0.25) == pytest.approx(249.412e-6, rel=1e-9)
+    assert figures.iref_at(as_read, 0.012) == pytest.approx(247.032e-6, rel=1e-9)
     # the same from the other sweep's order
-    assert figures.iref_at(as_read[::-1], 0.55) == pytest.approx(249.313e-6, rel=1e-9)
+    assert figures.iref_at(as_read[::-1], 0.25) == pytest.approx(249.412e-6, rel=1e-9)
 
 
-@pytest.mark.parametrize("volts", [0.0999, 0.8001], ids=["below", "above"])
+# WORKED FROM THE FORMULA: REF at 25.00 mV; the loop holds within 10%, so 22.5 and 27.5 mV are the edges
+@pytest.mark.parametrize("sense,inside", [(0.02251, True), (0.02249, False), (0.02749, True), (0.02751, False)])
+def test_hold_either_side_of_its_bound(sense, inside, tmp_path):
+    assert figures.held(sense, 0.025) == pytest.approx(sense / 0.025 - 1)
+    wrdata(tmp_path / "bias.txt", point(sense_v=sense, ref_v=0.025))
+    sweeps(tmp_path)
+    if inside:
+        assert figures.bias(tmp_path, 27.0, INCLUDE)["sense_mv"] == pytest.approx(sense * 1e3)
+    else:
+        with pytest.raises(figures.FigureError, match="does not hold it"):
+            figures.bias(tmp_path, 27.0, INCLUDE)
+
+
+@pytest.mark.parametrize("volts", [-0.0001, 0.3001], ids=["below", "above"])
 def test_iref_outside_the_sweep_refused(volts, tmp_path):
     sweeps(tmp_path)
     as_read = [[(v, values[0]) for v, values in figures.table(tmp_path / name, 1)]

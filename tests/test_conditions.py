@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases" / "conditions"
 
 def test_the_bandgap_conditions():
     values = conditions.read(conditions.BGR, bgr_benches.CONDITIONS)
-    assert values["iref_v"] == 0.4 and values["ramp_s"] == 10e-6 and values["observe_s"] == 50e-6
+    assert values["iref_v"] == 0.067 and values["ramp_s"] == 10e-6 and values["observe_s"] == 50e-6
 
 
 def test_the_deck_and_the_reader_agree(tmp_path):

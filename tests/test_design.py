@@ -7,6 +7,7 @@ import yaml
 from darlock.design import Bit, Core, Design, DesignError, Mos, Plate, load
 from darlock.inductor.geometry import Geometry
 from darlock.kit import KitError
+from darlock.sense import Sense
 
 SHIPPED = Path(__file__).parent.parent / "designs" / "ilfd2.yaml"
 STARTING = Path(__file__).parent / "cases" / "design" / "ilfd2.yaml"
@@ -31,6 +32,7 @@ def edited(folder, changes):
             target[key] = copy.deepcopy(value)
     path = folder / "ilfd2.yaml"
     path.write_text(yaml.safe_dump(data, sort_keys=False))
+    (folder / "sense.yaml").write_text((STARTING.parent / "sense.yaml").read_text())
     return path
 
 
@@ -88,6 +90,7 @@ def test_starting_values():
             ),
         ),
         inductor=Geometry(5.0, 2.1, 160.0, 2),
+        sense=Sense(STARTING.parent / "sense.yaml", "ihp-sg13g2", Plate(10.0, 3.6), 8, 1),
     )
     assert design.origin.startswith("starting values")
     assert design.core.injection.finger_um == pytest.approx(5.5)

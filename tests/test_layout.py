@@ -125,6 +125,7 @@ def test_mos_buses_in_line():
 def test_other_sizes_draw(name, tmp_path):
     # sizes the sizing may choose; CI draws them and checks the shield and the mirror image
     data = yaml.safe_load(SHIPPED.read_text())
+    data["sense"] = str(SHIPPED.parent / "sense.yaml")
     for section, value in SIZES[name].items():
         if isinstance(value, dict):
             data["core"][section].update(value)
@@ -290,6 +291,7 @@ def test_layout_command(tmp_path):
 ], ids=["kit", "odd_turns", "tail"])
 def test_layout_command_refuses_bad_design(tmp_path, key, value, message):
     data = yaml.safe_load(SHIPPED.read_text())
+    data["sense"] = str(SHIPPED.parent / "sense.yaml")
     *parents, last = key.split(".")
     target = data
     for parent in parents:

@@ -30,7 +30,7 @@ def test_injection_deck_amplitudes():
     assert "VSN SN 0 dc 0 sin(0 -0.05 2.4e+10)" in deck
     assert "VCAL0 CAL0 0 1.2\nVCAL1 CAL1 0 0\nVCAL2 CAL2 0 1.2\nVCAL3 CAL3 0 1.2\n" in deck
     assert "XCORE OUT_P OUT_N INJ_P INJ_N TAIL SENSE VB CAL0 CAL1 CAL2 CAL3 0 ilfd2_core" in deck
-    assert "\nVSENSE SENSE 0 0\n" in deck
+    assert "\nXSENSE SENSE REF 0 sense\n" in deck and ".include sense.spice\n" in deck
 
 
 # BISECTION

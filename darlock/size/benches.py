@@ -1,3 +1,4 @@
+import re
 import shutil
 import tomllib
 from dataclasses import dataclass, replace
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from darlock import schematic
+from darlock import kit, schematic, sense
 from darlock import spice as ngspice
 from darlock import tools
 from darlock.inductor import spice as inductor_spice
@@ -64,6 +65,13 @@ def corners(names, path=None):
     return [known[name] for name in names]
 
 
+def crossing(path=None):
+    """The point where Minj needs its highest gate: slow_cold with fast_hot's low rppd, so that
+    IREF runs high and Rs low (review R33)."""
+    cold, hot = corners(["slow_cold", "fast_hot"], path)
+    return replace(cold, name="slow_cold_res_bcs", res=hot.res)
+
+
 def at_temperature(corner, temp):
     """The corner at another temperature, for a calibration made there."""
     return replace(corner, name=f"{corner.name}_at_{temp:g}C", temp=float(temp))
@@ -71,13 +79,17 @@ def at_temperature(corner, temp):
 
 # RUN FOLDERS
 
-def prepare(folder, design, inductor):
-    """A run folder with the kit's .spiceinit, the core's subcircuit and the tank model."""
+def prepare(folder, design, inductor, shift=None):
+    """A run folder with the kit's .spiceinit, the subcircuits of the core and its sense cell and
+    the tank model. shift moves Minj's length and threshold (schematic.subcircuit)."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     ngspice.prepare(folder)
-    (folder / "ilfd2_core.spice").write_text(schematic.subcircuit(design))
+    if design.sense is None:
+        raise SizeError(f"{design.path}: the design names no sense cell, so Minj's source has nowhere to go")
+    (folder / "ilfd2_core.spice").write_text(schematic.subcircuit(design, shift))
+    (folder / "sense.spice").write_text(sense.subcircuit(design.sense))
     (folder / "inductor3.spice").write_text(inductor_spice.subcircuit(inductor, "darlock size ilfd"))
     return folder
 
@@ -98,6 +110,29 @@ def wave(raw, name):
         return np.asarray(ngspice.trace(raw, name), dtype=float)
     except ngspice.SpiceError as error:
         raise SizeError(str(error)) from None
+
+
+# MISMATCH
+
+def mismatch_sigmas(model):
+    """The kit's one-sigma threshold coefficient (V um) and length error (um) of a MOS model,
+    from its mismatch library."""
+    path = kit.pdk_root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizeError(f"cannot read the kit's {path}: {error.strerror}") from None
+    stem = model.replace("sg13_", "sg13g2_")
+    values = {}
+    for key in ("delvto", "dl"):
+        match = re.search(rf"^\.param\s+{stem}_{key}_mm\s*=\s*(\S+)", text, re.MULTILINE)
+        if match is None:
+            raise SizeError(f"{path}: no {stem}_{key}_mm")
+        try:
+            values[key] = float(match.group(1))
+        except ValueError:
+            raise SizeError(f"{path}: {stem}_{key}_mm is {match.group(1)!r}, not a number") from None
+    return values["delvto"], values["dl"] * 1e6
 
 
 # BAND CODES

@@ -7,8 +7,10 @@ import numpy as np
 import yaml
 from scipy.interpolate import RegularGridInterpolator
 
+from darlock import bias as biases
 from darlock import design as designs
 from darlock import lock
+from darlock import sense as senses
 from darlock import spice as ngspice
 from darlock.design import Bit, Mos, Plate
 from darlock.inductor import model as inductors
@@ -29,8 +31,10 @@ CAP_EDGE = 40e-18               # F/um
 SWING_TARGET = 0.35             # V pp differential at the point of least swing
 SWITCH_LOSS = 0.1               # omega R_on C of each band-select bit when on
 FINGER_UM = 5.5                 # Minj's fingers
-INJECTION_FINGERS = (4, 6, 8, 11, 15, 20, 30)
-GATE_HEADROOM = 0.3             # V below VDDA that the bias amplifier's output stage needs at slow_cold
+INJECTION_FINGERS = (4, 6, 8, 11, 13, 15, 20, 30)
+GATE_MARGIN = 0.03              # V that Minj's gate keeps under the bias amplifier's ceiling (R33)
+CEILING_ERROR = 0.01            # share of the sense voltage by which SENSE lies below REF at the ceiling
+MISMATCH_SIGMAS = 3             # of Minj's threshold and length in the headroom check
 CORE_LOOP_SHARE = 0.25          # the loop through the core against the bias loop, at most
 WIDTH_EDGE_STEPS = 6            # bisections of each edge in the width search, 0.19% at the 12% reach
 COUPLING_SIDES = (15.0, 20.0, 26.0, 30.0)
@@ -57,6 +61,8 @@ class Request:
     jobs: int | None
     seed: int
     command: str
+    sense: Path = Path("designs/sense.yaml")
+    bias: Path = Path("designs/bias.yaml")
 
 
 def check_request(request):
@@ -76,6 +82,15 @@ def check_request(request):
         raise SizeError(f"--corners must hold {', '.join(NEEDED)}: the edges are searched at tt, Minj's headroom is "
                         f"judged at slow_cold, and the band and the drift are sized on the range's extremes "
                         f"(missing {', '.join(missing)})")
+    return cells(request)
+
+
+def cells(request):
+    """The sense cell in Minj's source and the bias cell whose amplifier drives its gate."""
+    try:
+        return senses.load(request.sense), biases.load(request.bias)
+    except designs.DesignError as error:
+        raise SizeError(str(error)) from None
 
 
 # SMALL SIZING RULES
@@ -163,7 +178,7 @@ def switch_resistance(corner, folder):
     """On resistance of a 1 um sg13_lv_nmos at l 0.13 um with its gate at the corner's supply, ohm um."""
     deck = benches.render("minj.cir.j2", title=f"band switch, {corner.name}", corner=corner,
                           model="sg13_lv_nmos", w="1u", l="0.13u", ng=1, vd_low=0.005, vd_high=0.02,
-                          vd_step=0.005, vg_low=corner.vdd, vg_high=corner.vdd, vg_step=0.1)
+                          vd_step=0.005, vg_low=corner.vdd, vg_high=corner.vdd, vg_step=0.1, vs=0)
     folder = Path(folder)
     ngspice.prepare(folder)
     current = -benches.wave(benches.run(deck, folder), "i(vd)")
@@ -172,67 +187,131 @@ def switch_resistance(corner, folder):
     return float(0.02 / current[-1])
 
 
-def _bias_sweep(design, tank, corner, itail, folder):
-    vb = _grid(0.3, 1.1, 0.002)
-    folder = benches.prepare(folder, design, tank)
+def sense_voltage(sense_design, itail, folder):
+    """The sense voltage that the bias loop holds, itail on Rs at tt and 27 C. IREF falls as rppd
+    rises, so IREF on Rref, and with it the sense voltage, moves far less over the corners than
+    either, and the sizing holds it fixed: each point's tail is this over its own Rs."""
+    folder = Path(folder)
+    ngspice.prepare(folder)
+    (folder / "sense.spice").write_text(senses.subcircuit(sense_design))
+    deck = benches.render("sense_dc.cir.j2", title="Rs at tt", current=itail)
+    value = benches.wave(benches.run(deck, folder), "v(sense)")
+    if value.shape != (1,) or not value[0] > 0:
+        raise SizeError(f"the run of Rs gave {value!r}, not one positive voltage")
+    return float(value[0])
+
+
+def _bias_sweep(design, tank, corner, sense, folder, shift=None):
+    vb = _grid(0.3, 1.2, 0.002)
+    folder = benches.prepare(folder, design, tank, shift)
     deck = benches.render("ilfd_dc.cir.j2", title=f"ilfd2 core bias, {corner.name}", corner=corner, vb=0.5,
                           mixing=False, vb_low=vb[0], vb_high=vb[-1], vb_step=0.002, bits=_bits(design))
     raw = benches.run(deck, folder)
     current = -benches.wave(raw, "i(vcc)")
     tail = benches.wave(raw, "v(tail)")
-    if len(current) != len(vb) or np.any(np.diff(current) <= 0):
+    held = benches.wave(raw, "v(sense)")
+    if len(current) != len(vb) or np.any(np.diff(current) <= 0) or np.any(np.diff(held) <= 0):
         raise SizeError(f"{corner.name}: the core's current does not rise with the gate bias")
-    if not current[0] < itail < current[-1]:
-        raise SizeError(f"{corner.name}: {itail * 1e3:g} mA is outside the gate sweep")
-    return vb, current, tail
+    if not held[0] < sense < held[-1]:
+        raise SizeError(f"{corner.name}: a sense voltage of {sense * 1e3:.2f} mV is outside the gate sweep")
+    return vb, current, tail, held
 
 
-def bias(design, tank, corner, itail, folder):
-    """The gate bias that sets the core's DC current to itail, and the tail node there."""
-    vb, current, tail = _bias_sweep(design, tank, corner, itail, folder)
-    gate = float(np.interp(itail, current, vb))
-    return gate, float(np.interp(gate, vb, tail))
+def bias(design, tank, corner, sense, folder, shift=None):
+    """The gate bias at which Rs carries the sense voltage, the tail node and the tail there."""
+    vb, current, tail, held = _bias_sweep(design, tank, corner, sense, folder, shift)
+    gate = float(np.interp(sense, held, vb))
+    return gate, float(np.interp(gate, vb, tail)), float(np.interp(gate, vb, current))
+
+
+def ceiling(bias_design, sense_design, corner, iref, folder):
+    """The bias amplifier's ceiling at the corner: the highest VB at which it still holds the
+    tail, taken as the VB to which it drives with IREF into Rref and SENSE held CEILING_ERROR of
+    the sense voltage below REF. Its gain falls as the output stage leaves saturation, well
+    before VB reaches VDDA, and the static error grows with it."""
+    folder = Path(folder)
+    ngspice.prepare(folder)
+    (folder / "cells.spice").write_text(biases.subcircuit(bias_design) + senses.subcircuit(sense_design))
+    deck = benches.render("ceiling.cir.j2", title=f"bias amplifier ceiling, {corner.name}", corner=corner, iref=iref,
+                          share=1 - CEILING_ERROR)
+    value = benches.wave(benches.run(deck, folder), "v(vb)")
+    if value.shape != (1,):
+        raise SizeError(f"{corner.name}: the ceiling run gave {value.size} values, not one")
+    return float(value[0])
+
+
+@dataclass(frozen=True)
+class Gate:
+    point: str
+    gate: float                 # Minj's worst gate with MISMATCH_SIGMAS of its threshold and length, V
+    ceiling: float              # the highest VB at which the bias amplifier holds the tail there, V
+
+    @property
+    def spare(self):
+        """What is left under the ceiling once GATE_MARGIN is kept, V."""
+        return self.ceiling - GATE_MARGIN - self.gate
 
 
 @dataclass(frozen=True)
 class Headroom:
-    gate: float                 # Minj's gate for itail with its drain at the core's own tail node, V
-    tail: float                 # the tail node there, V
-    ceiling: float              # the highest gate the bias amplifier can drive, V
-    slope: float                # the tail node's fall for each ampere more of tail, ohm
+    gates: tuple                # Gate of every point and of the crossing
+    tail: float                 # slow_cold's tail node, V
+    slope: float                # the tail node's fall for each ampere more of tail there, ohm
     gds: float                  # Minj's output conductance there, S
+    gate: float = math.nan      # Minj's gate at slow_cold, without mismatch, V
+    current: float = math.nan   # the core's current there, A
+
+    @property
+    def worst(self):
+        return min(self.gates, key=lambda gate: gate.spare)
 
     @property
     def loop_share(self):
-        """The loop through the core (more tail, a lower tail node, less Minj current) against
-        the bias loop, which holds the reference drain at the tail node."""
+        """The loop through the core (more tail, a lower tail node, less Minj current), which
+        takes this share off the bias loop's gain through Minj."""
         return self.slope * self.gds
 
     @property
     def passes(self):
-        return self.gate <= self.ceiling and self.loop_share <= CORE_LOOP_SHARE
+        return self.worst.spare >= 0 and self.loop_share <= CORE_LOOP_SHARE
 
 
-def headroom(design, tank, corner, itail, folder):
-    """Minj at its operating point in the core. The bias cell holds the mirror's reference drain
-    at the tail node, so Minj copies at its own Vds and needs only the gate and the loop gain."""
+def shifts(design):
+    """Minj at MISMATCH_SIGMAS of its threshold, up, and of its length either way, from the
+    kit's mismatch coefficients: (um, V) for schematic.subcircuit."""
+    injection = design.core.injection
+    threshold, length = benches.mismatch_sigmas(injection.model)
+    sigma_v = threshold / math.sqrt(injection.w_um * injection.l_um)
+    return [(sign * MISMATCH_SIGMAS * length, MISMATCH_SIGMAS * sigma_v) for sign in (-1, 1)]
+
+
+def _gate_job(item):
+    design, tank, corner, sense, folder, shift = item
+    return bias(design, tank, corner, sense, folder, shift)[0]
+
+
+def headroom(design, tank, corner, sense, folder, gates=()):
+    """Minj at its operating point at slow_cold: the tail node, the core's own loop there, and
+    the gates of the other points, given as Gate."""
     folder = Path(folder)
-    vb, current, tail = _bias_sweep(design, tank, corner, itail, folder / "core")
-    gate = float(np.interp(itail, current, vb))
+    vb, current, tail, held = _bias_sweep(design, tank, corner, sense, folder / "core")
+    gate = float(np.interp(sense, held, vb))
     node = float(np.interp(gate, vb, tail))
     slope = -float(np.interp(gate, vb, np.gradient(tail, vb) / np.gradient(current, vb)))
+    flowing = float(np.interp(gate, vb, current))
 
     vd = _grid(round(node, 3) - 0.02, round(node, 3) + 0.02, 0.005)
     injection = design.core.injection
     deck = benches.render("minj.cir.j2", title=f"Minj {injection.ng} fingers, {corner.name}", corner=corner,
                           model=injection.model, w=f"{injection.w_um:g}u", l=f"{injection.l_um:g}u", ng=injection.ng,
-                          vd_low=vd[0], vd_high=vd[-1], vd_step=0.005, vg_low=gate, vg_high=gate, vg_step=0.1)
+                          vd_low=vd[0], vd_high=vd[-1], vd_step=0.005, vg_low=gate, vg_high=gate, vg_step=0.1,
+                          vs=sense)
     ngspice.prepare(folder / "minj")
     drain = -benches.wave(benches.run(deck, folder / "minj"), "i(vd)")
     if len(drain) != len(vd) or np.any(drain <= 0):
         raise SizeError(f"{corner.name}: Minj's drain sweep gave {len(drain)} points, not {len(vd)} positive ones")
     gds = float(np.interp(node, vd, np.gradient(drain, vd)))
-    return Headroom(gate, node, corner.vdd - GATE_HEADROOM, slope, gds)
+    return Headroom(tuple(gates), node, slope, gds, gate, flowing)
 
 
 @dataclass(frozen=True)
@@ -423,11 +502,11 @@ def choose_width(trials):
     passing = [trial for trial in trials if trial.headroom.passes]
     if not passing:
         raise SizeError("no Minj of " + ", ".join(str(trial.fingers) for trial in trials)
-                        + " fingers has the headroom at slow_cold")
+                        + " fingers has the headroom under the bias amplifier's ceiling at every point")
     return max(passing, key=lambda trial: (trial.window, -trial.fingers))
 
 
-def starting_design(path, fingers, tank):
+def starting_design(path, fingers, tank, sense=None):
     g = tank.geometry
     core = designs.Core(
         nx=4,
@@ -441,7 +520,7 @@ def starting_design(path, fingers, tank):
                           for index, side in enumerate((3.0, 4.25, 6.0, 8.5))),
     )
     return designs.Design(path=Path(path), kit="ihp-sg13g2", origin="darlock size ilfd", core=core,
-                          inductor=Geometry(g.w_um, g.s_um, g.d_um, g.turns))
+                          inductor=Geometry(g.w_um, g.s_um, g.d_um, g.turns), sense=sense)
 
 
 class Runner:
@@ -485,18 +564,25 @@ DRIFTS = {"slow": "slow_hot", "fast": "fast_cold"}              # drift -> extre
 
 @dataclass(frozen=True)
 class Flow:
-    """What every step shares: the request, its points, the input tones and the runner."""
+    """What every step shares: the request, its points, the input tones, the runner, the sense
+    and bias cells and the sense voltage that the bias loop holds."""
     request: Request
     runner: Runner
     points: list                # Corner of each name in the request, in its order
     fins: tuple                 # the band's low end, centre and high end
     amplitude: float            # V peak on each injection pin, open-circuit
+    sense_design: object = None
+    bias_design: object = None
+    sense: float = 0.0          # V
 
     @classmethod
     def start(cls, request, progress):
         span = request.fin / 48
-        return cls(request, Runner(request, progress), benches.corners(request.corners),
-                   (request.fin - span, request.fin, request.fin + span), lock.pin_peak(request.vinj))
+        sense_design, bias_design = cells(request)
+        flow = cls(request, Runner(request, progress), benches.corners(request.corners),
+                   (request.fin - span, request.fin, request.fin + span), lock.pin_peak(request.vinj),
+                   sense_design, bias_design)
+        return replace(flow, sense=sense_voltage(sense_design, request.itail, flow.folder / "sense"))
 
     @property
     def named(self):
@@ -575,14 +661,36 @@ def with_core(design, **changes):
     return replace(design, core=replace(design.core, **changes))
 
 
+def headroom_points(flow):
+    return list(flow.points) + [benches.crossing()]
+
+
+def ceilings(flow):
+    """The bias amplifier's ceiling at each headroom point, with the IREF that gives the sense
+    voltage on Rref."""
+    iref = flow.request.itail / flow.sense_design.ratio
+    return {corner.name: ceiling(flow.bias_design, flow.sense_design, corner, iref, flow.folder / f"ceiling_{corner.name}")
+            for corner in headroom_points(flow)}
+
+
 def minj_bias(flow, tank):
-    """Each Minj width's headroom at slow_cold and its gate for the tail current at tt."""
+    """Each Minj width's gates at every headroom point with its threshold and length moved by
+    MISMATCH_SIGMAS, its headroom, and its gate at tt."""
+    tops = ceilings(flow)
+    designs_by_width = {fingers: starting_design(flow.folder, fingers, tank, flow.sense_design)
+                        for fingers in INJECTION_FINGERS}
+    work = {(fingers, corner.name, index): (design, tank, corner, flow.sense,
+                                            flow.folder / f"minj_{fingers}" / f"gate_{corner.name}_{index}", shift)
+            for fingers, design in designs_by_width.items() for corner in headroom_points(flow)
+            for index, shift in enumerate(shifts(design))}
+    found = flow.runner.map(_gate_job, work)
     candidates = {}
-    for fingers in INJECTION_FINGERS:
-        design = starting_design(flow.folder, fingers, tank)
+    for fingers, design in designs_by_width.items():
         folder = flow.folder / f"minj_{fingers}"
-        room = headroom(design, tank, flow.named["slow_cold"], flow.request.itail, folder / "headroom")
-        gate, _ = bias(design, tank, flow.named["tt"], flow.request.itail, folder / "bias_tt")
+        gates = [Gate(corner.name, max(found[fingers, corner.name, index] for index in range(2)), tops[corner.name])
+                 for corner in headroom_points(flow)]
+        room = headroom(design, tank, flow.named["slow_cold"], flow.sense, folder / "headroom", gates)
+        gate, _, _ = bias(design, tank, flow.named["tt"], flow.sense, folder / "bias_tt")
         candidates[fingers] = Candidate(design, room, gate)
     return candidates
 
@@ -602,18 +710,22 @@ def choose_minj(flow, tank, candidates):
                          tuple(edges[fingers, side] for side in SIDES))
               for fingers, minj in candidates.items()]
     chosen = choose_width(trials)
-    return Choice(candidates[chosen.fingers].design, {"fingers": chosen.fingers, "trials": {str(trial.fingers): {
-        "gate_slow_cold_v": round(trial.headroom.gate, 4), "gate_ceiling_v": round(trial.headroom.ceiling, 3),
-        "tail_node_v": round(trial.headroom.tail, 4), "loop_share": round(trial.headroom.loop_share, 4),
-        "passes": trial.headroom.passes, "free_2fo_mhz": _mhz(trial.free2),
-        "half_range_pct": [round(100 * edge.offset, 3) for edge in trial.edges]} for trial in trials}})
+    return Choice(candidates[chosen.fingers].design, {
+        "fingers": chosen.fingers, "sense_mv": round(flow.sense * 1e3, 3), "margin_mv": round(GATE_MARGIN * 1e3, 1),
+        "sigmas": MISMATCH_SIGMAS, "trials": {str(trial.fingers): {
+            "gate_v": {gate.point: round(gate.gate, 4) for gate in trial.headroom.gates},
+            "ceiling_v": {gate.point: round(gate.ceiling, 4) for gate in trial.headroom.gates},
+            "least_spare_mv": round(trial.headroom.worst.spare * 1e3, 1), "least_at": trial.headroom.worst.point,
+            "tail_node_v": round(trial.headroom.tail, 4), "loop_share": round(trial.headroom.loop_share, 4),
+            "passes": trial.headroom.passes, "free_2fo_mhz": _mhz(trial.free2),
+            "half_range_pct": [round(100 * edge.offset, 3) for edge in trial.edges]} for trial in trials}})
 
 
 def bias_points(flow, design, tank):
     """The gate bias of every case, and of the extremes at the temperature they are calibrated at."""
     cases = []
     for corner in flow.points:
-        vb, tail = bias(design, tank, corner, flow.request.itail, flow.folder / f"bias_{corner.name}")
+        vb, tail, _ = bias(design, tank, corner, flow.sense, flow.folder / f"bias_{corner.name}")
         cases.append(Case(corner, tank.k, False, vb, tail))
         if corner.name in SPECIFICATION:
             cases += [Case(corner, k, True, vb, tail) for k in flow.request.ks]
@@ -621,7 +733,7 @@ def bias_points(flow, design, tank):
     twins = {}
     for name, other in TWINS.items():
         corner = benches.at_temperature(flow.named[name], benches.corners([other])[0].temp)
-        vb, tail = bias(design, tank, corner, flow.request.itail, flow.folder / f"bias_{corner.name}")
+        vb, tail, _ = bias(design, tank, corner, flow.sense, flow.folder / f"bias_{corner.name}")
         twins[name] = Case(corner, tank.k, False, vb, tail)
 
     tanks = {case.label: (forced(tank, case.k) if case.forced else tank) for case in cases}
@@ -1014,6 +1126,7 @@ def write(study, path):
         "origin": "written by darlock size ilfd",
         "command": study.request.command,
         "kit": "ihp-sg13g2",
+        "sense": os.path.relpath(Path(study.request.sense).resolve(), Path(path).resolve().parent),
         "core": {
             "pair": {"model": "npn13G2", "nx": core.nx},
             "injection": _mos(core.injection),

@@ -2,13 +2,11 @@
 
     .venv/bin/python doc/runs/bias_study.py OUT      from the project's root, after make layout
 
-- loop: the bias loop's margin at the rhigh corners that signoff's three do not hold, tt process
-  with res bcs and with res wcs at 1.2 V and 27 C (benches/loop.py's cut at xbias.VB),
+- loop: the bias loop's margin at the rhigh corners that signoff's runs do not hold: tt with res
+  bcs and with res wcs, slow_cold with res bcs and fast_hot with res wcs, each at 1.08, 1.2 and
+  1.32 V (benches/loop.py's cut at xbias.VB),
 - vcc_early: VCC stepped 10 us after VDDA's ramp has ended, at the three corners (the bench
   vcc_late steps it once the bandgap has settled),
-- range: the bias cell alone with IREF from a 250 uA source and its TAIL input swept from 0.15 to
-  0.70 V: how far the reference drain sits from TAIL, and the common gate, at the three corners
-  at their own supplies,
 - supply: the macro's operating point with the injection at zero, the currents into VDDA and VCC.
 
 Each run has its own folder under OUT, one thread and no mismatch.
@@ -27,12 +25,17 @@ CORNERS = {      # process, res, cap, hbt, temp C, V
     "tt": ("tt", "typ", "typ", "typ", 27, 1.2),
     "slow_cold": ("ss", "wcs", "wcs", "wcs", -40, 1.08),
     "fast_hot": ("ff", "bcs", "bcs", "bcs", 125, 1.32),
-    "tt_res_bcs": ("tt", "bcs", "typ", "typ", 27, 1.2),
-    "tt_res_wcs": ("tt", "wcs", "typ", "typ", 27, 1.2),
 }
-CELLS = ("ilfd2_core", "bgr", "bias", "ilfd2")
-SWEEP = (0.15, 0.70, 0.01)
-IREF_A = 250e-6
+LOOP_CORNERS = {   # signoff's corners at the rhigh corner that signoff does not run with them
+    "tt_res_bcs": ("tt", "bcs", "typ", "typ", 27),
+    "tt_res_wcs": ("tt", "wcs", "typ", "typ", 27),
+    "slow_cold_res_bcs": ("ss", "bcs", "wcs", "wcs", -40),
+    "fast_hot_res_wcs": ("ff", "wcs", "bcs", "bcs", 125),
+}
+for _name, _point in LOOP_CORNERS.items():
+    for _vdd in (1.08, 1.2, 1.32):
+        CORNERS[f"{_name}_{_vdd:g}v"] = _point + (_vdd,)
+CELLS = ("ilfd2_core", "bgr", "bias", "sense", "ilfd2")
 
 
 def header(corner):
@@ -75,19 +78,6 @@ def vcc_early(corner, folder):
     return bias_figures.vcc_late(folder, times)
 
 
-def input_range(corner, folder):
-    low, high, step = SWEEP
-    deck = (f"* bias cell input range\n{header(corner)}{netlist(('bias',))}\n"
-            f".option rshunt=1e12 method=gear\nVDDA VDDA 0 {{vdd}}\nVCC VCC 0 {{vdd}}\nVT TAIL 0 {low}\n"
-            f"IREF VDDA IREF {IREF_A}\nXB VDDA VCC IREF TAIL VB 0 bias\n"
-            f".control\ndc VT {low} {high} {step}\nwrdata range.txt v(iref) v(vb)\n.endc\n.end\n")
-    spice.batch(deck, folder, "range", 600)
-    rows = wrdata.rows(Path(folder) / "range.txt", 4, RuntimeError)
-    held = max(abs(row[1] - row[0]) for row in rows)
-    return {"worst_drain_offset_mv": held * 1e3, "vb_low": min(row[3] for row in rows),
-            "vb_high": max(row[3] for row in rows)}
-
-
 def supply(corner, folder):
     title, body = fixture("loop_bias.sp").split("\n", 1)
     body = body.replace(".end\n", ".control\nop\nwrdata supply.txt i(vdda) i(vcc)\n.endc\n.end\n")
@@ -103,16 +93,13 @@ def job(item):
         return {"margin_deg": margin, "crossover_mhz": crossover / 1e6}
     if kind == "vcc_early":
         return vcc_early(corner, folder)
-    if kind == "supply":
-        return supply(corner, folder)
-    return input_range(corner, folder)
+    return supply(corner, folder)
 
 
 def main(out):
     out = Path(out)
-    work = [("loop", corner, out / f"loop_{corner}") for corner in ("tt_res_bcs", "tt_res_wcs")]
+    work = [("loop", corner, out / f"loop_{corner}") for corner in CORNERS if corner[-1] == "v"]
     work += [("vcc_early", corner, out / f"vcc_early_{corner}") for corner in ("tt", "slow_cold", "fast_hot")]
-    work += [("range", corner, out / f"range_{corner}") for corner in ("tt", "slow_cold", "fast_hot")]
     work += [("supply", corner, out / f"supply_{corner}") for corner in ("tt", "slow_cold", "fast_hot")]
     with ProcessPoolExecutor(max_workers=4) as pool:
         for (kind, corner, _), result in zip(work, pool.map(job, work)):

@@ -3,10 +3,10 @@ reference device (doc/bias.md):
 
     .venv/bin/python doc/runs/tail_mirror_mc.py OUT      from the project's root
 
-Minj as drawn in the core (44/0.13 um, one instance of 8 fingers) against K instances of one of
-its fingers (5.5/0.13 um) carrying K x 250 uA, both drains held at 0.38 V, the reference's gate
-set by a high-gain loop. tt, 27 C, the kit's MOS mismatch, 200 samples a case with seeds 1 to 200,
-one thread a run. Cases: K = 1, 2, 4 and 8 with every device's mismatch, and K = 1 with only the
+Minj as the mirror design of issue 24 drew it (44/0.13 um, one instance of 8 fingers) against
+K instances of one of its fingers (5.5/0.13 um) carrying K x 250 uA, both drains held at 0.38 V,
+the reference's gate set by a high-gain loop. tt, 27 C, the kit's MOS mismatch, 200 samples a
+case with seeds 1 to 200, one thread a run. Cases: K = 1, 2, 4 and 8 with every device's mismatch, and K = 1 with only the
 reference's or only Minj's (mm_ok=0 on the other).
 """
 import re

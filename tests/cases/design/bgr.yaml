@@ -44,3 +44,6 @@ capacitors:
   compensation: {w_um: 30.0, l_um: 30.0}
   compensation_instances: 2
   miller: {w_um: 20.0, l_um: 20.0}
+sizing:                         # IREF at tt that the top's ratio check reads: 32 x 7.8125 uA
+  iref_finger_ua: 7.8125
+  iref_fingers: 32

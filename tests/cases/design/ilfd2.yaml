@@ -4,6 +4,7 @@
 origin: starting values, chosen before sizing
 command: null
 kit: ihp-sg13g2
+sense: sense.yaml              # Rs and Rref, the sense cell of the tail
 
 core:
   pair:                       # Q1, Q2
@@ -41,3 +42,5 @@ tank_inductor:                # inductor3 from OUT_P to OUT_N, centre tap to VCC
   s_um: 2.1
   d_um: 160.0
   turns: 2                    # the PCell leaves the outer turn open at an odd count
+sizing:                       # the tail the core is sized for, which the top's ratio check reads
+  itail_a: 0.002

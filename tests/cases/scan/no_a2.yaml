@@ -2,6 +2,7 @@
 origin: written by darlock size ilfd
 command: darlock size ilfd --fin 24e9 --ratio 2 --vinj 0.2 --itail 2m -o designs/ilfd2.yaml
 kit: ihp-sg13g2
+sense: ../design/sense.yaml
 core:
   pair:
     model: npn13G2

@@ -32,18 +32,18 @@ sign-off step, and darlock has no sign-off command of its own. The command line 
     darlock mc designs/bgr.yaml --runs 40 --seed 7
 
 `darlock size ilfd` sizes the divider core from simulations of the kit's models at schematic
-level: the inductor3 geometry, Minj, the coupling capacitor, the rppd load that sets the swing,
+level, with the sense cell of designs/sense.yaml (`--sense`) in Minj's source: the inductor3 geometry, Minj, the coupling capacitor, the rppd load that sets the swing,
 the fixed tank capacitor and the four band-select bits. It sizes on five points, the
 specification's three corners and the range's frequency extremes `slow_hot` (ss, cap and hbt
 wcs, res bcs, 125 C, 1.08 V) and `fast_cold` (ff, cap and hbt bcs, res wcs, -40 C, 1.32 V).
-Minj is the width with the widest lock window at tt among those with headroom at slow_cold, and
+Minj is the width with the widest lock window at tt among those with headroom, and
 the band puts every point near a calibration target that keeps fin - fin/48 to fin + fin/48
 locked after a calibration at either end of the temperature range. The command then runs the
 lock at those three inputs and searches both lock edges at each point and each forced k. It
 runs the calibration at -40 C with lock at 125 C at the slow extreme, and the reverse at the
 fast extreme, fits a2 from a DC sweep of the core and writes the YAML with its command line and
-every figure. The run of *Sizing of the ilfd2 divider core* took 14 min 40 s with `--jobs 8`
-(429 ngspice runs, each in its own folder under build/size/ilfd with one thread and a fixed
+every figure. The run of *Sizing of the ilfd2 divider core* took about 19 min with `--jobs 7`
+(528 ngspice runs, each in its own folder under build/size/ilfd with one thread and a fixed
 seed). That note gives the choices and figures.
 
 The command stops and writes nothing in these cases:
@@ -58,7 +58,7 @@ The command stops and writes nothing in these cases:
 | `--corners` without tt, slow_cold, slow_hot and fast_cold | before any run | the edges are searched at tt, Minj's headroom is judged at slow_cold, and the band and the drift are sized on the extremes |
 | an `--inductance` that takes the inductor search below the PCell's least inner diameter | inductor choice | the PCell would draw its least diameter instead |
 | `--itail` outside the gate sweep of 0.3 to 1.1 V, or a core current that does not rise with the gate | bias runs | the gate bias is read off that sweep |
-| no Minj of 4 to 30 fingers with headroom at slow_cold | width search | its gate, with the drain at the core's own tail node, must stay 0.3 V below VDDA, and the loop through the core within 0.25 of the bias loop |
+| no Minj of 4 to 30 fingers with headroom | width search | at the five points and at the crossing ss, hbt and cap wcs, res bcs, -40 C, 1.08 V, its gate for the sense voltage on Rs, with three sigma of its threshold and length, must stay 30 mV under the ceiling of the bias amplifier of designs/bias.yaml (`--bias`), the highest VB at which the amplifier holds SENSE within 1% of REF (review R33); the loop through the core must stay within 0.25 of the bias loop |
 | no rppd load 4 to 16 um long that gives 350 mVpp at the point of least swing | load runs | the swing target lies outside the loads tried |
 | a free-running frequency that does not fall as the tank capacitance grows, or a band select that adds none (or over 120%) of its capacitance when on | band placement | the band is placed on that fit, and such switches do not work |
 | points further apart than 15 steps of 0.85% of 2fo | band placement | no four-bit band covers them |
@@ -85,26 +85,30 @@ build/lockscan). A run that fails stops the command with its corner and frequenc
 benchmarks/lockscan_speed.py measures the process pool's speed-up. doc/lockscan.md gives the
 scan of the committed design.
 
-`darlock schematic` draws the bandgap `bgr` or the bias cell `bias` from its design (the
-YAML's `cell` says which) as an xschem schematic (build/xschem/CELL.sch) and netlists it with
-xschem (build/netlist/CELL.spice). The netlist is checked against the instance list of
-darlock/bgr.py or darlock/bias.py, which is the one description of the circuit. Every instance
-must be present with its nets in order, its model and each parameter within 1e-9 relative, with
-m=1 only, no instance beside them and the cell's ports in order (VDDA VREF IREF VSS, and VDDA
-VCC IREF TAIL VB VSS). A failed check removes the netlist of an earlier run, as `darlock layout`
-does for `ilfd2_core`. The command refuses a design of another cell and a file that is not
-YAML, and then writes nothing. `make layout` runs it on designs/bgr.yaml and designs/bias.yaml
-after the divider.
+`darlock schematic` draws the bandgap `bgr`, the bias cell `bias` or the sense cell `sense`
+from its design (the YAML's `cell` says which) as an xschem schematic (build/xschem/CELL.sch)
+and netlists it with xschem (build/netlist/CELL.spice). The netlist is checked against the
+instance list of darlock/bgr.py, darlock/bias.py or darlock/sense.py, which is the one
+description of the circuit. Every instance must be present with its nets in order, its model
+and each parameter within 1e-9 relative, with m=1 only, no instance beside them and the cell's
+ports in order (VDDA VREF IREF VSS; VDDA VCC IREF REF SENSE VB VSS; SENSE REF VSS). A failed
+check removes the netlist of an earlier run, as `darlock layout` does for `ilfd2_core`. The
+command refuses a design of another cell and a file that is not YAML, and then writes nothing.
+`make layout` runs it on designs/bgr.yaml, designs/bias.yaml and designs/sense.yaml after the
+divider. The sense cell is nine identical rppd units: eight in parallel are Rs in Minj's
+source, with its Kelvin tap SENSE, and one is Rref, which carries IREF, so Rref is eight times
+Rs whatever the rppd corner.
 
 `darlock top` draws the macro top `ilfd2` from designs/ilfd2.yaml, designs/bgr.yaml and
-designs/bias.yaml (`--core`, `--bgr`, `--bias`): a symbol for each of the three cells, the
-kit's inductor3 with the design's geometry between OUT_P, OUT_N and the centre tap on VCC, and
-the ports VCC VDDA VSS INJ_P INJ_N OUT_P OUT_N CAL0 to CAL3 VREF. It netlists the top with
-xschem and checks it as above, and writes the mirror ratio, Minj's fingers over the bias cell's
-reference instances, to build/spice/ilfd2_bench.inc for the benches. It refuses, and writes
-nothing, a design that does not load, a core with Mtail or without four band bits, and a bias
-cell whose reference device is not a finger of Minj. doc/bias.md gives the bias cell and its
-figures.
+designs/bias.yaml (`--core`, `--bgr`, `--bias`) and the sense cell that the core's YAML names:
+a symbol for each of the four cells, the kit's inductor3 with the design's geometry between
+OUT_P, OUT_N and the centre tap on VCC, and the ports VCC VDDA VSS INJ_P INJ_N OUT_P OUT_N CAL0
+to CAL3 VREF. It netlists the top with xschem and checks it as above, and writes the tail's
+ratio to IREF, Rref over Rs, to build/spice/ilfd2_bench.inc for the benches. It refuses, and
+writes nothing, a design that does not load, a core with Mtail or without four band bits, a
+bias cell whose replica is not a finger of Minj, and a sense cell whose Rref over Rs is not the
+core's sized tail over the bandgap's sized IREF within 2% (8 for 2 mA over 250 uA; 7 and 9 are
+refused). doc/bias.md gives the bias and sense cells and their figures.
 
 `darlock shield` is our own layout check. It follows the net of each injection port through its
 coupling capacitor to the gate and fails on any stretch of that wire over 1 um long that lacks
@@ -178,13 +182,14 @@ figures, the fault and a probe of the same change on one of the eight units
 
 signoff holds the bias rows on the schematic of `ilfd2` through two more decks.
 `bias` (benches/bias.sp) takes the macro's operating point with the injection at zero and
-prints the tail error against the mirror ratio times IREF, read from a second `bgr` beside the
-macro with its IREF held at the tail node's voltage; the own row `tail_current_mismatch` holds
-it within 5% over 40 mismatch samples (review R13). `vcc_late` (benches/vcc_late.sp) steps VCC
+prints the tail error against Rref over Rs times IREF, read from a second `bgr` beside the
+macro with its IREF drain at the voltage of the macro's own IREF node; the own row
+`tail_current_mismatch` holds it within 5% over 40 mismatch samples at tt and at slow_cold (reviews R13, R32). `vcc_late` (benches/vcc_late.sp) steps VCC
 up 50 us after VDDA's ramp, and the own row `bias_vcc_late` holds the peak current into VCC
 within 3 mA (R15, R23). benches/bias_figures.py is the post script of both and fails with no
-figure on a missing or garbled table, a run that stops early, a bandgap with its HBTs off or a
-reference drain that the loop does not hold.
+figure on a missing or garbled table, a run that stops early, a bandgap with its HBTs off, a
+ratio of Rref over Rs that is not above 1, or a sense voltage more than 10% from REF's, which
+the loop does not hold.
 
 Developers keep the locked specification in step with `make lock`, which copies it from the
 shared lock. The pending list signoff/pending is the project's own narrowed copy and is not
@@ -226,6 +231,9 @@ load resistor lies above them on the centre line, so the two outputs are mirror 
 pair. Minj's source leaves the cell on its own pin SENSE at the lower edge, left of VB. It
 carries the whole tail, so it is strapped on Metal1 over the source bus and runs down the coupling
 capacitors' gap as a Metal2 to Metal4 stack 1.9 um wide. Mdummy's source and drain stay on VSS.
+The source strips that Magic draws on each of Minj's fingers are 0.3 um of Metal1, and each
+carries its share of the tail, above the kit's current density for Metal1 (signoff/pending,
+`darlock:case:minj_source_density`).
 
 `darlock layout` runs Magic in batch once for each distinct device, reads the GDS it writes
 into klayout.db and drops Magic's terminal labels, which would join nets once the cell is
@@ -239,18 +247,16 @@ Magic 8.3.629), so the pair keeps the PCell.
 `ilfd2_core` (the pair, Minj and Mdummy, the coupling and tank MIM capacitors, the gate-bias
 resistors, the load resistor and the four-bit band select on each output) is drawn, and passes
 drc, lvs and pex in signoff. Minj carries the whole tail and the core has no Mtail, so `darlock
-layout` refuses a design with a tail section. Minj's source is the core's port SENSE, for the
-sense resistor of the tail regulation, and the sizing's benches tie it to ground. The model of
-the tank's inductor3 is written for the design's geometry, and the mismatch that the bandgap is
-sized from is measured. The sizes in designs/ilfd2.yaml are written by `darlock size ilfd`,
-whose lock study is at schematic level (doc/ilfd_sizing.md), and `darlock lockscan` scans it
-(doc/lockscan.md). The bandgap `bgr` is sized by `darlock size bgr` and exists as a schematic
-(doc/bgr_sizing.md). It has no layout yet, so signoff holds its tc, vref and startup rows and
-the own loop and supply rows on the schematic, where they are met, and the fault
-`array_emitters` is caught there (doc/bgr_benches.md). The bias cell and the macro top `ilfd2`
-exist as schematics (doc/bias.md), and with Minj's source on VSS signoff met the bias loop and
-the VCC step on them. The top leaves the core's SENSE open until the sense cell is drawn, so
-Minj carries no current there: the VCC step reads 0.01 mA, the bias bench gives no value and the
-bias loop runs without the core. The tail error over mismatch is not met: one finger of Minj as
-the reference device leaves a sigma near 4%. The layouts of bias and top and the divider's
-benches are not built yet. Each is a row of signoff/pending.
+layout` refuses a design with a tail section. Minj's source is the core's port SENSE, into the
+sense resistor Rs of the tail regulation, and every bench of the sizing has the sense cell
+there. The model of the tank's inductor3 is written for the design's geometry, and the
+mismatch that the bandgap is sized from is measured. The sizes in designs/ilfd2.yaml are
+written by `darlock size ilfd`, whose lock study is at schematic level (doc/ilfd_sizing.md),
+and `darlock lockscan` scans it (doc/lockscan.md). The bandgap `bgr` is sized by `darlock size
+bgr` and exists as a schematic (doc/bgr_sizing.md). It has no layout yet, so signoff holds its
+tc, vref and startup rows and the own loop and supply rows on the schematic, where they are
+met, and the fault `array_emitters` is caught there (doc/bgr_benches.md). The bias cell, the
+sense cell and the macro top `ilfd2` exist as schematics (doc/bias.md), and signoff meets the
+tail error over 40 mismatch samples (worst 1.17%), the bias loop's margin and the VCC step on
+them. The layouts of bgr, bias, sense and the top and the divider's benches are not built
+yet. Each is a row of signoff/pending.

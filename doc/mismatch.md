@@ -41,7 +41,8 @@ Second calculations:
 At 0.13 um the 1/L term sets a floor on current mismatch that no width removes. An NMOS pair
 of 10 um by 0.13 um shows 1.84% and a PMOS pair 3.43%. A mirror at that length can only
 average it down with repeated instances, each drawn on its own. This matters to the tail
-mirror's reference device (R13, R16), whose pending row now says so.
+mirror's reference device (R13, R16), which failed the tail row over mismatch and was
+replaced by the regulation on a sense resistor (R32, doc/bias.md).
 
 ## HBT array
 
