@@ -102,12 +102,13 @@ as the highest VB that the amplifier reaches with SENSE at VSS: 1.08 V at slow_c
 1.024 V at slow_hot. Minj came out at 6 fingers, with 168 mV to spare, and the crossings run
 below gave -2.96% of tail error at slow_hot without mismatch and -4.10% in the worst of 40
 samples. At slow_hot the amplifier's gain at the VB that 6 fingers needs (0.80 V) was 90,
-against 1275 at tt: the 8/8 um mirror ran at 0.39 V of overdrive and left saturation long
-before VB reached its top, and its static error, 0.89 mV, was the tail error (trial runs of
-the cell alone on a swept SENSE, not kept).
+against 1275 at tt: the 8/8 um mirror's diode sat at 0.64 V of gate voltage there, so the
+output device left saturation long before VB reached its top. The cell's static error at that
+VB was 0.89 mV alone, of the order of the 0.70 mV between SENSE and REF in the crossings run
+(trial runs of the cell alone on a swept SENSE, not kept).
 
 Two changes followed. The mirror is 32/8 um, which more than halves the error at 0.80 V
-(0.33 mV; 16/4, 24/6, 48/8, 64/8 and 64/16 um were tried and gave 0.32 to 0.37 mV; a longer
+(0.33 mV; 16/4, 24/6, 32/4, 48/8, 64/8 and 64/16 um were tried and gave 0.32 to 0.37 mV; a longer
 cascode bias resistor XRx, 40 and 50 um, raised the folding nodes but cost the pair its
 headroom at fast_hot, where the gain fell to 233 and 38). And the ceiling is now the highest VB
 at which the amplifier holds SENSE within 1% of REF: the sizing's deck holds SENSE at 0.99 of
