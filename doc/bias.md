@@ -235,8 +235,12 @@ its copy-error table in *Bandgap sizing* is still taken over the old tail node r
 The benches add to every CI run 80 + 3 operating points of the macro with a second bandgap
 (bias, 40 samples at tt and 40 at slow_cold), 9 AC runs of the macro (bias_loop) and 3
 transients of 80 us at a 1 ns limit (vcc_late). The sense cell adds nine rppd instances to
-each. The 40 samples at slow_cold are new with this design: `signoff sim` ran them alone in
-5 min 50 s on 8 cores (fast_hot's 40 took 1 min 50 s), and the signoff run's spec group took
+each. The macro's schematic netlist holds 352 instances, 627 counting each MOS finger
+and rppd segment (ilfd2_core 27 and 99, bgr 283 and 372, bias 33 and 147, sense 9 and 9, from
+build/netlist), plus the inductor model; the bias bench adds a second bgr, so each of its runs
+simulates 635 instances or 999 fingers and segments, an operating point and two DC sweeps of
+IREF's drain (47 and 14 points). The bias cell is 147 of those fingers. The 40 samples at
+slow_cold are new with this design: `signoff sim` ran them alone in 5 min 50 s on 8 cores (fast_hot's 40 took 1 min 50 s), and the signoff run's spec group took
 399 s on 8 cores with them against 246 s without, so they add some 150 s on 8 cores, up to
 20 min of single-thread time and about 10 min on the two cores of CI.
 

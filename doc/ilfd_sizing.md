@@ -69,7 +69,8 @@ amplifier's ceiling (R33). Its width is judged on two figures:
   three sigma of the kit's mismatch (4.2 mV and 6 nm at 11 fingers, up and either way; the
   higher gate counts). It must keep 30 mV under the ceiling at that point. The ceiling is the
   highest VB at which the bias amplifier of designs/bias.yaml holds SENSE within 1% of REF,
-  from a run of the amplifier alone with the sense cell and that point's IREF (doc/bias.md);
+  from a run of the amplifier alone with the sense cell at that point, IREF held at the sized
+  tail over Rref/Rs (250 uA) at every point (doc/bias.md);
 - the loop through the core against the bias loop at slow_cold: the tail node's fall for each
   ampere more of tail, from the core's DC sweep, times Minj's gds, at most 0.25.
 
