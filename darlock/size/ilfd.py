@@ -82,7 +82,7 @@ def check_request(request):
         raise SizeError(f"--corners must hold {', '.join(NEEDED)}: the edges are searched at tt, Minj's headroom is "
                         f"judged at slow_cold, and the band and the drift are sized on the range's extremes "
                         f"(missing {', '.join(missing)})")
-    return cells(request)
+    cells(request)              # a missing or garbled sense or bias design is refused before any run
 
 
 def cells(request):
