@@ -92,11 +92,13 @@ what covers it here.
      - With rhigh resistors the bandgap reaches 53.5 ppm/C at HBT wcs with res bcs.
      - major
      - R1 to R3 are rppd, and both crossings are run with the real amplifier before layout.
-       ``darlock size bgr`` gave 33.6 ppm/C at ss and hbt wcs with res and cap bcs, and
-       33.4 ppm/C at the reverse, both at 1.2 V (doc/bgr_sizing.md).
+       ``darlock size bgr`` gives 33.2 ppm/C at ss and hbt wcs with res and cap bcs, and
+       35.8 ppm/C at the reverse, both at 1.2 V (doc/bgr_sizing.md). The box fails 40 ppm/C
+       there at 1.08 V on the slow side and at 1.32 V on the fast side.
      - Crossing runs: ``darlock size bgr`` (tests/test_size_bgr.py). The tc bench at the three
        corners in the signoff run, on the schematic (doc/bgr_benches.md). After extraction:
-       pending rows ``ilfd2:spec:vref_tc`` and ``darlock:cell:bgr``.
+       pending rows ``ilfd2:spec:vref_tc`` and ``darlock:cell:bgr``. The misses: pending row
+       ``darlock:case:vref_tc_crossing_supply``.
    * - R9
      - At -40 C both core nodes can rest near 0.5 V with the HBTs off. An amplifier offset
        of 0.3 mV against a 0.06% R2 mismatch makes that point stable, and a start-up that

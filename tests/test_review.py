@@ -6,8 +6,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "review"
 
-KEY = re.compile(r"^[A-Za-z0-9_*-]+(:[A-Za-z0-9_*-]+)+$")
-POINTER = re.compile(r"``([A-Za-z0-9_*-]+(?::[A-Za-z0-9_*-]+)+)``")
+# signoff names the item of a row judged on a schematic ROW/schematic (vref_spread/schematic),
+# so an item's key may hold a slash
+KEY = re.compile(r"^[A-Za-z0-9_*-]+(:[A-Za-z0-9_*/-]+)+$")
+POINTER = re.compile(r"``([A-Za-z0-9_*-]+(?::[A-Za-z0-9_*/-]+)+)``")
 TEST_FILE = re.compile(r"\btests/[\w/]+\.py\b")
 
 
@@ -58,7 +60,8 @@ def test_table_names_covers():
 
 # CASES
 def test_missing_key_found():
-    assert unresolved(CASES / "table.rst", CASES / "pending") == ["ilfd2:bench:lock", "tests/test_nothing.py"]
+    assert unresolved(CASES / "table.rst", CASES / "pending") == ["ilfd2:bench:lock", "ilfd2:spec:tc/schematic",
+                                                                 "tests/test_nothing.py"]
 
 
 def test_all_keys_present():

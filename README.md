@@ -249,14 +249,15 @@ resistors, the load resistor and the four-bit band select on each output) is dra
 drc, lvs and pex in signoff. Minj carries the whole tail and the core has no Mtail, so `darlock
 layout` refuses a design with a tail section. Minj's source is the core's port SENSE, into the
 sense resistor Rs of the tail regulation, and every bench of the sizing has the sense cell
-there. The model of the tank's inductor3 is written for the design's geometry, and the
-mismatch that the bandgap is sized from is measured. The sizes in designs/ilfd2.yaml are
-written by `darlock size ilfd`, whose lock study is at schematic level (doc/ilfd_sizing.md),
-and `darlock lockscan` scans it (doc/lockscan.md). The bandgap `bgr` is sized by `darlock size
-bgr` and exists as a schematic (doc/bgr_sizing.md). It has no layout yet, so signoff holds its
-tc, vref and startup rows and the own loop and supply rows on the schematic, where they are
-met, and the fault `array_emitters` is caught there (doc/bgr_benches.md). The bias cell, the
-sense cell and the macro top `ilfd2` exist as schematics (doc/bias.md), and signoff meets the
-tail error over 40 mismatch samples (worst 1.17%), the bias loop's margin and the VCC step on
-them. The layouts of bgr, bias, sense and the top and the divider's benches are not built
-yet. Each is a row of signoff/pending.
+there. The model of the tank's inductor3 is written for the design's geometry, and the mismatch
+that the bandgap is sized from is measured. The sizes in designs/ilfd2.yaml are written by
+`darlock size ilfd`, whose lock study is at schematic level (doc/ilfd_sizing.md), and `darlock
+lockscan` scans it (doc/lockscan.md). The bandgap `bgr` is sized by `darlock size bgr` and
+exists as a schematic (doc/bgr_sizing.md). It has no layout yet, so signoff holds its tc, vref
+and startup rows and the own loop and supply rows on the schematic. There vref_tc is met at the
+corners without mismatch, and the startup, loop and supply rows are met; vref_spread is met at
+tt and fast_hot and fails at slow_cold. The fault `array_emitters` is caught there
+(doc/bgr_benches.md). The bias cell, the sense cell and the macro top `ilfd2` exist as
+schematics (doc/bias.md), and signoff meets the tail error over 40 mismatch samples (worst
+1.17%), the bias loop's margin and the VCC step on them. The layouts of bgr, bias, sense and the
+top and the divider's benches are not built yet. Each is a row of signoff/pending.

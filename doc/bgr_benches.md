@@ -8,7 +8,9 @@ row itself as "no layout yet", which signoff/pending lists. The figures below co
 `signoff run signoff/ilfd2.toml` of 2026-12-23 on the design that `darlock size bgr` wrote for
 issue 24 (IREF of 56 fingers for the bias cell, Msb at 1/2 um, 1 fF on every node), with the
 decks that read benches/bgr_conditions.inc (build/signoff/ilfd2/report.json and
-spec/values.csv), unless another run is named. The sections on the emitter-count fault and on
+spec/values.csv), unless another run is named. The vref_spread figures at slow_cold and
+fast_hot come from the `signoff run signoff/ilfd2.toml` of 2026-12-24, the first after the
+locked row named those corners. The sections on the emitter-count fault and on
 the cost name the earlier runs they come from.
 
 ## Benches
@@ -16,8 +18,8 @@ the cost name the earlier runs they come from.
 Each bench is a plain ngspice deck in benches/ that instantiates `bgr` by name and feeds VDDA
 from the corner's `{vdd}`. signoff supplies the kit's models at the corner, the temperature, the
 seed and the netlist. Every deck includes benches/bgr_conditions.inc, which `darlock size bgr`
-and benches/bgr_figures.py read as well. It holds IREF's drain at 0.4 V, where the bias cell
-will hold it at the divider's tail node, the supply ramp of 10 us and the 50 us at which VREF is
+and benches/bgr_figures.py read as well. It holds IREF's drain at 0.067 V, the macro's IREF node at
+tt (Rref's 25 mV and the drop of the bias cell's run switch), the supply ramp of 10 us and the 50 us at which VREF is
 read, and sets `rshunt=1e12` (1 pA at 1 V on every node), without which the temperature sweeps
 lose their pivots at the slow corners.
 
@@ -57,7 +59,7 @@ bench takes the fixture and the nets as arguments, so the bias cell's loop can r
 |---|---|---|---|---|
 | vref_tc, ppm/C | 16.79 | 25.40 | 27.51 | 40 |
 | vref_startup, % | 0.00002 | 0.000005 | 0.00003 | 1 |
-| vref_spread, sigma/mean over 40 samples | 0.286% | | | 0.5% |
+| vref_spread, sigma/mean over 40 samples | 0.286% | 0.771%, fails | 0.344% | 0.5% |
 | vref_startup_mismatch, % over 40 samples | | worst 0.00002% (sample 7) | | 1 |
 
 The own rows at the supply crossings, each corner's process and temperature at 1.08, 1.2 and
@@ -139,13 +141,15 @@ figure after extraction is not known.
 ## Cost
 
 The spec check of this run took 59 s on 8 cores, and the faults 18 s. On their own, `signoff
-sim` of the loop bench took 5.5 s at tt, 11.5 s at slow_cold and 4.4 s at fast_hot for the
-three supplies together, and the startup bench 41 s at slow_cold with its 40 samples. The rows
-now take 52 startup runs, 9 loop runs, 40 operating points and 3 sweeps, and the fault 3 sweeps
-more. The run before issue 32 counted about 6 min of single-thread time for the rest; the new
-rows add 9 loop runs (at most some 11 s each) and 9 startup runs (about 6 s each), about 2.5 min,
-so some 4 to 5 min on the two cores of CI. These are counts of this run's times, not a
-benchmark.
+sim` of the loop bench took 5.5 s at tt, 11.5 s at slow_cold and 4.4 s at fast_hot for the three
+supplies together, and the startup bench 41 s at slow_cold with its 40 samples. The rows now
+take 52 startup runs, 9 loop runs, 120 operating points (40 samples at each corner since
+vref_spread names all three) and 3 sweeps, and the fault 3 sweeps more. The 40 operating points
+at slow_cold took 13.7 s in `signoff sim signoff/ilfd2.toml vref --corner slow_cold --schematic
+--samples 40` on 2026-12-24, so the 80 added ones cost about half a minute on 8 cores. The run
+before issue 32 counted about 6 min of single-thread time for the rest; the new rows add 9 loop
+runs (at most some 11 s each) and 9 startup runs (about 6 s each), about 2.5 min, so some 4 to 5
+min on the two cores of CI. These are counts of this run's times, not a benchmark.
 
 Every bench here simulates the cell `bgr` alone, without the divider: on the schematic 145
 npn13G2, 26 MOS instances carrying 75 fingers, 105 rppd segments and 7 cap_cmim, 283 devices
@@ -161,8 +165,8 @@ divider benches, which will carry the cell beside the core, are counted in
 ## What was not done
 
 - No run after extraction: `bgr` has no layout.
-- IREF's drain is held at 0.4 V at every corner in these benches. In the macro the bias cell
-  holds it at the tail node (doc/bias.md), but no bench reads VREF there.
+- IREF's drain is held at 0.067 V, its tt value, at every corner in these benches. In the
+  macro it moves with the corner (doc/bias.md), and no bench of this file reads VREF there.
 - The loop row runs every corner at all three supplies but not over mismatch samples; the 40
   samples at each loop's worst point are run by `darlock size bgr` (doc/bgr_sizing.md), not in CI.
 - The probe on one of the eight units ran on the first unit only.

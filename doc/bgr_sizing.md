@@ -101,10 +101,15 @@ Box TC of VREF from -40 to 125 C, at each corner's process and supply and at fou
 | ss and hbt wcs, res and cap bcs, 1.2 V | 0.30102 | 0.30237 | 0.30246 | 33.2 |
 | ff and hbt bcs, res and cap wcs, 1.2 V | 0.29795 | 0.29815 | 0.29647 | 35.8 |
 
-All are within the 40 ppm/C of vref_tc. The fast corner at 1.08 V is the worst, because its
--40 C end sits where the first amplifier's headroom ends. The larger IREF lowered VREF at
-125 C in the fast corners, by 0.22 mV at fast_hot, and raised their box by 2.4 to 3.1 ppm/C
-against the run of issue 32 (25.1 to 27.5 at fast_hot and 35.2 to 38.3 at 1.08 V).
+All are within the 40 ppm/C of vref_tc at the corners without mismatch. Over mismatch samples
+vref_tc fails in some parts at slow_cold and fast_hot (R37, not built). Passives against
+transistors was run at 1.2 V only, and the box fails 40 ppm/C at 1.08 V on the slow side and at
+1.32 V on the fast side (darlock:case:vref_tc_crossing_supply). Both misses were reported in
+issue 50 and run again on 2026-12-24 with this tc bench, by a one-off script that is not kept.
+Of the rows above, the fast corner at 1.08 V is the worst, because its -40 C end sits where the
+first amplifier's headroom ends. The larger IREF lowered VREF at 125 C in the fast corners, by
+0.22 mV at fast_hot, and raised their box by 2.4 to 3.1 ppm/C against the run of issue 32 (25.1
+to 27.5 at fast_hot and 35.2 to 38.3 at 1.08 V).
 
 Phase margin of each loop by double injection (darlock/loop.py, the loop bench's method), and
 its unity-gain frequency:
@@ -119,11 +124,12 @@ its unity-gain frequency:
 | fast_hot's, 1.08 V | 75.5 deg | 66 kHz | 63 | 50.9 deg | 7.09 MHz |
 
 Over 40 mismatch samples (seeds 7 to 46) at each loop's worst point, the first loop's least
-margin is 63.8 degrees at 151 kHz (slow_cold's process at 1.32 V, seed 28) and the second's
-47.8 degrees at 8.74 MHz (tt, seed 36). Every sample holds 45 degrees. The loop gains at 10 Hz
-come from the same runs' tables. The first loop's gain at slow_cold is only 4.1, because the
-pair has about 0.1 V across it there. It holds the TC at that corner, but an offset there is
-corrected only by a factor of five.
+margin is 63.8 degrees at 151 kHz (slow_cold's process at 1.32 V, seed 28) and the second's 47.8
+degrees at 8.74 MHz (tt, seed 36). Every sample holds 45 degrees. The loop gains at 10 Hz come
+from the same runs' tables. The first loop's gain at slow_cold is only 4.1, because the pair has
+about 0.1 V across it there. It holds the TC at that corner without mismatch, but an offset
+there is corrected only by a factor of five, and the spread fails vref_spread there
+(doc/bgr_benches.md).
 
 Spread of VREF at tt over 40 mismatch samples (seeds 7 to 46), each group alone and all
 together:

@@ -129,10 +129,10 @@ fixed capacitor come from free-running runs at two fixed capacitances at each po
 with every bit on. The step is the least bit's effect at the smallest MIM plate that the layout
 draws (1.6 um), grown where fewer than three steps would be left above the top point, and never
 above 0.85% of 2fo at any point. The point that needs the most capacitance, fast_cold, sits on
-the last code, and the steps left over stay at the top, because the wiring of the drawn top
-only adds capacitance. The design is repeated until every point has a code within 0.5% of the
-calibration target, the steps within two codes of each point's own are at most 1%, and two
-codes are left above the top point. This run took two designs.
+the last code, and the steps left over stay at the top, because the wiring of the drawn top only
+adds capacitance. The design is repeated until every point has a code within 0.5% of the
+calibration target on the schematic core, the steps within two codes of each point's own are at
+most 1%, and two codes are left above the top point. This run took two designs.
 
 Every switch has an even finger count. A single finger's drain is not shared, so its junction
 capacitance per width is twice that of the other bits. A run of the same command on the tree
@@ -171,8 +171,9 @@ fast_cold runs 10.3% (code 0) to 10.9% (code 15) above slow_hot, the lowest poin
 
 slow_hot sets the top of the band at code 2, which leaves codes 0 and 1 spare. fast_cold sets
 the bottom at code 15, with no spare code below it. The largest step near any point's code is
-0.92% (slow_cold, MIM at wcs), so a residue of at most 0.46% is guaranteed there. The steps
-differ between points by the MIM corner, which scales every capacitor of the band.
+0.92% (slow_cold, MIM at wcs), so a residue of at most 0.46% is guaranteed there at schematic
+level; it does not hold on the extracted core (Not done). The steps differ between points by the
+MIM corner, which scales every capacitor of the band.
 
 ## Calibration target
 
@@ -233,8 +234,9 @@ and lock at the other, at the extreme where the drift hurts most.
 With the narrowest half-range of the five points on each side (5.65% below at slow_hot, 4.34%
 above at slow_cold), the residue at 0.5% against the target and the larger drift of the two
 extremes (1.30% on warming, 1.31% on cooling over 165 C), lock at 23.5 to 24.5 GHz holds after
-361 C of warming or 256 C of cooling. Both exceed the 165 C of the range, so a part calibrated
-at any temperature keeps lock over the whole range.
+361 C of warming or 256 C of cooling. Both exceed the 165 C of the range, so at schematic level
+a part calibrated at any temperature keeps lock over the whole range, slow_hot included; on the
+extracted core it does not (Not done).
 
 ## Predicted edges
 
@@ -272,8 +274,10 @@ which is why it reads high. tests/test_size.py holds the tt comparison to 0.7 to
 
 - The runs are at schematic level with the inductor model. Nothing here is extracted, and the
   macro top with its inductor is not drawn. The fixed tank capacitor must be set again from the
-  extracted tank (R18). The two spare codes at the top take up about 1.8% of 2fo of wiring
-  capacitance until then.
+  extracted tank (R18). The extracted core alone lowers 2fo by more than the two spare codes
+  cover, so slow_cold and slow_hot find no code within 0.5% of the target and lock at 24.5 GHz
+  fails at slow_hot. This was reported in issue 50 from signoff's RC extraction of
+  `ilfd2_core`; the project has not run it.
 - The drift runs use the calibrated codes of this run. Their residues (-0.31% at -40 C on the
   slow extreme, 0.00% at 125 C on the fast one) are not the worst case. The worst case is
   covered only by the calculation above.
