@@ -8,20 +8,20 @@ row itself as "no layout yet", which signoff/pending lists. The figures below co
 `signoff run signoff/ilfd2.toml` of 2026-12-23 on the design that `darlock size bgr` wrote for
 issue 24 (IREF of 56 fingers for the bias cell, Msb at 1/2 um, 1 fF on every node), with the
 decks that read benches/bgr_conditions.inc (build/signoff/ilfd2/report.json and
-spec/values.csv), unless another run is named. The vref_spread figures at slow_cold and
-fast_hot come from the `signoff run signoff/ilfd2.toml` of 2026-12-24, the first after the
-locked row named those corners. The sections on the emitter-count fault and on
-the cost name the earlier runs they come from.
+spec/values.csv), unless another run is named. The vref_spread figures at slow_cold and fast_hot
+come from the `signoff run signoff/ilfd2.toml` of 2026-12-24, the first after the locked row
+named those corners. The sections on the emitter-count fault and on the cost name the earlier
+runs they come from.
 
 ## Benches
 
 Each bench is a plain ngspice deck in benches/ that instantiates `bgr` by name and feeds VDDA
 from the corner's `{vdd}`. signoff supplies the kit's models at the corner, the temperature, the
 seed and the netlist. Every deck includes benches/bgr_conditions.inc, which `darlock size bgr`
-and benches/bgr_figures.py read as well. It holds IREF's drain at 0.067 V, the macro's IREF node at
-tt (Rref's 25 mV and the drop of the bias cell's run switch), the supply ramp of 10 us and the 50 us at which VREF is
-read, and sets `rshunt=1e12` (1 pA at 1 V on every node), without which the temperature sweeps
-lose their pivots at the slow corners.
+and benches/bgr_figures.py read as well. It holds IREF's drain at 0.067 V, the macro's IREF node
+at tt (Rref's 25 mV and the drop of the bias cell's run switch), the supply ramp of 10 us and
+the 50 us at which VREF is read, and sets `rshunt=1e12` (1 pA at 1 V on every node), without
+which the temperature sweeps lose their pivots at the slow corners.
 
 | bench | deck | runs | prints |
 |---|---|---|---|
